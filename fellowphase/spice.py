@@ -1,0 +1,158 @@
+"""Deck assembly and ngspice runs for the benches.
+
+Under signoff the corner header and the cell netlist come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. Outside it (design work, make targets) the same two files are
+written here from the corner table and circuits/, so one bench serves both.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+KIT_CELLS = KIT / "netlist" / "asap7sc7p5t_28_R.sp"
+
+CORNERS = {
+    "tt": dict(process="TT", vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
+    "ss": dict(process="SS", vdd=0.665, temp=125, rscale=1.2, cscale=1.2),
+    "ff": dict(process="FF", vdd=0.735, temp=-40, rscale=0.8, cscale=0.8),
+}
+CWIRE = 0.15e-15
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_name():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner_vdd():
+    if "SIGNOFF_VDD" in os.environ:
+        return float(os.environ["SIGNOFF_VDD"])
+    return CORNERS[corner_name()]["vdd"]
+
+
+def corner_param(name):
+    key = "SIGNOFF_" + name.upper()
+    if key in os.environ:
+        return float(os.environ[key])
+    return CORNERS[corner_name()][name]
+
+
+def workdir(bench):
+    if "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "dev" / bench / corner_name()
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def _own_header(folder, corner, cwire):
+    spec = CORNERS[corner]
+    text = (f"* {corner}\n"
+            f".include {KIT}/models/ngspice/7nm_{spec['process']}.pm\n"
+            f".option seed=1\n.temp {spec['temp']}\n.param vdd={spec['vdd']}\n"
+            f".param rscale={spec['rscale']}\n.param cscale={spec['cscale']}\n.param cwire={cwire}\n")
+    path = folder / "header.spice"
+    path.write_text(text)
+    return path
+
+
+def kit_subckt(name):
+    """One cell's subcircuit from the kit's SPICE netlist, with its parasitic sub-blocks."""
+    prefix = (f".subckt pm_{name.lower()}%", f".subckt {name.lower()} ")
+    lines, inside, found = [], False, False
+    with open(KIT_CELLS) as handle:
+        for line in handle:
+            low = line.lower()
+            if not inside and low.startswith(prefix):
+                inside = True
+                found = found or low.startswith(prefix[1])
+            if inside:
+                if line[:1] in "Mm":
+                    line = "N" + re.sub(r"\s[Ww]=\S+", "", line)
+                lines.append(line)
+                if low.startswith(".ends"):
+                    inside = False
+                    if found:
+                        break
+    if not found:
+        raise SimulationError(f"kit cell {name} not found in {KIT_CELLS}")
+    return "".join(lines)
+
+
+def _own_netlist(folder, cells):
+    parts = []
+    for cell in cells:
+        own = ROOT / "circuits" / f"{cell}.sp"
+        parts.append(own.read_text() if own.exists() else kit_subckt(cell))
+    path = folder / "cells.spice"
+    path.write_text("\n".join(parts))
+    return path
+
+
+def prepare(bench, cells, cwire=None):
+    """Run folder, header and netlist paths for a bench over the given cells."""
+    folder = workdir(bench)
+    if "SIGNOFF_HEADER" in os.environ:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    else:
+        header = _own_header(folder, corner_name(), CWIRE if cwire is None else cwire)
+        netlist = _own_netlist(folder, cells)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        (folder / ".spiceinit").write_text(
+            f"set num_threads=1\nset ng_nomodcheck\nosdi {KIT}/models/osdi/bsimcmg.osdi\n")
+    return folder, header, netlist
+
+
+_FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
+                    r"no such command|unable to open|undefined parameter|too (few|many) parameters",
+                    re.I | re.M)
+DONE = "bench_run_complete"
+
+
+def run(folder, name, deck, timeout=None):
+    """Run one deck; its control block must echo DONE after the last analysis.
+
+    Returns the log text. Raises SimulationError on any error line, a missing
+    completion marker or a non-zero exit.
+    """
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(deck)
+    log = Path(folder) / f"{name}.log"
+    with open(log, "w") as handle:
+        proc = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=handle,
+                              stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    bad = _FATAL.search(text)
+    if proc.returncode != 0 or bad or DONE not in text:
+        why = bad.group(0) if bad else f"exit {proc.returncode}, marker {'present' if DONE in text else 'missing'}"
+        raise SimulationError(f"{name}: {why} (log {log})")
+    return text
+
+
+def read_table(path):
+    """Columns written by ngspice wrdata: time, value pairs for each vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.size == 0:
+        raise SimulationError(f"{path} is empty")
+    time = data[:, 0]
+    return time, data[:, 1::2]
+
+
+def measures(text, names):
+    """Values of named .meas results in a log; a missing or failed one raises."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not found:
+            raise SimulationError(f"measure {name} missing or failed")
+        values[name] = float(found[-1])
+    return values
