@@ -156,3 +156,45 @@ def measures(text, names):
             raise SimulationError(f"measure {name} missing or failed")
         values[name] = float(found[-1])
     return values
+
+
+_DEVICE = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", re.I)
+
+
+def merge_parallel(text):
+    """Join devices of one subcircuit that share every terminal, model and length into one
+    device with the summed fin count.
+
+    Only for decks without mismatch (vtmm = 0): repeated instances then carry identical
+    devices, and one device of n fins is the same BSIM-CMG instance as n devices of one fin
+    each. It shortens the closed-loop run several times over.
+    """
+    out, groups, order = [], {}, []
+
+    def flush():
+        for key in order:
+            first, fins = groups[key]
+            out.append(first.replace("nfin=@", f"nfin={fins:g}"))
+        groups.clear()
+        order.clear()
+
+    for line in text.splitlines():
+        body = line.split(" $ ")[0].rstrip()
+        match = _DEVICE.match(body)
+        if match and "delvtrand={vtmm*agauss(0,1,1)}" in body:
+            name, drain, gate, source, bulk, model, rest = match.groups()
+            params = dict(item.split("=", 1) for item in rest.split())
+            fins = float(params.pop("nfin", "1"))
+            params.pop("delvtrand")
+            key = (drain, gate, source, bulk, model, tuple(sorted(params.items())))
+            if key not in groups:
+                shape = " ".join(f"{k}={v}" for k, v in sorted(params.items()))
+                groups[key] = [f"{name} {drain} {gate} {source} {bulk} {model} {shape} nfin=@", 0.0]
+                order.append(key)
+            groups[key][1] += fins
+            continue
+        if body.lower().startswith(".ends"):
+            flush()
+        out.append(line)
+    flush()
+    return "\n".join(out) + "\n"

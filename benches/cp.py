@@ -1,0 +1,164 @@
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from fellowphase import spice  # noqa: E402
+
+CODES = range(16)
+NOMINAL_CODE = 5
+MATCH_CODES = (0, 5, 8, 10, 12, 15)
+VCTRL_LOW, VCTRL_HIGH = 0.20, 0.50
+PRESET_TAPS = (0, 1, 2)
+SETTLE_TOLERANCE = 5e-3
+MISMATCH_SEEDS = range(1, 11)
+MISMATCH_SIGMA = 0.01
+
+
+def driven(name, node, level):
+    """A logic input from a bench source through 300 ohm."""
+    return f"v{name} {name}_src 0 {level}\nR{name} {name}_src {node} 300\n"
+
+
+def deck_for(header, netlist, vdd, body, control, seed=None, vtmm=0.0):
+    # ngspice keeps the first seed option it reads, so a seed must come ahead of the header.
+    seed_line = f".option seed={seed}\n" if seed is not None else ""
+    return f"""charge pump currents and presets
+{seed_line}.include {header}
+.include {netlist}
+.param vtmm={vtmm}
+vdd vdd 0 {{vdd}}
+vref_src vref_src 0 0.25
+Rvref vref_src vref 10k
+Cw_vref vref 0 {{cwire}}
+{body}
+.control
+{control}
+echo {spice.DONE}
+.endc
+.end
+"""
+
+
+def pump_inputs(vdd, code, up, dn, pump_en=1, pre=0, pre_sel=0):
+    bits = [(code >> index) & 1 for index in range(4)]
+    text = ""
+    for index, bit in enumerate(bits):
+        text += driven(f"icp{index}", f"icp{index}", bit * vdd)
+    text += driven("up", "up", up * vdd) + driven("upb", "upb", (1 - up) * vdd)
+    text += driven("dn", "dn", dn * vdd) + driven("dnb", "dnb", (1 - dn) * vdd)
+    text += driven("pump_en", "pump_en", pump_en * vdd) + driven("pre", "pre", pre * vdd)
+    text += driven("pre_sel0", "pre_sel0", (pre_sel & 1) * vdd)
+    text += driven("pre_sel1", "pre_sel1", (pre_sel >> 1) * vdd)
+    return text
+
+
+PUMP = "Xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp\n"
+
+
+def sweep_current(folder, header, netlist, vdd, code, up, dn, pump_en=1):
+    """Current into the pump from the vctrl source across the window (positive = UP)."""
+    tag = f"sweep_c{code}_u{up}_d{dn}_e{pump_en}"
+    body = pump_inputs(vdd, code, up, dn, pump_en) + PUMP + "vhold vctrl 0 0.35\n"
+    control = (f"dc vhold {VCTRL_LOW} {VCTRL_HIGH} 0.01\n"
+               f"wrdata {tag}.txt i(vhold) i(vdd)")
+    spice.run(folder, tag, deck_for(header, netlist, vdd, body, control))
+    sweep, columns = spice.read_table(folder / f"{tag}.txt")
+    if len(sweep) != 31 or abs(sweep[0] - VCTRL_LOW) > 1e-6 or abs(sweep[-1] - VCTRL_HIGH) > 1e-6:
+        raise spice.SimulationError(f"{tag}: incomplete sweep")
+    return sweep, columns[:, 0], -columns[:, 1]
+
+
+def mismatch_draw(folder, header, netlist, vdd, seed):
+    """UP minus DN in percent of their mean at vctrl 0.35 V, one threshold draw."""
+    currents = []
+    for up, dn in ((1, 0), (0, 1)):
+        tag = f"mismatch_seed{seed}_up{up}"
+        body = pump_inputs(vdd, NOMINAL_CODE, up, dn) + PUMP + "vhold vctrl 0 0.35\n"
+        deck = deck_for(header, netlist, vdd, body, f"op\nwrdata {tag}.txt i(vhold)", seed, MISMATCH_SIGMA)
+        spice.run(folder, tag, deck)
+        _, columns = spice.read_table(folder / f"{tag}.txt")
+        currents.append(abs(columns[0, 0]))
+    return (currents[0] - currents[1]) / (0.5 * sum(currents)) * 100
+
+
+def main():
+    vdd = spice.corner_vdd()
+    folder, header, netlist = spice.prepare("cp", ["cp", "lpf"])
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+    icp_ua = {}
+    worst_mismatch = 0.0
+    for code in CODES:
+        sweep, up_current, _ = sweep_current(folder, header, netlist, vdd, code, 1, 0)
+        _, dn_current, _ = sweep_current(folder, header, netlist, vdd, code, 0, 1)
+        up_ua, dn_ua = up_current * 1e6, -dn_current * 1e6
+        middle = np.argmin(np.abs(sweep - 0.35))
+        icp_ua[code] = 0.5 * (up_ua[middle] + dn_ua[middle])
+        if min(up_ua.min(), dn_ua.min()) <= 0:
+            raise spice.SimulationError(f"code {code}: pump current has the wrong sign")
+        mismatch = np.max(np.abs(up_ua - dn_ua) / (0.5 * (up_ua + dn_ua))) * 100
+        print(f"icp_ua_code{code} = {icp_ua[code]:.2f}")
+        if code in MATCH_CODES:
+            spread = (up_ua.max() - up_ua.min()) / icp_ua[code] * 100
+            print(f"updn_mismatch_pct_code{code} = {mismatch:.2f}")
+            print(f"icp_spread_pct_code{code} = {spread:.2f}")
+            worst_mismatch = max(worst_mismatch, mismatch)
+        if code == NOMINAL_CODE:
+            nominal_mismatch = mismatch
+
+    sweep, _, supply = sweep_current(folder, header, netlist, vdd, NOMINAL_CODE, 0, 0)
+    power_uw = supply[np.argmin(np.abs(sweep - 0.35))] * vdd * 1e6
+
+    _, off_up, _ = sweep_current(folder, header, netlist, vdd, 15, 1, 0, pump_en=0)
+    _, off_dn, _ = sweep_current(folder, header, netlist, vdd, 15, 0, 1, pump_en=0)
+    off_na = max(np.abs(off_up).max(), np.abs(off_dn).max()) * 1e9
+
+    presets = {}
+    for tap in PRESET_TAPS:
+        tag = f"preset{tap}"
+        body = (pump_inputs(vdd, 15, 1, 0, 1, 1, tap) + PUMP
+                + "Xlpf vctrl 0 lpf\n")
+        control = f"op\nwrdata {tag}.txt v(vctrl)"
+        spice.run(folder, tag, deck_for(header, netlist, vdd, body, control))
+        _, columns = spice.read_table(folder / f"{tag}.txt")
+        presets[tap] = columns[0, 0]
+
+    tag = "preset_settle"
+    body = (pump_inputs(vdd, 5, 0, 0, 1, 1, 1) + PUMP + "Xlpf vctrl 0 lpf\n"
+            + ".ic v(xlpf.mid)=0 v(vctrl)=0\n.tran 2n 8u 0 2n\n")
+    control = f"run\nwrdata {tag}.txt v(xlpf.mid)"
+    spice.run(folder, tag, deck_for(header, netlist, vdd, body, control))
+    time_axis, columns = spice.read_table(folder / f"{tag}.txt")
+    outside = np.nonzero(np.abs(columns[:, 0] - presets[1]) > SETTLE_TOLERANCE)[0]
+    if len(outside) == 0 or outside[-1] == len(time_axis) - 1:
+        raise spice.SimulationError("preset never settles")
+    settle_ns = time_axis[outside[-1] + 1] * 1e9
+
+    draws = np.array([mismatch_draw(folder, header, netlist, vdd, seed) for seed in MISMATCH_SEEDS])
+    if np.ptp(draws) == 0:
+        raise spice.SimulationError("mismatch draws are identical over seeds")
+
+    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    steps = np.diff([icp_ua[code] for code in CODES])
+    print(f"icp_step_ua_min = {steps.min():.2f}")
+    print(f"updn_mismatch_pct = {nominal_mismatch:.2f}")
+    print(f"updn_mismatch_pct_worst = {worst_mismatch:.2f}")
+    print(f"updn_mismatch_sigma_pct = {draws.std(ddof=1):.2f}")
+    print(f"updn_mismatch_seed_worst_pct = {np.abs(draws).max():.2f}")
+    print(f"off_current_na = {off_na:.3f}")
+    print(f"power_uw_code{NOMINAL_CODE} = {power_uw:.1f}")
+    for tap in PRESET_TAPS:
+        print(f"preset_v_sel{tap} = {presets[tap]:.4f}")
+    print(f"preset_settle_ns = {settle_ns:.0f}")
+    print(f"cpu_s = {cpu_seconds:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"cp bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,194 @@
+"""Closed transistor loop from a preset lock voltage with a 250 ps phase step."""
+import argparse
+import csv
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from fellowphase import measure, spice  # noqa: E402
+
+CELLS = ["pfd", "cp", "lpf", "vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "dutydet",
+         "BUFx12f_ASAP7_75t_R"]
+REF_PERIOD = 4e-9
+RING_TARGET = 6.0e9
+STEP = 250e-12
+TRIM_MID = 32
+RAMP = 0.5e-9
+BIAS_FAST = 15e-9
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def controls(band, icp, pump_on_at, vdd):
+    """Static control levels (and the pump enable step) through a driver resistance."""
+    levels = {"en": 1, "div_sel0": 0, "div_sel1": 1, "pre": 0, "pre_sel0": 0, "pre_sel1": 0,
+              "cmp_clk": 0, "chop": 0}
+    for k, bit in enumerate(bits(band, 3)):
+        levels[f"band{k}"] = bit
+    for k, bit in enumerate(bits(icp, 4)):
+        levels[f"icp{k}"] = bit
+    for k, bit in enumerate(bits(TRIM_MID, 6)):
+        levels[f"trim_i{k}"] = bit
+        levels[f"trim_q{k}"] = bit
+    lines = []
+    for name, bit in levels.items():
+        lines.append(f"vs_{name} s_{name} 0 {vdd * bit}")
+        lines.append(f"rs_{name} s_{name} {name} 1k")
+    if pump_on_at is None:
+        lines.append("vs_pump_en s_pump_en 0 0")
+    else:
+        lines.append(f"vs_pump_en s_pump_en 0 pwl(0 0 {pump_on_at:.6e} 0 {pump_on_at + 20e-12:.6e} {vdd})")
+    lines.append("rs_pump_en s_pump_en pump_en 1k")
+    lines.append(f"vs_bias_fast s_bias_fast 0 pwl(0 {vdd} {BIAS_FAST:.3e} {vdd} {BIAS_FAST + 20e-12:.3e} 0)")
+    lines.append("rs_bias_fast s_bias_fast bias_fast 1k")
+    return "\n".join(lines)
+
+
+PORTS = ("ref en band0 band1 band2 icp0 icp1 icp2 icp3 div_sel0 div_sel1 pre pre_sel0 pre_sel1 "
+         "pump_en bias_fast trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q2 "
+         "trim_q3 trim_q4 trim_q5 cmp_clk chop clk_i clk_q fb pwin dcmp_i dcmp_q vctrl vdd 0")
+
+
+def deck(header, netlist, band, icp, vlock, stop, ref_first=None, pump_on_at=None, hold_vctrl=False,
+         max_step=2e-12):
+    vdd = spice.corner_vdd()
+    if ref_first is None:
+        reference = "vref_src refs 0 0"
+    else:
+        high = REF_PERIOD / 2 - 20e-12
+        reference = f"vref_src refs 0 pulse(0 {vdd} {ref_first - 10e-12:.6e} 20p 20p {high:.6e} {REF_PERIOD:.6e})"
+    hold = f"vhold vhold 0 {vlock}\nrhold vhold vctrl 10" if hold_vctrl else ""
+    return f"""fellowphase closed loop
+.include {header}
+.include {netlist}
+.include {spice.ROOT / 'circuits' / 'fellowphase_core.sp'}
+.param vtmm=0
+.option method=trap rshunt=1e10
+vdd vdd 0 pwl(0 0 {RAMP:.3e} {vdd})
+vload vload 0 pwl(0 0 {RAMP:.3e} {vdd})
+
+* reference through its driver resistance
+{reference}
+rref refs ref 200
+
+* controls
+{controls(band, icp, pump_on_at, vdd)}
+{hold}
+
+xcore {PORTS} fellowphase_core
+
+* output loads
+xloadi 0 vload clk_i yi BUFx12f_ASAP7_75t_R
+xloadq 0 vload clk_q yq BUFx12f_ASAP7_75t_R
+cli clk_i 0 5f
+clq clk_q 0 5f
+cfb fb 0 1f
+cpwin pwin 0 1f
+cdi dcmp_i 0 1f
+cdq dcmp_q 0 1f
+
+.ic v(vctrl)={vlock} v(xcore.xlpf.mid)={vlock} v(xcore.op)={vdd * 0.35} v(xcore.on)=0
+.tran 1p {stop:.6e} 0 {max_step:.3e} uic
+.save v(ref) v(fb) v(clk_i) v(vctrl) v(pwin) i(vdd)
+.control
+run
+wrdata loop_wave.txt v(ref) v(fb) v(clk_i) v(vctrl) v(pwin) i(vdd)
+echo {spice.DONE}
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text):
+    spice.run(folder, name, text)
+    time, columns = spice.read_table(folder / "loop_wave.txt")
+    return time, {key: columns[:, k] for k, key in enumerate(["ref", "fb", "clk_i", "vctrl", "pwin", "idd"])}
+
+
+def i_frequency(time, wave, start, stop):
+    return measure.frequency(time, wave["clk_i"], spice.corner_vdd() / 2, start, stop)
+
+
+def find_lock_voltage(folder, header, netlist, band, icp, guess, kvco_ring, tolerance=1e-3, tries=6):
+    """Secant search on the whole core with vctrl held, to the voltage where the ring is at 6 GHz."""
+    points = []
+    voltage = guess
+    for attempt in range(tries):
+        time, wave = simulate(folder, f"hold{attempt}", deck(header, netlist, band, icp, voltage, 20e-9,
+                                                               hold_vctrl=True))
+        ring = 2 * i_frequency(time, wave, 8e-9, 20e-9)
+        points.append((voltage, ring))
+        if len(points) >= 2 and points[-1][1] != points[-2][1]:
+            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        else:
+            slope = kvco_ring
+        step = (RING_TARGET - ring) / slope
+        voltage += step
+        if abs(step) < tolerance:
+            return voltage, slope, points
+    raise spice.SimulationError(f"lock voltage search did not converge: {points}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--band", type=int, required=True)
+    parser.add_argument("--icp", type=int, required=True)
+    parser.add_argument("--vguess", type=float, default=0.35)
+    parser.add_argument("--kvco", type=float, default=5.5e9)
+    parser.add_argument("--run", type=float, default=1e-6)
+    args = parser.parse_args()
+
+    started = clock.process_time()
+    folder, header, netlist = spice.prepare("loop", CELLS)
+
+    vlock, kvco, points = find_lock_voltage(folder, header, netlist, args.band, args.icp, args.vguess, args.kvco)
+
+    # open loop, to place the reference edges
+    time, wave = simulate(folder, "open", deck(header, netlist, args.band, args.icp, vlock, 30e-9))
+    level = spice.corner_vdd() / 2
+    fb_edges = measure.crossings(time, wave["fb"], level)
+    anchor = fb_edges[fb_edges > 20e-9][0]
+    ref_first = anchor - STEP - 4 * REF_PERIOD
+    pump_on_at = anchor - STEP - 1e-9
+
+    time, wave = simulate(folder, "closed", deck(header, netlist, args.band, args.icp, vlock,
+                                                 pump_on_at + 1e-9 + args.run, ref_first, pump_on_at))
+    ref_edges = measure.crossings(time, wave["ref"], level)
+    fb_edges = measure.crossings(time, wave["fb"], level)
+    ref_edges = ref_edges[ref_edges > pump_on_at]
+    fb_edges = fb_edges[fb_edges > pump_on_at - REF_PERIOD / 2]
+    ref_times, errors = measure.phase_errors(ref_edges, fb_edges)
+    settled = measure.settled_time(ref_times, errors, limit=50e-12, hold_cycles=40, origin=ref_times[0])
+
+    with open(folder / "loop_phase_error.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["t_ref_s", "error_s"])
+        writer.writerows(zip(ref_times, errors))
+
+    # lock window flag after settling, read just before each following reference edge
+    after = ref_times[ref_times >= ref_times[0] + settled]
+    samples = np.interp(after[1:] - 0.3e-9, time, wave["pwin"])
+    pwin_high = int(np.sum(samples > level))
+
+    stop = time[-1]
+    power = measure.average_power_mw(time, wave["idd"], spice.corner_vdd(), stop - 200e-9, stop)
+    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+    print(f"settled_ns = {settled * 1e9:.2f}")
+    print(f"power_mw = {power:.3f}")
+    print(f"vlock_v = {vlock:.4f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
+    print(f"first_error_ps = {errors[0] * 1e12:.1f}")
+    print(f"final_error_ps = {np.mean(errors[-20:]) * 1e12:.2f}")
+    print(f"pwin_high_after_settle = {pwin_high}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,93 @@
+.subckt vi vctrl en bias_fast vrep vtd vbp vbn vref vdd vss
+
+* reference current and vref
+Nrp1 nfix nrb vdd vdd pmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror of the diode side, 20 uA
+Nrp2 nrb nrb vdd vdd pmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ 20 uA at about 0.33 V gate drive
+Nrn1 vref vref vss vss nmos_slvt l=42n nfin=10 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA
+Nrn2 nrb vref nrs vss nmos_slvt l=42n nfin=80 delvtrand={vtmm*agauss(0,1,1)} $ 8 times nrn1, the density step sets a ptat drop on rrb
+Rrb nrs vss {3.5k*rscale}
+Rrx nfix vref {10k*rscale}
+
+* start-up
+Nsp1 nsu vss nsa vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA
+Nsp2 nsa vss vdd vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA
+Nsn1 nsu vref vss vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ trips near 0.17 V on vref
+Nsn2 nrb nsu vss vss nmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ pulls the mirror on while vref is low
+
+* enable and fast-settle inverters
+Nep enb en vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
+Nen enb en vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
+Nfp fastb bias_fast vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
+Nfn fastb bias_fast vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
+
+* fixed current
+Rlp nfix nfg {2meg*rscale}
+Clp nfg vss {2p*cscale}
+Nlp nfix fastb nfg vdd pmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ shorts the filter resistor for bias settle
+Nfx nref nfg nfxs vss nmos_slvt l=42n nfin=560 delvtrand={vtmm*agauss(0,1,1)} $ same density as nrn1, so its gate drop cancels
+Rfx nfxs vss {195*rscale}
+
+* control follower
+Nvi nref vctrl nvis vss nmos_slvt l=21n nfin=96 delvtrand={vtmm*agauss(0,1,1)} $ 0.3 V gate drop at the top of the window
+Rvi nvis vss {450*rscale}
+
+* reference tail, 32 legs
+Nrt0 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 8 legs of the ring tail unit
+Nrt1 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 8 legs of the ring tail unit
+Nrt2 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 8 legs of the ring tail unit
+Nrt3 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 8 legs of the ring tail unit
+
+* current loop amplifier
+Nctp nctg en vref vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ passes the tail bias while enabled
+Nctd nctg enb vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ grounds the tail bias while disabled
+Ncs ncs nctg vss vss nmos_slvt l=42n nfin=40 delvtrand={vtmm*agauss(0,1,1)} $ 4 times nrn1, 80 uA tail
+Nc1 ncm nref ncs vss nmos_slvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2 vbp vtd ncs vss nmos_slvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc3 ncm ncm vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Nc4 vbp ncm vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Nco vbp en vdd vdd pmos_lvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ turns every tail off while disabled
+* the series resistor puts a zero near crossover, without it the damping is 0.66 at ss
+Cbp vbp nzbp {4p*cscale}
+Rzbp nzbp vdd {300*rscale}
+
+* tail start-up
+* the supply ramp lifts vbp through its decap and the amplifier's nmos pair is dead with both inputs near 0 V, so pull vbp down until the reference tail conducts
+Nbup nbs vss nsa vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA
+Nbdn nbs nref vss vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ releases once nref passes about 0.17 V
+Nbkick vbp nbs vss vss nmos_lvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ about 0.2 mA, brings the 4 pF decap down within a few ns
+
+* swing loop amplifier
+Nstp nstg enb nrb vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ passes the tail bias while enabled
+Nstd nstg en vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ lifts the tail bias while disabled
+Nss nss nstg vdd vdd pmos_slvt l=42n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ 4 times nrp2, 80 uA tail
+Ns1 nsm vrep nss vdd pmos_slvt l=21n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom
+Ns2 vbn vref nss vdd pmos_slvt l=21n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom
+Ns3 nsm nsm vss vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Ns4 vbn nsm vss vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Nso vbn enb vss vss nmos_lvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ holds vbn low while disabled
+* same zero for the swing loop
+Cbn vbn nzbn {2p*cscale}
+Rzbn nzbn vss {400*rscale}
+
+* wire load
+Cw_nfix nfix vss {cwire}
+Cw_nbs nbs vss {cwire}
+Cw_nrb nrb vss {cwire}
+Cw_nrs nrs vss {cwire}
+Cw_nsu nsu vss {cwire}
+Cw_nsa nsa vss {cwire}
+Cw_enb enb vss {cwire}
+Cw_fastb fastb vss {cwire}
+Cw_nfg nfg vss {cwire}
+Cw_nfxs nfxs vss {cwire}
+Cw_nvis nvis vss {cwire}
+Cw_nref nref vss {cwire}
+Cw_nctg nctg vss {cwire}
+Cw_ncs ncs vss {cwire}
+Cw_ncm ncm vss {cwire}
+Cw_nstg nstg vss {cwire}
+Cw_nss nss vss {cwire}
+Cw_nsm nsm vss {cwire}
+Cw_nzbp nzbp vss {cwire}
+Cw_nzbn nzbn vss {cwire}
+.ends

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it. They worked concrete
+cases through the plan and reported only faults they could show. A second reading added five cases
+(S1 to S5). The table keeps each failing case, its severity, the fix, and the test or run that covers
+it. "Not built yet" means the test is planned and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - With R2·C1 of 480 ns (690 ns at ss) and about 33 ps of held error per millivolt on C1, a
+       mid-window preset up to 70 mV from the lock voltage needs 1.8 to 2.5 µs to settle.
+     - high
+     - The loop bench finds the corner's lock voltage on the whole core to within 1 mV and starts C1
+       and C3 there. The pump has three preset taps, and the start-up budget allows 3·R2·C1.
+     - ``loop`` bench (row lock_typical, run in CI). Rows lock_corners and the model's cold start
+       are not met or not built yet.
+   * - R2
+     - A chopped one-bit comparator with 14 mV of offset stalls the duty counter about 2 % from 50 %.
+     - high
+     - The duty loop converges once in each chop phase and averages the two codes. The step halves
+       at each reversal, and a time-out ends in duty_fail.
+     - Not built yet: duty bench over 20 seeds, logic cases with a large offset and a saturated trim.
+   * - R3
+     - A count-only lock detector declares lock on a loop that slips by 0.5 %.
+     - high
+     - The PFD gives ``pwin`` each reference cycle. Lock needs 64 in-window cycles and an exact count.
+     - ``loop`` bench counts ``pwin`` after settling. Logic cases for slipping loops are not built yet.
+   * - R4
+     - Three counts cannot choose among eight bands, and band 0 or 7 is chosen without a count.
+     - medium
+     - A confirming count of the chosen band, and one more at the window edge for band 0 or 7.
+     - Not built yet: logic cases at both ends and between bands, model cold start.
+   * - R5
+     - Five trim bits cannot give both ±5 % range at ff and a 0.4 % step at ss.
+     - medium
+     - A 6-bit trim cell.
+     - ``trim`` block bench prints range and step. The duty bench is not built yet.
+   * - R6
+     - A current loop referenced to one leg copies its noise sixteen times into the ring tails,
+       giving 6 to 7 ps of jitter.
+     - high
+     - A 32-leg reference tail, I_fix low-passed below 100 kHz, 2 mW for bias.
+     - Built in ``vi``. The model's noise budget is not built yet.
+   * - R7
+     - Resistor spread breaks band overlap at ss or the range at ff when the currents do not all
+       scale with one resistor.
+     - high
+     - I_fix, I_vi and Icp all come from a voltage across the one resistor kind. Bands of 24 to 53
+       legs with a 30 % span.
+     - ``ring`` bench at every corner (rows iq_range_low, iq_range_high, band_overlap).
+   * - R8
+     - One-sigma I/Q terms were added against a worst-of-20 limit.
+     - high
+     - A 1.2° one-sigma total, repeated input devices in d2c, four instances for every
+       delay-setting device.
+     - Not built yet: iq bench over 20 seeds.
+   * - R9
+     - The trim loop on transistors and a 20 ns ring point break the CI time budget.
+     - high
+     - Short runs for the duty bench, 5 ns ring points, and a timed 20 ns slice before the rest.
+     - CI wall time and the slice rate are recorded in the README.
+   * - R10
+     - Bias loops at 50 MHz and half a reference period of sampling delay push peaking over 2 dB.
+     - medium
+     - Bias loops at 100 MHz or more, C3 of 4 pF, loop gain held within 0.8 to 1.25 of nominal.
+     - Not built yet: the model at every corner (loop_bandwidth, loop_peaking).
+   * - S1
+     - The I_fix low-pass (below 100 kHz) reaches only 15 % of its final gate voltage in the 256 ns
+       bias-settle phase, so every band count reads low and a good part ends in cal_fail.
+     - high
+     - ``bias_fast`` shorts the filter's resistor through a transistor while the sequencer settles
+       the bias.
+     - Switch built in ``vi``. The start-up bench from en and the filter in the model are not built yet.
+   * - S2
+     - A ``pwin`` that samples only ``up`` cannot see an early feedback clock, so lock is declared
+       with about 1 ns of error.
+     - high
+     - A second flip-flop samples ``dn`` delayed by the window on the undelayed reference edge, and
+       ``pwin`` is the OR of both.
+     - ``pfd`` block bench with feedback leading and lagging.
+   * - S3
+     - The I/Q bench starts at d2c with a balanced drive, so ring and trim-cell mismatch, about
+       1.5° one sigma, is left out.
+     - high
+     - The iq bench is driven from the ring with its mismatch on, includes the trim cells at mid code,
+       and measures at clk_i and clk_q.
+     - Not built yet: iq bench.
+   * - S4
+     - The feedback divider has no reset, and a Johnson counter powered up in an unused state runs at
+       the wrong ratio.
+     - high
+     - ``divn`` is held in reset while ``en`` is low and returns from every unused state to the count.
+     - ``divn`` block bench from unused states at all three ratios.
+   * - S5
+     - A band chosen just below the target can lock near 0.47 V at 125 °C and then need 0.55 V at
+       -40 °C, leaving the pump 0.115 V of headroom.
+     - medium
+     - The band search chooses the band whose mid-tap frequency is nearest the target, and the drift
+       of vctrl over temperature gets a budget.
+     - Not built yet: band search and a bench of a band chosen at one temperature extreme run at
+       the other.
