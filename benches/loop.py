@@ -1,5 +1,4 @@
 """Closed transistor loop from a preset lock voltage with a 250 ps phase step."""
-import argparse
 import csv
 import resource
 import sys
@@ -11,6 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fellowphase import measure, spice  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ring  # noqa: E402
+
 CELLS = ["pfd", "cp", "lpf", "vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "dutydet",
          "BUFx12f_ASAP7_75t_R"]
 REF_PERIOD = 4e-9
@@ -18,6 +20,10 @@ RING_TARGET = 6.0e9
 STEP = 250e-12
 TRIM_MID = 32
 RAMP = 0.5e-9
+OPEN_RUN = 30e-9
+RUN = 1e-6
+LOCK_TOLERANCE = 2e-3
+NOMINAL_KVCO = 5.5e9
 BIAS_FAST = 15e-9
 
 
@@ -115,74 +121,71 @@ def i_frequency(time, wave, start, stop):
     return measure.frequency(time, wave["clk_i"], spice.corner_vdd() / 2, start, stop)
 
 
-def find_lock_voltage(folder, header, netlist, band, icp, guess, kvco_ring, tolerance=1e-3, tries=6):
-    """Secant search on the whole core with vctrl held, to the voltage where the ring is at 6 GHz."""
-    points = []
-    voltage = guess
+def pump_code(kvco):
+    """Pump code that holds Icp times Kvco at its nominal value (code 5 is 7 units at 5.5 GHz/V)."""
+    units = 7 * NOMINAL_KVCO / kvco
+    return int(min(15, max(0, round(units) - 2)))
+
+
+def open_loop(folder, header, netlist, band, icp, vlock, kvco, tries=4):
+    """Open-loop runs from the preset, correcting vlock until the ring is within 2 mV of 6 GHz."""
+    level = spice.corner_vdd() / 2
     for attempt in range(tries):
-        time, wave = simulate(folder, f"hold{attempt}", deck(header, netlist, band, icp, voltage, 20e-9,
-                                                               hold_vctrl=True))
-        ring = 2 * i_frequency(time, wave, 8e-9, 20e-9)
-        points.append((voltage, ring))
-        if len(points) >= 2 and points[-1][1] != points[-2][1]:
-            slope = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
-        else:
-            slope = kvco_ring
-        step = (RING_TARGET - ring) / slope
-        voltage += step
-        if abs(step) < tolerance:
-            return voltage, slope, points
-    raise spice.SimulationError(f"lock voltage search did not converge: {points}")
+        time, wave = simulate(folder, f"open{attempt}", deck(header, netlist, band, icp, vlock, OPEN_RUN))
+        ring = 2 * measure.frequency(time, wave["clk_i"], level, OPEN_RUN / 2, OPEN_RUN)
+        error = (ring - RING_TARGET) / kvco
+        if abs(error) <= LOCK_TOLERANCE:
+            return vlock, error, time, wave
+        vlock -= error
+    raise spice.SimulationError(f"open-loop ring stays {error * 1e3:.1f} mV from 6 GHz after {tries} runs")
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--band", type=int, required=True)
-    parser.add_argument("--icp", type=int, required=True)
-    parser.add_argument("--vguess", type=float, default=0.35)
-    parser.add_argument("--kvco", type=float, default=5.5e9)
-    parser.add_argument("--run", type=float, default=1e-6)
-    args = parser.parse_args()
-
     started = clock.process_time()
+    tuning = ring.characterize()
+    band, kvco = tuning["band6g"], tuning["kvco"] * 1e9
+    icp = pump_code(kvco)
+
     folder, header, netlist = spice.prepare("loop", CELLS)
+    merged = folder / "cells_merged.spice"
+    merged.write_text(spice.merge_parallel(netlist.read_text()))
 
-    vlock, kvco, points = find_lock_voltage(folder, header, netlist, args.band, args.icp, args.vguess, args.kvco)
-
-    # open loop, to place the reference edges
-    time, wave = simulate(folder, "open", deck(header, netlist, args.band, args.icp, vlock, 30e-9))
+    vlock, preset_error, time, wave = open_loop(folder, header, merged, band, icp, tuning["vlock"], kvco)
     level = spice.corner_vdd() / 2
     fb_edges = measure.crossings(time, wave["fb"], level)
-    anchor = fb_edges[fb_edges > 20e-9][0]
+    anchor = fb_edges[fb_edges > OPEN_RUN - 2 * REF_PERIOD][0]
     ref_first = anchor - STEP - 4 * REF_PERIOD
     pump_on_at = anchor - STEP - 1e-9
 
-    time, wave = simulate(folder, "closed", deck(header, netlist, args.band, args.icp, vlock,
-                                                 pump_on_at + 1e-9 + args.run, ref_first, pump_on_at))
+    stop = pump_on_at + 1e-9 + RUN
+    time, wave = simulate(folder, "closed", deck(header, merged, band, icp, vlock, stop, ref_first, pump_on_at))
     ref_edges = measure.crossings(time, wave["ref"], level)
     fb_edges = measure.crossings(time, wave["fb"], level)
     ref_edges = ref_edges[ref_edges > pump_on_at]
     fb_edges = fb_edges[fb_edges > pump_on_at - REF_PERIOD / 2]
     ref_times, errors = measure.phase_errors(ref_edges, fb_edges)
-    settled = measure.settled_time(ref_times, errors, limit=50e-12, hold_cycles=40, origin=ref_times[0])
 
     with open(folder / "loop_phase_error.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["t_ref_s", "error_s"])
         writer.writerows(zip(ref_times, errors))
 
+    settled = measure.settled_time(ref_times, errors, limit=50e-12, hold_cycles=40, origin=ref_times[0])
+
     # lock window flag after settling, read just before each following reference edge
     after = ref_times[ref_times >= ref_times[0] + settled]
     samples = np.interp(after[1:] - 0.3e-9, time, wave["pwin"])
     pwin_high = int(np.sum(samples > level))
 
-    stop = time[-1]
-    power = measure.average_power_mw(time, wave["idd"], spice.corner_vdd(), stop - 200e-9, stop)
+    power = measure.average_power_mw(time, wave["idd"], spice.corner_vdd(), time[-1] - 200e-9, time[-1])
     cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
     print(f"settled_ns = {settled * 1e9:.2f}")
     print(f"power_mw = {power:.3f}")
+    print(f"band = {band}")
+    print(f"icp_code = {icp}")
     print(f"vlock_v = {vlock:.4f}")
+    print(f"preset_error_mv = {preset_error * 1e3:.2f}")
     print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
     print(f"first_error_ps = {errors[0] * 1e12:.1f}")
     print(f"final_error_ps = {np.mean(errors[-20:]) * 1e12:.2f}")

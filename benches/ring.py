@@ -141,7 +141,8 @@ def lock_voltage(volts, ghz, target):
     return float(np.interp(target, ghz, volts))
 
 
-def main():
+def characterize():
+    """Tuning curves of every band, and the band and lock voltage for the 6 GHz ring."""
     runner = Runner()
     sweep = {}
     rows = []
@@ -195,14 +196,21 @@ def main():
         for row in rows:
             writer.writerow([row[0], f"{row[1]:.4f}", f"{row[2]:.4f}", f"{row[3]:.3f}", f"{row[4]:.3f}"])
 
+    return dict(runner=runner, sweep=sweep, overlaps=overlaps, band6g=band6g, vlock=vlock, kvco=kvco,
+                ring_mw=ring_mw, bias_mw=bias_mw)
+
+
+def main():
+    result = characterize()
+    sweep, runner = result["sweep"], result["runner"]
     print(f"iq_min_ghz = {sweep[0][0] / 2:.4f}")
     print(f"iq_max_ghz = {sweep[7][-1] / 2:.4f}")
-    print(f"overlap_pct = {min(overlaps):.2f}")
-    print(f"kvco_ghz_per_v = {kvco:.3f}")
-    print(f"band6g = {band6g}")
-    print(f"vlock6g_v = {vlock:.4f}")
-    print(f"ring_power_mw = {ring_mw:.3f}")
-    print(f"bias_power_mw = {bias_mw:.3f}")
+    print(f"overlap_pct = {min(result['overlaps']):.2f}")
+    print(f"kvco_ghz_per_v = {result['kvco']:.3f}")
+    print(f"band6g = {result['band6g']}")
+    print(f"vlock6g_v = {result['vlock']:.4f}")
+    print(f"ring_power_mw = {result['ring_mw']:.3f}")
+    print(f"bias_power_mw = {result['bias_mw']:.3f}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     print(f"{runner.count} runs, {runner.simulated_ns:.1f} ns simulated, cpu {cpu:.1f} s, "

@@ -1,0 +1,84 @@
+# FELLOWPHASE
+
+FELLOWPHASE is a quadrature core-clock generator for a many-core accelerator. An integer-N charge-pump PLL on the ASAP7 predictive FinFET PDK at 0.7 V ±5 % (-40 to 125 °C) takes a 250 MHz reference and delivers I and Q clocks at 2.0, 2.5 or 3.0 GHz, with 50 % duty, to a two-phase datapath. The oscillator is a three-stage differential ring of PMOS source-coupled pairs with symmetric loads, biased by a replica so that its swing and current hold against supply steps. It runs at twice the output frequency, and a master-slave divider by two gives I and Q.
+
+```
+ ref ─►┌─────┐ up/dn ┌──────────┐ vctrl ┌──────────────┐ vbp,vbn ┌─────────────┐ ck,ckb ┌─────┐ i,q ┌───────────┐
+       │ PFD ├──────►│ pump+UGA ├──┬───►│ V-I + replica├────────►│ ring 3 x dif├──►D2C─►│ ÷2  ├────►│ trim+buf  ├──► clk_i, clk_q
+ fb ──►└──┬──┘       └────▲─────┘  │    └──────▲───────┘         └─────────────┘        │ I/Q │     └─────┬─────┘
+  ▲       │ pwin     icp  │      R2,C1,C3      │ band                                   └──┬──┘           │
+  │       ▼               │                    │                                           │ i            ▼
+  └──────────────────── ÷8/10/12 ◄──────────────────────────────────────────────────────────┘      RC average + chopped comparator
+```
+
+| Mode | Ring | I and Q | Feedback divider | Total ratio |
+|---|---|---|---|---|
+| 0 | 4.0 GHz | 2.0 GHz | 8 | 16 |
+| 1 | 5.0 GHz | 2.5 GHz | 10 | 20 |
+| 2 | 6.0 GHz | 3.0 GHz | 12 | 24 |
+
+The design is pre-layout. Every figure below comes from the schematic (first-cut transistor netlists under `circuits/`, ideal R and C scaled by the corner, 0.15 fF on every local net, no mismatch unless stated) or from the behavioural model, as each row says. No analog block is drawn.
+
+## Results
+
+Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, R and C +20 %) and ff (0.735 V, -40 °C, R and C -20 %).
+
+RESULTS_TABLE
+
+The closed transistor loop has not locked yet. See Status.
+
+## Use
+
+Two commands set up and run everything on a fresh machine, from the project's root:
+
+| Command | What it does |
+|---|---|
+| `make loop` | builds the Python environment and the model, then runs the closed transistor loop at the typical corner (`benches/loop.py`) |
+| `make test` | builds the Python environment and runs the measurement and model tests (pytest) |
+
+`make signoff` runs the whole sign-off. `make ring CORNER=ss` runs one bench at one corner, and every bench under `benches/` runs the same way with `SIGNOFF_CORNER` set.
+
+The project needs these tools on the machine, which `.ci/run` checks for: ngspice 45 with OSDI and XSPICE, OpenVAF, the ASAP7 PDK under `$PDK_ROOT/asap7`, and `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit per block, and `fellowphase_core.sp`, which wires them |
+| `benches/` | block and loop benches (Python that writes and runs plain ngspice decks) |
+| `fellowphase/` | deck assembly and ngspice runs (`spice.py`), waveform measurements (`measure.py`) |
+| `model/` | behavioural loop: Verilog-A quadrature oscillator, XSPICE divider and PFD |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | block descriptions, the design review, design-failure notes, plots |
+| `tests/` | pytest cases for the measurement code and the model driver |
+
+## Ports of the core
+
+| Port | Dir | Function |
+|---|---|---|
+| vdd, vss | supply | 0.7 V ±5 % |
+| ref | in | 250 MHz reference |
+| en | in | enables bias and ring, and releases the feedback divider from reset |
+| bias_fast | in | shorts the I_fix filter's resistor while the bias settles after en |
+| band[2:0] | in | ring band (tail legs 24, 27, 30, 34, 38, 42, 47, 53) |
+| icp[3:0] | in | pump current code, (code + 2) units of vref over the pump resistor |
+| div_sel[1:0] | in | 0: ÷8, 1: ÷10, 2 or 3: ÷12 |
+| pre, pre_sel[1:0] | in | pre holds vctrl at 0.20, 0.35 or 0.50 V (ratios of vdd) and turns the pump off |
+| pump_en | in | pump enable |
+| trim_i[5:0], trim_q[5:0] | in | duty trim codes, higher code gives higher duty |
+| cmp_clk, chop | in | duty comparator clock and chopping phase |
+| clk_i, clk_q | out | I and Q clocks, each drives a BUFx12f_ASAP7_75t_R input plus 5 fF |
+| fb | out | feedback clock |
+| pwin | out | high when the last reference edge's phase error was outside about ±150 ps |
+| dcmp_i, dcmp_q | out | duty comparator decisions (high when the output's duty is above 50 %) |
+| vctrl | out | control voltage, for observation |
+
+## Status
+
+STATUS_TEXT
+
+## Simulation notes
+
+The benches run ngspice with one thread and fixed seeds. Mismatch is `delvtrand` on every device, drawn from a Gaussian of `vtmm` (10 mV in the mismatch runs, 0 elsewhere). In runs without mismatch, `benches/loop.py` joins devices that share every terminal, model and length into one device with the summed fin count before it simulates. This is exact when `vtmm` is 0, and it cuts the core from about 1,080 to about 720 device evaluations a step.
+
+The ngspice header written by `fellowphase/spice.py` for runs outside the sign-off tool, and the one that tool writes, both set `.option seed`. ngspice keeps the first seed it reads, so a bench that loops over seeds puts its own seed line above the header's include.
