@@ -20,11 +20,11 @@ RING_TARGET = 6.0e9
 STEP = 250e-12
 TRIM_MID = 32
 RAMP = 0.5e-9
-OPEN_RUN = 30e-9
+OPEN_RUN = 40e-9
 RUN = 1e-6
 LOCK_TOLERANCE = 2e-3
 NOMINAL_KVCO = 5.5e9
-BIAS_FAST = 15e-9
+BIAS_FAST = 20e-9
 
 
 def bits(value, width):
@@ -51,7 +51,7 @@ def controls(band, icp, pump_on_at, vdd):
     else:
         lines.append(f"vs_pump_en s_pump_en 0 pwl(0 0 {pump_on_at:.6e} 0 {pump_on_at + 20e-12:.6e} {vdd})")
     lines.append("rs_pump_en s_pump_en pump_en 1k")
-    lines.append(f"vs_bias_fast s_bias_fast 0 pwl(0 {vdd} {BIAS_FAST:.3e} {vdd} {BIAS_FAST + 20e-12:.3e} 0)")
+    lines.append(f"vs_bias_fast s_bias_fast 0 pwl(0 {vdd} {BIAS_FAST:.6e} {vdd} {BIAS_FAST + 20e-12:.6e} 0)")
     lines.append("rs_bias_fast s_bias_fast bias_fast 1k")
     return "\n".join(lines)
 
@@ -99,7 +99,7 @@ cpwin pwin 0 1f
 cdi dcmp_i 0 1f
 cdq dcmp_q 0 1f
 
-.ic v(vctrl)={vlock} v(xcore.xlpf.mid)={vlock} v(xcore.op)={vdd * 0.35} v(xcore.on)=0
+.ic v(vctrl)={vlock} v(xcore.xlpf.mid)={vlock}
 .tran 1p {stop:.6e} 0 {max_step:.3e} uic
 .save v(ref) v(fb) v(clk_i) v(vctrl) v(pwin) i(vdd)
 .control
@@ -132,7 +132,7 @@ def open_loop(folder, header, netlist, band, icp, vlock, kvco, tries=4):
     level = spice.corner_vdd() / 2
     for attempt in range(tries):
         time, wave = simulate(folder, f"open{attempt}", deck(header, netlist, band, icp, vlock, OPEN_RUN))
-        ring = 2 * measure.frequency(time, wave["clk_i"], level, OPEN_RUN / 2, OPEN_RUN)
+        ring = 2 * measure.frequency(time, wave["clk_i"], level, OPEN_RUN - 15e-9, OPEN_RUN)
         error = (ring - RING_TARGET) / kvco
         if abs(error) <= LOCK_TOLERANCE:
             return vlock, error, time, wave

@@ -11,8 +11,8 @@ Rrx nfix vref {10k*rscale}
 * start-up
 Nsp1 nsu vss nsa vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA
 Nsp2 nsa vss vdd vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA
-Nsn1 nsu vref vss vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ trips near 0.17 V on vref
-Nsn2 nrb nsu vss vss nmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ pulls the mirror on while vref is low
+Nsn1 nsu vref vss vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ trips at 0.13 to 0.20 V on vref, so it releases fully at -40 C
+Nsn2 nrb nsu vss vss nmos_rvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ pulls the mirror on while vref is low, rvt so it is off once released
 
 * enable and fast-settle inverters
 Nep enb en vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
@@ -23,9 +23,21 @@ Nfn fastb bias_fast vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)}
 * fixed current
 Rlp nfix nfg {2meg*rscale}
 Clp nfg vss {2p*cscale}
-Nlp nfix fastb nfg vdd pmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ shorts the filter resistor for bias settle
 Nfx nref nfg nfxs vss nmos_slvt l=42n nfin=560 delvtrand={vtmm*agauss(0,1,1)} $ same density as nrn1, so its gate drop cancels
 Rfx nfxs vss {195*rscale}
+
+* filter precharge
+* clp charges from a 32 times copy of the nfix divider, because loading nfix itself pulls vref down and stalls the ring until the filter is charged
+Nqgn nqg bias_fast nrb vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ passes the mirror gate during bias settle
+Nqgp nqg fastb nrb vdd pmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ passes the mirror gate during bias settle
+Nqu nqg bias_fast vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ turns the copy off afterwards
+Nqp nqf nqg vdd vdd pmos_slvt l=42n nfin=256 delvtrand={vtmm*agauss(0,1,1)} $ 32 times nrp1
+Rqx nqf nqr {312.5*rscale}
+Nqn nqr nqr vss vss nmos_slvt l=42n nfin=320 delvtrand={vtmm*agauss(0,1,1)} $ 32 times nrn1, so nqf tracks nfix
+Nqt1 nqf fastb nqm vdd pmos_slvt l=21n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ drives the filter node during bias settle
+Nqt2 nqm fastb nfg vdd pmos_slvt l=21n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ drives the filter node during bias settle
+* the switch middle is tied to nfix afterwards, so the off switch on nfg has no voltage across it and does not leak at 125 C
+Nqh nqm bias_fast nfix vdd pmos_slvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ holds the switch middle at nfix
 
 * control follower
 Nvi nref vctrl nvis vss nmos_slvt l=21n nfin=96 delvtrand={vtmm*agauss(0,1,1)} $ 0.3 V gate drop at the top of the window
@@ -52,9 +64,10 @@ Rzbp nzbp vdd {300*rscale}
 
 * tail start-up
 * the supply ramp lifts vbp through its decap and the amplifier's nmos pair is dead with both inputs near 0 V, so pull vbp down until the reference tail conducts
-Nbup nbs vss nsa vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA
-Nbdn nbs nref vss vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ releases once nref passes about 0.17 V
-Nbkick vbp nbs vss vss nmos_lvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ about 0.2 mA, brings the 4 pF decap down within a few ns
+Nbu1 nbt vss vdd vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA
+Nbu2 nbs vss nbt vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA
+Nbdn nbs nref vss vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ trips at 0.13 to 0.20 V on nref, well below its 0.25 V level
+Nbkick vbp nbs vss vss nmos_rvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ about 0.5 mA, rvt so the released detector leaves it fully off
 
 * swing loop amplifier
 Nstp nstg enb nrb vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ passes the tail bias while enabled
@@ -72,6 +85,7 @@ Rzbn nzbn vss {400*rscale}
 * wire load
 Cw_nfix nfix vss {cwire}
 Cw_nbs nbs vss {cwire}
+Cw_nbt nbt vss {cwire}
 Cw_nrb nrb vss {cwire}
 Cw_nrs nrs vss {cwire}
 Cw_nsu nsu vss {cwire}
@@ -79,6 +93,10 @@ Cw_nsa nsa vss {cwire}
 Cw_enb enb vss {cwire}
 Cw_fastb fastb vss {cwire}
 Cw_nfg nfg vss {cwire}
+Cw_nqg nqg vss {cwire}
+Cw_nqf nqf vss {cwire}
+Cw_nqr nqr vss {cwire}
+Cw_nqm nqm vss {cwire}
 Cw_nfxs nfxs vss {cwire}
 Cw_nvis nvis vss {cwire}
 Cw_nref nref vss {cwire}

@@ -77,9 +77,12 @@ it. "Not built yet" means the test is planned and stands in ``signoff/pending``.
      - The I_fix low-pass (below 100 kHz) reaches only 15 % of its final gate voltage in the 256 ns
        bias-settle phase, so every band count reads low and a good part ends in cal_fail.
      - high
-     - ``bias_fast`` shorts the filter's resistor through a transistor while the sequencer settles
-       the bias.
-     - Switch built in ``vi``. The start-up bench from en and the filter in the model are not built yet.
+     - While ``bias_fast`` is high, a 32-times copy of the filter's source charges the filter
+       capacitor through transistor switches, and is off afterwards. A plain switch across the
+       filter's resistor was tried first and pulled vref down to 0.20 V, because the capacitor then
+       took most of the reference current.
+     - ``startup`` bench: the whole core from a supply ramp (rows startup_bias, startup_filter,
+       startup_ring). The filter in the model is not built yet.
    * - S2
      - A ``pwin`` that samples only ``up`` cannot see an early feedback clock, so lock is declared
        with about 1 ns of error.

@@ -75,7 +75,15 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 ## Status
 
-STATUS_TEXT
+Every analog block exists as a first cut and passes its own bench at tt, ss and ff, except where a row in `signoff/pending` says otherwise. The whole core (`circuits/fellowphase_core.sp`) starts from a supply ramp with its ring running at all three corners (`startup` bench). The closed transistor loop is wired and its bench (`benches/loop.py`) finds the band and lock voltage, presets C1 and C3, and applies the 250 ps step, but the 1 µs run costs about three CPU hours, longer than the bench's bound, so the lock rows are not met yet. The model, the logic, its flow, the supply, pfd_cp, duty and iq benches, the doubled-wire study and the four faults are not built yet. `signoff/pending` lists each of them.
+
+The behavioural loop in `model/` (unfitted, mode 2, Kvco 5.5 GHz/V, Icp 33 µA) settles a 250 ps step to within 50 ps in 65 ns (`python3 model/run.py`, model), which the plot below shows.
+
+![Lock transient, model](doc/plots/lock_transient_model.png)
+
+![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
+
+The plots are written by `doc/plots/make_plots.py` (`make plots`) from the ring bench's sweep and the model run.
 
 ## Simulation notes
 
