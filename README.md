@@ -23,7 +23,38 @@ The design is pre-layout. Every figure below comes from the schematic (first-cut
 
 Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, R and C +20 %) and ff (0.735 V, -40 °C, R and C -20 %).
 
-RESULTS_TABLE
+All figures in this table come from the schematic, from one `signoff run signoff/fellowphase.toml` on a fresh clone at commit bb76c7b (the run that `.ci/run` makes). Rows marked as not met are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff | Bench | Status |
+|---|---|---|---|---|---|---|
+| lowest I/Q frequency (iq_range_low) | ≤ 2.0 GHz | 1.418 | 1.286 | 2.406 | ring | not met at ff |
+| highest I/Q frequency (iq_range_high) | ≥ 3.0 GHz | 4.648 | 3.460 | 6.032 | ring | met |
+| least band overlap (band_overlap) | ≥ 10 % | 14.24 | 10.79 | 15.35 | ring | met |
+| PFD reset pulse | 40 to 80 ps | 56.0 to 57.4 | 74.7 to 77.3 | 44.0 to 45.0 | pfd | met |
+| wrong pwin decisions, feedback leading and lagging | 0 | 0 | 0 | 0 | pfd | met |
+| pump UP/DN mismatch, worst code and vctrl | ≤ 5 % | 1.07 | 11.08 | 0.50 | cp | not met at ss |
+| divider ratio errors from unused states | 0 | 0 | 0 | 0 | divn | met |
+| divider maximum clock (lower bound) | ≥ 4.6 GHz | 12 | 12 | 12 | divn | met |
+| trim range | ≥ 5 % | 6.32 | 7.35 | 5.82 | trim | met |
+| trim largest step | ≤ 0.35 % | 0.207 | 0.270 | 0.206 | trim | met |
+| d2c input offset, one sigma of 10 seeds | ≤ 5 mV | 3.46 | 4.57 | 3.15 | d2c | met |
+| current loop bandwidth / damping | ≥ 100 MHz / ≥ 0.7 | 225 / 0.82 | 147 / 0.73 | 1096 / 0.91 | vi_step | met |
+| swing loop bandwidth / damping | ≥ 100 MHz / ≥ 0.7 | 199 / 0.82 | 143 / 0.73 | 359 / 0.89 | vi_step | met |
+| bias settled from a supply ramp | ≤ 256 ns | 14.4 | 25.1 | 9.8 | startup | met |
+| ring running from a supply ramp | ≤ 256 ns | 15.3 | 24.3 | 10.7 | startup | met |
+| closed loop settled after a 250 ps step (lock_typical) | ≤ 700 ns | no value | no value | no value | loop | not met |
+
+The same run gave these figures at the 6 GHz ring point (ring bench, schematic):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band for 6 GHz | 3 | 6 | 0 |
+| lock voltage | 0.3946 V | 0.3894 V | 0.3689 V |
+| Kvco at the ring | 6.15 GHz/V | 4.05 GHz/V | 7.50 GHz/V |
+| ring power | 3.35 mW | 3.76 mW | 2.73 mW |
+| bias and replica power | 1.11 mW | 0.91 mW | 1.29 mW |
+
+CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 2,423 s of wall time and about 196 CPU minutes, of which the loop bench, stopped at its 40-minute bound at each corner, took 120. The rows of the model, the logic, its flow and the supply, pfd_cp, duty and iq benches are not built yet.
 
 The closed transistor loop has not locked yet. See Status.
 
@@ -75,7 +106,7 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 ## Status
 
-Every analog block exists as a first cut and passes its own bench at tt, ss and ff, except where a row in `signoff/pending` says otherwise. The whole core (`circuits/fellowphase_core.sp`) starts from a supply ramp with its ring running at all three corners (`startup` bench). The closed transistor loop is wired and its bench (`benches/loop.py`) finds the band and lock voltage, presets C1 and C3, and applies the 250 ps step, but the 1 µs run costs about three CPU hours, longer than the bench's bound, so the lock rows are not met yet. The model, the logic, its flow, the supply, pfd_cp, duty and iq benches, the doubled-wire study and the four faults are not built yet. `signoff/pending` lists each of them.
+Every analog block exists as a first cut with its own bench, and the rows in the table above were run at tt, ss and ff. The whole core (`circuits/fellowphase_core.sp`) starts from a supply ramp with its ring running at all three corners (`startup` bench). The closed transistor loop is wired and its bench (`benches/loop.py`) finds the band and lock voltage, presets C1 and C3, and applies the 250 ps step, but the 1 µs run costs about three CPU hours, longer than the bench's bound, so the lock rows are not met yet. At ss the open-loop run of that bench also found clk_i silent after power-up, which is traced to the trim cell's start-up (doc/notes/trim-cold-start-ss.md). The model, the logic, its flow, the supply, pfd_cp, duty and iq benches, the doubled-wire study and the four faults are not built yet. `signoff/pending` lists each of them.
 
 The behavioural loop in `model/` (unfitted, mode 2, Kvco 5.5 GHz/V, Icp 33 µA) settles a 250 ps step to within 50 ps in 65 ns (`python3 model/run.py`, model), which the plot below shows.
 
@@ -83,7 +114,7 @@ The behavioural loop in `model/` (unfitted, mode 2, Kvco 5.5 GHz/V, Icp 33 µA) 
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
-The plots are written by `doc/plots/make_plots.py` (`make plots`) from the ring bench's sweep and the model run.
+Both plots are generated files, written by `doc/plots/make_plots.py` (`make plots`). The tuning curves come from the ring bench's sweep at tt in the run of the results table (schematic), and the lock transient from `model/run.py` with its default parameters (model).
 
 ## Simulation notes
 
