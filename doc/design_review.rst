@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it. They worked concrete
-cases through the plan and reported only faults they could show. A second reading added five cases
+Before design work the plan was checked against concrete cases (headroom, range, stability and
+start-up at the worst corner, the logic's sequences, the run time of the longest simulation), and only
+faults that a case could show were kept (R1 to R10). A second reading of the plan added five cases
 (S1 to S5). The table keeps each failing case, its severity, the fix, and the test or run that covers
 it. "Not built yet" means the test is planned and stands in ``signoff/pending``.
 
