@@ -106,7 +106,7 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 ## Status
 
-Every analog block exists as a first cut with its own bench, and the rows in the table above were run at tt, ss and ff. The whole core (`circuits/fellowphase_core.sp`) starts from a supply ramp with its ring running at all three corners (`startup` bench). The closed transistor loop is wired and its bench (`benches/loop.py`) finds the band and lock voltage, presets C1 and C3, and applies the 250 ps step, but the 1 µs run costs about three CPU hours, longer than the bench's bound, so the lock rows are not met yet. At ss the open-loop run of that bench also found clk_i silent after power-up, which is traced to the trim cell's start-up (design note "Trim cell silent after power-up at ss"). The model, the logic, its flow, the supply, pfd_cp, duty and iq benches, the doubled-wire study and the four faults are not built yet. `signoff/pending` lists each of them.
+Every analog block exists as a first cut with its own bench, and the rows in the table above were run at tt, ss and ff. The whole core (`circuits/fellowphase_core.sp`) starts from a supply ramp with its ring running at all three corners (`startup` bench). The closed transistor loop is wired and its bench (`benches/loop.py`) finds the band and lock voltage, presets C1 and C3, and applies the 250 ps step, but the 1 µs run costs about three CPU hours, longer than the bench's bound, so the lock rows are not met yet. A 300 ns closed run at tt with the bench's deck (schematic, 12.6 CPU s per ns) corrected in the right direction and frequency-locked at 5.0 mW, but the pump's enable edge pulled vctrl down by 60 mV, one cycle slipped, and the error was still 220 ps at 331 ns (design note "Pump enable dumps charge onto vctrl"). At ss the open-loop run of that bench also found clk_i silent after power-up, which is traced to the trim cell's start-up (design note "Trim cell silent after power-up at ss"). The model, the logic, its flow, the supply, pfd_cp, duty and iq benches, the doubled-wire study and the four faults are not built yet. `signoff/pending` lists each of them.
 
 The behavioural loop in `model/` (unfitted, mode 2, Kvco 5.5 GHz/V, Icp 33 µA) settles a 250 ps step to within 50 ps in 65 ns (`python3 model/run.py`, model), which the plot below shows.
 
