@@ -129,10 +129,9 @@ def pump_code(kvco):
 
 def open_loop(folder, header, netlist, band, icp, vlock, kvco, tries=4):
     """Open-loop runs from the preset, correcting vlock until the ring is within 2 mV of 6 GHz."""
-    level = spice.corner_vdd() / 2
     for attempt in range(tries):
         time, wave = simulate(folder, f"open{attempt}", deck(header, netlist, band, icp, vlock, OPEN_RUN))
-        ring = 2 * measure.frequency(time, wave["clk_i"], level, OPEN_RUN - 15e-9, OPEN_RUN)
+        ring = 2 * i_frequency(time, wave, OPEN_RUN - 15e-9, OPEN_RUN)
         error = (ring - RING_TARGET) / kvco
         if abs(error) <= LOCK_TOLERANCE:
             return vlock, error, time, wave
@@ -147,8 +146,7 @@ def main():
     icp = pump_code(kvco)
 
     folder, header, netlist = spice.prepare("loop", CELLS)
-    merged = folder / "cells_merged.spice"
-    merged.write_text(spice.merge_parallel(netlist.read_text()))
+    merged = spice.merged_netlist(folder, netlist)
 
     vlock, preset_error, time, wave = open_loop(folder, header, merged, band, icp, tuning["vlock"], kvco)
     level = spice.corner_vdd() / 2

@@ -11,7 +11,7 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES.parent))
 sys.path.insert(0, str(BENCHES))
 import loop  # noqa: E402
-from fellowphase import spice  # noqa: E402
+from fellowphase import measure, spice  # noqa: E402
 
 # 6 GHz band and control voltage of each corner, from the ring bench
 MODE2_POINT = {"tt": (3, 0.394), "ss": (6, 0.390), "ff": (0, 0.362)}
@@ -34,8 +34,7 @@ NODES = {
 
 
 def build(folder, header, netlist, band, vctrl, stop):
-    merged = folder / "cells_merged.spice"
-    merged.write_text(spice.merge_parallel(netlist.read_text()))
+    merged = spice.merged_netlist(folder, netlist)
     text = loop.deck(header, merged, band, icp=ICP, vlock=vctrl, stop=stop, hold_vctrl=True)
 
     if "xcore.op" in text:
@@ -45,13 +44,6 @@ def build(folder, header, netlist, band, vctrl, stop):
     text = re.sub(r"^\.save .*$", f".save {vectors}", text, count=1, flags=re.M)
     text = re.sub(r"^wrdata loop_wave\.txt .*$", f"wrdata startup_wave.txt {vectors}", text, count=1, flags=re.M)
     return text
-
-
-def ring_crossings(time, differential):
-    below = differential[:-1] < 0
-    rising = np.where(below & (differential[1:] >= 0))[0]
-    fraction = -differential[rising] / (differential[rising + 1] - differential[rising])
-    return time[rising] + fraction * (time[rising + 1] - time[rising])
 
 
 def cycle_average(time, wave, window):
@@ -90,7 +82,7 @@ def main():
     differential = wave["op"] - wave["on"]
     tail = time >= stop - 2e-9
     swing = np.ptp(differential[tail])
-    edges = ring_crossings(time, differential)
+    edges = measure.crossings(time, differential, 0.0)
     if swing < MIN_SWING_V or edges.size < FINAL_PERIODS + 2:
         print(f"ring_swing_v = {swing:.4f}")
         print(f"startup bench failed: ring not oscillating ({edges.size} rising crossings)", file=sys.stderr)

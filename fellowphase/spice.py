@@ -198,3 +198,10 @@ def merge_parallel(text):
         out.append(line)
     flush()
     return "\n".join(out) + "\n"
+
+
+def merged_netlist(folder, netlist):
+    """Write the parallel-joined copy of a netlist beside the run and return its path."""
+    merged = Path(folder) / "cells_merged.spice"
+    merged.write_text(merge_parallel(Path(netlist).read_text()))
+    return merged
