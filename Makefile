@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 CONFIG := signoff/fellowphase.toml
 
-.PHONY: all venv model test loop ring blocks signoff pending plots clean
+.PHONY: all venv model test loop loop-full settle ring blocks signoff pending plots clean
 
 all: venv model
 
@@ -24,7 +24,13 @@ build/model/vco.osdi: model/vco.va
 test: venv
 	$(PY) -m pytest tests -q
 
-loop: all
+loop: settle
+
+settle: all
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/settle.py
+
+# whole transistor core for 1 us, about three CPU hours at tt
+loop-full: all
 	SIGNOFF_CORNER=$(CORNER) $(PY) benches/loop.py
 
 ring: all

@@ -8,10 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import measure, spice  # noqa: E402
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-import ring  # noqa: E402
+from fellowphase import measure, spice, tuning  # noqa: E402
 
 CELLS = ["pfd", "cp", "lpf", "vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "dutydet",
          "BUFx12f_ASAP7_75t_R"]
@@ -23,7 +20,6 @@ RAMP = 0.5e-9
 OPEN_RUN = 40e-9
 RUN = 1e-6
 LOCK_TOLERANCE = 2e-3
-NOMINAL_KVCO = 5.5e9
 BIAS_FAST = 20e-9
 
 
@@ -121,12 +117,6 @@ def i_frequency(time, wave, start, stop):
     return measure.frequency(time, wave["clk_i"], spice.corner_vdd() / 2, start, stop)
 
 
-def pump_code(kvco):
-    """Pump code that holds Icp times Kvco at its nominal value (code 5 is 7 units at 5.5 GHz/V)."""
-    units = 7 * NOMINAL_KVCO / kvco
-    return int(min(15, max(0, round(units) - 2)))
-
-
 def open_loop(folder, header, netlist, band, icp, vlock, kvco, tries=4):
     """Open-loop runs from the preset, correcting vlock until the ring is within 2 mV of 6 GHz."""
     for attempt in range(tries):
@@ -141,14 +131,14 @@ def open_loop(folder, header, netlist, band, icp, vlock, kvco, tries=4):
 
 def main():
     started = clock.process_time()
-    tuning = ring.characterize()
-    band, kvco = tuning["band6g"], tuning["kvco"] * 1e9
-    icp = pump_code(kvco)
-
     folder, header, netlist = spice.prepare("loop", CELLS)
     merged = spice.merged_netlist(folder, netlist)
+    runner = tuning.Runner("loop", folder, header, merged)
+    band, vlock, points = tuning.lock_point(runner, RING_TARGET / 1e9)
+    kvco = tuning.local_kvco(points, vlock) * 1e9
+    icp = tuning.pump_code(kvco)
 
-    vlock, preset_error, time, wave = open_loop(folder, header, merged, band, icp, tuning["vlock"], kvco)
+    vlock, preset_error, time, wave = open_loop(folder, header, merged, band, icp, vlock, kvco)
     level = spice.corner_vdd() / 2
     fb_edges = measure.crossings(time, wave["fb"], level)
     anchor = fb_edges[fb_edges > OPEN_RUN - 2 * REF_PERIOD][0]

@@ -20,10 +20,11 @@ it. "Not built yet" means the test is planned and stands in ``signoff/pending``.
      - With R2·C1 of 480 ns (690 ns at ss) and about 33 ps of held error per millivolt on C1, a
        mid-window preset up to 70 mV from the lock voltage needs 1.8 to 2.5 µs to settle.
      - high
-     - The loop bench finds the corner's lock voltage on the whole core to within 1 mV and starts C1
-       and C3 there. The pump has three preset taps, and the start-up budget allows 3·R2·C1.
-     - ``loop`` bench (row lock_typical, run in CI). Rows lock_corners and the model's cold start
-       are not met or not built yet.
+     - The settling run finds the corner's band and lock voltage on the transistor ring to within
+       2 mV and starts C1 and C3 there. The pump has three preset taps, and the start-up budget
+       allows 3·R2·C1.
+     - ``settle`` bench at every corner (rows lock_typical and lock_corners, run in CI). The
+       transistor cycles run and the model's cold start are not built yet.
    * - R2
      - A chopped one-bit comparator with 14 mV of offset stalls the duty counter about 2 % from 50 %.
      - high
@@ -34,7 +35,8 @@ it. "Not built yet" means the test is planned and stands in ``signoff/pending``.
      - A count-only lock detector declares lock on a loop that slips by 0.5 %.
      - high
      - The PFD gives ``pwin`` each reference cycle. Lock needs 64 in-window cycles and an exact count.
-     - ``loop`` bench counts ``pwin`` after settling. Logic cases for slipping loops are not built yet.
+     - ``settle`` bench counts ``pwin`` high after settling (transistor PFD). Logic cases for
+       slipping loops are not built yet.
    * - R4
      - Three counts cannot choose among eight bands, and band 0 or 7 is chosen without a count.
      - medium
@@ -68,7 +70,11 @@ it. "Not built yet" means the test is planned and stands in ``signoff/pending``.
      - The trim loop on transistors and a 20 ns ring point break the CI time budget.
      - high
      - Short runs for the duty bench, 5 ns ring points, and a timed 20 ns slice before the rest.
-     - CI wall time and the slice rate are recorded in the README.
+       The whole transistor core runs at about 12.6 CPU s per ns, so the lock rows take the
+       two-run form: a 1 µs settling run with the oscillator and dividers fitted and behavioural,
+       and ten reference cycles on transistors.
+     - CI wall time, the slice rate and the settling run's CPU time are recorded in the README.
+       The whole transistor settling run is ``make loop-full``, outside CI.
    * - R10
      - Bias loops at 50 MHz and half a reference period of sampling delay push peaking over 2 dB.
      - medium

@@ -14,6 +14,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
 KIT_CELLS = KIT / "netlist" / "asap7sc7p5t_28_R.sp"
+OSCILLATOR_SOURCE = ROOT / "model" / "vco.va"
+OSCILLATOR_LIBRARY = ROOT / "build" / "model" / "vco.osdi"
 
 CORNERS = {
     "tt": dict(process="TT", vdd=0.70, temp=25, rscale=1.0, cscale=1.0),
@@ -136,6 +138,16 @@ def run(folder, name, deck, timeout=None):
         why = bad.group(0) if bad else f"exit {proc.returncode}, marker {'present' if DONE in text else 'missing'}"
         raise SimulationError(f"{name}: {why} (log {log})")
     return text
+
+
+def oscillator_library():
+    """The behavioural oscillator compiled by OpenVAF, rebuilt when its source is newer."""
+    source, library = OSCILLATOR_SOURCE, OSCILLATOR_LIBRARY
+    if not library.exists() or library.stat().st_mtime < source.stat().st_mtime:
+        library.parent.mkdir(parents=True, exist_ok=True)
+        subprocess.run(["openvaf", str(source), "-o", str(library)], check=True,
+                       stdout=subprocess.DEVNULL)
+    return library
 
 
 def read_table(path):

@@ -9,8 +9,8 @@ areference_bridge [ref] [ref_d] reference_bridge
 .model reference_bridge adc_bridge(in_low=$threshold in_high=$threshold rise_delay=1p fall_delay=1p)
 
 * oscillator
-noscillator vtune outi outq ring quadrature_vco
-.model quadrature_vco fellowphase_vco f0=$f0 v0=$v0 kvco=$kvco phase0=-0.25 vmid=0.35 amplitude=0.35
+noscillator vtune outi outq phase quadrature_vco
+.model quadrature_vco fellowphase_vco f0=$f0 v0=$v0 kvco=$kvco vmid=0.35 amplitude=0.35
 aclock_bridge [outi] [clock_i] clock_bridge
 .model clock_bridge adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p)
 
@@ -45,7 +45,7 @@ rpole pole_in vtune {rpole}
 cpole vtune 0 {cpole}
 
 * the phase integrator has no operating point, so the run starts from uic
-.ic v(vctrl)=$vctrl_start v(vc1)=$vc1_start v(vtune)=$vctrl_start
+.ic v(vctrl)=$vctrl_start v(vc1)=$vc1_start v(vtune)=$vctrl_start v(phase)=-0.25
 .options interp
 .save v(vctrl) v(vc1) v(vtune)
 

@@ -3,7 +3,6 @@
 import argparse
 import dataclasses
 import resource
-import subprocess
 import sys
 from pathlib import Path
 from string import Template
@@ -67,16 +66,6 @@ class LoopResult:
     settled: float
     cpu_seconds: float
     folder: Path
-
-
-def oscillator_library():
-    source = MODEL / "vco.va"
-    library = BUILD / "vco.osdi"
-    if not library.exists() or library.stat().st_mtime < source.stat().st_mtime:
-        BUILD.mkdir(parents=True, exist_ok=True)
-        subprocess.run(["openvaf", str(source), "-o", str(library)], check=True,
-                       stdout=subprocess.DEVNULL)
-    return library
 
 
 def reference_edges(parameters):
@@ -146,7 +135,7 @@ def digital_edges(path, node):
 def run_loop(parameters, folder=None):
     folder = Path(folder) if folder else BUILD / "loop"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {oscillator_library()}\n")
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.oscillator_library()}\n")
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(folder, "loop", write_deck(parameters))

@@ -1,7 +1,8 @@
 """Writes the datasheet plots from finished runs.
 
 tuning_curves_tt.png comes from the ring bench's sweep.csv (schematic, tt).
-lock_transient_model.png comes from the behavioural loop in model/ (model, mode 2).
+lock_transient_tt.png comes from the settle bench's run folder at tt (transistor PFD, pump and
+filter with the oscillator and dividers fitted at tt).
 """
 import argparse
 import csv
@@ -16,7 +17,6 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "model"))
 
 
 def tuning_curves(sweep_csv, output):
@@ -41,21 +41,24 @@ def tuning_curves(sweep_csv, output):
     figure.savefig(output, dpi=100)
 
 
-def lock_transient(output):
-    import run
-
-    result = run.run_loop(run.LoopParameters())
-    control = np.loadtxt(result.folder / "control.txt")
+def lock_transient(run_folder, output):
+    edges = np.loadtxt(run_folder / "settle_edges.csv", delimiter=",", skiprows=1, ndmin=2)
+    wave = np.loadtxt(run_folder / "settle_wave.txt", ndmin=2)
+    if edges.shape[0] < 10 or wave.shape[1] < 8:
+        raise ValueError(f"{run_folder} does not hold a finished settling run")
     # the reference stops with the run, so the pump's last one-sided pulse is left off
-    control = control[control[:, 0] <= result.cycle_times[-1]]
+    wave = wave[wave[:, 0] <= edges[-1, 0]]
+    keep = slice(None, None, max(1, wave.shape[0] // 4000))
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.5), sharex=True)
-    top.plot(result.cycle_times * 1e9, result.errors * 1e12, ".", markersize=3)
+    top.plot(edges[:, 0] * 1e9, edges[:, 1] * 1e12, ".", markersize=3)
     top.axhspan(-50, 50, color="green", alpha=0.1)
     top.set_ylabel("phase error (ps)")
-    top.set_title("250 ps phase step, mode 2, behavioural model")
-    bottom.plot(control[:, 0] * 1e9, control[:, 1] * 1e3)
-    bottom.set_ylabel("vctrl (mV)")
+    top.set_title("250 ps phase step, mode 2, tt, settling run")
+    bottom.plot(wave[keep, 0] * 1e9, wave[keep, 5] * 1e3, label="vctrl")
+    bottom.plot(wave[keep, 0] * 1e9, wave[keep, 7] * 1e3, label="C1")
+    bottom.set_ylabel("voltage (mV)")
     bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=7)
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -65,10 +68,11 @@ def lock_transient(output):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", default=str(ROOT / "build" / "dev" / "ring" / "tt" / "sweep.csv"))
+    parser.add_argument("--settle", default=str(ROOT / "build" / "dev" / "settle" / "tt"))
     args = parser.parse_args()
     here = Path(__file__).resolve().parent
     tuning_curves(args.sweep, here / "tuning_curves_tt.png")
-    lock_transient(here / "lock_transient_model.png")
+    lock_transient(Path(args.settle), here / "lock_transient_tt.png")
 
 
 if __name__ == "__main__":

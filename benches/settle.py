@@ -1,0 +1,180 @@
+"""Settling run: transistor PFD, pump and filter with the oscillator and dividers fitted at the corner."""
+import csv
+import resource
+import sys
+import time as clock
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from fellowphase import measure, spice, tuning  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+CELLS = ["pfd", "cp", "lpf", "vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "dutydet",
+         "BUFx12f_ASAP7_75t_R"]
+RING_GHZ = 6.0
+REFERENCE_HZ = 250e6
+DIVIDE = 12
+STEP = 250e-12
+STEP_TIME = 20e-9
+RUN = 1e-6
+LIMIT = 50e-12
+HOLD_CYCLES = 40
+EDGE = 20e-12
+# the transistor PFD can fail to converge on a latch flip at the larger step (ff), so the run is
+# repeated at the smaller one when it stops on a time step
+MAX_STEPS = (5e-12, 2e-12)
+
+# the divider rises on the fourth I edge, and the oscillator starts a quarter cycle before its first
+FIRST_EDGE_COUNT = 4
+PHASE_START = -0.25
+BRIDGE_DELAY = 1e-12
+FIT_SPAN = 0.02
+
+DIVIDER_CK_PERIOD = 1 / (RING_GHZ * 1e9)
+DIVIDER_RUN = 10e-9
+
+
+def last_before(edges, times):
+    index = np.searchsorted(edges, times) - 1
+    if np.any(index < 0):
+        raise spice.SimulationError("an output edge has no clock edge before it")
+    return edges[index]
+
+
+def divider_fit(folder, header, netlist, vdd):
+    """Delay from the I edge to the feedback edge of the transistor dividers, and their ratio errors."""
+    fields = dict(header=header, netlist=netlist, ck_delay=f"{DIVIDER_CK_PERIOD / 4:.4e}", edge=f"{EDGE:.3e}",
+                  ck_high=f"{DIVIDER_CK_PERIOD / 2 - EDGE:.4e}", ck_period=f"{DIVIDER_CK_PERIOD:.5e}",
+                  stop=f"{DIVIDER_RUN:.3e}", max_step="2e-12", ramp="0.3n", done=spice.DONE)
+    deck = Template((HERE / "settle_dividers.cir").read_text()).substitute(fields)
+    spice.run(folder, "dividers", deck)
+    time, columns = spice.read_table(folder / "dividers_wave.txt")
+    level = vdd / 2
+    ck, i_clock, fb = (measure.crossings(time, columns[:, k], level) for k in range(3))
+    fb = fb[fb > 2e-9]
+    if fb.size < 2:
+        raise spice.SimulationError(f"{fb.size} feedback edges in the divider run, the fit needs 2")
+
+    i_clock = i_clock[i_clock > ck[0]]
+    errors = 0
+    for first, second in zip(fb[:-1], fb[1:]):
+        errors += int(np.sum((i_clock > first) & (i_clock <= second)) != DIVIDE)
+    i_in_window = i_clock[(i_clock > fb[0] - DIVIDE * 2 * DIVIDER_CK_PERIOD) & (i_clock < fb[-1])]
+    for first, second in zip(i_in_window[:-1], i_in_window[1:]):
+        errors += int(np.sum((ck > first) & (ck <= second)) != 2)
+
+    to_i = i_in_window - last_before(ck, i_in_window)
+    to_fb = fb - last_before(i_clock, fb)
+    if np.max(to_fb) > 0.8 * 2 * DIVIDER_CK_PERIOD or np.max(to_i) > 0.8 * DIVIDER_CK_PERIOD:
+        raise spice.SimulationError("divider delay longer than most of a clock period, the edge pairing is ambiguous")
+    return float(np.mean(to_i)), float(np.mean(to_fb)), errors
+
+
+def reference_pwl(edges, vdd):
+    half = 0.5 / REFERENCE_HZ
+    ramp = EDGE / 2
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - ramp, 0.0), (edge + ramp, vdd), (edge + half - ramp, vdd), (edge + half + ramp, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+def main():
+    started = clock.process_time()
+    vdd = spice.corner_vdd()
+    folder, header, netlist = spice.prepare("settle", CELLS)
+    merged = spice.merged_netlist(folder, netlist)
+
+    # band, lock voltage and tuning curve of the transistor ring
+    runner = tuning.Runner("settle", folder, header, merged)
+    band, vlock, points = tuning.lock_point(runner, RING_GHZ)
+    above = [v for v, _ in points if v > vlock + FIT_SPAN / 2]
+    runner.frequency(band, vlock + (-FIT_SPAN if above else FIT_SPAN))
+    in_band = [(v, ghz) for b, v, ghz, _, _ in runner.points if b == band]
+    f0, kvco, kvco2 = tuning.fit_tuning(in_band, vlock)
+    vstart = tuning.model_lock_voltage(f0, kvco, kvco2, vlock, RING_GHZ * 1e9)
+    if abs(vstart - vlock) > tuning.LOCK_TOLERANCE_V:
+        raise spice.SimulationError(f"fitted lock voltage {vstart:.4f} V is more than 2 mV from the ring's {vlock:.4f} V")
+    vref = runner.vref
+    tuning.report(runner)
+
+    # dividers on transistors
+    div2_delay, divider_delay, ratio_errors = divider_fit(folder, header, merged, vdd)
+    if ratio_errors:
+        raise spice.SimulationError(f"transistor dividers miscounted {ratio_errors} times at {RING_GHZ} GHz")
+
+    # reference placed on the feedback edges of the fitted loop, then advanced by the step
+    code = tuning.pump_code(kvco)
+    i_hertz = RING_GHZ * 1e9 / 2
+    first_fb = (FIRST_EDGE_COUNT - 1 - PHASE_START) / i_hertz + BRIDGE_DELAY + divider_delay + EDGE / 2
+    period = 1 / REFERENCE_HZ
+    count = int((STEP_TIME + RUN - first_fb) / period)
+    edges = first_fb + period * np.arange(count)
+    edges[edges >= STEP_TIME] -= STEP
+    stop = STEP_TIME + RUN
+
+    bits = {f"icp{k}": f"{((code >> k) & 1) * vdd:.4f}" for k in range(4)}
+    fields = dict(header=header, netlist=merged, reference=reference_pwl(edges, vdd), vref=f"{vref:.5f}",
+                  f0=f"{f0:.6e}", v0=f"{vlock:.6f}", kvco=f"{kvco:.6e}", kvco2=f"{kvco2:.6e}",
+                  divide=DIVIDE, high_cycles=DIVIDE // 2, first_count=DIVIDE + 1 - FIRST_EDGE_COUNT,
+                  divider_delay=f"{divider_delay:.4e}", bridge_delay=f"{BRIDGE_DELAY:.1e}",
+                  vdd_level=f"{vdd:.4f}", edge=f"{EDGE:.3e}", vstart=f"{vstart:.6f}",
+                  phase_start=PHASE_START, print_step="10p",
+                  stop=f"{stop:.6e}", done=spice.DONE, **bits)
+    for max_step in MAX_STEPS:
+        deck = Template((HERE / "settle.cir").read_text()).substitute(fields, max_step=f"{max_step:.3e}")
+        deck = deck.replace(".control\n", f".control\npre_osdi {spice.oscillator_library()}\n", 1)
+        try:
+            spice.run(folder, "settle", deck)
+            break
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS[-1]:
+                raise
+            print(f"settling run stopped at a {max_step * 1e12:g} ps step: {error}", file=sys.stderr)
+
+    time, columns = spice.read_table(folder / "settle_wave.txt")
+    level = vdd / 2
+    ref_edges = measure.crossings(time, columns[:, 0], level)
+    fb_edges = measure.crossings(time, columns[:, 1], level)
+    ref_times, errors = measure.phase_errors(ref_edges, fb_edges)
+    with open(folder / "settle_edges.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["t_ref_s", "error_s"])
+        writer.writerows(zip(ref_times, errors))
+
+    after = ref_times >= STEP_TIME
+    origin = ref_times[after][0]
+    settled = measure.settled_time(ref_times[after], errors[after], LIMIT, HOLD_CYCLES, origin=origin)
+    before = errors[~after]
+    samples = np.interp(ref_times[after][1:] - 0.3e-9, time, columns[:, 4])
+    settled_samples = ref_times[after][1:] >= origin + settled
+    pwin_high = int(np.sum(samples[settled_samples] > level))
+    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+    print(f"settled_ns = {settled * 1e9:.2f}")
+    print(f"band = {band}")
+    print(f"icp_code = {code}")
+    print(f"vlock_v = {vlock:.4f}")
+    print(f"model_vlock_v = {vstart:.4f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
+    print(f"kvco2_ghz_per_v2 = {kvco2 / 1e9:.2f}")
+    print(f"vref_v = {vref:.4f}")
+    print(f"div2_delay_ps = {div2_delay * 1e12:.2f}")
+    print(f"divider_delay_ps = {divider_delay * 1e12:.2f}")
+    print(f"error_before_step_ps = {measure.worst_abs(before) * 1e12:.2f}")
+    print(f"first_error_ps = {errors[after][0] * 1e12:.1f}")
+    print(f"final_error_ps = {np.mean(errors[-20:]) * 1e12:.2f}")
+    print(f"pwin_high_after_settle = {pwin_high}")
+    print(f"max_step_ps = {max_step * 1e12:g}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"settle bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
