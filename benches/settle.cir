@@ -48,6 +48,10 @@ afb [fb_d] [fbs] fb_bridge
 .model fb_bridge dac_bridge(out_low=0 out_high=$vdd_level out_undef=0 t_rise=$edge t_fall=$edge)
 rfb fbs fb 200
 
+* time-step guard on the reference and feedback edges
+nguard ref fb step_guard
+.model step_guard settle_guard fine=$fine coarse=$coarse tau=$tau
+
 * wire loads
 cw_ref ref 0 {cwire}
 cw_fb fb 0 {cwire}
@@ -62,7 +66,7 @@ cw_vref vref 0 {cwire}
 .ic v(xpfd.qu)=0 v(xpfd.qub)=$vdd_level v(xpfd.qd)=0 v(xpfd.qdb)=$vdd_level
 .ic v(vctrl)=$vstart v(xlpf.mid)=$vstart v(phase)=$phase_start
 .option method=trap rshunt=1e10
-.tran $print_step $stop 0 $max_step
+.tran $print_step $stop 0 $coarse
 .save v(ref) v(fb) v(vctrl) v(xlpf.mid) v(pwin)
 .control
 run

@@ -23,9 +23,11 @@ RUN = 1e-6
 LIMIT = 50e-12
 HOLD_CYCLES = 40
 EDGE = 20e-12
-# the transistor PFD can fail to converge on a latch flip at the larger step (ff), so the run is
-# repeated at the smaller one when it stops on a time step
-MAX_STEPS = (5e-12, 2e-12)
+# the transistor PFD fails to converge on a latch flip above about 2 ps, so a guard holds the step
+# there for a while after every reference and feedback edge and lets it grow in between
+FINE_STEP = 2e-12
+COARSE_STEP = 20e-12
+GUARD_TAU = 80e-12
 
 # the divider rises on the fourth I edge, and the oscillator starts a quarter cycle before its first
 FIRST_EDGE_COUNT = 4
@@ -94,6 +96,7 @@ def main():
     above = [v for v, _ in points if v > vlock + FIT_SPAN / 2]
     runner.frequency(band, vlock + (-FIT_SPAN if above else FIT_SPAN))
     in_band = [(v, ghz) for b, v, ghz, _, _ in runner.points if b == band]
+    ring_mw, bias_mw = min((p for p in runner.points if p[0] == band), key=lambda p: abs(p[1] - vlock))[3:]
     f0, kvco, kvco2 = tuning.fit_tuning(in_band, vlock)
     vstart = tuning.model_lock_voltage(f0, kvco, kvco2, vlock, RING_GHZ * 1e9)
     if abs(vstart - vlock) > tuning.LOCK_TOLERANCE_V:
@@ -123,17 +126,12 @@ def main():
                   divider_delay=f"{divider_delay:.4e}", bridge_delay=f"{BRIDGE_DELAY:.1e}",
                   vdd_level=f"{vdd:.4f}", edge=f"{EDGE:.3e}", vstart=f"{vstart:.6f}",
                   phase_start=PHASE_START, print_step="10p",
+                  fine=f"{FINE_STEP:.2e}", coarse=f"{COARSE_STEP:.2e}", tau=f"{GUARD_TAU:.2e}",
                   stop=f"{stop:.6e}", done=spice.DONE, **bits)
-    for max_step in MAX_STEPS:
-        deck = Template((HERE / "settle.cir").read_text()).substitute(fields, max_step=f"{max_step:.3e}")
-        deck = deck.replace(".control\n", f".control\npre_osdi {spice.oscillator_library()}\n", 1)
-        try:
-            spice.run(folder, "settle", deck)
-            break
-        except spice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or max_step == MAX_STEPS[-1]:
-                raise
-            print(f"settling run stopped at a {max_step * 1e12:g} ps step: {error}", file=sys.stderr)
+    deck = Template((HERE / "settle.cir").read_text()).substitute(fields)
+    libraries = "".join(f"pre_osdi {library}\n" for library in
+                        (spice.oscillator_library(), spice.compiled(HERE / "settle_guard.va")))
+    spice.run(folder, "settle", deck.replace(".control\n", ".control\n" + libraries, 1))
 
     time, columns = spice.read_table(folder / "settle_wave.txt")
     level = vdd / 2
@@ -168,7 +166,8 @@ def main():
     print(f"first_error_ps = {errors[after][0] * 1e12:.1f}")
     print(f"final_error_ps = {np.mean(errors[-20:]) * 1e12:.2f}")
     print(f"pwin_high_after_settle = {pwin_high}")
-    print(f"max_step_ps = {max_step * 1e12:g}")
+    print(f"ring_power_mw = {ring_mw:.3f}")
+    print(f"bias_power_mw = {bias_mw:.3f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -142,7 +142,13 @@ def run(folder, name, deck, timeout=None):
 
 def oscillator_library():
     """The behavioural oscillator compiled by OpenVAF, rebuilt when its source is newer."""
-    source, library = OSCILLATOR_SOURCE, OSCILLATOR_LIBRARY
+    return compiled(OSCILLATOR_SOURCE, OSCILLATOR_LIBRARY)
+
+
+def compiled(source, library=None):
+    """A Verilog-A module compiled by OpenVAF into build/, rebuilt when its source is newer."""
+    source = Path(source)
+    library = Path(library) if library else ROOT / "build" / "va" / (source.stem + ".osdi")
     if not library.exists() or library.stat().st_mtime < source.stat().st_mtime:
         library.parent.mkdir(parents=True, exist_ok=True)
         subprocess.run(["openvaf", str(source), "-o", str(library)], check=True,
