@@ -23,7 +23,7 @@ The design is pre-layout. Every figure below comes from the schematic (first-cut
 
 Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, R and C +20 %) and ff (0.735 V, -40 °C, R and C -20 %).
 
-All figures in this table come from the schematic, from one `signoff run signoff/fellowphase.toml` on a fresh clone at commit bb76c7b (the run that `.ci/run` makes). Rows marked as not met are listed in `signoff/pending`.
+Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit 4fdb4cc. The block rows come from the schematic, and the lock rows from the settling run described below (transistor PFD, pump and filter with the oscillator and divider fitted at the corner). That run's verdict was SIGNOFF FAIL for one reason only: `signoff/pending` still listed lock_corners, which the run met, and the row was removed afterwards. Rows marked as not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -42,21 +42,39 @@ All figures in this table come from the schematic, from one `signoff run signoff
 | swing loop bandwidth / damping | ≥ 100 MHz / ≥ 0.7 | 199 / 0.82 | 143 / 0.73 | 359 / 0.89 | vi_step | met |
 | bias settled from a supply ramp | ≤ 256 ns | 14.4 | 25.1 | 9.8 | startup | met |
 | ring running from a supply ramp | ≤ 256 ns | 15.3 | 24.3 | 10.7 | startup | met |
-| closed loop settled after a 250 ps step (lock_typical) | ≤ 700 ns | no value | no value | no value | loop | not met |
+| loop settled after a 250 ps step (lock_typical, lock_corners) | ≤ 700 ns | 64.0 | 64.0 | 60.0 | settle | met |
+| ten transistor reference cycles, count and sign (lock_cycles_count, lock_cycles_sign) | 0 errors | no value | no value | no value | cycles | not built yet |
+| core power in lock (power, tt only) | ≤ 20 mW | no value | | | cycles | not built yet |
 
-The same run gave these figures at the 6 GHz ring point (ring bench, schematic):
+### The settling run
+
+The lock rows take the specification's two-run form, because the whole transistor core costs about 12.6 CPU s per simulated ns. The settling run (`settle` bench) keeps the PFD, the pump and the loop filter as transistors and replaces the ring with its V-I converter and the dividers by behavioural models fitted at the same corner:
+
+- The band that holds 6 GHz is found by bisection at vctrl 0.35 V on vi, ring and converter runs (5.5 ns each), and the lock voltage by secant steps until the ring is within 2 mV of it. Four or more points of that band give a quadratic fit of ring frequency against vctrl, which the Verilog-A oscillator (`model/vco.va`, compiled by OpenVAF) integrates into the I phase.
+- A 10 ns run of div2iq and divn, clocked at 6 GHz with the core's loads, checks both ratios and gives the I-to-feedback delay for the XSPICE divider by 12.
+- C1 and C3 start at the fitted curve's lock voltage, the pump code is set from the measured Kvco (Icp·Kvco held at its nominal value), the PFD's flip-flops start reset, and the reference, which is driven through 200 Ω with 20 ps edges, advances by 250 ps after 20 ns. The run lasts 1 µs after the step.
+
+`settled_ns` is the time from the step after which every reference-to-feedback edge error at the PFD's inputs stays within 50 ps for at least 40 reference cycles to the end of the run.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band for 6 GHz | 3 | 6 | 0 |
-| lock voltage | 0.3946 V | 0.3894 V | 0.3689 V |
-| Kvco at the ring | 6.15 GHz/V | 4.05 GHz/V | 7.50 GHz/V |
-| ring power | 3.35 mW | 3.76 mW | 2.73 mW |
-| bias and replica power | 1.11 mW | 0.91 mW | 1.29 mW |
+| lock voltage (ring runs) | 0.3940 V | 0.3889 V | 0.3689 V |
+| lock voltage of the fitted curve | 0.3942 V | 0.3888 V | 0.3688 V |
+| Kvco at the lock voltage | 6.14 GHz/V | 4.05 GHz/V | 7.50 GHz/V |
+| pump code | 4 | 7 | 3 |
+| I-to-feedback delay (divn) | 13.1 ps | 17.7 ps | 9.9 ps |
+| ring power at the lock voltage | 3.35 mW | 3.76 mW | 2.73 mW |
+| bias and replica power at the lock voltage | 1.11 mW | 0.91 mW | 1.29 mW |
+| edge error before the step | 0.2 ps | 0.2 ps | 0.0 ps |
+| settled | 64.0 ns | 64.0 ns | 60.0 ns |
+| mean edge error over the last 20 cycles | -2.1 ps | -3.0 ps | -1.5 ps |
+| pwin high after settling | 0 | 0 | 0 |
+| CPU time of the bench | 1,477 s | 1,405 s | 1,496 s |
 
-CI (`.ci/run` on a fresh clone with an empty HOME, 8 cores) took 2,423 s of wall time and about 196 CPU minutes, of which the loop bench, stopped at its 40-minute bound at each corner, took 120. The rows of the model, the logic, its flow and the supply, pfd_cp, duty and iq benches are not built yet.
+![Lock transient at tt, settling run](doc/plots/lock_transient_tt.png)
 
-The closed transistor loop has not locked yet. See Status.
+CPU time of each bench in that run, one thread a run, at tt, ss and ff: settle 1,477, 1,405 and 1,496 s; ring (24 points) 874, 800 and 943 s; startup 471, 623 and 541 s; vi_step 111, 112 and 118 s; trim 104, 107 and 117 s; cp 53, 49 and 61 s. The pfd, divn and d2c benches print their rate only (about 9, 6 and 9 CPU s per simulated ns). CI_TOTALS
 
 ## Use
 
@@ -64,10 +82,10 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the Python environment and the model, then runs the closed transistor loop at the typical corner (`benches/loop.py`) |
+| `make loop` | builds the Python environment and the model, then runs the settling run of the lock rows at the typical corner (`benches/settle.py`, about 30 CPU minutes) |
 | `make test` | builds the Python environment and runs the measurement and model tests (pytest) |
 
-`make signoff` runs the whole sign-off. `make ring CORNER=ss` runs one bench at one corner, and every bench under `benches/` runs the same way with `SIGNOFF_CORNER` set.
+`make signoff` runs the whole sign-off. `make settle CORNER=ss` or `make ring CORNER=ss` runs one bench at one corner, and every bench under `benches/` runs the same way with `SIGNOFF_CORNER` set. `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes about three CPU hours and is not part of sign-off.
 
 The project needs these tools on the machine, which `.ci/run` checks for: ngspice 45 with OSDI and XSPICE, OpenVAF, the ASAP7 PDK under `$PDK_ROOT/asap7`, and `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -77,7 +95,7 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and `fellowphase_core.sp`, which wires them |
 | `benches/` | block and loop benches (Python that writes and runs plain ngspice decks) |
-| `fellowphase/` | deck assembly and ngspice runs (`spice.py`), waveform measurements (`measure.py`) |
+| `fellowphase/` | deck assembly and ngspice runs (`spice.py`), waveform measurements (`measure.py`), ring tuning and the oscillator fit (`tuning.py`) |
 | `model/` | behavioural loop: Verilog-A quadrature oscillator, XSPICE divider and PFD |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | block descriptions, the design review, design-failure notes, plots |
@@ -106,18 +124,16 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 ## Status
 
-Every analog block exists as a first cut with its own bench, and the rows in the table above were run at tt, ss and ff. The whole core (`circuits/fellowphase_core.sp`) starts from a supply ramp with its ring running at all three corners (`startup` bench). The closed transistor loop is wired and its bench (`benches/loop.py`) finds the band and lock voltage, presets C1 and C3, and applies the 250 ps step, but the 1 µs run costs about three CPU hours, longer than the bench's bound, so the lock rows are not met yet. A 300 ns closed run at tt with the bench's deck (schematic, 12.6 CPU s per ns) corrected in the right direction and frequency-locked at 5.0 mW, but the pump's enable edge pulled vctrl down by 60 mV, one cycle slipped, and the error was still 220 ps at 331 ns (design note "Pump enable dumps charge onto vctrl"). At ss the open-loop run of that bench also found clk_i silent after power-up, which is traced to the trim cell's start-up (design note "Trim cell silent after power-up at ss"). The model, the logic, its flow, the supply, pfd_cp, duty and iq benches, the doubled-wire study and the four faults are not built yet. `signoff/pending` lists each of them.
-
-The behavioural loop in `model/` (unfitted, mode 2, Kvco 5.5 GHz/V, Icp 33 µA) settles a 250 ps step to within 50 ps in 65 ns (`python3 model/run.py`, model), which the plot below shows.
-
-![Lock transient, model](doc/plots/lock_transient_model.png)
+Every analog block exists as a first cut with its own bench, and the block rows in the table above were run at tt, ss and ff. The whole core (`circuits/fellowphase_core.sp`) starts from a supply ramp with its ring running at all three corners (`startup` bench). The loop settles a 250 ps phase step in 64 ns at tt and ss in the settling run, with the transistor PFD, pump and filter, against 700 ns. The second run of the lock rows, ten reference cycles of the whole transistor core started in lock, is not built yet, so the power row has no value in sign-off. A 300 ns closed run of the whole transistor core at tt (schematic, 12.6 CPU s per ns) frequency-locked and drew 5.0 mW, but the pump's enable edge pulled vctrl down by 60 mV and one cycle slipped (design note "Pump enable dumps charge onto vctrl"). The settling run enables the pump from the start and does not see that fault. At ss the open-loop run of the whole core also found clk_i silent after power-up, which is traced to the trim cell's start-up (design note "Trim cell silent after power-up at ss"). The model, the logic, its flow, the supply, pfd_cp, duty, iq and cycles benches, the doubled-wire study and the four faults are not built yet. `signoff/pending` lists each of them.
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
-Both plots are generated files, written by `doc/plots/make_plots.py` (`make plots`). The tuning curves come from the ring bench's sweep at tt in the run of the results table (schematic), and the lock transient from `model/run.py` with its default parameters (model).
+Both plots are generated files, written by `doc/plots/make_plots.py` (`make plots`) from finished runs. The tuning curves come from the ring bench's sweep at tt in the bb76c7b sign-off run (schematic), and the lock transient from the settle bench's development run at tt named above (transistor PFD, pump and filter, fitted oscillator and dividers).
 
 ## Simulation notes
 
-The benches run ngspice with one thread and fixed seeds. Mismatch is `delvtrand` on every device, drawn from a Gaussian of `vtmm` (10 mV in the mismatch runs, 0 elsewhere). In runs without mismatch, `benches/loop.py` joins devices that share every terminal, model and length into one device with the summed fin count before it simulates. This is exact when `vtmm` is 0, and it cuts the core from about 1,080 to about 720 device evaluations a step.
+The benches run ngspice with one thread and fixed seeds. Mismatch is `delvtrand` on every device, drawn from a Gaussian of `vtmm` (10 mV in the mismatch runs, 0 elsewhere). In runs without mismatch, the settle and loop benches join devices that share every terminal, model and length into one device with the summed fin count before it simulates. This is exact when `vtmm` is 0, and it cuts the core from about 1,080 to about 720 device evaluations a step.
+
+The settling run holds its time step at 2 ps for about 400 ps after every reference and feedback edge and lets it grow to 20 ps in between (a Verilog-A guard in the deck), because the transistor PFD does not converge on some latch flips at larger steps (design note "Settling run stops on a PFD latch flip"). The behavioural oscillator bounds the step at each upward crossing of its I output, so the feedback edges do not depend on the step.
 
 The ngspice header written by `fellowphase/spice.py` for runs outside the sign-off tool, and the one that tool writes, both set `.option seed`. ngspice keeps the first seed it reads, so a bench that loops over seeds puts its own seed line above the header's include.
