@@ -74,7 +74,20 @@ The lock rows take the specification's two-run form, because the whole transisto
 
 ![Lock transient at tt, settling run](doc/plots/lock_transient_tt.png)
 
-CPU time of each bench in that run, one thread a run, at tt, ss and ff: settle 1,477, 1,405 and 1,496 s; ring (24 points) 874, 800 and 943 s; startup 471, 623 and 541 s; vi_step 111, 112 and 118 s; trim 104, 107 and 117 s; cp 53, 49 and 61 s. The pfd, divn and d2c benches print their rate only (about 9, 6 and 9 CPU s per simulated ns). CI_TOTALS
+Each bench run uses one thread. Its CPU time in that sign-off run was:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| settle | 1,477 s | 1,405 s | 1,496 s |
+| ring (24 points) | 874 s | 800 s | 943 s |
+| startup | 471 s | 623 s | 541 s |
+| vi_step | 111 s | 112 s | 118 s |
+| trim | 104 s | 107 s | 117 s |
+| cp | 53 s | 49 s | 61 s |
+
+The pfd, divn and d2c benches print only their rate, about 9, 6 and 9 CPU seconds per simulated ns.
+
+`.ci/run` on a fresh clone with an empty HOME (8 cores) at commit b831d89, which differs from 4fdb4cc only in `signoff/pending`, this README and the lock transient plot, gave the same figures and SIGNOFF OPEN in 1,959 s of wall time and about 205 CPU minutes. The three settling runs took 1,284, 1,280 and 1,346 CPU s of that, and the ring bench 731, 665 and 792 s.
 
 ## Use
 
@@ -124,11 +137,11 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 ## Status
 
-Every analog block exists as a first cut with its own bench, and the block rows in the table above were run at tt, ss and ff. The whole core (`circuits/fellowphase_core.sp`) starts from a supply ramp with its ring running at all three corners (`startup` bench). The loop settles a 250 ps phase step in 64 ns at tt and ss in the settling run, with the transistor PFD, pump and filter, against 700 ns. The second run of the lock rows, ten reference cycles of the whole transistor core started in lock, is not built yet, so the power row has no value in sign-off. A 300 ns closed run of the whole transistor core at tt (schematic, 12.6 CPU s per ns) frequency-locked and drew 5.0 mW, but the pump's enable edge pulled vctrl down by 60 mV and one cycle slipped (design note "Pump enable dumps charge onto vctrl"). The settling run enables the pump from the start and does not see that fault. At ss the open-loop run of the whole core also found clk_i silent after power-up, which is traced to the trim cell's start-up (design note "Trim cell silent after power-up at ss"). The model, the logic, its flow, the supply, pfd_cp, duty, iq and cycles benches, the doubled-wire study and the four faults are not built yet. `signoff/pending` lists each of them.
+Every analog block exists as a first cut with its own bench, and the block rows in the table above were run at tt, ss and ff. The whole core (`circuits/fellowphase_core.sp`) starts from a supply ramp with its ring running at all three corners (`startup` bench). In the settling run, with the transistor PFD, pump and filter, the loop settles a 250 ps phase step in 64 ns at tt and ss and in 60 ns at ff, against 700 ns. The second run of the lock rows, ten reference cycles of the whole transistor core started in lock, is not built yet, so the power row has no value in sign-off. A 300 ns closed run of the whole transistor core at tt (schematic, 12.6 CPU s per ns) frequency-locked and drew 5.0 mW, but the pump's enable edge pulled vctrl down by 60 mV and one cycle slipped (design note "Pump enable dumps charge onto vctrl"). The settling run enables the pump from the start and does not see that fault. At ss the open-loop run of the whole core also found clk_i silent after power-up, which is traced to the trim cell's start-up (design note "Trim cell silent after power-up at ss"). The model, the logic, its flow, the supply, pfd_cp, duty, iq and cycles benches, the doubled-wire study and the four faults are not built yet. `signoff/pending` lists each of them.
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
-Both plots are generated files, written by `doc/plots/make_plots.py` (`make plots`) from finished runs. The tuning curves come from the ring bench's sweep at tt in the bb76c7b sign-off run (schematic), and the lock transient from the settle bench's development run at tt named above (transistor PFD, pump and filter, fitted oscillator and dividers).
+Both plots are generated files, written by `doc/plots/make_plots.py` (`make plots`) from finished runs. The tuning curves come from the ring bench's four-point sweep at tt in the sign-off run at commit bb76c7b (schematic), and the lock transient from the settle bench at tt in the sign-off run at commit 4fdb4cc (transistor PFD, pump and filter, fitted oscillator and divider).
 
 ## Simulation notes
 
