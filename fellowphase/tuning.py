@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from fellowphase import spice
+from fellowphase import measure, spice
 
 CELLS = ["vi", "ring", "d2c"]
 SETTLE_NS = 1.5
@@ -115,13 +115,9 @@ echo {spice.DONE}
 
 def ring_frequency_ghz(time, differential, start):
     keep = time >= start
-    time, differential = time[keep], differential[keep]
-    below = differential[:-1] < 0
-    rising = np.where(below & (differential[1:] >= 0))[0]
-    if len(rising) < 6:
-        raise spice.SimulationError(f"ring not oscillating ({len(rising)} rising crossings)")
-    fraction = -differential[rising] / (differential[rising + 1] - differential[rising])
-    crossings = time[rising] + fraction * (time[rising + 1] - time[rising])
+    crossings = measure.crossings(time[keep], differential[keep], 0.0)
+    if len(crossings) < 6:
+        raise spice.SimulationError(f"ring not oscillating ({len(crossings)} rising crossings)")
     periods = np.diff(crossings)
     if np.ptp(periods) > 0.05 * np.mean(periods):
         raise spice.SimulationError("ring period not steady over the measurement window")
