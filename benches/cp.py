@@ -1,5 +1,6 @@
 import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,11 @@ PRESET_TAPS = (0, 1, 2)
 SETTLE_TOLERANCE = 5e-3
 MISMATCH_SEEDS = range(1, 11)
 MISMATCH_SIGMA = 0.01
+ENABLE_WINDOW = 40e-9
+ENABLE_EDGES = tuple(2e-9 + index * ENABLE_WINDOW for index in range(3))
+RESET_PULSE = 60e-12
+REF_PERIOD = 4e-9
+TAIL_LIMIT = 0.5e-15
 
 
 def driven(name, node, level):
@@ -42,17 +48,13 @@ echo {spice.DONE}
 """
 
 
-def pump_inputs(vdd, code, up, dn, pump_en=1, pre=0, pre_sel=0):
-    bits = [(code >> index) & 1 for index in range(4)]
-    text = ""
-    for index, bit in enumerate(bits):
-        text += driven(f"icp{index}", f"icp{index}", bit * vdd)
-    text += driven("up", "up", up * vdd) + driven("upb", "upb", (1 - up) * vdd)
-    text += driven("dn", "dn", dn * vdd) + driven("dnb", "dnb", (1 - dn) * vdd)
-    text += driven("pump_en", "pump_en", pump_en * vdd) + driven("pre", "pre", pre * vdd)
-    text += driven("pre_sel0", "pre_sel0", (pre_sel & 1) * vdd)
-    text += driven("pre_sel1", "pre_sel1", (pre_sel >> 1) * vdd)
-    return text
+def pump_inputs(vdd, code, up, dn, pump_en=1, pre=0, pre_sel=0, waves=None):
+    """Logic levels for every pump input; waves replaces a level with a source such as a pulse."""
+    levels = {f"icp{index}": (code >> index) & 1 for index in range(4)}
+    levels.update(up=up, upb=1 - up, dn=dn, dnb=1 - dn, pump_en=pump_en, pre=pre,
+                  pre_sel0=pre_sel & 1, pre_sel1=pre_sel >> 1)
+    waves = waves or {}
+    return "".join(driven(name, name, waves.get(name, level * vdd)) for name, level in levels.items())
 
 
 PUMP = "Xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp\n"
@@ -84,16 +86,53 @@ def mismatch_draw(folder, header, netlist, vdd, seed):
     return (currents[0] - currents[1]) / (0.5 * sum(currents)) * 100
 
 
+def enable_charges(folder, header, netlist, vdd):
+    """Charge into the filter after pump_en rises, falls and rises again under reset-width pulse pairs."""
+    first, second, third = ENABLE_EDGES
+    slope = 50e-12
+    enable = (f"pwl(0 0 {first} 0 {first + slope} {vdd} {second} {vdd} {second + slope} 0 "
+              f"{third} 0 {third + slope} {vdd})")
+
+    # equal up and dn pulses every reference period, from 1 ns after the last edge
+    start, width = third + 1e-9, RESET_PULSE - 20e-12
+    high = f"pulse(0 {vdd} {start} 20p 20p {width} {REF_PERIOD})"
+    low = f"pulse({vdd} 0 {start} 20p 20p {width} {REF_PERIOD})"
+    waves = dict(pump_en=enable, up=high, upb=low, dn=high, dnb=low)
+    body = pump_inputs(vdd, NOMINAL_CODE, 0, 0, waves=waves)
+
+    # zero-volt source in series to integrate the pump current
+    body += (PUMP.replace(" vctrl ", " pump_out ") + "vsense pump_out vctrl 0\nXlpf vctrl 0 lpf\n"
+             + ".ic v(xlpf.mid)=0.35 v(vctrl)=0.35\n"
+             + f".tran 10p {third + ENABLE_WINDOW} 0 50p\n")
+    control = "run\nwrdata enable.txt i(vsense)"
+    spice.run(folder, "enable", deck_for(header, netlist, vdd, body, control))
+    time_axis, columns = spice.read_table(folder / "enable.txt")
+    if abs(time_axis[-1] - third - ENABLE_WINDOW) > 1e-12:
+        raise spice.SimulationError("enable: transient stopped early")
+
+    # a window whose last quarter still carries charge has not caught the whole tail
+    charges = []
+    for edge in ENABLE_EDGES:
+        inside = (time_axis >= edge) & (time_axis <= edge + ENABLE_WINDOW)
+        tail_from = edge + 0.75 * ENABLE_WINDOW
+        tail = inside & (time_axis >= tail_from)
+        if abs(np.trapezoid(columns[tail, 0], time_axis[tail])) > TAIL_LIMIT:
+            raise spice.SimulationError(f"enable: charge still flowing at {tail_from * 1e9:.0f} ns")
+        charges.append(np.trapezoid(columns[inside, 0], time_axis[inside]) * 1e15)
+    return charges
+
+
 def main():
     vdd = spice.corner_vdd()
     folder, header, netlist = spice.prepare("cp", ["cp", "lpf"])
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    merged = spice.merged_netlist(folder, netlist)
+    started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     icp_ua = {}
     worst_mismatch = 0.0
     for code in CODES:
-        sweep, up_current, _ = sweep_current(folder, header, netlist, vdd, code, 1, 0)
-        _, dn_current, _ = sweep_current(folder, header, netlist, vdd, code, 0, 1)
+        sweep, up_current, _ = sweep_current(folder, header, merged, vdd, code, 1, 0)
+        _, dn_current, _ = sweep_current(folder, header, merged, vdd, code, 0, 1)
         up_ua, dn_ua = up_current * 1e6, -dn_current * 1e6
         middle = np.argmin(np.abs(sweep - 0.35))
         icp_ua[code] = 0.5 * (up_ua[middle] + dn_ua[middle])
@@ -109,11 +148,11 @@ def main():
         if code == NOMINAL_CODE:
             nominal_mismatch = mismatch
 
-    sweep, _, supply = sweep_current(folder, header, netlist, vdd, NOMINAL_CODE, 0, 0)
+    sweep, _, supply = sweep_current(folder, header, merged, vdd, NOMINAL_CODE, 0, 0)
     power_uw = supply[np.argmin(np.abs(sweep - 0.35))] * vdd * 1e6
 
-    _, off_up, _ = sweep_current(folder, header, netlist, vdd, 15, 1, 0, pump_en=0)
-    _, off_dn, _ = sweep_current(folder, header, netlist, vdd, 15, 0, 1, pump_en=0)
+    _, off_up, _ = sweep_current(folder, header, merged, vdd, 15, 1, 0, pump_en=0)
+    _, off_dn, _ = sweep_current(folder, header, merged, vdd, 15, 0, 1, pump_en=0)
     off_na = max(np.abs(off_up).max(), np.abs(off_dn).max()) * 1e9
 
     presets = {}
@@ -122,7 +161,7 @@ def main():
         body = (pump_inputs(vdd, 15, 1, 0, 1, 1, tap) + PUMP
                 + "Xlpf vctrl 0 lpf\n")
         control = f"op\nwrdata {tag}.txt v(vctrl)"
-        spice.run(folder, tag, deck_for(header, netlist, vdd, body, control))
+        spice.run(folder, tag, deck_for(header, merged, vdd, body, control))
         _, columns = spice.read_table(folder / f"{tag}.txt")
         presets[tap] = columns[0, 0]
 
@@ -130,18 +169,21 @@ def main():
     body = (pump_inputs(vdd, 5, 0, 0, 1, 1, 1) + PUMP + "Xlpf vctrl 0 lpf\n"
             + ".ic v(xlpf.mid)=0 v(vctrl)=0\n.tran 2n 8u 0 2n\n")
     control = f"run\nwrdata {tag}.txt v(xlpf.mid)"
-    spice.run(folder, tag, deck_for(header, netlist, vdd, body, control))
+    spice.run(folder, tag, deck_for(header, merged, vdd, body, control))
     time_axis, columns = spice.read_table(folder / f"{tag}.txt")
     outside = np.nonzero(np.abs(columns[:, 0] - presets[1]) > SETTLE_TOLERANCE)[0]
     if len(outside) == 0 or outside[-1] == len(time_axis) - 1:
         raise spice.SimulationError("preset never settles")
     settle_ns = time_axis[outside[-1] + 1] * 1e9
 
+    # every device must keep its own draw here, so the unmerged netlist is used
     draws = np.array([mismatch_draw(folder, header, netlist, vdd, seed) for seed in MISMATCH_SEEDS])
     if np.ptp(draws) == 0:
         raise spice.SimulationError("mismatch draws are identical over seeds")
 
-    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    enable_fc, disable_fc, pulsed_fc = enable_charges(folder, header, merged, vdd)
+
+    cpu_seconds = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     steps = np.diff([icp_ua[code] for code in CODES])
     print(f"icp_step_ua_min = {steps.min():.2f}")
     print(f"updn_mismatch_pct = {nominal_mismatch:.2f}")
@@ -153,6 +195,12 @@ def main():
     for tap in PRESET_TAPS:
         print(f"preset_v_sel{tap} = {presets[tap]:.4f}")
     print(f"preset_settle_ns = {settle_ns:.0f}")
+    print(f"enable_charge_fc = {enable_fc:.4f}")
+    print(f"enable_charge_fc_abs = {abs(enable_fc):.4f}")
+    print(f"disable_charge_fc = {disable_fc:.4f}")
+    print(f"disable_charge_fc_abs = {abs(disable_fc):.4f}")
+    print(f"enable_pulsed_charge_fc = {pulsed_fc:.4f}")
+    print(f"enable_pulsed_charge_fc_abs = {abs(pulsed_fc):.4f}")
     print(f"cpu_s = {cpu_seconds:.2f}")
 
 

@@ -41,8 +41,7 @@ Ns0 dsum icp0 l0 vss nmos_slvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ one
 Ns1 dsum icp1 l1 vss nmos_slvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one fin per unit
 Ns2 dsum icp2 l2 vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ one fin per unit
 Ns3 dsum icp3 l3 vss nmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ one fin per unit
-Nen vbn run dsum vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ carries up to 17 units with little drop
-Noff vbn runb vss vss nmos_slvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ holds the dn sources off
+Nen vbn vdd dsum vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ gate at vdd, kept for the drop the dac was sized with
 
 * dn bias diode
 Nnd1 vbn vbn vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ 16 fins in all, 1 to 1 with the dn source
@@ -51,23 +50,32 @@ Nnd3 vbn vbn vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ 16 
 Nnd4 vbn vbn vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ 16 fins in all, 1 to 1 with the dn source
 
 * up and dn sources
-Nup1 sp vbp vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
-Nup2 sp vbp vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
-Nup3 sp vbp vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
-Nup4 sp vbp vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
-Nup5 sp vbp vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
-Nup6 sp vbp vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
-Nup7 sp vbp vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
-Nup8 sp vbp vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
-Ndn1 sn vbn vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
-Ndn2 sn vbn vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
-Ndn3 sn vbn vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
-Ndn4 sn vbn vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
-Ndn5 sn vbn vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
-Ndn6 sn vbn vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
-Ndn7 sn vbn vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
-Ndn8 sn vbn vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
-Nvbp vbp run vdd vdd pmos_slvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ holds the up sources off
+Nup1 sp vbpg vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
+Nup2 sp vbpg vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
+Nup3 sp vbpg vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
+Nup4 sp vbpg vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
+Nup5 sp vbpg vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
+Nup6 sp vbpg vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
+Nup7 sp vbpg vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
+Nup8 sp vbpg vdd vdd pmos_lvt l=42n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 24 fins keep 100 uA within 0.15 V
+Ndn1 sn vbng vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
+Ndn2 sn vbng vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
+Ndn3 sn vbng vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
+Ndn4 sn vbng vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
+Ndn5 sn vbng vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
+Ndn6 sn vbng vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
+Ndn7 sn vbng vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
+Ndn8 sn vbng vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ one of eight cells, 16 fins keep 100 uA within 0.15 V
+
+* source gate switches
+* only the output source gates follow run. the dac, replica and amplifiers stay biased while the pump
+* is off, because restarting them on enable starved the up source for tens of ns and pulled vctrl down.
+Ngpn vbpg run vbp vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 fins, so the up gates still see cvbp through switching
+Ngpp vbpg runb vbp vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 fins, so the up gates still see cvbp through switching
+Nvbp vbpg run vdd vdd pmos_slvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ holds the up sources off
+Ngnn vbng run vbn vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 fins, so the dn gates still see the diode through switching
+Ngnp vbng runb vbn vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 fins, so the dn gates still see the diode through switching
+Noff vbng runb vss vss nmos_slvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ holds the dn sources off
 
 * steering switches
 Nupon vctrl upb sp vdd pmos_slvt l=21n nfin=12 delvtrand={vtmm*agauss(0,1,1)} $ drop under 20 mV at 100 uA
@@ -96,16 +104,26 @@ Nrn7 rn vbn vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ same
 Nrn8 rn vbn vss vss nmos_slvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ same cell as the dn source
 
 * replica amplifier, sets vbp so that rx sits at vctrl
+* each pair drives vbp through mirrors on both sides, so vbp can reach either rail. a pair's own
+* drain stops near its tail, which left vbp 35 mV short at the top of the window at ss.
 Nat1 at1 nb vss vss nmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ 4 uA tail
-Nan1 aa rx at1 vss nmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ lvt keeps the output range low at the top of the window
-Nan2 vbp vctrl at1 vss nmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ lvt keeps the output range low at the top of the window
+Nan1 aa rx at1 vss nmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ lvt pair covers the top of the window
+Nan2 ac vctrl at1 vss nmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ lvt pair covers the top of the window
 Nal1 aa aa vdd vdd pmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ mirror load
 Nal2 vbp aa vdd vdd pmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ mirror load
+Nac1 ac ac vdd vdd pmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ mirror load
+Nac2 ad ac vdd vdd pmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ mirror load
+Nad1 ad ad vss vss nmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ turns the pull-down current around
+Nad2 vbp ad vss vss nmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ pulls vbp down to the rail, below the tail
 Nat2 at2 pb vdd vdd pmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ 4 uA tail
-Nap1 ab rx at2 vdd pmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ lvt keeps the output range high at the bottom of the window
-Nap2 vbp vctrl at2 vdd pmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ lvt keeps the output range high at the bottom of the window
+Nap1 ab rx at2 vdd pmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ lvt pair covers the bottom of the window
+Nap2 ae vctrl at2 vdd pmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ lvt pair covers the bottom of the window
 Nam1 ab ab vss vss nmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ mirror load
 Nam2 vbp ab vss vss nmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ mirror load
+Nae1 ae ae vss vss nmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ mirror load
+Nae2 af ae vss vss nmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ mirror load
+Naf1 af af vdd vdd pmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ turns the pull-up current around
+Naf2 vbp af vdd vdd pmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ pulls vbp up to the rail, above the tail
 Cvbp vbp vdd {1p*cscale} $ dominant pole of the replica loop, holds vbp through switching
 
 * unity-gain amplifier for the idle node
@@ -191,6 +209,8 @@ Cw_l3 l3 vss {cwire}
 Cw_dsum dsum vss {cwire}
 Cw_vbn vbn vss {cwire}
 Cw_vbp vbp vss {cwire}
+Cw_vbpg vbpg vss {cwire}
+Cw_vbng vbng vss {cwire}
 Cw_sp sp vss {cwire}
 Cw_sn sn vss {cwire}
 Cw_idle idle vss {cwire}
@@ -201,6 +221,10 @@ Cw_at1 at1 vss {cwire}
 Cw_at2 at2 vss {cwire}
 Cw_aa aa vss {cwire}
 Cw_ab ab vss {cwire}
+Cw_ac ac vss {cwire}
+Cw_ad ad vss {cwire}
+Cw_ae ae vss {cwire}
+Cw_af af vss {cwire}
 Cw_bt1 bt1 vss {cwire}
 Cw_bt2 bt2 vss {cwire}
 Cw_ba ba vss {cwire}
