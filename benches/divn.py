@@ -1,5 +1,6 @@
 import resource
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -18,9 +19,16 @@ SETTLED_INTERVALS = 2
 RUN_PERIODS = 4.5
 RESET_NS = 0.6
 SELECT_SEQUENCE = [0, 2, 1, 3, 0]
-SWEEP_GHZ = [2.0, 4.6, 5.5, 6.5, 8.0, 10.0, 12.0]
+LOW_GHZ = 2.0
+TOP_GHZ = 12.0
+SEARCH_STEPS = 3
 SWEEP_SELECT = 0
 SWEEP_CLOCKS = 32
+FINE_STEP = 3e-12
+COARSE_STEP = 10e-12
+GUARD_TAU = 12e-12
+HOLD_SECONDS = 0.5e-9
+GUARD = Path(__file__).resolve().parent.parent / "fellowphase" / "step_guard.va"
 EDGE = 15e-12
 SOURCE_OHMS = 300
 
@@ -32,12 +40,24 @@ def header_lines(header, netlist):
     return [f".include {header}", f".include {netlist}", ".param vtmm=0", "vdd vdd 0 {vdd}"]
 
 
+def guard_lines(watched):
+    """Step guards on the clock source and the en and div_sel drives, two nodes a guard."""
+    nodes = list(watched) + list(watched[-1:]) * (len(watched) % 2)
+    lines = [f"Nguard{index} {nodes[2 * index]} {nodes[2 * index + 1]} step_guard"
+             for index in range(len(nodes) // 2)]
+    return lines + [f".model step_guard step_guard tau={GUARD_TAU:.1e} fine={FINE_STEP:.1e} "
+                    f"middle={FINE_STEP:.1e} coarse={COARSE_STEP:.1e} hold={HOLD_SECONDS:.1e}"]
+
+
 def control_lines(name, stop, vectors):
     # dynamic nodes have no DC path while the clock is static, and the operating point fails at ff without the shunt
+    # a 5 ps step stopped on the clock driver at ff, so the step is held at 3 ps for about 60 ps after every
+    # source edge, where the drivers and the divider switch, and grows to 10 ps only in between
     return [
         ".option method=trap rshunt=1e10",
-        f".tran 1p {stop:.4g} 0 1p",
+        f".tran 1p {stop:.4g} 0 {COARSE_STEP:.0e}",
         ".control",
+        f"pre_osdi {spice.compiled(GUARD)}",
         "run",
         f"wrdata {name}.txt " + " ".join(f"v({vector})" for vector in vectors),
         f"echo {spice.DONE}",
@@ -78,10 +98,10 @@ def pwl_steps(steps, vdd):
     return "pwl(" + " ".join(f"{time:.4g} {level * vdd:.4g}" for time, level in points) + ")"
 
 
-def simulate(name, lines, vectors, stop):
+def simulate(name, lines, vectors, stop, watched):
     global cpu_seconds, simulated_ns
     folder, header, netlist = spice.prepare(BENCH, CELLS)
-    deck = "\n".join([f"divn {name}"] + header_lines(header, netlist) + lines
+    deck = "\n".join([f"divn {name}"] + header_lines(header, netlist) + lines + guard_lines(watched)
                      + control_lines(name, stop, vectors)) + "\n"
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     log = spice.run(folder, name, deck)
@@ -133,7 +153,7 @@ def recovery_runs(vdd, results):
             lines += instance_lines(tag, "src", en, lambda bit: ((select >> bit) & 1) * vdd, vdd)
             lines.append(state_ic(tag, state, vdd))
         vectors = [name for _, tag, _ in cases for name in (f"clk_{tag}", f"fb_{tag}")]
-        time, values = simulate(f"recovery_{ratio}", lines, vectors, stop)
+        time, values = simulate(f"recovery_{ratio}", lines, vectors, stop, ["src", "ens_reset"])
         for index, (state, tag, release) in enumerate(cases):
             clock_edges = measure.crossings(time, values[:, 2 * index], vdd / 2)
             fb_edges = measure.crossings(time, values[:, 2 * index + 1], vdd / 2)
@@ -159,7 +179,8 @@ def select_run(vdd, results):
 
     lines += instance_lines("sel", "src", en, select_drive, vdd)
     lines.append(state_ic("sel", RESET_START_STATE, vdd))
-    time, values = simulate("select", lines, ["clk_sel", "fb_sel"], stop)
+    time, values = simulate("select", lines, ["clk_sel", "fb_sel"], stop,
+                            ["src", "ens_sel", "sels0_sel", "sels1_sel"])
     clock_edges = measure.crossings(time, values[:, 0], vdd / 2)
     fb_edges = measure.crossings(time, values[:, 1], vdd / 2)
     ends = [start for start, _ in changes[1:]] + [stop]
@@ -171,13 +192,13 @@ def select_run(vdd, results):
                             delays=clock_to_fb(clock_edges, fb_edges, start, end)))
 
 
-def sweep_run(vdd):
-    """Clock stepped through SWEEP_GHZ; each step passes when its last intervals hold the ratio."""
+def sweep_run(vdd, name, frequencies):
+    """Clock stepped through the frequencies in GHz; each step passes when its last intervals hold the ratio."""
     ratio = RATIOS[SWEEP_SELECT]
     points, segments, time = [(0.0, 0.0)], [], 50e-12
-    for ghz in SWEEP_GHZ:
+    for ghz in frequencies:
         period = 1 / (ghz * 1e9)
-        segments.append((time, time + SWEEP_CLOCKS * period, ghz))
+        segments.append((time, time + SWEEP_CLOCKS * period))
         for _ in range(SWEEP_CLOCKS):
             points += [(time, 0.0), (time + EDGE, vdd), (time + period / 2, vdd), (time + period / 2 + EDGE, 0.0)]
             time += period
@@ -186,23 +207,38 @@ def sweep_run(vdd):
     lines = [source] + instance_lines("sweep", "src", f"{vdd}",
                                       lambda bit: ((SWEEP_SELECT >> bit) & 1) * vdd, vdd)
     lines.append(state_ic("sweep", "000", vdd))
-    time, values = simulate("sweep", lines, ["clk_sweep", "fb_sweep"], stop)
+    time, values = simulate(name, lines, ["clk_sweep", "fb_sweep"], stop, ["src"])
     clock_edges = measure.crossings(time, values[:, 0], vdd / 2)
     fb_edges = measure.crossings(time, values[:, 1], vdd / 2)
     passed = []
-    for start, end, ghz in segments:
+    for start, end in segments:
         edges = fb_edges[(fb_edges > start) & (fb_edges <= end + 30e-12)]
         counts = np.diff(launch_indices(clock_edges, edges))
         passed.append(counts.size >= SETTLED_INTERVALS and bool(np.all(counts[-SETTLED_INTERVALS:] == ratio)))
-    return segments, passed
+    return passed
+
+
+def fmax_search(vdd):
+    """Pass or fail at each clock tried: the low end, the test clock and the top in one run, then bisection."""
+    frequencies = [LOW_GHZ, TEST_GHZ, TOP_GHZ]
+    tried = list(zip(frequencies, sweep_run(vdd, "sweep", frequencies)))
+    low, high = TEST_GHZ, TOP_GHZ
+    if tried[0][1] and tried[1][1] and not tried[2][1]:
+        for step in range(SEARCH_STEPS):
+            middle = round((low + high) / 2, 1)
+            passed = sweep_run(vdd, f"search_{step}", [middle])[0]
+            tried.append((middle, passed))
+            low, high = (middle, high) if passed else (low, middle)
+    return sorted(tried)
 
 
 def main():
+    started = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     vdd = spice.corner_vdd()
     results = []
     recovery_runs(vdd, results)
     select_run(vdd, results)
-    segments, passed = sweep_run(vdd)
+    tried = fmax_search(vdd)
 
     errors = 0
     for result in results:
@@ -211,17 +247,18 @@ def main():
         shown = "never" if result["cycles"] is None else f"{result['cycles']:.2f}"
         print(f"# {result['case']}: recovery {shown} fb periods, fb edges in reset {result['early']}"
               + ("  FAILED" if failed else ""))
-    for (start, end, ghz), ok in zip(segments, passed):
-        print(f"# sweep {ghz:.1f} GHz: {'pass' if ok else 'FAILED'}")
+    for ghz, ok in tried:
+        print(f"# fmax search {ghz:.1f} GHz: {'pass' if ok else 'FAILED'}")
 
     fmax = 0.0
-    for (_, _, ghz), ok in zip(segments, passed):
+    for ghz, ok in tried:
         if not ok:
             break
         fmax = ghz
-    low_ok = passed[0]
+    low_ok = tried[0][1]
     delays = np.concatenate([result["delays"] for result in results])
     recovered = [result["cycles"] for result in results if result["cycles"] is not None]
+    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
     print(f"ratio_errors = {errors}")
     print(f"recover_cycles_max = {max(recovered) if recovered else -1:.2f}")
@@ -230,6 +267,7 @@ def main():
     print(f"clk_to_fb_ps = {np.mean(delays) * 1e12:.2f}")
     print(f"clk_to_fb_spread_ps = {np.ptp(delays) * 1e12:.2f}")
     print(f"cpu_s_per_ns = {cpu_seconds / simulated_ns:.2f}")
+    print(f"cpu_s = {cpu:.1f}")
     if errors or fmax < TEST_GHZ or not low_ok:
         sys.exit(1)
 

@@ -1,5 +1,6 @@
 import resource
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -14,6 +15,11 @@ WARMUP_CYCLES = 2
 WINDOW_ERRORS_PS = [0, 100, 250, 1000, -100, -250, -1000]
 DEADZONE_ERRORS_PS = [-20, -10, -5, -2, 0, 2, 5, 10, 20]
 LOCK_WINDOW_OUTSIDE_PS = 250
+FINE_STEP = 1e-12
+MIDDLE_STEP = 2e-12
+COARSE_STEP = 20e-12
+HOLD_SECONDS = 1e-9
+GUARD = Path(__file__).resolve().parent.parent / "fellowphase" / "step_guard.va"
 
 
 def clock_pwl(edges, periods, vdd):
@@ -48,8 +54,10 @@ def pulse_width(time_axis, values, level, start, stop):
 
 
 def main():
+    started = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     vdd = spice.corner_vdd()
     folder, header, netlist = spice.prepare("pfd", ["pfd", "cp", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"])
+    merged = spice.merged_netlist(folder, netlist)
 
     errors_ps = [0] * WARMUP_CYCLES + WINDOW_ERRORS_PS + DEADZONE_ERRORS_PS
     periods = [PERIOD] * (WARMUP_CYCLES + len(WINDOW_ERRORS_PS)) + [SHORT_PERIOD] * len(DEADZONE_ERRORS_PS)
@@ -59,7 +67,7 @@ def main():
 
     deck = f"""pfd reset width, lock window and dead zone
 .include {header}
-.include {netlist}
+.include {merged}
 .param vtmm=0
 .option method=trap
 
@@ -99,17 +107,25 @@ Xlogic 0 vdd pwin pwin_load INVx1_ASAP7_75t_R
 Cw_pwin pwin 0 {{cwire}}
 Cw_load pwin_load 0 {{cwire}}
 
-.tran 1p {stop:.4e} 0 1p
+* the PFD latches fail Newton on steps above about 2 ps, so the step is held at 1 ps
+* for about 150 ps after every edge of ref or fb (the pulse widths), at 2 ps up to
+* about 400 ps (the pwin samplers) and coarse in between. the flip-flops leave the
+* operating point a few mV off their rails and settle within about 200 ps, which
+* stopped the run at ss on a coarse step, so the first nanosecond is held at 2 ps too
+Nguard ref fb step_guard
+.model step_guard step_guard fine={FINE_STEP:.1e} middle={MIDDLE_STEP:.1e} coarse={COARSE_STEP:.1e}
++ hold={HOLD_SECONDS:.1e}
+
+.tran 1p {stop:.4e} 0 {COARSE_STEP:.1e}
 .control
+pre_osdi {spice.compiled(GUARD)}
 run
 wrdata pfd_wave.txt v(ref) v(fb) v(up) v(dn) v(upb) v(dnb) v(pwin) i(vctrl)
 echo {spice.DONE}
 .endc
 .end
 """
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     spice.run(folder, "pfd", deck)
-    cpu_seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     time_axis, columns = spice.read_table(folder / "pfd_wave.txt")
     ref, fb, up, dn, upb, dnb, pwin, pump_current = columns.T
     half = vdd / 2
@@ -185,7 +201,9 @@ echo {spice.DONE}
     print(f"charge_offset_ps = {charge_offset / charge_slope:.2f}")
     print(f"upb_skew_ps = {upb_skew:.2f}")
     print(f"dnb_skew_ps = {dnb_skew:.2f}")
+    cpu_seconds = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     print(f"cpu_s_per_ns = {cpu_seconds / (stop * 1e9):.3f}")
+    print(f"cpu_s = {cpu_seconds:.1f}")
 
 
 def edge_skew(time_axis, true_signal, complement, level):

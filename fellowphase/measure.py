@@ -65,15 +65,6 @@ def _inside(edges, start, stop):
     return edges[(edges >= start) & (edges <= stop)]
 
 
-def _nearest(edges, targets, reach):
-    """Edges within reach of the target record, and the offset to the nearest target of each."""
-    edges = edges[(edges > targets[0] - reach) & (edges < targets[-1] + reach)]
-    after = np.clip(np.searchsorted(targets, edges), 1, targets.size - 1)
-    later = targets[after] - edges
-    earlier = targets[after - 1] - edges
-    return edges, np.where(np.abs(earlier) <= np.abs(later), earlier, later)
-
-
 def crossings(time, value, level, edge="rise"):
     """Times where value crosses level, interpolated linearly between samples.
 
@@ -117,25 +108,37 @@ def duty_pct(time, value, level, start, stop):
 
 
 def phase_errors(ref_edges, fb_edges):
-    """Error t_fb - t_ref of each reference edge against its nearest feedback edge.
+    """Error t_fb - t_ref of each reference edge against the feedback edge of the same count.
 
-    Positive when feedback lags. Reference edges more than half a reference
-    period outside the feedback record are left out, and a cycle slip shows as
-    an error wrapping at half a period. Mean periods that differ by half a
-    reference period or more make the pairing ambiguous and raise. Returns the
-    paired reference edge times and their errors in seconds.
+    Positive when feedback lags. Edges more than half a reference period
+    outside the other record are left out, and the rest are paired in order.
+    The feedback must run at the reference rate: a different number of edges
+    in the overlap, a feedback interval more than a quarter of a reference
+    period from the reference period, or an error of half a period or more
+    (a cycle slip) raises. Returns the paired reference edge times and their
+    errors in seconds.
     """
     ref_edges = _edges("ref_edges", ref_edges)
     fb_edges = _edges("fb_edges", fb_edges)
-    ref_period = (ref_edges[-1] - ref_edges[0]) / (ref_edges.size - 1)
-    fb_period = (fb_edges[-1] - fb_edges[0]) / (fb_edges.size - 1)
-    if abs(fb_period - ref_period) >= 0.5 * ref_period:
-        raise ValueError(f"feedback period {fb_period:g} s and reference period "
-                         f"{ref_period:g} s differ by half a period or more, pairing is ambiguous")
+    period = float(np.median(np.diff(ref_edges)))
+    reach = 0.5 * period
 
-    paired, errors = _nearest(ref_edges, fb_edges, 0.5 * ref_period)
-    if paired.size == 0:
+    paired = ref_edges[(ref_edges >= fb_edges[0] - reach) & (ref_edges <= fb_edges[-1] + reach)]
+    partners = fb_edges[(fb_edges >= ref_edges[0] - reach) & (fb_edges <= ref_edges[-1] + reach)]
+    if paired.size == 0 or partners.size == 0:
         raise ValueError("no reference edge lies within the feedback record")
+    if partners.size != paired.size:
+        raise ValueError(f"{partners.size} feedback edges against {paired.size} reference edges "
+                         "in the overlap, the rates differ")
+    intervals = np.diff(partners)
+    if np.any(np.abs(intervals - period) >= 0.25 * period):
+        raise ValueError(f"feedback intervals from {intervals.min():g} to {intervals.max():g} s "
+                         f"against a reference period of {period:g} s, the rates differ")
+
+    errors = partners - paired
+    if np.any(np.abs(errors) >= reach):
+        raise ValueError(f"phase error reaches {worst_abs(errors):g} s, half a period or more, "
+                         "the feedback has slipped a cycle")
     return paired, errors
 
 
@@ -189,11 +192,12 @@ def average_power_mw(time, supply_current, vdd, start, stop):
 
 
 def spacing_error_deg(i_edges, q_edges, period):
-    """Worst I-to-Q spacing error from 90 degrees, sign kept.
+    """Worst I-to-Q spacing error from 90 degrees, with Q a quarter period ahead of I.
 
-    Each I edge is paired with its nearest Q edge of the same polarity, and the
-    spacing is the magnitude of their separation in degrees of period, so a
-    positive error means wider than quadrature whichever clock leads.
+    Each I edge is paired with the Q edge of the same polarity nearest a
+    quarter period before it. A positive error means Q leads by more than 90
+    degrees, and a swapped pair (Q lagging) reads about 180 degrees off. Every
+    interval of either clock must lie within 2 % of period.
     """
     i_edges = _edges("i_edges", i_edges)
     q_edges = _edges("q_edges", q_edges)
@@ -201,17 +205,21 @@ def spacing_error_deg(i_edges, q_edges, period):
     if period <= 0:
         raise ValueError("period must be positive")
     for name, edges in (("i_edges", i_edges), ("q_edges", q_edges)):
-        mean = (edges[-1] - edges[0]) / (edges.size - 1)
-        if abs(mean - period) > 0.25 * period:
-            raise ValueError(f"{name} repeat every {mean:g} s, not the period {period:g} s")
+        intervals = np.diff(edges)
+        if np.any(np.abs(intervals - period) > 0.02 * period):
+            raise ValueError(f"{name} repeat every {intervals.min():g} to {intervals.max():g} s, "
+                             f"not within 2 % of the period {period:g} s")
 
-    paired, offsets = _nearest(i_edges, q_edges, 0.5 * period)
-    if paired.size == 0:
+    targets = i_edges - 0.25 * period
+    keep = (targets > q_edges[0] - 0.5 * period) & (targets < q_edges[-1] + 0.5 * period)
+    if not np.any(keep):
         raise ValueError("no I edge lies within the Q record")
-    if np.any(offsets > 0) and np.any(offsets < 0):
-        raise ValueError("Q leads I on some edges and lags on others")
+    targets, i_paired = targets[keep], i_edges[keep]
+    after = np.clip(np.searchsorted(q_edges, targets), 1, q_edges.size - 1)
+    earlier, later = q_edges[after - 1], q_edges[after]
+    partners = np.where(targets - earlier <= later - targets, earlier, later)
 
-    return worst_abs(360.0 * np.abs(offsets) / period - 90.0)
+    return worst_abs(360.0 * (i_paired - partners) / period - 90.0)
 
 
 def worst_abs(values):

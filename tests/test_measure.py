@@ -211,10 +211,56 @@ def test_phase_error_drops_an_edge_far_before_the_feedback_record():
     np.testing.assert_allclose(errors, -250e-12, rtol=0, atol=1e-21)
 
 
-@pytest.mark.parametrize("ratio", [2.0, 0.5, 3.0, 0.6])
+def test_phase_error_follows_a_reference_step():
+    ref = reference(40)
+    ref[20:] -= 250e-12
+    feedback = reference(40) + 10e-12
+    times, errors = measure.phase_errors(ref, feedback)
+    np.testing.assert_array_equal(times, ref)
+    np.testing.assert_allclose(errors, np.where(np.arange(40) < 20, 10e-12, 260e-12), rtol=0, atol=1e-21)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_phase_error_keeps_errors_just_under_half_a_period(sign):
+    ref = reference(40)
+    expected = sign * np.linspace(0, 1.95e-9, 40)
+    times, errors = measure.phase_errors(ref, ref + expected)
+    np.testing.assert_array_equal(times, ref)
+    np.testing.assert_allclose(errors, expected, rtol=0, atol=1e-21)
+
+
+@pytest.mark.parametrize("ratio", [2.0, 0.5, 3.0, 0.6, 1.5, 2 / 3, 1.3, 0.75])
 def test_phase_error_rejects_a_different_rate(ratio):
     ref = reference(40)
     feedback = 1e-9 + REF_PERIOD / ratio * np.arange(int(40 * ratio))
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, feedback)
+
+
+@pytest.mark.parametrize("middle, last", [(0.0, 1e-15), (0.0, -1e-15), (1e-15, 0.0), (-1e-15, 0.0),
+                                          (1e-15, -1e-15), (-1e-15, 1e-15), (0.0, 0.0)])
+def test_phase_error_rejects_twice_the_rate_whatever_the_rounding(middle, last):
+    with pytest.raises(ValueError):
+        measure.phase_errors([0.0, 4e-9], [0.0, 2e-9 + middle, 4e-9 + last])
+
+
+@pytest.mark.parametrize("middle", [1e-15, -1e-15])
+def test_phase_error_rejects_two_feedback_edges_at_twice_the_rate(middle):
+    with pytest.raises(ValueError):
+        measure.phase_errors([0.0, 4e-9], [0.0, 2e-9 + middle])
+
+
+@pytest.mark.parametrize("ratio", [1.02, 0.98])
+def test_phase_error_rejects_a_cycle_slip(ratio):
+    ref = reference(60)
+    feedback = ref[0] + REF_PERIOD / ratio * np.arange(60)
+    with pytest.raises(ValueError):
+        measure.phase_errors(ref, feedback)
+
+
+def test_phase_error_rejects_a_missing_feedback_edge():
+    ref = reference(40)
+    feedback = np.delete(ref + 20e-12, 25)
     with pytest.raises(ValueError):
         measure.phase_errors(ref, feedback)
 
@@ -368,10 +414,11 @@ def test_power_rejects_garbled_input(change):
 IQ_PERIOD = 1 / 3e9
 
 
-def iq_edges(offsets_deg, lead=False):
+def iq_edges(offsets_deg, swapped=False):
+    """I edges and Q edges a quarter period plus offset ahead of them, or behind when swapped."""
     i_edges = 0.1e-9 + IQ_PERIOD * np.arange(len(offsets_deg))
     spacing = (90 + np.asarray(offsets_deg)) / 360 * IQ_PERIOD
-    return i_edges, i_edges - spacing if lead else i_edges + spacing
+    return i_edges, i_edges + spacing if swapped else i_edges - spacing
 
 
 @pytest.mark.parametrize("offsets, worst", [
@@ -385,19 +432,47 @@ def test_spacing_error_keeps_the_worst_sign(offsets, worst):
     assert measure.spacing_error_deg(i_edges, q_edges, IQ_PERIOD) == pytest.approx(worst, abs=1e-9)
 
 
-def test_spacing_error_is_the_same_whichever_clock_leads():
-    i_edges, q_edges = iq_edges([0.5, 1.5, -0.5], lead=True)
-    assert measure.spacing_error_deg(i_edges, q_edges, IQ_PERIOD) == pytest.approx(1.5, abs=1e-9)
-    i_edges, q_edges = iq_edges([0.5, -1.5, -0.5], lead=True)
-    assert measure.spacing_error_deg(i_edges, q_edges, IQ_PERIOD) == pytest.approx(-1.5, abs=1e-9)
+def test_spacing_error_of_exact_quadrature_is_zero():
+    i_edges, q_edges = iq_edges([0.0] * 12)
+    assert measure.spacing_error_deg(i_edges, q_edges, IQ_PERIOD) == pytest.approx(0.0, abs=1e-9)
 
 
-def test_spacing_error_rejects_the_wrong_period():
+def test_spacing_error_pairs_across_the_record_start():
+    i_edges, q_edges = iq_edges([1.0] * 12)
+    assert measure.spacing_error_deg(i_edges[:-1], q_edges[1:], IQ_PERIOD) == pytest.approx(1.0, abs=1e-9)
+    assert measure.spacing_error_deg(i_edges[1:], q_edges[:-1], IQ_PERIOD) == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("offsets, worst", [([0.5, 1.5, -0.5], 179.5), ([-1.0, -2.0], -179.0), ([2.0, 3.0], 178.0)])
+def test_spacing_error_of_a_swapped_pair_is_near_180(offsets, worst):
+    i_edges, q_edges = iq_edges(offsets, swapped=True)
+    assert measure.spacing_error_deg(i_edges, q_edges, IQ_PERIOD) == pytest.approx(worst, abs=1e-9)
+
+
+def test_spacing_error_of_an_exactly_swapped_pair_is_180():
+    i_edges, q_edges = iq_edges([0.0] * 6, swapped=True)
+    assert abs(measure.spacing_error_deg(i_edges, q_edges, IQ_PERIOD)) == pytest.approx(180.0, abs=1e-9)
+
+
+def test_spacing_error_accepts_a_period_within_two_percent():
+    i_edges, q_edges = iq_edges([0.0] * 10)
+    assert measure.spacing_error_deg(i_edges, q_edges, 1.015 * IQ_PERIOD) == \
+        pytest.approx(360 * 0.25 / 1.015 - 90, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale", [1.03, 1 / 1.03, 2.0, 0.5])
+def test_spacing_error_rejects_the_wrong_period(scale):
     i_edges, q_edges = iq_edges([1.0] * 10)
     with pytest.raises(ValueError):
-        measure.spacing_error_deg(i_edges, q_edges, 2 * IQ_PERIOD)
+        measure.spacing_error_deg(i_edges, q_edges, scale * IQ_PERIOD)
+
+
+def test_spacing_error_rejects_a_clock_three_percent_slow():
+    i_edges, q_edges = iq_edges([0.0] * 10)
     with pytest.raises(ValueError):
-        measure.spacing_error_deg(i_edges, q_edges, IQ_PERIOD / 2)
+        measure.spacing_error_deg(i_edges, q_edges[0] + 1.03 * IQ_PERIOD * np.arange(10), IQ_PERIOD)
+    with pytest.raises(ValueError):
+        measure.spacing_error_deg(i_edges[0] + 1.03 * IQ_PERIOD * np.arange(10), q_edges, IQ_PERIOD)
 
 
 def test_spacing_error_rejects_both_edges_of_q():
@@ -407,7 +482,7 @@ def test_spacing_error_rejects_both_edges_of_q():
         measure.spacing_error_deg(i_edges, both, IQ_PERIOD)
 
 
-def test_spacing_error_rejects_q_that_switches_sides():
+def test_spacing_error_rejects_q_that_jumps_sides():
     i_edges = IQ_PERIOD * np.arange(10)
     q_edges = i_edges + np.where(np.arange(10) < 5, 0.2, -0.2) * IQ_PERIOD
     with pytest.raises(ValueError):
@@ -416,10 +491,14 @@ def test_spacing_error_rejects_q_that_switches_sides():
 
 @pytest.mark.parametrize("i_edges, q_edges, period", [
     ([], [1e-9, 2e-9], 1e-9),
+    ([1e-9], [0.75e-9, 1.75e-9], 1e-9),
     ([1e-9, 2e-9], [1.25e-9, float("nan")], 1e-9),
     ([1e-9, 2e-9], [1.25e-9, 2.25e-9], 0.0),
+    ([1e-9, 2e-9], [1.25e-9, 2.25e-9], -1e-9),
     ([1e-9, 2e-9], [1.25e-9, 2.25e-9], None),
+    ([1e-9, 2e-9], [2.25e-9, 1.25e-9], 1e-9),
     ([1e-9, 2e-9], [21.25e-9, 22.25e-9], 1e-9),
+    ([[1e-9, 2e-9]], [0.75e-9, 1.75e-9], 1e-9),
 ])
 def test_spacing_error_rejects_garbled_input(i_edges, q_edges, period):
     with pytest.raises(ValueError):

@@ -1,15 +1,18 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module settle_guard(a, b);
+module step_guard(a, b);
     input a, b;
     electrical a, b;
     electrical fa, fb;
 
     parameter real tau = 80e-12 from (0:inf);
     parameter real threshold = 5e-3 from (0:inf);
+    parameter real fine_threshold = 0.1 from (0:inf);
     parameter real fine = 2e-12 from (0:inf);
+    parameter real middle = 2e-12 from (0:inf);
     parameter real coarse = 20e-12 from (0:inf);
+    parameter real hold = 0 from [0:inf);
 
     real activity;
 
@@ -19,8 +22,10 @@ module settle_guard(a, b);
         I(fb) <+ V(fb) - V(b) + tau * ddt(V(fb));
 
         activity = max(abs(V(a) - V(fa)), abs(V(b) - V(fb)));
-        if (activity > threshold)
+        if (activity > fine_threshold)
             $bound_step(fine);
+        else if (activity > threshold || $abstime < hold)
+            $bound_step(middle);
         else
             $bound_step(coarse);
     end
