@@ -1,22 +1,18 @@
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import spice
+from fellowphase import clocks, spice, tuning
 
-CELLS = ["d2c", "div2iq", "INVx1_ASAP7_75t_R"]
-RING_LOW = 0.01
-RING_HIGH = 0.25
-SOURCE_OHMS = 300
+CELLS = sorted(set(tuning.CELLS) | {"d2c", "div2iq", "INVx1_ASAP7_75t_R"})
 CYCLES = 24
+TOP_CYCLES = 40
 SETTLE_CYCLES = 6
+MODE2_FREQUENCY = 6.0e9
 SEEDS = range(1, 11)
-
-cpu_seconds = 0.0
-simulated_ns = 0.0
+TOP_POINTS_PER_CYCLE = 50
 
 
 def crossings(time_axis, wave, level, rising):
@@ -43,17 +39,6 @@ def duty_cycle(time_axis, wave, level):
     return float(np.mean(highs)), float(np.mean(np.diff(rises)))
 
 
-def ring_sources(frequency):
-    """Complementary near-sinusoidal ring outputs behind a source resistance."""
-    offset = (RING_LOW + RING_HIGH) / 2
-    amplitude = (RING_HIGH - RING_LOW) / 2
-    return (f"vip ip_src 0 sin({offset} {amplitude} {frequency} 0 0 0)\n"
-            f"vin in_src 0 sin({offset} {amplitude} {frequency} 0 0 180)\n"
-            f"rip ip_src ip {SOURCE_OHMS}\n"
-            f"rin in_src in {SOURCE_OHMS}\n"
-            "cwip ip 0 {cwire}\ncwin in 0 {cwire}\n")
-
-
 def latch_loads():
     return ("xdiv ck ckb i q vdd 0 div2iq\n"
             "xiload1 0 vdd i iload1 INVx1_ASAP7_75t_R\n"
@@ -63,48 +48,36 @@ def latch_loads():
             "cwck ck 0 {cwire}\ncwckb ckb 0 {cwire}\ncwi i 0 {cwire}\ncwq q 0 {cwire}\n")
 
 
-def supply_ramp():
-    """Supply ramped from zero, since the dynamic latches have no DC operating point."""
-    return "vdd vdd 0 pwl(0 0 50p {vdd})\n"
-
-
 def static_loads():
     """Clock loads for DC sweeps, where the dynamic latches have no operating point."""
     return ("xckload 0 vdd ck ckload INVx1_ASAP7_75t_R\n"
             "xckbload 0 vdd ckb ckbload INVx1_ASAP7_75t_R\n")
 
 
-def simulate(folder, name, deck, span_ns):
-    """Run one deck; transient decks add their ngspice CPU time and span to the totals."""
-    global cpu_seconds, simulated_ns
-    before = os.times()
-    log = spice.run(folder, name, deck)
-    after = os.times()
-    if span_ns > 0:
-        cpu_seconds += (after.children_user + after.children_system
-                        - before.children_user - before.children_system)
-        simulated_ns += span_ns
-    return log
-
-
-def transient(folder, header, netlist, frequency):
+def transient(folder, header, netlist, frequency, levels, cycles, name, max_step=1e-12):
+    """Waveforms of ip, in, ck and ckb after the settling cycles."""
     period = 1 / frequency
-    stop = CYCLES * period
-    name = f"tran_{frequency / 1e9:.1f}g"
-    deck = (f"d2c transient at {frequency / 1e9:.1f} GHz\n"
+    stop = cycles * period
+    deck = (f"d2c transient at {frequency / 1e9:.2f} GHz\n"
             f".include {header}\n.include {netlist}\n.param vtmm=0\n"
-            + supply_ramp()
-            + ring_sources(frequency)
+            + clocks.supply_ramp()
+            + clocks.ring_sources(frequency, *levels)
             + "xd2c ip in ck ckb vdd 0 d2c\n"
             + latch_loads()
-            + f".option method=trap\n.tran 0.5p {stop:.4e} 0 1p uic\n"
+            + f".option method=trap\n.tran 0.5p {stop:.4e} 0 {max_step:.3e} uic\n"
             ".control\nrun\n"
             f"wrdata {name}.txt v(ip) v(in) v(ck) v(ckb)\n"
             f"echo {spice.DONE}\n.endc\n.end\n")
-    simulate(folder, name, deck, stop * 1e9)
+    spice.run(folder, name, deck)
     time_axis, columns = spice.read_table(folder / f"{name}.txt")
+    if time_axis[-1] < 0.999 * stop:
+        raise spice.SimulationError(f"{name} ended at {time_axis[-1]:.4e} s, before {stop:.4e} s")
     keep = time_axis > SETTLE_CYCLES * period
-    time_axis, columns = time_axis[keep], columns[keep]
+    return time_axis[keep], columns[keep]
+
+
+def edge_figures(time_axis, columns, frequency, tag):
+    period = 1 / frequency
     ip, inn, ck, ckb = columns.T
     half = spice.corner_vdd() / 2
     duty_ck, period_ck = duty_cycle(time_axis, ck, half)
@@ -121,15 +94,24 @@ def transient(folder, header, netlist, frequency):
     rise_spacing = np.mean([_next_after(ckb_rises, edge) - edge for edge in ck_rises[:-1]])
     input_cross = crossings(time_axis, ip - inn, 0.0, True)
     delay = np.mean([_next_after(ck_rises, edge) - edge for edge in input_cross[:-1]])
-    tag = f"{frequency / 1e9:.1f}".replace(".", "p")
     return {
-        f"duty_ck_pct_{tag}g": 100 * duty_ck,
-        f"duty_ckb_pct_{tag}g": 100 * duty_ckb,
-        f"skew_ck_rise_ps_{tag}g": skew_at_rise * 1e12,
-        f"skew_ck_fall_ps_{tag}g": skew_at_fall * 1e12,
-        f"rise_spacing_error_ps_{tag}g": (rise_spacing - period / 2) * 1e12,
-        f"delay_ps_{tag}g": delay * 1e12,
+        f"duty_ck_pct_{tag}": 100 * duty_ck,
+        f"duty_ckb_pct_{tag}": 100 * duty_ckb,
+        f"skew_ck_rise_ps_{tag}": skew_at_rise * 1e12,
+        f"skew_ck_fall_ps_{tag}": skew_at_fall * 1e12,
+        f"rise_spacing_error_ps_{tag}": (rise_spacing - period / 2) * 1e12,
+        f"delay_ps_{tag}": delay * 1e12,
     }
+
+
+def top_errors(time_axis, columns):
+    """Missed and extra edges of ck and ckb against the input's zero crossings."""
+    ip, inn, ck, ckb = columns.T
+    half = spice.corner_vdd() / 2
+    input_rises = crossings(time_axis, ip - inn, 0.0, True)
+    input_falls = crossings(time_axis, ip - inn, 0.0, False)
+    return (clocks.edge_errors(input_rises, crossings(time_axis, ck, half, True))
+            + clocks.edge_errors(input_falls, crossings(time_axis, ckb, half, True)))
 
 
 def _nearest(edges, moment):
@@ -145,7 +127,7 @@ def _next_after(edges, moment):
 
 def trip_points(folder, header, netlist, seed, mismatch):
     """Differential input at which ck and ckb cross mid-supply, from one DC sweep."""
-    common = (RING_LOW + RING_HIGH) / 2
+    common = (clocks.RING_LOW + clocks.RING_HIGH) / 2
     name = f"offset_seed{seed}" if mismatch else "offset_nominal"
     deck = (f"d2c offset {name}\n.option seed={seed}\n"
             f".include {header}\n.include {netlist}\n.param vtmm={0.01 if mismatch else 0}\n"
@@ -157,7 +139,7 @@ def trip_points(folder, header, netlist, seed, mismatch):
             ".control\nrun\n"
             f"wrdata {name}.txt v(ck) v(ckb)\n"
             f"echo {spice.DONE}\n.endc\n.end\n")
-    simulate(folder, name, deck, 0.0)
+    spice.run(folder, name, deck)
     sweep, columns = spice.read_table(folder / f"{name}.txt")
     half = spice.corner_vdd() / 2
     ck_trip = crossings(sweep, columns[:, 0], half, True)
@@ -183,7 +165,7 @@ def offsets(folder, header, netlist):
 
 def input_capacitance(folder, header, netlist):
     """Small-signal capacitance of ip at the balanced point, where the Miller share peaks."""
-    common = (RING_LOW + RING_HIGH) / 2
+    common = (clocks.RING_LOW + clocks.RING_HIGH) / 2
     name = "input_capacitance"
     deck = (f"d2c input capacitance\n.include {header}\n.include {netlist}\n.param vtmm=0\n"
             "vdd vdd 0 {vdd}\n"
@@ -195,19 +177,45 @@ def input_capacitance(folder, header, netlist):
             "let capacitance = -imag(i(vip)) / (2 * pi * 1e9)\n"
             "print capacitance\n"
             f"echo {spice.DONE}\n.endc\n.end\n")
-    log = simulate(folder, name, deck, 0.0)
+    log = spice.run(folder, name, deck)
     return {"input_capacitance_ff": 1e15 * spice.measures(log, ["capacitance"])["capacitance"]}
 
 
 def main():
+    start = clocks.cpu_seconds()
     folder, header, netlist = spice.prepare("d2c", CELLS)
+    merged = spice.merged_netlist(folder, netlist)
     figures = {}
-    for frequency in (6.0e9, 8.3e9):
-        figures.update(transient(folder, header, netlist, frequency))
-    figures.update(input_capacitance(folder, header, netlist))
+
+    runner = tuning.Runner("d2c", folder, header, merged)
+    ring_top, low, high = clocks.ring_top("d2c", folder, header, merged, runner)
+    top = clocks.TOP_MARGIN * ring_top
+    figures["ring_top_ghz"] = ring_top * 1e-9
+    figures["test_top_ghz"] = top * 1e-9
+    figures["ring_low_v"] = low
+    figures["ring_high_v"] = high
+
+    time_axis, columns = transient(folder, header, merged, MODE2_FREQUENCY, (clocks.RING_LOW, clocks.RING_HIGH),
+                                   CYCLES, "tran_mode2")
+    figures.update(edge_figures(time_axis, columns, MODE2_FREQUENCY, "6p0g"))
+
+    # the ring's own levels at the top point, since a small swing makes ck and ckb overlap
+    # only edges are counted here, so the step follows the frequency up to 2 ps
+    top_step = min(2e-12, 1 / (TOP_POINTS_PER_CYCLE * top))
+    time_axis, columns = transient(folder, header, merged, top, (low, high), TOP_CYCLES, "tran_top", top_step)
+    figures["errors_at_top"] = top_errors(time_axis, columns)
+    figures["cycles_at_top"] = TOP_CYCLES - SETTLE_CYCLES
+
+    figures.update(input_capacitance(folder, header, merged))
     figures.update(offsets(folder, header, netlist))
-    if simulated_ns:
-        figures["cpu_seconds_per_ns"] = cpu_seconds / simulated_ns
+
+    # the ring itself drives the converter here, at the top point and where the overlap showed first
+    messages = clocks.ring_divide_errors(runner, clocks.RING_POINTS["d2c"][spice.corner_name()])
+    for message in messages:
+        print(f"divide error: {message}", file=sys.stderr)
+    figures["divide_errors"] = len(messages)
+    figures["ring_points"] = len(runner.points)
+    figures["cpu_s"] = clocks.cpu_seconds() - start
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

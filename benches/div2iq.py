@@ -1,148 +1,127 @@
 import sys
 from pathlib import Path
+from string import Template
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import spice
+from fellowphase import clocks, measure, spice, tuning
 
-import d2c as converter
-
-CELLS = ["d2c", "div2iq", "outbuf", "BUFx12f_ASAP7_75t_R"]
-TOP_FREQUENCY = {"tt": 8.3e9, "ss": 6.6e9, "ff": 8.3e9}
-SETTLE_SECONDS = 1.5e-9
-MEASURED_RING_CYCLES = 24
-MISMATCH_FREQUENCY = 6.0e9
-MISMATCH_SEEDS = range(1, 6)
-
-
-def output_path(side):
-    """Trim stand-in, divider input stand-in, output buffer and its loads for one clock.
-
-    The trim cell is replaced by its input and output inverters at the same sizes, without
-    mismatch: the real cell needs several nanoseconds to settle from a cold start, and its
-    own delay spread belongs to its bench, so the spread here is that of d2c, div2iq and outbuf.
-    """
-    extra = "divider clock input" if side == "i" else "dummy of the divider clock input"
-    return (f"* {side} trim stand-in\n"
-            f"Ntrim_in_p_{side} trim_a_{side} {side} vdd vdd pmos_lvt l=21n nfin=8 delvtrand=0\n"
-            f"Ntrim_in_n_{side} trim_a_{side} {side} 0 0 nmos_lvt l=21n nfin=6 delvtrand=0\n"
-            f"ctrim_{side} trim_a_{side} 0 {{4f*cscale}}\n"
-            f"Ntrim_out_p_{side} trim_{side} trim_a_{side} vdd vdd pmos_lvt l=21n nfin=4 delvtrand=0\n"
-            f"Ntrim_out_n_{side} trim_{side} trim_a_{side} 0 0 nmos_lvt l=21n nfin=4 delvtrand=0\n"
-            f"* {side} {extra}\n"
-            f"Nfirst_p_{side} first_{side} {side} vdd vdd pmos_lvt l=21n nfin=5 delvtrand=0\n"
-            f"Nfirst_n_{side} first_{side} {side} 0 0 nmos_lvt l=21n nfin=4 delvtrand=0\n"
-            f"cfirst_{side} first_{side} 0 {{1f*cscale}}\n"
-            f"* {side} output buffer, clock load and duty detector average\n"
-            f"xbuf_{side} trim_{side} clk_{side} clkb_{side} vdd 0 outbuf\n"
-            f"xload_{side} 0 vdd clk_{side} tree_{side} BUFx12f_ASAP7_75t_R\n"
-            f"cload_{side} clk_{side} 0 {{5f*cscale}}\n"
-            f"ctree_{side} tree_{side} 0 {{5f*cscale}}\n"
-            f"raverage_{side} clkb_{side} average_{side} {{20k*rscale}}\n"
-            f"caverage_{side} average_{side} 0 {{200f*cscale}}\n"
-            f"cwi_{side} {side} 0 {{cwire}}\ncwa_{side} trim_a_{side} 0 {{cwire}}\n"
-            f"cwt_{side} trim_{side} 0 {{cwire}}\ncwf_{side} first_{side} 0 {{cwire}}\n"
-            f"cwc_{side} clk_{side} 0 {{cwire}}\ncwb_{side} clkb_{side} 0 {{cwire}}\n")
+HERE = Path(__file__).resolve().parent
+CELLS = sorted(set(tuning.CELLS) | {"d2c", "div2iq", "divn", "trim", "outbuf",
+                                    "BUFx12f_ASAP7_75t_R", "INVx1_ASAP7_75t_R"})
+MODE2_FREQUENCY = 6.0e9
+SETTLE_SECONDS = 1.0e-9
+MEASURED_RING_CYCLES = 12
+TOP_SETTLE_SECONDS = 0.5e-9
+TOP_RING_CYCLES = 24
+TOP_POINTS_PER_CYCLE = 50
 
 
-def stop_time(frequency):
-    return SETTLE_SECONDS + MEASURED_RING_CYCLES / frequency
+def deck_text(header, netlist, frequency, levels, stop, max_step, name):
+    low, high = levels
+    fields = dict(
+        ghz=f"{frequency / 1e9:.2f}", header=header, netlist=netlist,
+        common=f"{(low + high) / 2:.5f}", amplitude=f"{(high - low) / 2:.5f}",
+        frequency=f"{frequency:.6e}", source_ohms=clocks.SOURCE_OHMS,
+        stop=f"{stop:.4e}", max_step=f"{max_step:.3e}", data=f"{name}.txt", done=spice.DONE)
+    return Template((HERE / "div2iq.cir").read_text()).substitute(fields)
 
 
-def deck_text(header, netlist, frequency, name, seed=None):
-    stop = stop_time(frequency)
-    mismatch = f".option seed={seed}\n" if seed is not None else ""
-    return (f"clock path at {frequency / 1e9:.1f} GHz\n{mismatch}"
-            f".include {header}\n.include {netlist}\n.param vtmm={0.01 if seed is not None else 0}\n"
-            + converter.supply_ramp()
-            + converter.ring_sources(frequency)
-            + "xd2c ip in ck ckb vdd 0 d2c\n"
-            "xdiv ck ckb i q vdd 0 div2iq\n"
-            "cwck ck 0 {cwire}\ncwckb ckb 0 {cwire}\n"
-            + output_path("i") + output_path("q")
-            + f".option method=trap\n.tran 0.5p {stop:.4e} 0 1p uic\n"
-            ".control\nrun\n"
-            f"wrdata {name}.txt v(i) v(q) v(clk_i) v(clk_q) v(clkb_i)\n"
-            f"echo {spice.DONE}\n.endc\n.end\n")
-
-
-def spacing_degrees(time_axis, in_phase, quadrature, level):
-    """Mean lag of each I rising edge after the Q rising edge before it, in degrees less 90."""
-    i_rises = converter.crossings(time_axis, in_phase, level, True)
-    q_rises = converter.crossings(time_axis, quadrature, level, True)
-    period = np.mean(np.diff(i_rises))
-    lags = []
-    for edge in i_rises:
-        earlier = q_rises[q_rises < edge]
-        if len(earlier):
-            lags.append(edge - earlier[-1])
-    if len(lags) < 4:
-        raise spice.SimulationError("too few I and Q edges for a spacing measurement")
-    return 360 * np.mean(lags) / period - 90
-
-
-def measure(folder, header, netlist, frequency, seed=None):
-    tag = f"{frequency / 1e9:.1f}".replace(".", "p") + "g"
-    name = f"clock_{tag}" if seed is None else f"clock_{tag}_seed{seed}"
-    converter.simulate(folder, name, deck_text(header, netlist, frequency, name, seed),
-                        stop_time(frequency) * 1e9)
+def simulate(folder, header, netlist, frequency, levels, settle, ring_cycles, max_step, name):
+    """Waveforms of ck, i, q, clk_i, clk_q and clk_ib after the settling time."""
+    stop = settle + ring_cycles / frequency
+    spice.run(folder, name, deck_text(header, netlist, frequency, levels, stop, max_step, name))
     time_axis, columns = spice.read_table(folder / f"{name}.txt")
-    keep = time_axis > SETTLE_SECONDS
-    time_axis, columns = time_axis[keep], columns[keep]
-    i, q, clk_i, clk_q, clkb_i = columns.T
+    if time_axis[-1] < 0.999 * stop:
+        raise spice.SimulationError(f"{name} ended at {time_axis[-1]:.4e} s, before {stop:.4e} s")
+    keep = time_axis > settle
+    return time_axis[keep], columns[keep]
+
+
+def rises(time_axis, wave):
+    return measure.crossings(time_axis, wave, spice.corner_vdd() / 2, "rise")
+
+
+def spacing(time_axis, in_phase, quadrature):
+    """I-to-Q spacing error in degrees at the measured I period."""
+    i_edges = rises(time_axis, in_phase)
+    q_edges = rises(time_axis, quadrature)
+    if len(i_edges) < 4 or len(q_edges) < 4:
+        raise spice.SimulationError("too few I and Q edges for a spacing measurement")
+    period = float(np.mean(np.diff(i_edges)))
+    return measure.spacing_error_deg(i_edges, q_edges, period)
+
+
+def mode2_figures(time_axis, columns):
+    ck, i, q, clk_i, clk_q, clk_ib = columns.T
     half = spice.corner_vdd() / 2
-
-    expected = 2 / frequency
-    toggles = True
-    for wave in (i, q, clk_i, clk_q):
-        rises = converter.crossings(time_axis, wave, half, True)
-        if len(rises) < 4 or abs(np.mean(np.diff(rises)) - expected) > 0.005 * expected:
-            toggles = False
-    if not toggles:
-        return {f"toggles_{tag}": 0}, False
-
-    duty_i, period_i = converter.duty_cycle(time_axis, clk_i, half)
-    duty_q, period_q = converter.duty_cycle(time_axis, clk_q, half)
-    duty_complement, _ = converter.duty_cycle(time_axis, clkb_i, half)
+    start, stop = time_axis[0], time_axis[-1]
+    errors = sum(clocks.edge_errors(rises(time_axis, ck), rises(time_axis, wave), 2)
+                 for wave in (i, q, clk_i, clk_q))
+    if errors:
+        raise spice.SimulationError(f"{errors} ratio errors at {MODE2_FREQUENCY / 1e9:.1f} GHz")
+    duty_i = measure.duty_pct(time_axis, clk_i, half, start, stop)
+    duty_ib = measure.duty_pct(time_axis, clk_ib, half, start, stop)
     return {
-        f"toggles_{tag}": 1,
-        f"frequency_i_ghz_{tag}": 1e-9 / period_i,
-        f"frequency_q_ghz_{tag}": 1e-9 / period_q,
-        f"duty_i_pct_{tag}": 100 * duty_i,
-        f"duty_q_pct_{tag}": 100 * duty_q,
-        f"duty_i_complement_sum_pct_{tag}": 100 * (duty_i + duty_complement),
-        f"spacing_error_deg_{tag}": spacing_degrees(time_axis, clk_i, clk_q, half),
-        f"latch_spacing_error_deg_{tag}": spacing_degrees(time_axis, i, q, half),
-    }, True
+        "frequency_i_ghz_6p0g": measure.frequency(time_axis, clk_i, half, start, stop) * 1e-9,
+        "frequency_q_ghz_6p0g": measure.frequency(time_axis, clk_q, half, start, stop) * 1e-9,
+        "duty_i_pct_6p0g": duty_i,
+        "duty_q_pct_6p0g": measure.duty_pct(time_axis, clk_q, half, start, stop),
+        "duty_i_complement_sum_pct_6p0g": duty_i + duty_ib,
+        "latch_spacing_error_deg": spacing(time_axis, i, q),
+        "output_spacing_error_deg": spacing(time_axis, clk_i, clk_q),
+    }
+
+
+def top_errors(time_axis, columns):
+    """Ratio errors of i and q against ck."""
+    ck, i, q = columns.T[:3]
+    ck_edges = rises(time_axis, ck)
+    return {
+        "errors_i_at_top": clocks.edge_errors(ck_edges, rises(time_axis, i), 2),
+        "errors_q_at_top": clocks.edge_errors(ck_edges, rises(time_axis, q), 2),
+    }
 
 
 def main():
+    start = clocks.cpu_seconds()
     folder, header, netlist = spice.prepare("div2iq", CELLS)
+    merged = spice.merged_netlist(folder, netlist)
     figures = {}
-    passed = True
-    for frequency in (2.9e9, 4.0e9, 6.0e9, TOP_FREQUENCY[spice.corner_name()]):
-        values, toggles = measure(folder, header, netlist, frequency)
-        figures.update(values)
-        passed = passed and toggles
 
-    output_spread, latch_spread = [], []
-    for seed in MISMATCH_SEEDS:
-        values, toggles = measure(folder, header, netlist, MISMATCH_FREQUENCY, seed)
-        passed = passed and toggles
-        if toggles:
-            output_spread.append(values["spacing_error_deg_6p0g"])
-            latch_spread.append(values["latch_spacing_error_deg_6p0g"])
-    for label, spread in (("latch", latch_spread), ("output", output_spread)):
-        if spread:
-            figures[f"{label}_spacing_error_rms_deg_mismatch"] = float(np.sqrt(np.mean(np.square(spread))))
-            figures[f"{label}_spacing_error_worst_deg_mismatch"] = float(np.max(np.abs(spread)))
-    figures["cpu_seconds_per_ns"] = converter.cpu_seconds / converter.simulated_ns
+    runner = tuning.Runner("div2iq", folder, header, merged)
+    ring_top, low, high = clocks.ring_top("div2iq", folder, header, merged, runner)
+    top = clocks.TOP_MARGIN * ring_top
+    figures["ring_top_ghz"] = ring_top * 1e-9
+    figures["test_top_ghz"] = top * 1e-9
+    figures["ring_low_v"] = low
+    figures["ring_high_v"] = high
 
+    time_axis, columns = simulate(folder, header, merged, MODE2_FREQUENCY, (clocks.RING_LOW, clocks.RING_HIGH),
+                                  SETTLE_SECONDS, MEASURED_RING_CYCLES, 1e-12, "clock_mode2")
+    figures.update(mode2_figures(time_axis, columns))
+
+    # only edges are counted here, so the step follows the frequency up to 2 ps
+    top_step = min(2e-12, 1 / (TOP_POINTS_PER_CYCLE * top))
+    # the ring's own levels at the top point, since a small swing makes ck and ckb overlap
+    time_axis, columns = simulate(folder, header, merged, top, (low, high), TOP_SETTLE_SECONDS,
+                                  TOP_RING_CYCLES, top_step, "clock_top")
+    errors = top_errors(time_axis, columns)
+    figures.update(errors)
+    figures["errors_at_top"] = sum(errors.values())
+    figures["ring_cycles_at_top"] = TOP_RING_CYCLES
+
+    # the ring itself drives the converter here, at the top point and where the overlap showed first
+    messages = clocks.ring_divide_errors(runner, clocks.RING_POINTS["div2iq"][spice.corner_name()])
+    for message in messages:
+        print(f"divide error: {message}", file=sys.stderr)
+    figures["divide_errors"] = len(messages)
+    figures["ring_points"] = len(runner.points)
+
+    figures["cpu_s"] = clocks.cpu_seconds() - start
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
-    if not passed:
-        sys.exit(1)
 
 
 if __name__ == "__main__":

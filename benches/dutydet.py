@@ -1,233 +1,160 @@
-"""Duty detector: duty of p at which dcmp flips, in each chop phase, at one corner."""
-import os
-import re
-import resource
 import sys
 from pathlib import Path
+from string import Template
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import spice  # noqa: E402
+from fellowphase import clocks, measure, spice
 
-FREQUENCY = float(os.environ.get("DUTYDET_FREQUENCY", "3e9"))
-VTMM = float(os.environ.get("DUTYDET_VTMM", "0"))
-SEED = int(os.environ.get("DUTYDET_SEED", "1"))
-COMPARE_FREQUENCY = 250e6
-RAMP_PCT_PER_NS = float(os.environ.get("DUTYDET_RAMP_PCT_PER_NS", "0.005"))
-SETTLE_DELAYS = 2.0
-WINDOW_NS = float(os.environ.get("DUTYDET_WINDOW_NS", "40"))
+HERE = Path(__file__).resolve().parent
+CELLS = ["dutydet"]
+CLOCK_FREQUENCY = 3e9
+COMPARE_PERIOD = 4e-9
 EDGE = 20e-12
-
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-
-
-def averaging_network(netlist):
-    """Nominal R1, C1, R2, C2 of the p-side average, read from the detector's own netlist."""
-    text = Path(netlist).read_text().lower()
-    start = text.index(".subckt dutydet ")
-    body = text[start:text.index(".ends", start)]
-    values = []
-    for name in ("r1p", "c1p", "r2p", "c2p"):
-        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\{{([0-9.]+)(meg|[fpnumk]?)\*", body, re.M)
-        if not match:
-            raise spice.SimulationError(f"{name} not found in the dutydet netlist")
-        values.append(float(match.group(1)) * SUFFIX.get(match.group(2), 1.0))
-    return values
+CHOP_AT = 0.6
+CLOCKED_DELAY = 0.3e-9
+STATIC_DELAY = 0.05e-9
+PROBE_AFTER = 0.3e-9
+# steps of 4 ps and more fail to converge on the comparator clock edge
+STATIC_MAX_STEP = "1p"
+CLOCKED_OFFSETS_PCT = (-0.15, 0.15)
+STATIC_OFFSETS_PCT = (-5.0, -1.5, 1.5, 5.0)
+MISMATCH_SEEDS = range(1, 6)
+MISMATCH_VTMM = 0.01
+SEARCH_SPAN_PCT = 4.0
+SEARCH_STEPS = 7
 
 
-NETWORK = []
+def timing_fields(delay, decisions):
+    stop = delay + (decisions - 1) * COMPARE_PERIOD + PROBE_AFTER + 0.05e-9
+    return dict(clock_delay=f"{delay:.4e}", edge=f"{EDGE:.4e}",
+                clock_low=f"{COMPARE_PERIOD / 2 - EDGE:.4e}", clock_period=f"{COMPARE_PERIOD:.4e}",
+                stop=f"{stop:.4e}")
 
 
-def elmore_delay():
-    first_r, first_c, second_r, second_c = NETWORK
-    scale = spice.corner_param("rscale") * spice.corner_param("cscale")
-    return (first_r * (first_c + second_c) + second_r * second_c) * scale
+def tag(offset_pct):
+    return f"{offset_pct:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_")
 
 
-def first_delay():
-    first_r, first_c, _, second_c = NETWORK
-    return first_r * (first_c + second_c) * spice.corner_param("rscale") * spice.corner_param("cscale")
+def held(time_axis, wave, instant):
+    return np.interp(instant, time_axis, wave) > spice.corner_vdd() / 2
 
 
-def timing():
-    """Ramp center, end of the initial settling and stop time (ns) at this corner.
+def clocked_decisions(folder, header, netlist, offset_pct):
+    """Decisions in chop phases 0 and 1 on clocks whose duty is 50 % plus the offset.
 
-    The averages see 50 % one Elmore delay after the ramp centre. That instant is placed
-    WINDOW_NS after the settling time and WINDOW_NS before the stop, so a trip point within
-    about 0.2 % of 50 % is found at every corner.
+    Returns the duty offset of p against its complement, measured on the clocks, and the
+    list of (chop, decision) pairs.
     """
-    delay_ns = elmore_delay() * 1e9
-    settled = SETTLE_DELAYS * delay_ns
-    center = settled + WINDOW_NS - delay_ns
-    return center, settled, settled + 2 * WINDOW_NS
+    name = f"clocked_{tag(offset_pct)}"
+    period = 1 / CLOCK_FREQUENCY
+    duty = 50 + offset_pct
+    vdd = spice.corner_vdd()
+    chop_time = CLOCKED_DELAY + CHOP_AT * COMPARE_PERIOD
+    fields = dict(timing_fields(CLOCKED_DELAY, 2), header=header, netlist=netlist, duty=f"{duty:.2f}",
+                  high=f"{duty / 100 * period - EDGE:.6e}", period=f"{period:.6e}",
+                  chop_time=f"{chop_time:.4e}", chop_end=f"{chop_time + EDGE:.4e}",
+                  level_p=f"{vdd * duty / 100:.5f}", level_n=f"{vdd * (1 - duty / 100):.5f}",
+                  data=f"{name}.txt", done=spice.DONE)
+    spice.run(folder, name, Template((HERE / "dutydet_clocked.cir").read_text()).substitute(fields))
+    time_axis, columns = spice.read_table(folder / f"{name}.txt")
+    p, n, cmp_clk, chop, dcmp = columns.T
+    if time_axis[-1] < float(fields["stop"]) * 0.999:
+        raise spice.SimulationError(f"{name} ended early")
 
-
-def duty_at(time_ns):
-    return 50.0 + RAMP_PCT_PER_NS * (time_ns - timing()[0])
-
-
-def clock_pwl(stop, invert):
-    """Clock whose duty follows the ramp, one cycle at a time."""
-    period = 1.0 / FREQUENCY
-    low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
-    points = [f"0 {low}"]
-    start = period / 4
-    while start + period < stop:
-        width = duty_at(start * 1e9) / 100.0 * period
-        points.append(f"{start:.7e} {low}")
-        points.append(f"{start + EDGE:.7e} {high}")
-        points.append(f"{start + width:.7e} {high}")
-        points.append(f"{start + width + EDGE:.7e} {low}")
-        start += period
-    return " ".join(points)
-
-
-def chop_pwl(stop):
-    """Chop phase that changes after every decision, in the reset half of cmp_clk."""
-    period = 1.0 / COMPARE_FREQUENCY
-    points, level, instant = ["0 0"], 0, 1e-9 + 0.6 * period
-    while instant < stop:
-        points.append(f"{instant:.7e} {{vdd}}" if level else f"{instant:.7e} 0")
-        level = 1 - level
-        points.append(f"{instant + EDGE:.7e} {{vdd}}" if level else f"{instant + EDGE:.7e} 0")
-        instant += period
-    return " ".join(points)
-
-
-def build_deck(header, netlist, vdd):
-    stop = timing()[2] * 1e-9
-    first = first_delay()
-    both = elmore_delay()
-    start_p1 = vdd * duty_at(-first * 1e9) / 100
-    start_p2 = vdd * duty_at(-both * 1e9) / 100
-    compare_period = 1.0 / COMPARE_FREQUENCY
-    return f"""duty detector trip points
-.include {header}
-.include {netlist}
-.param vtmm={VTMM}
-.option seed={SEED}
-vdd vdd 0 {{vdd}}
-
-* complementary clocks through equal inverters
-vpsrc psrc 0 pwl({clock_pwl(stop, True)})
-vnsrc nsrc 0 pwl({clock_pwl(stop, False)})
-ndpp p psrc vdd vdd pmos_lvt l=21n nfin=4
-ndpn p psrc 0 0 nmos_lvt l=21n nfin=4
-ndnp n nsrc vdd vdd pmos_lvt l=21n nfin=4
-ndnn n nsrc 0 0 nmos_lvt l=21n nfin=4
-cw_p p 0 {{cwire}}
-cw_n n 0 {{cwire}}
-
-* comparator clock and chop phase from the logic
-vclk clksrc 0 pulse({{vdd}} 0 1n 20p 20p {compare_period / 2 - EDGE:.6e} {compare_period:.6e})
-nckp cmp_clk clksrc vdd vdd pmos_lvt l=21n nfin=2
-nckn cmp_clk clksrc 0 0 nmos_lvt l=21n nfin=2
-vchop chopsrc 0 pwl({chop_pwl(stop)})
-rchop chopsrc chop 300
-cw_cmp_clk cmp_clk 0 {{cwire}}
-
-xdet p n cmp_clk chop dcmp vdd 0 dutydet
-cw_dcmp dcmp 0 {{cwire}}
-nlp dcmpb dcmp vdd vdd pmos_lvt l=21n nfin=2
-nln dcmpb dcmp 0 0 nmos_lvt l=21n nfin=2
-
-.ic v(xdet.a1p)={start_p1:.5f} v(xdet.a1n)={vdd - start_p1:.5f} v(xdet.a2p)={start_p2:.5f} v(xdet.a2n)={vdd - start_p2:.5f}
-.option method=trap
-.tran 1p {stop:.6e} 0 1p
-.control
-run
-wrdata dutydet_wave.txt v(p) v(dcmp) v(cmp_clk) v(chop) v(n)
-echo {spice.DONE}
-.endc
-.end
-"""
-
-
-def crossings(time, value, level, rising):
-    above = value > level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
-def measured_duty_line(time, wave, level):
-    """Straight-line fit of the cycle duty of one clock against time (percent, seconds)."""
-    rises = crossings(time, wave, level, True)
-    falls = crossings(time, wave, level, False)
-    centers, duties = [], []
-    for first, second in zip(rises[:-1], rises[1:]):
-        fall = falls[(falls > first) & (falls < second)]
-        if len(fall) != 1:
-            raise spice.SimulationError("missing or extra clock edge")
-        centers.append((first + second) / 2)
-        duties.append(100.0 * (fall[0] - first) / (second - first))
-    if len(duties) < 100:
-        raise spice.SimulationError("too few clock cycles")
-    slope, intercept = np.polyfit(centers, duties, 1)
-    residual = np.max(np.abs(np.polyval([slope, intercept], centers) - duties))
-    if residual > 0.05:
-        raise spice.SimulationError(f"clock duty is not a clean ramp (residual {residual:.3f} %)")
-    return slope, intercept
-
-
-def trip_points(time, columns, vdd):
-    """Duty seen through the averages at the first decision of each chop phase that reads high.
-
-    The duty is that of p taken against its own complement, 50 + (duty of p - duty of n) / 2,
-    so the skew of the two bench drivers does not count as a detector error.
-    """
     level = vdd / 2
-    line_p = measured_duty_line(time, columns[:, 0], level)
-    line_n = measured_duty_line(time, columns[:, 4], level)
-    decisions = crossings(time, columns[:, 2], level, True)
-    delay = elmore_delay()
-    settled = timing()[1] * 1e-9
-    trips = {}
-    for chop in (0, 1):
-        samples = []
-        for instant in decisions:
-            probe = instant + 1.5e-9
-            if instant < settled or probe > time[-1]:
-                continue
-            if (np.interp(instant, time, columns[:, 3]) > level) != bool(chop):
-                continue
-            samples.append((instant, np.interp(probe, time, columns[:, 1]) > level))
-        states = [state for _, state in samples]
-        if not states or states[0] or not states[-1]:
-            raise spice.SimulationError(f"dcmp did not go from low to high in chop phase {chop}")
-        flip = states.index(True)
-        if not all(states[flip:]):
-            raise spice.SimulationError(f"dcmp chattered after its first flip in chop phase {chop}")
-        seen = []
-        for k in (flip - 1, flip):
-            instant = samples[k][0] - delay
-            seen.append(50.0 + (np.polyval(line_p, instant) - np.polyval(line_n, instant)) / 2)
-        trips[chop] = (seen[0] + seen[1]) / 2
-    return trips
+    start, stop = time_axis[0] + 0.1e-9, time_axis[-1]
+    seen_pct = (measure.duty_pct(time_axis, p, level, start, stop)
+                - measure.duty_pct(time_axis, n, level, start, stop)) / 2
+    clock_rises = measure.crossings(time_axis, cmp_clk, level, "rise")
+    decisions = []
+    for instant in (CLOCKED_DELAY, CLOCKED_DELAY + COMPARE_PERIOD):
+        rise = clock_rises[np.argmin(np.abs(clock_rises - instant))]
+        if abs(rise - instant) > 0.2e-9:
+            raise spice.SimulationError(f"{name}: no comparator clock edge near {instant:.3e} s")
+        decisions.append((int(held(time_axis, chop, rise)), held(time_axis, dcmp, rise + PROBE_AFTER)))
+    if [chop for chop, _ in decisions] != [0, 1]:
+        raise spice.SimulationError(f"{name}: chop phases {decisions} are not 0 then 1")
+    return seen_pct, decisions
+
+
+def static_decision(folder, header, netlist, chop, offset_pct, seed, name):
+    """One decision on averages settled at 50 % plus the offset, chop held."""
+    mismatch = seed is not None
+    # the seed line sits above the header, since ngspice keeps the first seed it reads
+    fields = dict(timing_fields(STATIC_DELAY, 1), seed=f".option seed={seed}" if mismatch else "",
+                  header=header, netlist=netlist, vtmm=MISMATCH_VTMM if mismatch else 0, chop=chop,
+                  level_p=f"{0.5 + offset_pct / 100:.7f}", level_n=f"{0.5 - offset_pct / 100:.7f}",
+                  max_step=STATIC_MAX_STEP, data=f"{name}.txt", done=spice.DONE)
+    spice.run(folder, name, Template((HERE / "dutydet_static.cir").read_text()).substitute(fields))
+    time_axis, columns = spice.read_table(folder / f"{name}.txt")
+    if time_axis[-1] < float(fields["stop"]) * 0.999:
+        raise spice.SimulationError(f"{name} ended early")
+    clock_rises = measure.crossings(time_axis, columns[:, 0], spice.corner_vdd() / 2, "rise")
+    if clock_rises.size != 1:
+        raise spice.SimulationError(f"{name}: {clock_rises.size} comparator clock edges, expected 1")
+    return held(time_axis, columns[:, 1], clock_rises[0] + PROBE_AFTER)
+
+
+def trip_point(folder, header, netlist, chop, seed):
+    """Duty offset at which one mismatched detector flips in one chop phase, by bisection."""
+    low, high = -SEARCH_SPAN_PCT, SEARCH_SPAN_PCT
+    decisions = []
+    for step in range(SEARCH_STEPS):
+        middle = (low + high) / 2
+        decisions.append(static_decision(folder, header, netlist, chop, middle, seed,
+                                         f"seed{seed}_chop{chop}_{step}"))
+        if decisions[-1]:
+            high = middle
+        else:
+            low = middle
+    resolution = 2 * SEARCH_SPAN_PCT / 2 ** SEARCH_STEPS
+    if abs(low + high) / 2 > SEARCH_SPAN_PCT - 2 * resolution:
+        raise spice.SimulationError(f"seed {seed}: trip point in chop phase {chop} "
+                                    f"lies outside ±{SEARCH_SPAN_PCT} %")
+    return (low + high) / 2, decisions[0]
 
 
 def main():
-    folder, header, netlist = spice.prepare("dutydet", ["dutydet"])
-    NETWORK[:] = averaging_network(netlist)
-    vdd = spice.corner_vdd()
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(folder, "dutydet", build_deck(header, netlist, vdd))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    start = clocks.cpu_seconds()
+    folder, header, netlist = spice.prepare("dutydet", CELLS)
+    figures = {}
 
-    time, columns = spice.read_table(folder / "dutydet_wave.txt")
-    stop_ns = timing()[2]
-    if time[-1] < stop_ns * 1e-9 * 0.999:
-        raise spice.SimulationError("transient ended early")
-    trips = trip_points(time, columns, vdd)
+    wrong = 0
+    for offset in CLOCKED_OFFSETS_PCT:
+        seen_pct, decisions = clocked_decisions(folder, header, netlist, offset)
+        if np.sign(seen_pct) != np.sign(offset) or abs(seen_pct - offset) > 0.05:
+            raise spice.SimulationError(f"clocks reach {seen_pct:.3f} % for an offset of {offset} %")
+        wrong += sum(decision != (offset > 0) for _, decision in decisions)
+        figures[f"clock_offset_pct_{tag(offset)}"] = seen_pct
+    for offset in STATIC_OFFSETS_PCT:
+        for chop in (0, 1):
+            name = f"level_{tag(offset)}_chop{chop}"
+            wrong += static_decision(folder, header, netlist, chop, offset, None, name) != (offset > 0)
+    figures["wrong_decisions"] = wrong
+    figures["decisions"] = 2 * (len(CLOCKED_OFFSETS_PCT) + len(STATIC_OFFSETS_PCT))
 
-    print(f"trip_pct_chop0 = {trips[0]:.4f}")
-    print(f"trip_pct_chop1 = {trips[1]:.4f}")
-    print(f"trip_pct_mean = {(trips[0] + trips[1]) / 2:.4f}")
-    print(f"cpu {cpu:.1f} s for {stop_ns:.0f} ns, {cpu / stop_ns:.2f} s per ns", file=sys.stderr)
+    trips, balanced = {0: [], 1: []}, {}
+    for seed in MISMATCH_SEEDS:
+        for chop in (0, 1):
+            trip, balanced[seed, chop] = trip_point(folder, header, netlist, chop, seed)
+            trips[chop].append(trip)
+    first = MISMATCH_SEEDS[0]
+    if static_decision(folder, header, netlist, 0, 0.0, first, "seed_repeat") != balanced[first, 0]:
+        raise spice.SimulationError(f"seed {first} gave a different decision when repeated")
+    trips = {chop: np.array(values) for chop, values in trips.items()}
+    if np.ptp(trips[0]) == 0:
+        raise spice.SimulationError("every seed trips at the same duty")
+    means = (trips[0] + trips[1]) / 2
+    figures["offset_chop0_pct_worst"] = measure.worst_abs(trips[0])
+    figures["offset_chop1_pct_worst"] = measure.worst_abs(trips[1])
+    figures["offset_chop_pct_rms"] = float(np.sqrt(np.mean(np.concatenate([trips[0], trips[1]]) ** 2)))
+    figures["offset_mean_pct_worst"] = measure.worst_abs(means)
+    figures["offset_resolution_pct"] = 2 * SEARCH_SPAN_PCT / 2 ** SEARCH_STEPS
+    figures["cpu_s"] = clocks.cpu_seconds() - start
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
 
 
 if __name__ == "__main__":

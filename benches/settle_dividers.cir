@@ -14,6 +14,7 @@ rckb ckbs ckb 200
 * dividers with the loads of the core, trim at mid code
 xdiv2 ck ckb i q vdd 0 div2iq
 xdivn i en sel0 sel1 fb vdd 0 divn
+xdivq q 0 0 0 fb_q vdd 0 divn
 xtrimi i low low low low low high ti vdd 0 trim
 xtrimq q low low low low low high tq vdd 0 trim
 ven ens 0 {vdd}

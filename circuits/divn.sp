@@ -2,17 +2,22 @@
 * reset from en
 Nrst_p rst en vdd vdd pmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ static control, speed not needed
 Nrst_n rst en vss vss nmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ static control, speed not needed
+* clock input buffer
+Nib1_p clkb clk vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ keeps the divider state off clk, so the load on i is the same in every cycle
+Nib1_n clkb clk vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ keeps the divider state off clk, so the load on i is the same in every cycle
+Nib2_p clkd clkb vdd vdd pmos_lvt l=21n nfin=6 delvtrand={vtmm*agauss(0,1,1)} $ eighteen clocked gate fins
+Nib2_n clkd clkb vss vss nmos_lvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ eighteen clocked gate fins
 * prescaler by two on clk
 Npre_pd pre_x pre_qb vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ input stage sized for 4.6 GHz at ss
-Npre_pc pre_a clk pre_x vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ input stage sized for 4.6 GHz at ss
+Npre_pc pre_a clkd pre_x vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ input stage sized for 4.6 GHz at ss
 Npre_nd pre_a pre_qb vss vss nmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ pulls a low, one fin is enough
 Npre_pr pre_r rst vdd vdd pmos_lvt l=21n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ reset cut in the precharge, wide to keep it fast
-Npre_pp pre_b clk pre_r vdd pmos_lvt l=21n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ precharge within half of a 4.6 GHz period
+Npre_pp pre_b clkd pre_r vdd pmos_lvt l=21n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ precharge within half of a 4.6 GHz period
 Npre_ne pre_b pre_a pre_e vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ evaluate ahead of the output stage
-Npre_nc pre_e clk vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ evaluate ahead of the output stage
+Npre_nc pre_e clkd vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ evaluate ahead of the output stage
 Npre_nr pre_b rst vss vss nmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ reset holds b low, so pre_qb stays high
 Npre_po pre_qb pre_b vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ drives its own input and the clock buffer
-Npre_no pre_qb clk pre_f vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ drives its own input and the clock buffer
+Npre_no pre_qb clkd pre_f vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ drives its own input and the clock buffer
 Npre_nb pre_f pre_b vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ drives its own input and the clock buffer
 * counter clock buffer
 Nck_p cclk pre_qb vdd vdd pmos_lvt l=21n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ twelve clocked gates of the counter
@@ -81,15 +86,15 @@ Nq1_p q1 qb1 vdd vdd pmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ two 
 Nq1_n q1 qb1 vss vss nmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ two gate loads
 * retiming flip-flop on clk
 Nrt_pd rt_x q0 vdd vdd pmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ data settles a full clk period ahead
-Nrt_pc rt_a clk rt_x vdd pmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ data settles a full clk period ahead
+Nrt_pc rt_a clkd rt_x vdd pmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ data settles a full clk period ahead
 Nrt_nd rt_a q0 vss vss nmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ data settles a full clk period ahead
 Nrt_pr rt_r rst vdd vdd pmos_lvt l=21n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ reset cut in the precharge, wide to keep it fast
-Nrt_pp rt_b clk rt_r vdd pmos_lvt l=21n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ precharge within half of a 4.6 GHz period
+Nrt_pp rt_b clkd rt_r vdd pmos_lvt l=21n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ precharge within half of a 4.6 GHz period
 Nrt_ne rt_b rt_a rt_e vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ evaluate ahead of the output stage
-Nrt_nc rt_e clk vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ evaluate ahead of the output stage
+Nrt_nc rt_e clkd vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ evaluate ahead of the output stage
 Nrt_nr rt_b rst vss vss nmos_lvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ reset holds b low, so fb stays low
 Nrt_po rt_qb rt_b vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ drives the fb inverter
-Nrt_no rt_qb clk rt_f vss nmos_lvt l=21n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ clk to fb timing path
+Nrt_no rt_qb clkd rt_f vss nmos_lvt l=21n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ clk to fb timing path
 Nrt_nb rt_f rt_b rt_g vss nmos_lvt l=21n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ clk to fb timing path
 Nrt_nx rt_g q0 vss vss nmos_lvt l=21n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ blocks the dip that would be a false fb edge, wide as it is in the timing stack
 * fb driver
@@ -97,6 +102,8 @@ Nfb_p fb rt_qb vdd vdd pmos_lvt l=21n nfin=3 delvtrand={vtmm*agauss(0,1,1)} $ ri
 Nfb_n fb rt_qb vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ falling edge is not timed
 * wire loads
 Cw_rst rst vss {cwire}
+Cw_clkb clkb vss {cwire}
+Cw_clkd clkd vss {cwire}
 Cw_pre_x pre_x vss {cwire}
 Cw_pre_a pre_a vss {cwire}
 Cw_pre_r pre_r vss {cwire}

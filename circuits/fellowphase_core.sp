@@ -16,6 +16,8 @@ xring vbp vbn band0 band1 band2 op on vrep vtd vdd vss ring
 xd2c op on ck ckb vdd vss d2c
 xdiv2 ck ckb i q vdd vss div2iq
 xdivn i en div_sel0 div_sel1 fb vdd vss divn
+* a copy of the feedback divider on q, held in reset, so i and q carry the same clock input load
+xdivq q vss vss vss fb_q vdd vss divn
 xtrimi i trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 ti vdd vss trim
 xtrimq q trim_q0 trim_q1 trim_q2 trim_q3 trim_q4 trim_q5 tq vdd vss trim
 xbufi ti clk_i clk_ib vdd vss outbuf
@@ -49,6 +51,7 @@ Cw_clk_q clk_q vss {cwire}
 Cw_clk_ib clk_ib vss {cwire}
 Cw_clk_qb clk_qb vss {cwire}
 Cw_fb fb vss {cwire}
+Cw_fb_q fb_q vss {cwire}
 Cw_pwin pwin vss {cwire}
 Cw_dcmp_i dcmp_i vss {cwire}
 Cw_dcmp_q dcmp_q vss {cwire}

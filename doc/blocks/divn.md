@@ -34,12 +34,12 @@ While en is low, every flip-flop has its precharged node pulled low and its prec
 
 ## Results
 
-From benches/divn.py at 4.6 GHz, with the fb load of two kit INVx1 inputs. The recovery is counted in fb periods from release (a start in an unused state, en rising or a div_sel change) to the first correct period. The maximum clock rate is the highest step of the sweep (divide by 8) that still divides correctly, so it is a lower bound.
+From benches/divn.py at 4.6 GHz, with the fb load of two kit INVx1 inputs. The recovery is counted in fb periods from release (a start in an unused state, en rising or a div_sel change) to the first correct period. The maximum clock rate is checked in one run at 2.0, 4.6 and 12.0 GHz (divide by 8), and only when 12.0 GHz fails do three bisection runs between 4.6 and 12.0 GHz follow, so 12.0 is a lower bound.
 
 | Corner | ratio_errors | recover_cycles_max | fmax_ghz | clk_to_fb_ps | clk_to_fb_spread_ps |
 |---|---|---|---|---|---|
-| tt | 0 | 0.83 | 12.0 | 11.2 | 0.41 |
-| ss | 0 | 0.83 | 12.0 | 14.8 | 0.43 |
-| ff | 0 | 0.83 | 12.0 | 8.8 | 0.38 |
+| tt | 0 | 0.83 | 12.0 | 11.4 | 0.53 |
+| ss | 0 | 0.83 | 12.0 | 15.0 | 0.47 |
+| ff | 0 | 0.83 | 12.0 | 9.2 | 0.26 |
 
-The bench fails when a case has not settled within 2 fb periods, when fb shows an edge while en is low, when the 2.0 GHz step fails, or when the maximum clock rate is below 4.6 GHz. It simulates about 120 ns of deck time, with up to five dividers in one deck, and takes 8 to 10 CPU minutes a corner. A single divider with its clock driver costs about 2.2 CPU seconds per simulated ns at tt with a 1 ps step. The divider draws 5.9 uA from its own supply at 3.0 GHz and divide by 12 (tt), not counting the clk gate charge that the driver supplies.
+The bench fails when a case has not settled within 2 fb periods, when fb shows an edge while en is low, when the 2.0 GHz step fails, or when the maximum clock rate is below 4.6 GHz. It simulates about 120 ns of deck time, with up to five dividers in one deck. A guard bounds its time step (3 ps near the source edges, 10 ps in between), and it takes 210 to 310 CPU s a corner (development runs of the bench on the last sign-off run's netlists). A single divider with its clock driver costs about 2.2 CPU seconds per simulated ns at tt with a 1 ps step. The divider draws 5.9 uA from its own supply at 3.0 GHz and divide by 12 (tt), not counting the clk gate charge that the driver supplies.
