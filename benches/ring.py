@@ -3,47 +3,63 @@ import resource
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fellowphase import spice, tuning  # noqa: E402
 
 BANDS = range(8)
-SWEEP_V = (0.20, 0.35, 0.50)
+LOW_V, HIGH_V = tuning.WINDOW_V
 
 
 def characterize():
-    """Tuning curves of every band over the pump's window."""
     runner = tuning.Runner("ring")
-    sweep = {}
+    ends = {}
     for band in BANDS:
-        sweep[band] = np.array([runner.frequency(band, v)[0] for v in SWEEP_V])
-        if np.any(np.diff(sweep[band]) <= 0):
-            raise spice.SimulationError(f"band {band} does not tune monotonically")
-
-    overlaps = [(sweep[b][-1] - sweep[b + 1][0]) / sweep[b + 1][0] * 100 for b in list(BANDS)[:-1]]
+        ends[band] = [runner.frequency(band, vctrl)[0] for vctrl in (LOW_V, HIGH_V)]
+        if ends[band][1] <= ends[band][0]:
+            raise spice.SimulationError(f"band {band} does not tune up over the window")
 
     tuning.report(runner)
-
     with open(runner.folder / "sweep.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "vctrl_v", "ring_ghz", "ring_mw", "bias_mw"])
-        for row in runner.points:
-            writer.writerow([row[0], f"{row[1]:.4f}", f"{row[2]:.4f}", f"{row[3]:.3f}", f"{row[4]:.3f}"])
-
-    return dict(runner=runner, sweep=sweep, overlaps=overlaps)
+        writer.writerow(["band", "vctrl_v", "ring_ghz", "ring_mw", "bias_mw", "i_ghz", "q_ghz"])
+        for band, vctrl, ghz, ring_mw, bias_mw in runner.points:
+            i_ghz, q_ghz = runner.iq[(band, vctrl)]
+            writer.writerow([band, f"{vctrl:.4f}", f"{ghz:.4f}", f"{ring_mw:.3f}", f"{bias_mw:.3f}",
+                             f"{i_ghz:.4f}", f"{q_ghz:.4f}"])
+    return runner, ends
 
 
 def main():
-    result = characterize()
-    sweep, runner = result["sweep"], result["runner"]
-    print(f"iq_min_ghz = {sweep[0][0] / 2:.4f}")
-    print(f"iq_max_ghz = {sweep[7][-1] / 2:.4f}")
-    print(f"overlap_pct = {min(result['overlaps']):.2f}")
+    runner, ends = characterize()
+    errors = tuning.divider_errors(runner)
+    for message in errors:
+        print(f"divider error: {message}", file=sys.stderr)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"{runner.count} runs, {runner.simulated_ns:.1f} ns simulated, cpu {cpu:.1f} s, "
-          f"{cpu / runner.simulated_ns:.2f} s per ns", file=sys.stderr)
+    # the overlap is a ratio, so the ring gives the same figure as i and q
+    overlaps = [(ends[b][1] - ends[b + 1][0]) / ends[b + 1][0] * 100 for b in list(BANDS)[:-1]]
+    print(f"overlap_pct = {min(overlaps):.2f}")
+    print(f"ring_max_ghz = {max(ghz for _, _, ghz, _, _ in runner.points):.4f}")
+    print(f"iq_divide_errors = {len(errors)}")
+
+    # the range rows are taken at i and q, and only where both run at half the ring
+    missing = []
+    for name, band, vctrl in (("iq_min_ghz", 0, LOW_V), ("iq_max_ghz", 7, HIGH_V)):
+        i_ghz, q_ghz = runner.iq[(band, vctrl)]
+        if any(message.startswith(f"band {band} vctrl {vctrl:.4f} V") for message in errors):
+            missing.append(name)
+        else:
+            print(f"{name} = {(i_ghz + q_ghz) / 2:.4f}")
+
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_s = {cpu:.1f}")
+    print(f"{runner.count} runs, {runner.simulated_ns:.1f} ns simulated, "
+          f"{children.ru_utime / runner.simulated_ns:.2f} s per ns", file=sys.stderr)
+    # a divider fault elsewhere in the sweep is held by its own row, but a range row it hides cannot pass
+    if missing:
+        raise spice.SimulationError(f"i or q not at half the ring at {len(errors)} points; "
+                                    f"not measured: {', '.join(missing)}")
 
 
 if __name__ == "__main__":

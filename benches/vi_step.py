@@ -15,6 +15,7 @@ CURRENT_STEP_NS = 2.0
 SWING_STEP_NS = 6.0
 STOP_NS = 10.0
 INJECT_OHMS = 70e3
+MAX_STEP_PS = 2
 
 D2C = (spice.ROOT / "circuits" / "d2c.sp").exists()
 CELLS = ["vi", "ring", "d2c"] if D2C else ["vi", "ring"]
@@ -65,7 +66,7 @@ Cw_vref vref 0 {{cwire}}
 {LOAD}
 .ic v(op)=0.2
 .option method=trap rshunt=1e10
-.tran 1p {STOP_NS}n 0 1p
+.tran 1p {STOP_NS}n 0 {MAX_STEP_PS}p
 .control
 run
 wrdata steps.txt v(vbp) v(vbn) v(op) v(on)
@@ -116,7 +117,8 @@ def ring_period(time, differential):
 
 def main():
     folder, header, netlist = spice.prepare("vi_step", CELLS)
-    spice.run(folder, "steps", deck(header, netlist))
+    merged = spice.merged_netlist(folder, netlist)
+    spice.run(folder, "steps", deck(header, merged))
     time, columns = spice.read_table(folder / "steps.txt")
     period = ring_period(time, columns[:, 2] - columns[:, 3])
     current = step_figures(time, columns[:, 0], CURRENT_STEP_NS * 1e-9, SWING_STEP_NS * 1e-9, period)
@@ -127,8 +129,8 @@ def main():
     print(f"swing_loop_damping = {swing[1]:.3f}")
     print(f"current loop: vbp moved {current[3] * 1e3:.2f} mV, overshoot {current[2]:.1f} %; "
           f"swing loop: vbn moved {swing[3] * 1e3:.2f} mV, overshoot {swing[2]:.1f} %", file=sys.stderr)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    print(f"cpu {cpu:.1f} s, {cpu / STOP_NS:.2f} s per ns", file=sys.stderr)
+    cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":

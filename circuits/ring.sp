@@ -43,7 +43,7 @@ Ns1t1 t1 g1 vdd vdd pmos_slvt l=42n nfin=24 delvtrand={vtmm*agauss(0,1,1)} $ seg
 Ns1t2 t1 g2 vdd vdd pmos_slvt l=42n nfin=24 delvtrand={vtmm*agauss(0,1,1)} $ segment 2, 3 legs
 Ns1t3 t1 g3 vdd vdd pmos_slvt l=42n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ segment 3, 4 legs
 Ns1t4 t1 g4 vdd vdd pmos_slvt l=42n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ segment 4, 4 legs
-Ns1t5 t1 g5 vdd vdd pmos_slvt l=42n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ segment 5, 4 legs
+Ns1t5 t1 g5 vdd vdd pmos_slvt l=42n nfin=40 delvtrand={vtmm*agauss(0,1,1)} $ segment 5, 5 legs
 Ns1t6 t1 g6 vdd vdd pmos_slvt l=42n nfin=40 delvtrand={vtmm*agauss(0,1,1)} $ segment 6, 5 legs
 Ns1t7 t1 g7 vdd vdd pmos_slvt l=42n nfin=48 delvtrand={vtmm*agauss(0,1,1)} $ segment 7, 6 legs
 Ns1ap0 x1n on t1 vdd pmos_slvt l=42n nfin=3500 delvtrand={vtmm*agauss(0,1,1)} $ pair, weak inversion for a stage gain near 3
@@ -65,7 +65,7 @@ Ns2t1 t2 g1 vdd vdd pmos_slvt l=42n nfin=24 delvtrand={vtmm*agauss(0,1,1)} $ seg
 Ns2t2 t2 g2 vdd vdd pmos_slvt l=42n nfin=24 delvtrand={vtmm*agauss(0,1,1)} $ segment 2, 3 legs
 Ns2t3 t2 g3 vdd vdd pmos_slvt l=42n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ segment 3, 4 legs
 Ns2t4 t2 g4 vdd vdd pmos_slvt l=42n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ segment 4, 4 legs
-Ns2t5 t2 g5 vdd vdd pmos_slvt l=42n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ segment 5, 4 legs
+Ns2t5 t2 g5 vdd vdd pmos_slvt l=42n nfin=40 delvtrand={vtmm*agauss(0,1,1)} $ segment 5, 5 legs
 Ns2t6 t2 g6 vdd vdd pmos_slvt l=42n nfin=40 delvtrand={vtmm*agauss(0,1,1)} $ segment 6, 5 legs
 Ns2t7 t2 g7 vdd vdd pmos_slvt l=42n nfin=48 delvtrand={vtmm*agauss(0,1,1)} $ segment 7, 6 legs
 Ns2ap0 x2n x1p t2 vdd pmos_slvt l=42n nfin=3500 delvtrand={vtmm*agauss(0,1,1)} $ pair, weak inversion for a stage gain near 3
@@ -87,7 +87,7 @@ Ns3t1 t3 g1 vdd vdd pmos_slvt l=42n nfin=24 delvtrand={vtmm*agauss(0,1,1)} $ seg
 Ns3t2 t3 g2 vdd vdd pmos_slvt l=42n nfin=24 delvtrand={vtmm*agauss(0,1,1)} $ segment 2, 3 legs
 Ns3t3 t3 g3 vdd vdd pmos_slvt l=42n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ segment 3, 4 legs
 Ns3t4 t3 g4 vdd vdd pmos_slvt l=42n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ segment 4, 4 legs
-Ns3t5 t3 g5 vdd vdd pmos_slvt l=42n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ segment 5, 4 legs
+Ns3t5 t3 g5 vdd vdd pmos_slvt l=42n nfin=40 delvtrand={vtmm*agauss(0,1,1)} $ segment 5, 5 legs
 Ns3t6 t3 g6 vdd vdd pmos_slvt l=42n nfin=40 delvtrand={vtmm*agauss(0,1,1)} $ segment 6, 5 legs
 Ns3t7 t3 g7 vdd vdd pmos_slvt l=42n nfin=48 delvtrand={vtmm*agauss(0,1,1)} $ segment 7, 6 legs
 Ns3ap0 on x2p t3 vdd pmos_slvt l=42n nfin=3500 delvtrand={vtmm*agauss(0,1,1)} $ pair, weak inversion for a stage gain near 3
@@ -109,7 +109,7 @@ Nrt1 vtd g1 vdd vdd pmos_slvt l=42n nfin=6 delvtrand={vtmm*agauss(0,1,1)} $ segm
 Nrt2 vtd g2 vdd vdd pmos_slvt l=42n nfin=6 delvtrand={vtmm*agauss(0,1,1)} $ segment 2, 3 legs
 Nrt3 vtd g3 vdd vdd pmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ segment 3, 4 legs
 Nrt4 vtd g4 vdd vdd pmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ segment 4, 4 legs
-Nrt5 vtd g5 vdd vdd pmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ segment 5, 4 legs
+Nrt5 vtd g5 vdd vdd pmos_slvt l=42n nfin=10 delvtrand={vtmm*agauss(0,1,1)} $ segment 5, 5 legs
 Nrt6 vtd g6 vdd vdd pmos_slvt l=42n nfin=10 delvtrand={vtmm*agauss(0,1,1)} $ segment 6, 5 legs
 Nrt7 vtd g7 vdd vdd pmos_slvt l=42n nfin=12 delvtrand={vtmm*agauss(0,1,1)} $ segment 7, 6 legs
 Nrp0 vrep vss vtd vdd pmos_slvt l=42n nfin=1750 delvtrand={vtmm*agauss(0,1,1)} $ pair (quarter), held on, weak inversion for a stage gain near 3

@@ -1,8 +1,9 @@
 .subckt vi vctrl en bias_fast vrep vtd vbp vbn vref vdd vss
 
 * reference current and vref
-Nrp1 nfix nrb vdd vdd pmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror of the diode side, 20 uA
-Nrp2 nrb nrb vdd vdd pmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ 20 uA at about 0.33 V gate drive
+Nrp1 nfix nrb vdd vdd pmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror of nrp2, 20 uA
+Nrp2 nrd2 nrb vdd vdd pmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ 20 uA at about 0.33 V gate drive
+Nrc2 nrb vref nrd2 vdd pmos_slvt l=42n nfin=24 delvtrand={vtmm*agauss(0,1,1)} $ holds nrd2 near nfix, so both mirror drains move together with vdd
 Nrn1 vref vref vss vss nmos_slvt l=42n nfin=10 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA
 Nrn2 nrb vref nrs vss nmos_slvt l=42n nfin=80 delvtrand={vtmm*agauss(0,1,1)} $ 8 times nrn1, the density step sets a ptat drop on rrb
 Rrb nrs vss {3.5k*rscale}
@@ -24,7 +25,7 @@ Nfn fastb bias_fast vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)}
 Rlp nfix nfg {2meg*rscale}
 Clp nfg vss {2p*cscale}
 Nfx nref nfg nfxs vss nmos_slvt l=42n nfin=560 delvtrand={vtmm*agauss(0,1,1)} $ same density as nrn1, so its gate drop cancels
-Rfx nfxs vss {195*rscale}
+Rfx nfxs vss {250*rscale} $ I_fix low enough for band 0 to reach 4 GHz at ff, and wide tuning in every band
 
 * filter precharge
 * clp charges from a 32 times copy of the nfix divider, because loading nfix itself pulls vref down and stalls the ring until the filter is charged
@@ -64,20 +65,27 @@ Rzbp nzbp vdd {300*rscale}
 
 * tail start-up
 * the supply ramp lifts vbp through its decap and the amplifier's nmos pair is dead with both inputs near 0 V, so pull vbp down until the reference tail conducts
-Nbu1 nbt vss vdd vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA
+Nbu1 nbt enb vdd vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA, off while disabled
 Nbu2 nbs vss nbt vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA
 Nbdn nbs nref vss vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ trips at 0.13 to 0.20 V on nref, well below its 0.25 V level
 Nbkick vbp nbs vss vss nmos_rvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ about 0.5 mA, rvt so the released detector leaves it fully off
+Nboff nbs enb vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only, holds the kick off while disabled
 
 * swing loop amplifier
 Nstp nstg enb nrb vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ passes the tail bias while enabled
 Nstd nstg en vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ lifts the tail bias while disabled
 Nss nss nstg vdd vdd pmos_slvt l=42n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ 4 times nrp2, 80 uA tail
 Ns1 nsm vrep nss vdd pmos_slvt l=21n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom
-Ns2 vbn vref nss vdd pmos_slvt l=21n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom
+Ns2 vbn nvf nss vdd pmos_slvt l=21n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom
 Ns3 nsm nsm vss vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
 Ns4 vbn nsm vss vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
 Nso vbn enb vss vss nmos_lvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ holds vbn low while disabled
+* the swing target is vref through a 1 us low-pass, because vref moves with vdd and its fast share was the
+* largest part of the ring's supply pushing at ss. bias_fast shorts the filter while the bias settles.
+Rvf vref nvf {2meg*rscale}
+Cvf nvf vss {0.5p*cscale}
+Nvfn vref bias_fast nvf vss nmos_slvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
+Nvfp vref fastb nvf vdd pmos_slvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
 * same zero for the swing loop
 Cbn vbn nzbn {2p*cscale}
 Rzbn nzbn vss {400*rscale}
@@ -87,6 +95,7 @@ Cw_nfix nfix vss {cwire}
 Cw_nbs nbs vss {cwire}
 Cw_nbt nbt vss {cwire}
 Cw_nrb nrb vss {cwire}
+Cw_nrd2 nrd2 vss {cwire}
 Cw_nrs nrs vss {cwire}
 Cw_nsu nsu vss {cwire}
 Cw_nsa nsa vss {cwire}
@@ -105,6 +114,7 @@ Cw_ncs ncs vss {cwire}
 Cw_ncm ncm vss {cwire}
 Cw_nstg nstg vss {cwire}
 Cw_nss nss vss {cwire}
+Cw_nvf nvf vss {cwire}
 Cw_nsm nsm vss {cwire}
 Cw_nzbp nzbp vss {cwire}
 Cw_nzbn nzbn vss {cwire}

@@ -1,15 +1,28 @@
-"""Ring tuning at the corner: vi, ring and converter runs, the band that holds a target
-frequency and the lock voltage in it."""
+"""Ring tuning at the corner: vi, ring, converter and divider runs, the band that holds a
+target frequency and the lock voltage in it."""
 import sys
+from pathlib import Path
+from string import Template
 
 import numpy as np
 
 from fellowphase import measure, spice
 
-CELLS = ["vi", "ring", "d2c"]
+CELLS = ["vi", "ring", "d2c", "div2iq", "divn"]
+DECK = Path(__file__).with_name("ring_point.cir")
 SETTLE_NS = 1.5
-MEASURE_NS = 4.0
-MAX_STEP_PS = 2
+MEASURE_NS = 3.5
+SHORTEST_MEASURE_NS = 1.0
+MEASURE_PERIODS = 10
+POINTS_PER_CYCLE = 50
+FIRST_GUESS_GHZ = 12.5
+BAND_STEP = 1.15
+# longer steps stop on "timestep too small" at a band input (5 ps at tt, 3 ps at ff, with gear too),
+# and trap stops at ff even at 2 ps once the dividers carry their latch-copy dummies, so the deck uses gear
+LONGEST_STEP_PS = 2.0
+# a 50 ps ramp stopped ff runs on "timestep too small" as the divider latches resolved
+DIVIDER_RAMP_PS = 300
+IQ_TOLERANCE = 0.01
 KICKS_V = (0.2, 0.15, 0.25)
 WINDOW_MID_V = 0.35
 WINDOW_V = (0.20, 0.50)
@@ -29,88 +42,97 @@ Cckbl ckbl 0 1f
 
 
 class Runner:
-    """One short transient of vi, ring and converter per band and control voltage."""
+    """One short transient of vi, ring, converter and dividers per band and control voltage."""
 
     def __init__(self, bench, folder=None, header=None, netlist=None):
         if folder is None:
             folder, header, netlist = spice.prepare(bench, CELLS)
+            netlist = spice.merged_netlist(folder, netlist)
         self.folder, self.header, self.netlist = folder, header, netlist
         self.simulated_ns = 0.0
         self.count = 0
         self.points = []
+        self.iq = {}
 
-    def deck(self, band, vctrl, data, kick):
-        bits = [(band >> k) & 1 for k in range(3)]
-        stop = SETTLE_NS + MEASURE_NS
-        levels = "\n".join(f"vband{k} bandsrc{k} 0 {{{bit}*vdd}}\nrband{k} bandsrc{k} band{k} 300"
-                           for k, bit in enumerate(bits))
-        return f"""ring band {band} vctrl {vctrl:.4f}
-.include {self.header}
-.include {self.netlist}
-.param vtmm=0
-vdd vdd 0 {{vdd}}
-vring vdd vdd_ring 0
-vbias vdd vdd_bias 0
+    def estimate_ghz(self, band, vctrl):
+        """Ring frequency expected from the points already run, or None before there are any.
 
-* static inputs
-{levels}
-ven ensrc 0 {{vdd}}
-ren ensrc en 300
-vfast fastsrc 0 0
-rfast fastsrc bias_fast 300
-vctl ctlsrc 0 {vctrl:.5f}
-rctl ctlsrc vctrl 1k
+        It is taken from the nearest lower band at the same control voltage, raised by BAND_STEP
+        a band, and otherwise from the fastest point at or below the band, raised by half when
+        the control voltage is higher. Both err on the fast side."""
+        same = [(b, ghz) for b, v, ghz, _, _ in self.points if b <= band and abs(v - vctrl) < 1e-9]
+        if same:
+            b, ghz = max(same)
+            return ghz * BAND_STEP ** (band - b)
+        below = [(b, v, ghz) for b, v, ghz, _, _ in self.points if b <= band]
+        if not below:
+            return None
+        b, v, ghz = max(below, key=lambda p: p[2])
+        return ghz * BAND_STEP ** (band - b) * (1.5 if vctrl > v + 1e-9 else 1.0)
 
-* device under test
-Xvi vctrl en bias_fast vrep vtd vbp vbn vref vdd_bias 0 vi
-Xring vbp vbn band0 band1 band2 op on vrep vtd vdd_ring 0 ring
-Cw_op op 0 {{cwire}}
-Cw_on on 0 {{cwire}}
-Cw_vrep vrep 0 {{cwire}}
-Cw_vtd vtd 0 {{cwire}}
-Cw_vbp vbp 0 {{cwire}}
-Cw_vbn vbn 0 {{cwire}}
-Cw_vref vref 0 {{cwire}}
-{LOAD}
-.ic v(op)={kick}
-.option method=trap rshunt=1e10
-.tran 1p {stop}n 0 {MAX_STEP_PS}p
-.control
-run
-wrdata {data} v(op) v(on)
-meas tran iring avg i(vring) from={SETTLE_NS}n to={stop}n
-meas tran ibias avg i(vbias) from={SETTLE_NS}n to={stop}n
-meas tran vbnavg avg v(vbn) from={SETTLE_NS}n to={stop}n
-meas tran vbpavg avg v(vbp) from={SETTLE_NS}n to={stop}n
-meas tran vrefavg avg v(vref) from={SETTLE_NS}n to={stop}n
-echo {spice.DONE}
-.endc
-.end
-"""
+    def plan(self, band, vctrl):
+        """Longest time step (ps) and measurement window (ns) for a point."""
+        guess = self.estimate_ghz(band, vctrl)
+        if guess is None:
+            return round(1e3 / (FIRST_GUESS_GHZ * POINTS_PER_CYCLE), 1), MEASURE_NS
+        step = min(LONGEST_STEP_PS, max(1.0, round(1e3 / (guess * POINTS_PER_CYCLE), 1)))
+        return step, round(min(MEASURE_NS, max(SHORTEST_MEASURE_NS, MEASURE_PERIODS / guess)), 2)
+
+    def deck(self, band, vctrl, data, kick, max_step_ps=None, measure_ns=None):
+        planned_step, planned_measure = self.plan(band, vctrl)
+        max_step_ps = planned_step if max_step_ps is None else max_step_ps
+        measure_ns = planned_measure if measure_ns is None else measure_ns
+        stop = SETTLE_NS + measure_ns
+        fields = dict(header=self.header, netlist=self.netlist, band=band, vctrl=f"{vctrl:.5f}",
+                      kick=kick, data=data, ramp=f"{DIVIDER_RAMP_PS}p", stop=f"{stop:.3f}n",
+                      settle=f"{SETTLE_NS}n", max_step=f"{max_step_ps}p", done=spice.DONE,
+                      **{f"bit{k}": (band >> k) & 1 for k in range(3)})
+        return Template(DECK.read_text()).substitute(fields)
 
     def frequency(self, band, vctrl):
-        """Ring frequency in GHz, ring and bias power in mW."""
+        """Ring frequency in GHz, ring and bias power in mW; the I and Q frequencies go to iq."""
         name = f"b{band}_v{round(vctrl * 1e4):04d}"
         data = f"{name}.txt"
+        max_step_ps, measure_ns = self.plan(band, vctrl)
         for attempt, kick in enumerate(KICKS_V):
             try:
-                log = spice.run(self.folder, name, self.deck(band, vctrl, data, kick))
+                log = spice.run(self.folder, name, self.deck(band, vctrl, data, kick, max_step_ps, measure_ns))
                 break
             except spice.SimulationError:
                 # the balanced operating point sometimes fails to converge; another start level gets past it
                 if attempt == len(KICKS_V) - 1:
                     raise
-        self.simulated_ns += SETTLE_NS + MEASURE_NS
+        self.simulated_ns += SETTLE_NS + measure_ns
         self.count += 1
         values = spice.measures(log, ["iring", "ibias", "vbnavg", "vbpavg", "vrefavg"])
         time, columns = spice.read_table(self.folder / data)
-        ghz = ring_frequency_ghz(time, columns[:, 0] - columns[:, 1], SETTLE_NS * 1e-9)
+        start = SETTLE_NS * 1e-9
+        ghz = ring_frequency_ghz(time, columns[:, 0] - columns[:, 1], start)
         vdd = spice.corner_vdd()
+        self.iq[(band, vctrl)] = tuple(clock_frequency_ghz(time, columns[:, k], vdd / 2, start) for k in (2, 3))
         self.bias = (values["vbpavg"], values["vbnavg"])
         self.vref = values["vrefavg"]
         ring_mw, bias_mw = values["iring"] * vdd * 1e3, values["ibias"] * vdd * 1e3
         self.points.append((band, vctrl, ghz, ring_mw, bias_mw))
         return ghz, ring_mw, bias_mw
+
+
+def clock_frequency_ghz(time, wave, level, start):
+    """Mean frequency of a divided clock after start, NaN when it does not toggle."""
+    try:
+        return measure.frequency(time, wave, level, start, time[-1]) * 1e-9
+    except ValueError:
+        return float("nan")
+
+
+def divider_errors(runner):
+    """Points where i or q does not run at half the ring within IQ_TOLERANCE, as messages."""
+    messages = []
+    for band, vctrl, ghz, _, _ in runner.points:
+        for label, clock in zip("iq", runner.iq[(band, vctrl)]):
+            if not abs(clock - ghz / 2) <= IQ_TOLERANCE * ghz / 2:
+                messages.append(f"band {band} vctrl {vctrl:.4f} V: {label} at {clock:.4f} GHz, ring at {ghz:.4f} GHz")
+    return messages
 
 
 def ring_frequency_ghz(time, differential, start):
