@@ -1,26 +1,29 @@
-"""Power-up of the whole core with vctrl held, from the supply ramp to a steady ring."""
+"""Power-up of the whole core with vctrl held, from the supply ramp to a steady ring and clocks."""
 import argparse
-import re
 import resource
 import sys
+import time as clock
 from pathlib import Path
+from string import Template
 
 import numpy as np
 
 BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES.parent))
-sys.path.insert(0, str(BENCHES))
-import loop  # noqa: E402
-from fellowphase import measure, spice  # noqa: E402
+from fellowphase import core, measure, spice  # noqa: E402
 
 # 6 GHz band and control voltage of each corner, from the ring bench
-MODE2_POINT = {"tt": (3, 0.394), "ss": (6, 0.390), "ff": (0, 0.362)}
+MODE2_POINT = {"tt": (5, 0.338), "ss": (7, 0.409), "ff": (2, 0.321)}
 ICP = 5
-STOP_NS = {"tt": 30.0, "ss": 40.0, "ff": 30.0}
+STOP_NS = {"tt": 28.0, "ss": 46.0, "ff": 20.0}
+# every larger step limit tried ended in a time step too small at node en
+MAX_STEP = 2e-12
 BIAS_SETTLE_NS = 256.0
+HOLD_NS = 5.0
 FREQUENCY_TOLERANCE = 0.01
 BIAS_TOLERANCE_V = 1e-3
 FINAL_PERIODS = 20
+FINAL_CLOCK_PERIODS = 10
 MIN_SWING_V = 0.05
 NODES = {
     "op": "xcore.op",
@@ -30,20 +33,22 @@ NODES = {
     "vref": "xcore.vref",
     "nfg": "xcore.xvi.nfg",
     "nfix": "xcore.xvi.nfix",
+    "clk_i": "clk_i",
+    "clk_q": "clk_q",
 }
 
 
-def build(folder, header, netlist, band, vctrl, stop):
-    merged = spice.merged_netlist(folder, netlist)
-    text = loop.deck(header, merged, band, icp=ICP, vlock=vctrl, stop=stop, hold_vctrl=True)
-
-    if "xcore.op" in text:
-        raise spice.SimulationError("the loop deck sets an initial condition on the ring")
-
+def build(header, netlist, band, vctrl, stop):
+    vdd = spice.corner_vdd()
     vectors = " ".join(f"v({node})" for node in NODES.values())
-    text = re.sub(r"^\.save .*$", f".save {vectors}", text, count=1, flags=re.M)
-    text = re.sub(r"^wrdata loop_wave\.txt .*$", f"wrdata startup_wave.txt {vectors}", text, count=1, flags=re.M)
-    return text
+    circuit = core.circuit(band, ICP, vdd, core.SUPPLY_RAMP, pump_on_at=None, bias_fast=BIAS_SETTLE_NS * 1e-9)
+    return Template((BENCHES / "startup.cir").read_text()).substitute(
+        header=header, netlist=netlist, core=spice.ROOT / "circuits" / "fellowphase_core.sp",
+        circuit=circuit, vctrl=vctrl, stop=f"{stop:.6e}", step=f"{MAX_STEP:.1e}", vectors=vectors, done=spice.DONE)
+
+
+class ClockStopped(spice.SimulationError):
+    pass
 
 
 def cycle_average(time, wave, window):
@@ -60,40 +65,72 @@ def settle_time(grid, average, tolerance):
     return grid[outside[-1] + 1] if outside.size else grid[0]
 
 
+def steady_start(edges, final_count, name):
+    """Time of the first edge after which every period is within tolerance of the final one."""
+    if edges.size < final_count + 2:
+        raise spice.SimulationError(f"{name} not toggling ({edges.size} rising crossings)")
+    periods = np.diff(edges)
+    final_period = np.mean(periods[-final_count:])
+    if np.ptp(periods[-final_count:]) > FREQUENCY_TOLERANCE * final_period:
+        raise spice.SimulationError(f"{name} period not steady at the end of the run")
+    off = np.where(np.abs(final_period / periods - 1) > FREQUENCY_TOLERANCE)[0]
+    return (edges[off[-1] + 1] if off.size else edges[0]), final_period
+
+
+def clock_start(time, wave, stop, ring_edges, name):
+    """First rising edge after which an output clock runs at half the ring frequency to the end of the run.
+
+    Each clock period is held against twice the ring period around it, so a ring that is still
+    drifting slowly does not count against the clock.
+    """
+    vdd = spice.corner_vdd()
+    tail = time >= stop - 2e-9
+    if wave[tail].min() > 0.1 * vdd or wave[tail].max() < 0.9 * vdd:
+        raise ClockStopped(f"{name} does not swing rail to rail at the end of the run")
+    edges = measure.crossings(time, wave, vdd / 2, "rise")
+    if edges.size < FINAL_CLOCK_PERIODS + 2:
+        raise ClockStopped(f"{name} not toggling ({edges.size} rising crossings)")
+    periods = np.diff(edges)
+    if stop - edges[-1] > 1.5 * periods[-1]:
+        raise ClockStopped(f"{name} stops toggling before the end of the run")
+
+    middles = 0.5 * (edges[:-1] + edges[1:])
+    ring_periods = np.interp(middles, 0.5 * (ring_edges[:-1] + ring_edges[1:]), np.diff(ring_edges))
+    off = np.where(np.abs(periods / (2 * ring_periods) - 1) > FREQUENCY_TOLERANCE)[0]
+    if off.size and off[-1] >= periods.size - FINAL_CLOCK_PERIODS:
+        raise ClockStopped(f"{name} is not at half the ring frequency over its last {FINAL_CLOCK_PERIODS} periods")
+    return edges[off[-1] + 1] if off.size else edges[0]
+
+
 def main():
+    started = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     parser = argparse.ArgumentParser()
     band, vctrl = MODE2_POINT.get(spice.corner_name(), MODE2_POINT["tt"])
     parser.add_argument("--band", type=int, default=band)
     parser.add_argument("--vctrl", type=float, default=vctrl)
-    parser.add_argument("--stop-ns", type=float, default=STOP_NS.get(spice.corner_name(), 40.0))
-    parser.add_argument("--bias-fast-ns", type=float, default=BIAS_SETTLE_NS)
+    parser.add_argument("--stop-ns", type=float, default=STOP_NS.get(spice.corner_name(), 32.0))
     args = parser.parse_args()
 
-    # bias_fast stays high through the sequencer's bias settle phase
-    loop.BIAS_FAST = args.bias_fast_ns * 1e-9
-
-    folder, header, netlist = spice.prepare("startup", loop.CELLS)
+    folder, header, netlist = spice.prepare("startup", core.CELLS)
+    merged = spice.merged_netlist(folder, netlist)
     stop = args.stop_ns * 1e-9
-    spice.run(folder, "startup", build(folder, header, netlist, args.band, args.vctrl, stop))
+    spice.run(folder, "startup", build(header, merged, args.band, args.vctrl, stop))
     time, columns = spice.read_table(folder / "startup_wave.txt")
+    if time[-1] < 0.999 * stop:
+        raise spice.SimulationError("transient ended early")
     wave = {name: columns[:, k] for k, name in enumerate(NODES)}
 
     # ring frequency
     differential = wave["op"] - wave["on"]
-    tail = time >= stop - 2e-9
-    swing = np.ptp(differential[tail])
-    edges = measure.crossings(time, differential, 0.0)
-    if swing < MIN_SWING_V or edges.size < FINAL_PERIODS + 2:
+    swing = np.ptp(differential[time >= stop - 2e-9])
+    if swing < MIN_SWING_V:
         print(f"ring_swing_v = {swing:.4f}")
-        print(f"startup bench failed: ring not oscillating ({edges.size} rising crossings)", file=sys.stderr)
-        sys.exit(1)
-    periods = np.diff(edges)
-    final_period = np.mean(periods[-FINAL_PERIODS:])
-    if np.ptp(periods[-FINAL_PERIODS:]) > FREQUENCY_TOLERANCE * final_period:
-        print("startup bench failed: ring period not steady at the end of the run", file=sys.stderr)
-        sys.exit(1)
-    off = np.where(np.abs(final_period / periods - 1) > FREQUENCY_TOLERANCE)[0]
-    ring_start = edges[off[-1] + 1] if off.size else edges[0]
+        raise spice.SimulationError("ring not oscillating")
+    ring_edges = measure.crossings(time, differential, 0.0)
+    ring_start, final_period = steady_start(ring_edges, FINAL_PERIODS, "ring")
+
+    # output clocks
+    clock_starts = {name: clock_start(time, wave[name], stop, ring_edges, name) for name in ("clk_i", "clk_q")}
 
     # bias settling
     window = 3 * final_period
@@ -111,8 +148,15 @@ def main():
     decay = (np.abs(error) < 20e-3) & (np.abs(error) > 1e-3) & (grid < filter_settle)
     slope = np.polyfit(grid[decay], np.log(np.abs(error[decay])), 1)[0] if decay.sum() > 10 else 0.0
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    # every settled figure must hold to the end of the run
+    latest = max(ring_start, filter_settle, *settle.values(), *clock_starts.values())
+    if latest > stop - HOLD_NS * 1e-9:
+        raise spice.SimulationError(f"settled only {(stop - latest) * 1e9:.1f} ns before the end of the run")
+
     print(f"ring_start_ns = {ring_start * 1e9:.2f}")
+    print(f"clk_i_start_ns = {clock_starts['clk_i'] * 1e9:.2f}")
+    print(f"clk_q_start_ns = {clock_starts['clk_q'] * 1e9:.2f}")
+    print("clocks_running = 1")
     print(f"bias_settle_ns = {max(settle['vbp'], settle['vbn']) * 1e9:.2f}")
     print(f"vbp_settle_ns = {settle['vbp'] * 1e9:.2f}")
     print(f"vbn_settle_ns = {settle['vbn'] * 1e9:.2f}")
@@ -125,12 +169,15 @@ def main():
     if slope < 0:
         print(f"filter_tau_ns = {-1e9 / slope:.3f}")
     print(f"filter_error_mv = {error[-1] * 1e3:.3f}")
+    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except spice.SimulationError as failure:
+    except (spice.SimulationError, ValueError) as failure:
+        if isinstance(failure, ClockStopped):
+            print("clocks_running = 0")
         print(f"startup bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
