@@ -1,26 +1,26 @@
 #!/usr/bin/env python3
-"""Behavioural loop from lock with a reference phase step."""
+"""Behavioural loop from lock with a reference phase step, from parameters given by hand."""
 import argparse
 import dataclasses
-import resource
+import math
 import sys
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from fellowphase import measure, spice  # noqa: E402
+from fellowphase import loopmodel, measure, spice  # noqa: E402
 
-MODEL = ROOT / "model"
 BUILD = ROOT / "build" / "model"
 
 # the divider starts so that its output rises on the fourth I edge, and the
 # oscillator starts a quarter cycle before its first rising crossing
 FIRST_EDGE_COUNT = 4
 DIVIDER_DELAY = 2e-12
-CLOCK_HIGH = 0.7
+RESET_WIDTH = 45e-12
+
+digital_edges = loopmodel.digital_edges
 
 
 def option(default, text):
@@ -43,8 +43,7 @@ class LoopParameters:
     reference: float = option(250e6, "reference frequency (Hz)")
     step_time: float = option(20e-9, "time of the phase step (s)")
     c1_offset: float = option(0.0, "C1 start above the lock voltage (V)")
-    edge_time: float = option(20e-12, "reference rise and fall time (s)")
-    max_step: float = option(2e-12, "largest time step (s), which is also the edge resolution")
+    max_step: float = option(10e-12, "largest time step (s)")
     limit: float = option(50e-12, "settling limit on the phase error (s)")
     hold_cycles: int = option(40, "reference cycles that must stay within the limit")
 
@@ -55,6 +54,16 @@ class LoopParameters:
     @property
     def first_feedback_edge(self):
         return (FIRST_EDGE_COUNT - 0.75) / (self.divide * self.reference) + DIVIDER_DELAY
+
+    def fit(self):
+        """The parameters as a fitted loop with an ideal pump and a single bias pole."""
+        return loopmodel.LoopFit(
+            corner="hand", vdd=0.7, band=0, vlock=self.lock_voltage, model_vlock=self.lock_voltage,
+            f0=self.f0, v0=self.v0, kvco=self.kvco, kvco2=0.0, vref=0.25, icp_code=5,
+            icp_up=self.icp, icp_dn=self.icp, reset_width=RESET_WIDTH, pump_ripple=0.0,
+            r2=self.r2, c1=self.c1, c3=self.c3, bias_slow=1 / (2 * math.pi * self.bias_pole),
+            bias_fast=1e-12, bias_share=1.0, divider_delay=DIVIDER_DELAY,
+            reference_hz=self.reference, divide=self.divide, ring_hz=2 * self.divide * self.reference)
 
 
 @dataclasses.dataclass
@@ -76,73 +85,13 @@ def reference_edges(parameters):
     return edges
 
 
-def reference_waveform(parameters, edges):
-    half_period = 0.5 / parameters.reference
-    ramp = 0.5 * parameters.edge_time
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        fall = edge + half_period
-        points += [(edge - ramp, 0.0), (edge + ramp, CLOCK_HIGH),
-                   (fall - ramp, CLOCK_HIGH), (fall + ramp, 0.0)]
-    return " ".join(f"{time:.6e} {value:g}" for time, value in points)
-
-
-def write_deck(parameters):
-    lock = parameters.lock_voltage
-    fields = dict(
-        icp=parameters.icp, r2=parameters.r2, c1=parameters.c1, c3=parameters.c3,
-        bias_pole=parameters.bias_pole,
-        reference=reference_waveform(parameters, reference_edges(parameters)),
-        threshold=CLOCK_HIGH / 2,
-        f0=parameters.f0, v0=parameters.v0, kvco=parameters.kvco,
-        divide=parameters.divide, high_cycles=parameters.divide // 2,
-        first_count=parameters.divide + 1 - FIRST_EDGE_COUNT, divider_delay=DIVIDER_DELAY,
-        vctrl_start=lock, vc1_start=lock + parameters.c1_offset,
-        output_step=1e-10, run_time=parameters.run_time, max_step=parameters.max_step,
-        edges_file="edges.txt", wave_file="control.txt",
-    )
-    return Template((MODEL / "loop.cir").read_text()).substitute(fields)
-
-
-def digital_edges(path, node):
-    """Rising-edge times of one node in an ngspice eprint listing."""
-    lines = [line.strip() for line in Path(path).read_text().splitlines()]
-    if "Time or Step" not in lines:
-        raise spice.SimulationError(f"{path} has no event listing")
-    start = lines.index("Time or Step") + 1
-    names = []
-    while start < len(lines) and lines[start]:
-        names.append(lines[start])
-        start += 1
-    if node not in names:
-        raise spice.SimulationError(f"{node} missing from {path}")
-    column = names.index(node) + 1
-
-    edges, previous = [], None
-    for line in lines[start:]:
-        fields = line.split()
-        if len(fields) != len(names) + 1:
-            continue
-        state = fields[column][0]
-        if previous == "0" and state == "1":
-            edges.append(float(fields[0]))
-        previous = state
-    if not edges:
-        raise spice.SimulationError(f"{node} has no rising edge in {path}")
-    return np.array(edges)
-
-
 def run_loop(parameters, folder=None):
     folder = Path(folder) if folder else BUILD / "loop"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {spice.oscillator_library()}\n")
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    spice.run(folder, "loop", write_deck(parameters))
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-
-    reference = digital_edges(folder / "edges.txt", "ref_d")
-    feedback = digital_edges(folder / "edges.txt", "fb_d")
+    lock = parameters.lock_voltage
+    result = loopmodel.run(parameters.fit(), folder, "loop", lock, lock + parameters.c1_offset,
+                           reference_edges(parameters), parameters.first_feedback_edge,
+                           parameters.run_time, parameters.max_step)
+    reference, feedback = result.reference_edges, result.feedback_edges
     np.savetxt(folder / "reference_edges.txt", reference)
     np.savetxt(folder / "feedback_edges.txt", feedback)
 
@@ -154,7 +103,7 @@ def run_loop(parameters, folder=None):
                                        parameters.hold_cycles, origin=parameters.step_time)
     except ValueError:
         settled = None
-    return LoopResult(reference, feedback, times, errors, settled, cpu, folder)
+    return LoopResult(reference, feedback, times, errors, settled, result.cpu_seconds, folder)
 
 
 def parse_arguments(argv):
@@ -172,7 +121,11 @@ def parse_arguments(argv):
 
 def main(argv=None):
     parameters, folder = parse_arguments(argv)
-    result = run_loop(parameters, folder)
+    try:
+        result = run_loop(parameters, folder)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"model run failed: {error}", file=sys.stderr)
+        return 1
     after = result.cycle_times >= parameters.step_time
     errors = result.errors[after]
 

@@ -72,3 +72,14 @@ def test_reference_advances_after_the_step():
     assert early[0] == pytest.approx(parameters.first_feedback_edge)
     assert np.allclose(np.diff(early), 4e-9)
     assert late[0] - early[-1] == pytest.approx(4e-9 - 250e-12)
+
+
+def test_hand_parameters_become_a_fit():
+    parameters = run.LoopParameters(icp=40e-6, bias_pole=50e6)
+    fit = parameters.fit()
+    assert fit.icp == pytest.approx(40e-6)
+    assert fit.ratio == 24
+    assert fit.ring_hz == pytest.approx(6e9)
+    assert fit.bias_share == 1.0
+    assert fit.bias_slow == pytest.approx(1 / (2 * np.pi * 50e6))
+    assert fit.ring_frequency(parameters.lock_voltage) == pytest.approx(6e9)

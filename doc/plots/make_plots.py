@@ -3,6 +3,8 @@
 tuning_curves_tt.png comes from the ring bench's sweep.csv (schematic, tt).
 lock_transient_tt.png comes from the settle bench's run folder at tt (transistor PFD, pump and
 filter with the oscillator and dividers fitted at tt).
+phase_noise_tt.png comes from the model bench's phase_noise.csv at tt (noise budget estimate
+from simulated sensitivities and device noise, shaped by the loop fitted at tt).
 """
 import argparse
 import csv
@@ -65,14 +67,43 @@ def lock_transient(run_folder, output):
     figure.savefig(output, dpi=100)
 
 
+def phase_noise(run_folder, output):
+    with open(run_folder / "phase_noise.csv") as handle:
+        rows = list(csv.DictReader(handle))
+    if len(rows) < 10:
+        raise ValueError(f"{run_folder} does not hold a finished model run")
+    frequency = np.array([float(row["frequency_hz"]) for row in rows])
+    labels = {"ring": "ring", "bias": "bias and V-I", "pump": "pump", "r2": "R2", "reference": "reference (assumed)"}
+    figure, axes = plt.subplots(figsize=(5.5, 3.8))
+    for key, label in labels.items():
+        axes.semilogx(frequency, [float(row[f"{key}_dbc_hz"]) for row in rows], label=label)
+    axes.semilogx(frequency, [float(row["total_dbc_hz"]) for row in rows], color="black", linewidth=1.5, label="total")
+    axes.semilogx(frequency, [float(row["ring_open_dbc_hz"]) for row in rows], color="grey", linestyle="--",
+                  linewidth=0.8, label="ring, open loop")
+    axes.set_xlabel("offset from 3.0 GHz (Hz)")
+    axes.set_ylabel("L(f) at I (dBc/Hz)")
+    axes.set_ylim(bottom=-190)
+    axes.set_title("Phase noise at I by source, tt, model bench (estimate)", fontsize=10)
+    axes.legend(fontsize=7, ncol=2)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--sweep", default=str(ROOT / "build" / "dev" / "ring" / "tt" / "sweep.csv"))
     parser.add_argument("--settle", default=str(ROOT / "build" / "dev" / "settle" / "tt"))
+    parser.add_argument("--model", default=str(ROOT / "build" / "dev" / "model" / "tt"))
+    parser.add_argument("--only", choices=["tuning", "lock", "noise"], default=None)
     args = parser.parse_args()
     here = Path(__file__).resolve().parent
-    tuning_curves(args.sweep, here / "tuning_curves_tt.png")
-    lock_transient(Path(args.settle), here / "lock_transient_tt.png")
+    if args.only in (None, "tuning"):
+        tuning_curves(args.sweep, here / "tuning_curves_tt.png")
+    if args.only in (None, "lock"):
+        lock_transient(Path(args.settle), here / "lock_transient_tt.png")
+    if args.only in (None, "noise"):
+        phase_noise(Path(args.model), here / "phase_noise_tt.png")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,161 @@
+"""Fitted behavioural loop: bandwidth, peaking, jitter budget and reference spur at the corner."""
+import csv
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from fellowphase import loopmodel, measure, noise, spice, tuning  # noqa: E402
+
+CELLS = ["pfd", "cp", "lpf", "vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "dutydet",
+         "BUFx12f_ASAP7_75t_R"]
+STEP = 250e-12
+STEP_TIME = 20e-9
+AFTER_STEP = 400e-9
+FIRST_FEEDBACK_EDGE = 2e-9
+COMPARE_CYCLES = 75
+LIMIT = 50e-12
+HOLD_CYCLES = 40
+TRANSFER_GRID = np.geomspace(1e4, 1e9, 2001)
+BUDGET_GRID = np.geomspace(noise.BAND_LOW, noise.BAND_HIGH, 201)
+
+
+def step_response(fit, folder):
+    """Behavioural run from lock with a reference advance of STEP, against the linear transfer."""
+    period = 1 / fit.reference_hz
+    count = int((STEP_TIME + AFTER_STEP - FIRST_FEEDBACK_EDGE) / period)
+    edges = FIRST_FEEDBACK_EDGE + period * np.arange(count)
+    edges[edges >= STEP_TIME] -= STEP
+    result = loopmodel.run(fit, folder, "model_step", fit.model_vlock, fit.model_vlock, edges,
+                           FIRST_FEEDBACK_EDGE, edges[-1] + 1e-9)
+    times, errors = measure.phase_errors(result.reference_edges, result.feedback_edges)
+    after = times >= STEP_TIME - STEP
+    if np.sum(after) < COMPARE_CYCLES:
+        raise spice.SimulationError("the behavioural run holds too few cycles after the step")
+    before = errors[~after]
+    times, errors = times[after], errors[after]
+    linear = loopmodel.step_error(fit, times - times[0], STEP)
+    window = slice(0, COMPARE_CYCLES)
+    difference = errors[window] - linear[window]
+    agreement = 100 * np.sqrt(np.mean(difference ** 2)) / np.sqrt(np.mean(linear[window] ** 2))
+    settled = measure.settled_time(times, errors, LIMIT, HOLD_CYCLES, origin=times[0])
+    with open(folder / "model_step.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["t_ref_s", "error_s", "linear_s"])
+        writer.writerows(zip(times, errors, linear))
+    return dict(agreement=agreement, settled=settled, before=measure.worst_abs(before),
+                undershoot=float(np.min(errors)), cpu=result.cpu_seconds)
+
+
+def budget(fit, ring, bias, pump, temperature):
+    """Phase spectrum of every source at the I output on BUDGET_GRID, and its integral."""
+    ring_open = noise.ring_phase_spectrum(BUDGET_GRID, ring.positions, ring.sensitivity, ring.bias_positions,
+                                          ring.white, ring.flicker)
+    spectra = noise.output_spectra(fit, BUDGET_GRID, ring_open, noise.interpolate(*bias, BUDGET_GRID),
+                                   noise.interpolate(*pump, BUDGET_GRID), temperature)
+    variances = {name: noise.integrated_phase(BUDGET_GRID, spectra[name]) for name in noise.SOURCES}
+    return ring_open, spectra, variances
+
+
+def write_spectra(path, ring_open, spectra):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["frequency_hz", "ring_open_dbc_hz"] + [f"{name}_dbc_hz" for name in noise.SOURCES]
+                        + ["total_dbc_hz"])
+        total = sum(spectra[name] for name in noise.SOURCES)
+        columns = [BUDGET_GRID, noise.ssb_dbc(ring_open / 4)] + [noise.ssb_dbc(spectra[name]) for name in noise.SOURCES]
+        columns.append(noise.ssb_dbc(total))
+        for row in zip(*columns):
+            writer.writerow([f"{row[0]:.6e}"] + [f"{value:.3f}" for value in row[1:]])
+
+
+def write_ring(folder, ring):
+    with open(folder / "isf.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle_position", "rad_per_coulomb"])
+        writer.writerows(zip(ring.positions, ring.sensitivity))
+    with open(folder / "ring_node_noise.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle_position", "white_a2_per_hz", "flicker_a2"])
+        writer.writerows(zip(ring.bias_positions, ring.white, ring.flicker))
+
+
+def cpu_since(started):
+    return clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+
+def main():
+    started = clock.process_time()
+    folder, header, netlist = spice.prepare("model", CELLS)
+    merged = spice.merged_netlist(folder, netlist)
+
+    # blocks at the corner
+    runner = tuning.Runner("model", folder, header, merged)
+    band, vlock, _ = tuning.lock_point(runner, loopmodel.RING_HZ / 1e9)
+    tuning.report(runner)
+    print(f"cpu after tuning {cpu_since(started):.1f} s", file=sys.stderr)
+    fit = loopmodel.measure(runner, folder, header, merged, band, vlock)
+    print(f"cpu after the fit {cpu_since(started):.1f} s", file=sys.stderr)
+    ring_mw = min((p for p in runner.points if p[0] == band), key=lambda p: abs(p[1] - vlock))[3]
+
+    # small-signal loop and the behavioural step
+    bandwidth, peaking = loopmodel.bandwidth_and_peaking(TRANSFER_GRID, loopmodel.closed_loop(fit, TRANSFER_GRID))
+    crossover, margin = loopmodel.phase_margin(fit)
+    step = step_response(fit, folder)
+    print(f"cpu after the step run {cpu_since(started):.1f} s", file=sys.stderr)
+
+    # noise budget
+    ring = noise.ring_noise(fit, folder, header, merged)
+    write_ring(folder, ring)
+    print(f"cpu after the ring noise {cpu_since(started):.1f} s", file=sys.stderr)
+    bias = noise.bias_noise(fit, folder, header, merged)
+    pump = noise.pump_noise(fit, folder, header, merged)
+    ring_open, spectra, variances = budget(fit, ring, bias, pump, spice.corner_param("temp"))
+    write_spectra(folder / "phase_noise.csv", ring_open, spectra)
+    total = sum(variances.values())
+    i_hz = 0.5 * fit.ring_hz
+    jitter = np.sqrt(total) / (2 * np.pi * i_hz)
+    ring_alone = noise.rms_jitter(BUDGET_GRID, ring_open / 4, i_hz)
+    ring_white = noise.ring_phase_spectrum(BUDGET_GRID[:1], ring.positions, ring.sensitivity, ring.bias_positions,
+                                           ring.white, 0 * ring.flicker)[0]
+    spur, ripple = noise.spur_dbc(fit)
+    cpu = cpu_since(started)
+
+    print(f"bw_mhz = {bandwidth / 1e6:.3f}")
+    print(f"peaking_db = {peaking:.3f}")
+    print(f"crossover_mhz = {crossover / 1e6:.3f}")
+    print(f"phase_margin_deg = {margin:.1f}")
+    print(f"step_agreement_pct = {step['agreement']:.1f}")
+    print(f"model_settled_ns = {step['settled'] * 1e9:.1f}")
+    print(f"model_undershoot_ps = {step['undershoot'] * 1e12:.1f}")
+    print(f"model_error_before_step_ps = {step['before'] * 1e12:.2f}")
+    print(f"rj_ps = {jitter * 1e12:.3f}")
+    for name in noise.SOURCES:
+        print(f"rj_share_{name}_pct = {100 * variances[name] / total:.1f}")
+    print(f"ring_open_loop_rj_ps = {ring_alone * 1e12:.3f}")
+    print(f"ring_pn_1mhz_dbc_hz = {noise.ssb_dbc(ring_open[0] / 4):.1f}")
+    figure_of_merit = (-noise.ssb_dbc(ring_open[0]) + 20 * np.log10(fit.ring_hz / BUDGET_GRID[0])
+                       - 10 * np.log10(ring_mw))
+    print(f"ring_fom_db = {figure_of_merit:.1f}")
+    print(f"ring_power_mw = {ring_mw:.3f}")
+    print(f"ring_flicker_share_1mhz_pct = {100 * (1 - ring_white / ring_open[0]):.1f}")
+    print(f"isf_mean_per_rms = {np.mean(ring.sensitivity) / np.sqrt(np.mean(ring.sensitivity ** 2)):.3f}")
+    print(f"spur_dbc = {spur:.1f}")
+    print(f"ripple_uv = {ripple * 1e6:.3f}")
+    for name, value, _ in fit.table():
+        print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {cpu:.1f}")
+    print("rj_ps is an estimate from simulated impulse sensitivity and device noise (.noise at bias points), "
+          "shaped by the fitted loop, with an assumed reference of "
+          f"{noise.REFERENCE_DBC_HZ:.0f} dBc/Hz; it is not the jitter of a noiseless transient", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,571 @@
+"""The behavioural loop fitted at the corner, and its linear phase-domain transfer."""
+import dataclasses
+import math
+import os
+import resource
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from fellowphase import measure as measurement
+from fellowphase import spice, tuning
+
+MODEL = spice.ROOT / "model"
+RING_HZ = 6.0e9
+REFERENCE_HZ = 250e6
+DIVIDE = 12
+EDGE = 20e-12
+
+# the fitted curve wants three points of the band within this reach of the lock voltage
+FIT_SPAN = 0.02
+FIT_REACH = 0.05
+
+BRIDGE_DELAY = 1e-12
+LATCH_DELAY = 2e-12
+PUMP_EDGE = 1e-12
+START_PHASE = -0.25
+
+PUMP_CYCLES = 2
+PUMP_FIRST_EDGE = 1e-9
+GUARD = dict(fine="2e-12", coarse="20e-12", tau="80e-12")
+
+BIAS_STEP_V = 0.01
+BIAS_STEP_TIME = 2.0e-9
+BIAS_STOP = 6.5e-9
+BIAS_GRID = 0.25e-12
+
+DIVIDER_RUN = 10.5e-9
+
+
+@dataclasses.dataclass
+class LoopFit:
+    """Every parameter of the behavioural loop at one corner, in SI units.
+
+    The oscillator is the ring's own tuning curve, f = f0 + kvco (v - v0) + kvco2 (v - v0)^2
+    in hertz of the ring, seen from vtune, which follows vctrl through the bias loop.
+    """
+    corner: str
+    vdd: float
+    band: int
+    vlock: float              # lock voltage from the ring runs (V)
+    model_vlock: float        # where the fitted curve gives 6 GHz (V)
+    f0: float                 # ring frequency at v0 (Hz)
+    v0: float
+    kvco: float               # ring gain at v0 (Hz/V)
+    kvco2: float              # curvature (Hz/V^2)
+    vref: float               # the vi block's vref at the lock point (V)
+    icp_code: int
+    icp_up: float             # UP current into vctrl at vlock (A)
+    icp_dn: float             # DN current out of vctrl at vlock (A)
+    reset_width: float        # UP and DN pulse width with coincident edges (s)
+    pump_ripple: float        # first harmonic of the pump current at the reference rate, coincident edges (A)
+    r2: float
+    c1: float
+    c3: float
+    bias_slow: float          # slow time constant of vbp after a vctrl step (s)
+    bias_fast: float          # fast time constant (s)
+    bias_share: float         # share of the slow one in the settled change
+    divider_delay: float      # I edge to feedback edge of the transistor divider (s)
+    reference_hz: float = REFERENCE_HZ
+    divide: int = DIVIDE
+    ring_hz: float = RING_HZ
+
+    @property
+    def icp(self):
+        return 0.5 * (self.icp_up + self.icp_dn)
+
+    @property
+    def ratio(self):
+        """Ring cycles per reference cycle."""
+        return 2 * self.divide
+
+    def kvco_at(self, vctrl):
+        return self.kvco + 2 * self.kvco2 * (vctrl - self.v0)
+
+    def ring_frequency(self, vctrl):
+        offset = vctrl - self.v0
+        return self.f0 + self.kvco * offset + self.kvco2 * offset * offset
+
+    def table(self):
+        """Name, value and unit of every fitted figure, for printing."""
+        return [
+            ("band", self.band, ""), ("vlock_v", self.vlock, "V"), ("model_vlock_v", self.model_vlock, "V"),
+            ("kvco_ghz_per_v", self.kvco_at(self.model_vlock) / 1e9, "GHz/V"),
+            ("kvco2_ghz_per_v2", self.kvco2 / 1e9, "GHz/V2"), ("icp_code", self.icp_code, ""),
+            ("icp_up_ua", self.icp_up * 1e6, "uA"), ("icp_dn_ua", self.icp_dn * 1e6, "uA"),
+            ("reset_ps", self.reset_width * 1e12, "ps"), ("r2_kohm", self.r2 / 1e3, "kohm"),
+            ("c1_pf", self.c1 * 1e12, "pF"), ("c3_pf", self.c3 * 1e12, "pF"),
+            ("bias_slow_ns", self.bias_slow * 1e9, "ns"), ("bias_fast_ps", self.bias_fast * 1e12, "ps"),
+            ("bias_slow_share", self.bias_share, ""),
+            ("divider_delay_ps", self.divider_delay * 1e12, "ps"),
+        ]
+
+
+@dataclasses.dataclass
+class LoopRun:
+    """Edge times and control voltages of one behavioural run, on the caller's time axis."""
+    reference_edges: np.ndarray
+    feedback_edges: np.ndarray
+    time: np.ndarray
+    vctrl: np.ndarray
+    vc1: np.ndarray
+    vtune: np.ndarray
+    cpu_seconds: float
+
+
+def _deck(template, **fields):
+    return Template((MODEL / template).read_text()).substitute(fields)
+
+
+def _bits(code, vdd, count):
+    return [((code >> k) & 1) * vdd for k in range(count)]
+
+
+def _clock_pwl(edges, vdd):
+    half = 0.5 / REFERENCE_HZ
+    ramp = EDGE / 2
+    points = [(0.0, 0.0)]
+    for edge in edges:
+        points += [(edge - ramp, 0.0), (edge + ramp, vdd), (edge + half - ramp, vdd), (edge + half + ramp, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+
+
+# block measurements
+
+def fit_oscillator(runner, band, vlock):
+    """Quadratic tuning fit of the band from the runner's points, adding one run if needed."""
+    def in_band():
+        return [(v, ghz) for b, v, ghz, _, _ in runner.points if b == band and abs(v - vlock) <= FIT_REACH]
+
+    points = in_band()
+    if len({round(v, 5) for v, _ in points}) < 3:
+        above = [v for v, _ in points if v > vlock + FIT_SPAN / 2]
+        runner.frequency(band, vlock + (-FIT_SPAN if above else FIT_SPAN))
+        points = in_band()
+    unique = {}
+    for v, ghz in points:
+        unique.setdefault(round(v, 5), (v, ghz))
+    f0, kvco, kvco2 = tuning.fit_tuning(list(unique.values()), vlock)
+    model_vlock = tuning.model_lock_voltage(f0, kvco, kvco2, vlock, RING_HZ)
+    if abs(model_vlock - vlock) > tuning.LOCK_TOLERANCE_V:
+        raise spice.SimulationError(f"fitted lock voltage {model_vlock:.4f} V is more than 2 mV from the ring's {vlock:.4f} V")
+    return f0, kvco, kvco2, model_vlock
+
+
+def lock_from_runner(runner, target_ghz=RING_HZ / 1e9):
+    """Band and control voltage of the runner's point nearest the target frequency."""
+    if not runner.points:
+        raise spice.SimulationError("the tuning runner holds no ring runs")
+    band, vlock, ghz, _, _ = min(runner.points, key=lambda p: abs(p[2] - target_ghz))
+    if abs(ghz - target_ghz) > 0.01 * target_ghz:
+        raise spice.SimulationError(f"no ring run within 1 % of {target_ghz} GHz")
+    return band, vlock
+
+
+def pump_currents(folder, header, netlist, vdd, code, vctrl, vref):
+    """UP and DN currents at the code and control voltage, from one operating point."""
+    lines = [f"pump currents at code {code}", f".include {header}", f".include {netlist}", ".param vtmm=0",
+             "vdd vdd 0 {vdd}", f"vvref s_vref 0 {vref:.5f}", "rvref s_vref vref 10k"]
+    for k, level in enumerate(_bits(code, vdd, 4)):
+        lines += [f"vicp{k} s_icp{k} 0 {level:.4f}", f"ricp{k} s_icp{k} icp{k} 1k"]
+    for name, level in (("pump_en", vdd), ("pre", 0), ("pre_sel0", 0), ("pre_sel1", 0), ("on", vdd), ("off", 0)):
+        lines += [f"v{name} s_{name} 0 {level:.4f}", f"r{name} s_{name} {name} 1k"]
+    lines += ["xup on off off on hold_up icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp",
+              "xdn off on on off hold_dn icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp",
+              f"vup hold_up 0 {vctrl:.5f}", f"vdn hold_dn 0 {vctrl:.5f}",
+              ".control", "op", "print i(vup) i(vdn)", f"echo {spice.DONE}", ".endc", ".end"]
+    log = spice.run(folder, "loopmodel_pump_dc", "\n".join(lines) + "\n")
+    values = spice.measures(log, [r"i\(vup\)", r"i\(vdn\)"])
+    up, dn = values[r"i\(vup\)"], -values[r"i\(vdn\)"]
+    if up <= 0 or dn <= 0:
+        raise spice.SimulationError(f"pump currents have the wrong sign (up {up:.3e} A, dn {dn:.3e} A)")
+    return up, dn
+
+
+def filter_values(folder, header, netlist):
+    """R2, C1 and C3 of the lpf cell as the corner scales them."""
+    deck = "\n".join([
+        "loop filter values", f".include {header}", f".include {netlist}", ".param vtmm=0",
+        "xlpf vctrl 0 lpf", "vhold vctrl 0 0.35", ".control", "op",
+        "print @r.xlpf.r2[resistance] @c.xlpf.c1[capacitance] @c.xlpf.c3[capacitance]",
+        f"echo {spice.DONE}", ".endc", ".end"]) + "\n"
+    log = spice.run(folder, "loopmodel_filter", deck)
+    names = [r"@r\.xlpf\.r2\[resistance\]", r"@c\.xlpf\.c1\[capacitance\]", r"@c\.xlpf\.c3\[capacitance\]"]
+    values = spice.measures(log, names)
+    r2, c1, c3 = (values[name] for name in names)
+    if min(r2, c1, c3) <= 0:
+        raise spice.SimulationError("loop filter values must be positive")
+    return r2, c1, c3
+
+
+def first_harmonic(time, values, start, period):
+    """Amplitude of the component at 1/period over one period from start, by the trapezoid rule."""
+    time, values = measurement._waveform(time, values)
+    stop = start + period
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("the harmonic window lies outside the record")
+    inner = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inner], [stop]))
+    samples = np.interp(points, time, values) * np.exp(-2j * np.pi * (points - start) / period)
+    integral = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))
+    return float(2 * abs(integral) / period)
+
+
+def pulse_widths(time, values, level):
+    """Width of every complete high pulse."""
+    rises = measurement.crossings(time, values, level, "rise")
+    falls = measurement.crossings(time, values, level, "fall")
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append(after[0] - rise)
+    return np.array(widths)
+
+
+def pump_in_lock(folder, header, netlist, vdd, code, vctrl, vref):
+    """Reset pulse width and the pump current's first harmonic with coincident edges.
+
+    PFD, pump and filter on transistors for a few reference cycles with the reference and
+    feedback driven by the same edges. The last full cycle is read.
+    """
+    period = 1 / REFERENCE_HZ
+    edges = PUMP_FIRST_EDGE + period * np.arange(PUMP_CYCLES)
+    stop = edges[-1] + 0.8 * period
+    bits = {f"icp{k}": f"{level:.4f}" for k, level in enumerate(_bits(code, vdd, 4))}
+    deck = _deck("pump.cir", header=header, netlist=netlist, clock=_clock_pwl(edges, vdd), vref=f"{vref:.5f}",
+                 vdd_level=f"{vdd:.4f}", vstart=f"{vctrl:.5f}", stop=f"{stop:.4e}",
+                 guard=spice.compiled(spice.ROOT / "fellowphase" / "step_guard.va"), done=spice.DONE, **GUARD, **bits)
+    spice.run(folder, "loopmodel_pump", deck)
+    time, columns = spice.read_table(folder / "pump_wave.txt")
+    level = vdd / 2
+    late = time > edges[0] + 0.5 * period
+    up = pulse_widths(time[late], columns[late, 0], level)
+    dn = pulse_widths(time[late], columns[late, 1], level)
+    if up.size != PUMP_CYCLES - 1 or dn.size != PUMP_CYCLES - 1:
+        raise spice.SimulationError(f"{up.size} UP and {dn.size} DN pulses in the pump run, expected {PUMP_CYCLES - 1} each")
+    reset = float(np.mean(np.concatenate([up, dn])))
+    ripple = first_harmonic(time, columns[:, 2], edges[-1] - 0.25 * period, period)
+    return reset, ripple
+
+
+def _moving_average(values, width):
+    total = np.concatenate(([0.0], np.cumsum(values)))
+    return (total[width:] - total[:-width]) / width
+
+
+def fit_two_poles(time, values, step_time, width):
+    """Step response fitted as a sum of two first-order lags, H = share / (1 + s slow) +
+    (1 - share) / (1 + s fast), by least squares over a grid of the two time constants.
+
+    values may carry ripple, so the record and every basis function are averaged over
+    width before they are compared. Returns slow and fast (s) and share.
+    """
+    time, values = measurement._waveform(time, values)
+    window = max(1, int(round(width / BIAS_GRID)))
+    grid = np.arange(max(time[0], step_time - 0.5e-9 - width), time[-1], BIAS_GRID)
+    record = _moving_average(np.interp(grid, time, values), window)[::4]
+    offsets = grid - step_time
+    after = (offsets >= 0).astype(float)
+    flat = np.ones_like(record)
+    stepped = _moving_average(after, window)[::4]
+
+    def rise(constant):
+        return stepped - _moving_average(after * np.exp(-np.maximum(offsets, 0) / constant), window)[::4]
+
+    fast_grid = np.geomspace(2e-12, 1e-9, 36)
+    fast_basis = [rise(constant) for constant in fast_grid]
+    best = None
+    for slow in np.geomspace(0.1e-9, 30e-9, 48):
+        slow_basis = rise(slow)
+        for fast, fast_column in zip(fast_grid, fast_basis):
+            if fast >= slow:
+                continue
+            basis = np.column_stack([flat, slow_basis, fast_column])
+            coefficients, *_ = np.linalg.lstsq(basis, record, rcond=None)
+            residual = float(np.sum((basis @ coefficients - record) ** 2))
+            if best is None or residual < best[0]:
+                best = (residual, slow, fast, coefficients)
+    _, slow, fast, (_, slow_part, fast_part) = best
+    gain = slow_part + fast_part
+    if abs(gain) < 1e-5:
+        raise spice.SimulationError("the bias step response is too small to fit")
+    share = slow_part / gain
+    if not -0.05 <= share <= 1.05:
+        raise spice.SimulationError(f"the bias step is not two first-order lags (slow share {share:.2f})")
+    return float(slow), float(fast), float(min(1.0, max(0.0, share)))
+
+
+def bias_loop(folder, header, netlist, vdd, band, vctrl):
+    """Time constants of vbp after a small vctrl step, as the vi_step bench applies it."""
+    bits = _bits(band, vdd, 3)
+    deck = _deck("bias_step.cir", header=header, netlist=netlist,
+                 band0=f"{bits[0]:.4f}", band1=f"{bits[1]:.4f}", band2=f"{bits[2]:.4f}",
+                 vctrl=f"{vctrl:.5f}", vctrl_after=f"{vctrl + BIAS_STEP_V:.5f}",
+                 step_time=f"{BIAS_STEP_TIME:.4e}", step_end=f"{BIAS_STEP_TIME + EDGE:.4e}",
+                 stop=f"{BIAS_STOP:.4e}", max_step="2p", done=spice.DONE)
+    spice.run(folder, "loopmodel_bias", deck)
+    time, columns = spice.read_table(folder / "bias_step_wave.txt")
+    ring_hz = tuning.ring_frequency_ghz(time, columns[:, 1] - columns[:, 2], BIAS_STEP_TIME - 0.5e-9) * 1e9
+    return fit_two_poles(time, columns[:, 0], BIAS_STEP_TIME, 1 / ring_hz)
+
+
+def divider_delay_of(folder, header, netlist, vdd):
+    """I-to-feedback delay of the transistor divider by 12, clocked at 3 GHz through 200 ohm."""
+    period = 2 / RING_HZ
+    fields = dict(header=header, netlist=netlist, clock_delay=f"{period / 4:.4e}", edge=f"{EDGE:.3e}",
+                  clock_high=f"{period / 2 - EDGE:.4e}", clock_period=f"{period:.5e}",
+                  stop=f"{DIVIDER_RUN:.3e}", max_step="2e-12", ramp="0.3n", done=spice.DONE)
+    spice.run(folder, "loopmodel_divider", _deck("divider.cir", **fields))
+    time, columns = spice.read_table(folder / "divider_wave.txt")
+    i_clock, fb = (measurement.crossings(time, columns[:, k], vdd / 2) for k in range(2))
+    fb = fb[fb > 2e-9]
+    if fb.size < 2:
+        raise spice.SimulationError(f"{fb.size} feedback edges in the divider run, the fit needs 2")
+    for first, second in zip(fb[:-1], fb[1:]):
+        count = int(np.sum((i_clock > first) & (i_clock <= second)))
+        if count != DIVIDE:
+            raise spice.SimulationError(f"the feedback divider counted {count} I cycles, not {DIVIDE}")
+    index = np.searchsorted(i_clock, fb) - 1
+    if np.any(index < 0):
+        raise spice.SimulationError("a feedback edge has no I edge before it")
+    delays = fb - i_clock[index]
+    if np.max(delays) > 0.8 * period:
+        raise spice.SimulationError("divider delay longer than most of an I period, the edge pairing is ambiguous")
+    return float(np.mean(delays))
+
+
+def measure(runner, folder, header, netlist, band=None, vlock=None, divider_delay=None):
+    """Fit the behavioural loop at the corner from short transistor runs.
+
+    runner is a fellowphase.tuning.Runner that has already found the 6 GHz lock point
+    (tuning.lock_point), so its ring runs are reused. band and vlock default to its run
+    nearest 6 GHz. header and netlist are the corner header and the cell netlist (merged
+    or not) that include pfd, cp, lpf, vi, ring, d2c, div2iq, divn and trim. divider_delay
+    (s) skips the divider run when the caller has measured it. Runs go into folder.
+    Raises spice.SimulationError when a run fails or a figure cannot be read.
+    """
+    folder = Path(folder)
+    vdd = spice.corner_vdd()
+    if band is None or vlock is None:
+        band, vlock = lock_from_runner(runner)
+    f0, kvco, kvco2, model_vlock = fit_oscillator(runner, band, vlock)
+    code = tuning.pump_code(kvco)
+    vref = runner.vref
+
+    icp_up, icp_dn = pump_currents(folder, header, netlist, vdd, code, vlock, vref)
+    r2, c1, c3 = filter_values(folder, header, netlist)
+    reset, ripple = pump_in_lock(folder, header, netlist, vdd, code, vlock, vref)
+    slow, fast, share = bias_loop(folder, header, netlist, vdd, band, vlock)
+    if divider_delay is None:
+        divider_delay = divider_delay_of(folder, header, netlist, vdd)
+    return LoopFit(corner=spice.corner_name(), vdd=vdd, band=band, vlock=vlock, model_vlock=model_vlock,
+                   f0=f0, v0=vlock, kvco=kvco, kvco2=kvco2, vref=vref, icp_code=code,
+                   icp_up=icp_up, icp_dn=icp_dn, reset_width=reset, pump_ripple=ripple,
+                   r2=r2, c1=c1, c3=c3, bias_slow=slow, bias_fast=fast, bias_share=share,
+                   divider_delay=divider_delay)
+
+
+# behavioural run
+
+def digital_edges(path, node):
+    """Rising-edge times of one node in an ngspice eprint listing."""
+    lines = [line.strip() for line in Path(path).read_text().splitlines()]
+    if "Time or Step" not in lines:
+        raise spice.SimulationError(f"{path} has no event listing")
+    start = lines.index("Time or Step") + 1
+    names = []
+    while start < len(lines) and lines[start]:
+        names.append(lines[start])
+        start += 1
+    if node not in names:
+        raise spice.SimulationError(f"{node} missing from {path}")
+    column = names.index(node) + 1
+
+    edges, previous = [], None
+    for line in lines[start:]:
+        fields = line.split()
+        if len(fields) != len(names) + 1:
+            continue
+        state = fields[column][0]
+        if previous == "0" and state == "1":
+            edges.append(float(fields[0]))
+        previous = state
+    if not edges:
+        raise spice.SimulationError(f"{node} has no rising edge in {path}")
+    return np.array(edges)
+
+
+def start_state(fit, vctrl_start, first_feedback_edge):
+    """Time shift, divider count and oscillator phase that put the first feedback edge in place.
+
+    The model starts its oscillator a quarter I cycle before an upward crossing, so its
+    own time zero comes `shift` seconds before the caller's.
+    """
+    i_hz = 0.5 * fit.ring_frequency(vctrl_start)
+    if i_hz <= 0:
+        raise ValueError("the fitted oscillator does not run at vctrl_start")
+    last_i_edge = first_feedback_edge - fit.divider_delay
+    edges_before = max(1, math.ceil(last_i_edge * i_hz + START_PHASE + 1 - 1e-9))
+    if edges_before > fit.divide:
+        raise ValueError(f"first_feedback_edge {first_feedback_edge:.3e} s lies more than one feedback "
+                         f"period after time zero")
+    shift = (edges_before - 1 - START_PHASE) / i_hz - last_i_edge
+    count = (fit.divide - (edges_before - 1)) % fit.divide
+    return shift, count
+
+
+def run(fit, folder, name, vctrl_start, vc1_start, reference_edges, first_feedback_edge, stop, max_step=10e-12):
+    """Run the fitted behavioural loop from a given state.
+
+    Every time is in seconds on the caller's axis, whose zero is the moment the state
+    describes.
+      fit                  LoopFit from measure() (or built by hand)
+      folder, name         run folder and the file stem of the deck, log and outputs
+      vctrl_start          vctrl at time zero (V), also taken as the bias loop's settled input
+      vc1_start            voltage of C1's node (the lpf cell's mid) at time zero (V)
+      reference_edges      rising edges of the reference at the PFD input, increasing, all after
+                           time zero and before stop
+      first_feedback_edge  the first rising feedback edge after time zero, at the PFD input; it
+                           must come within one feedback period of time zero
+      stop                 end of the run
+      max_step             largest time step; the oscillator places a point on every I edge and
+                           the reference edges are exact, so it bounds only the pump's charge
+    The PFD starts with both flip-flops reset. Returns a LoopRun with the reference and
+    feedback edges as the model's PFD saw them, and vctrl, C1 and vtune against time.
+    Raises spice.SimulationError when the run fails and ValueError on inputs it cannot use.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if "SPICE_USERINIT_DIR" not in os.environ and not (folder / ".spiceinit").exists():
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
+    edges = measurement._edges("reference_edges", reference_edges, minimum=1)
+    first_feedback_edge = measurement._scalar("first_feedback_edge", first_feedback_edge)
+    stop = measurement._scalar("stop", stop)
+    if edges[0] <= 0 or edges[-1] >= stop or first_feedback_edge <= 0:
+        raise ValueError("reference and feedback edges must lie between time zero and stop")
+    if fit.divider_delay <= BRIDGE_DELAY or fit.reset_width <= 2 * LATCH_DELAY:
+        raise ValueError("divider delay or reset width too short for the model's gate delays")
+
+    shift, count = start_state(fit, vctrl_start, first_feedback_edge)
+    half = 0.5 / fit.reference_hz
+    source = folder / f"{name}_reference.txt"
+    with open(source, "w") as handle:
+        handle.write("0 0s\n")
+        for edge in edges + shift:
+            handle.write(f"{edge:.12e} 1s\n{edge + half:.12e} 0s\n")
+
+    pole_c = 1e-12
+    fields = dict(
+        reference_file=source.name, f0=f"{fit.f0:.6e}", v0=f"{fit.v0:.6f}", kvco=f"{fit.kvco:.6e}",
+        kvco2=f"{fit.kvco2:.6e}", bridge_delay=f"{BRIDGE_DELAY:.1e}", divide=fit.divide,
+        high_cycles=fit.divide // 2, first_count=count, divider_delay=f"{fit.divider_delay - BRIDGE_DELAY:.4e}",
+        latch_delay=f"{LATCH_DELAY:.1e}", and_delay=f"{fit.reset_width - LATCH_DELAY:.4e}",
+        pump_edge=f"{PUMP_EDGE:.1e}", icp_up=f"{fit.icp_up:.5e}", icp_dn=f"{fit.icp_dn:.5e}",
+        r2=f"{fit.r2:.5e}", c1=f"{fit.c1:.5e}", c3=f"{fit.c3:.5e}",
+        slow_r=f"{fit.bias_slow / pole_c:.5e}", fast_r=f"{fit.bias_fast / pole_c:.5e}", pole_c=f"{pole_c:.1e}",
+        share=f"{fit.bias_share:.5f}", rest=f"{1 - fit.bias_share:.5f}", vctrl_start=f"{vctrl_start:.6f}", vc1_start=f"{vc1_start:.6f}",
+        phase_start=START_PHASE, oscillator=spice.oscillator_library(), output_step="1e-10",
+        stop=f"{stop + shift:.6e}", max_step=f"{max_step:.2e}", edges_file=f"{name}_edges.txt",
+        wave_file=f"{name}_wave.txt", done=spice.DONE)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    spice.run(folder, name, _deck("loop.cir", **fields))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    reference = digital_edges(folder / f"{name}_edges.txt", "ref_d") - shift
+    feedback = digital_edges(folder / f"{name}_edges.txt", "fb_d") - shift
+    if reference.size != edges.size or np.max(np.abs(reference - edges)) > 1e-14:
+        raise spice.SimulationError("the model's reference edges differ from the ones given")
+    time, columns = spice.read_table(folder / f"{name}_wave.txt")
+    return LoopRun(reference, feedback, time - shift, columns[:, 0], columns[:, 1], columns[:, 2], cpu)
+
+
+# linear phase-domain transfer
+
+def filter_impedance(fit, s):
+    """vctrl over pump current for the R2, C1, C3 filter."""
+    branch = fit.r2 + 1 / (s * fit.c1)
+    return branch / (1 + s * fit.c3 * branch)
+
+
+def bias_transfer(fit, s):
+    return fit.bias_share / (1 + s * fit.bias_slow) + (1 - fit.bias_share) / (1 + s * fit.bias_fast)
+
+
+def open_loop(fit, frequency, sampling=True):
+    """Loop gain at the PFD: pump, filter, bias loop, oscillator, divide by the total ratio,
+    and half a reference period of sampling delay."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    gain = fit.icp / (2 * math.pi) * filter_impedance(fit, s) * bias_transfer(fit, s)
+    gain = gain * 2 * math.pi * fit.kvco_at(fit.model_vlock) / s / fit.ratio
+    if sampling:
+        gain = gain * np.exp(-s * 0.5 / fit.reference_hz)
+    return gain
+
+
+def closed_loop(fit, frequency):
+    """Reference phase to feedback phase, unity at low frequency; times divide gives the I output."""
+    loop = open_loop(fit, frequency)
+    return loop / (1 + loop)
+
+
+def bandwidth_and_peaking(frequency, transfer):
+    """Half-power (-3 dB) frequency and peaking in dB of a low-pass transfer sampled on a
+    rising grid.
+
+    Both are taken against the first sample, which must be in the flat part, and the
+    half-power point is interpolated in log frequency on the first downward crossing after
+    the peak.
+    """
+    frequency = measurement._increasing("frequency", measurement._series("frequency", frequency, minimum=3))
+    try:
+        magnitude = np.abs(np.asarray(transfer, dtype=complex))
+    except (TypeError, ValueError) as error:
+        raise ValueError("transfer is not a numeric series") from error
+    if magnitude.shape != frequency.shape or not np.all(np.isfinite(magnitude)):
+        raise ValueError("transfer must be finite and match the frequency grid")
+    if frequency[0] <= 0 or magnitude[0] <= 0:
+        raise ValueError("the grid must start at a positive frequency with a non-zero transfer")
+    decibels = 20 * np.log10(np.maximum(magnitude, 1e-300) / magnitude[0])
+    if abs(decibels[1] - decibels[0]) > 0.01:
+        raise ValueError("the transfer is not flat at the start of the grid")
+    peak = int(np.argmax(decibels))
+    half_power = -10 * math.log10(2)
+    below = np.flatnonzero(decibels[peak:] < half_power)
+    if below.size == 0:
+        raise ValueError("the transfer never falls 3 dB below its low-frequency value")
+    index = peak + below[0]
+    x0, x1 = np.log(frequency[index - 1]), np.log(frequency[index])
+    y0, y1 = decibels[index - 1], decibels[index]
+    bandwidth = math.exp(x0 + (half_power - y0) * (x1 - x0) / (y1 - y0))
+    return bandwidth, float(max(0.0, decibels[peak]))
+
+
+def phase_margin(fit):
+    """Crossover frequency (Hz) and phase margin (deg) of the open loop with every lag."""
+    grid = np.geomspace(1e5, 1e9, 4001)
+    loop = open_loop(fit, grid)
+    above = np.flatnonzero(np.abs(loop) < 1)
+    if above.size == 0 or above[0] == 0:
+        raise ValueError("the loop gain does not cross unity inside 0.1 MHz to 1 GHz")
+    index = above[0]
+    crossover = grid[index]
+    return float(crossover), float(180 + np.degrees(np.angle(loop[index])))
+
+
+def step_error(fit, times, step):
+    """Linear prediction of the edge error (feedback minus reference) after a reference advance
+    of step seconds at time zero: step times the step response of 1 / (1 + L)."""
+    times = measurement._series("times", times)
+    duration = max(8e-6, 2 * float(np.max(times)))
+    count = 1 << 17
+    dt = duration / count
+    frequency = np.fft.rfftfreq(count, dt)
+    frequency[0] = frequency[1] * 1e-3
+    transfer = closed_loop(fit, frequency)
+    transfer[0] = 1.0
+    impulse = np.fft.irfft(transfer, count) / dt
+    response = np.cumsum(impulse) * dt
+    grid = np.arange(count) * dt
+    return step * (1 - np.interp(times, grid, response))

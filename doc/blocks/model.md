@@ -1,0 +1,93 @@
+# Behavioural loop model
+
+The model is the loop in mode 2 (6 GHz ring, 3.0 GHz I and Q, feedback divider 12 from I) as a behavioural ngspice deck (`model/loop.cir`). Its parameters are fitted at the corner from short transistor runs of the blocks, made through the corner header and the cell netlist, and kept in a `LoopFit` (`fellowphase/loopmodel.py`). The model bench (`benches/model.py`) fits it, reads the loop bandwidth and peaking from its linear transfer, checks that transfer against a behavioural step, and builds the random jitter budget and the reference spur on it. The cycles bench runs the same deck beside ten cycles of the whole transistor core.
+
+| Block | Model | Fitted from |
+|---|---|---|
+| reference | XSPICE `d_source` reading the edge times from a file, so edges are exact at any time step | the caller |
+| oscillator | Verilog-A phase integrator (`model/vco.va`, OpenVAF), ring frequency quadratic in `vtune`, I output a sine | the ring runs of the band search and lock voltage, plus one run 20 mV from the lock voltage when the band has fewer than three points within 50 mV |
+| I to feedback | `adc_bridge` (1 ps) and `d_fdiv` by 12 | divn alone, clocked at 3.0 GHz through 200 Ω with 20 ps edges for 10.5 ns, less the bridge's 1 ps |
+| PFD | two `d_dff` and a `d_and`, 2 ps a gate | the AND delay makes the UP and DN pulses as wide as the reset pulse of the transistor PFD |
+| pump | `dac_bridge` (1 ps edges) into two controlled current sources | UP and DN currents from an operating point of cp at the chosen code with `vctrl` at the lock voltage |
+| filter | R2, C1, C3 | instance values of the lpf cell at the corner (`@r.xlpf.r2[resistance]` and so on) |
+| bias loop | two first-order lags in parallel from `vctrl` to `vtune` | a 10 mV `vctrl` step through vi, ring and d2c, with `vbp` fitted |
+
+The pump code follows the measured Kvco as in the settling run (`tuning.pump_code`). The reset width and the pump's ripple come from one run of the transistor PFD, pump and filter with the reference and feedback driven by the same edges for two reference cycles.
+
+The bias step is not a second-order response. `vbp` moves 40 to 80 % of the way with a time constant of 30 to 60 ps and the rest with 0.9 to 3.8 ns, so a single pole fitted to its rise time would misplace both. The fit keeps both lags and reads them from `vbp` averaged over one ring period.
+
+## Linear transfer
+
+The open loop at the PFD is
+
+L(s) = (Icp / 2π) · Z(s) · H_bias(s) · (2π Kvco / s) / 24 · exp(-s T_ref / 2)
+
+with Icp the mean of the UP and DN currents, Z the filter impedance, H_bias the two lags and Kvco the slope of the fitted curve at its own lock voltage. The exponential stands for the PFD's sampling. `bw_mhz` is the half-power frequency of L / (1 + L), the transfer from reference phase to output phase normalised to its low-frequency value, and `peaking_db` is its maximum. The crossover and phase margin are printed beside them.
+
+A behavioural run from lock with a 250 ps reference advance is compared with the step response of 1 / (1 + L) at the reference edges over 75 cycles (300 ns). `step_agreement_pct` is the RMS difference over the RMS of the linear response. The two differ mainly in the first ten cycles, where the pump's charge arrives at the edge in the deck but is spread over half a period in the linear transfer.
+
+## Noise budget
+
+`rj_ps` is the RMS jitter of the I output from 1 to 100 MHz offset. It is an estimate from simulated sensitivities and device noise, shaped by the fitted loop. ngspice has no periodic noise analysis and its devices are silent in transient, so the budget never uses the jitter of a transient run.
+
+| Source | Spectrum | Path to the output |
+|---|---|---|
+| ring | impulse sensitivity of `op` from 20 triangular kicks of 0.5 fC, 2.05 ring cycles apart, against an unkicked run, and noise current into `op` from `.noise` at 12 bias points of the cycle with all six stage outputs held at their transient values and `vbp`, `vbn` ideal | open-loop ring phase noise, divided by 4 for I, times \|1 / (1 + L)\|² |
+| bias and V-I | `.noise` of vi with the ring at the lock voltage, output `vbp`, referred to `vctrl` (this includes I_fix with its filter, the follower and R_vi, and the current loop) | H_bias · 2π Kvco / (2s), times \|1 / (1 + L)\|² |
+| pump | `.noise` of cp with UP on and with DN on, `vctrl` held, each weighted by the reset width over the reference period | Z(s) and the same forward path |
+| R2 | 4kT·R2 at the corner temperature, divided onto `vctrl` by C1 and C3 | as the bias source |
+| reference | assumed -150 dBc/Hz from 1 to 100 MHz, the floor of a clean 250 MHz crystal oscillator | times 12², times \|L / (1 + L)\|² |
+
+The ring's noise current at each bias point is split into a white part W and a flicker part F/f. White noise enters through the cycle mean of h²·W and flicker through the square of the cycle mean of h·√F, where h is the measured sensitivity in rad/C. The six stage outputs are taken to have the same functions shifted in time and to be independent, which ignores the correlation that a tail's noise has between the two outputs of its stage. Two things are not in the budget: the swing loop's own noise on `vbn`, and the noise of d2c, the dividers, the PFD and the output buffers.
+
+The bench writes the spectra by source (`phase_noise.csv`), the impulse sensitivity (`isf.csv`) and the node noise at the bias points (`ring_node_noise.csv`) into its run folder.
+
+![Phase noise at I by source, tt](../plots/phase_noise_tt.png)
+
+The plot comes from the model bench at tt (development run, schematic blocks, fitted loop) and is written by `doc/plots/make_plots.py`.
+
+## Reference spur
+
+`spur_dbc` treats the ripple at the reference rate as narrow-band FM. The first harmonic of the pump current in the coincident-edge run, through |Z| and |H_bias| at 250 MHz, gives the ripple on `vtune`. Half the ring's Kvco times that ripple is the peak deviation of I, and the spur is 20·log10(β/2) with β the deviation over 250 MHz. The edges are coincident in that run, so the static offset that cancels the net charge of UP and DN mismatch in lock is not applied. This makes the figure an upper estimate for the mismatch part.
+
+## Results
+
+tt and ss come from one development run of the model bench at each corner (schematic blocks, fitted model). At ff the tuning search of that run stopped on a ring run that did not converge ("Timestep too small" at a band input of the ring deck), so the ff column comes from the run before it, made before the last change to the vi block.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band, pump code | 5, 3 | 7, 6 | 2, 2 |
+| Kvco at the lock voltage (GHz/V) | 7.87 | 4.52 | 9.06 |
+| UP, DN current (µA) | 25.02, 25.00 | 34.76, 34.53 | 24.42, 24.41 |
+| reset width (ps) | 56.9 | 76.1 | 44.8 |
+| bias lags: slow (ns), its share, fast (ps) | 1.63, 0.38, 41 | 3.81, 0.59, 58 | 0.89, 0.19, 29 |
+| bw_mhz | 5.84 | 5.82 | 4.92 |
+| peaking_db | 0.64 | 0.54 | 0.96 |
+| crossover (MHz), phase margin (deg) | 3.71, 66.1 | 3.43, 60.9 | 3.44, 69.5 |
+| step_agreement_pct | 6.9 | 6.3 | 6.5 |
+| settling of the behavioural run (ns) | 60 | 64 | 60 |
+| rj_ps | 6.64 | 9.85 | 5.62 |
+| share of ring, bias and V-I, pump, R2, reference (%) | 69.1, 28.6, 0.4, 1.9, 0.0 | 83.9, 15.4, 0.2, 0.5, 0.0 | 76.9, 20.3, 0.4, 2.4, 0.0 |
+| ring phase noise at 1 MHz, at I (dBc/Hz) | -79.8 | -76.2 | -80.7 |
+| ring figure of merit (dB) | 143.8 | 139.9 | 145.7 |
+| spur_dbc | -99.8 | -102.9 | -95.9 |
+| CPU time of the bench (s) | 242 | 269 | 257 |
+
+The ring's figure of merit is -L(1 MHz) + 20·log10(6 GHz / 1 MHz) - 10·log10(P / 1 mW) for the open-loop ring at its own frequency and supply power. The loop rows are met at every corner. `rj_ps` misses the specification's 4 ps at every corner (design note "Random jitter estimate above the limit").
+
+## Running the model from another bench
+
+`loopmodel.measure(runner, folder, header, netlist)` takes a `tuning.Runner` that has already found the 6 GHz lock point and returns the `LoopFit`, without repeating the ring runs. `loopmodel.run` then simulates the fitted loop from a given state.
+
+| Argument of `run` | Meaning |
+|---|---|
+| `fit` | the `LoopFit` |
+| `folder`, `name` | run folder and the stem of the deck, log and output files |
+| `vctrl_start` | `vctrl` at time zero, also the settled input of the bias lags (V) |
+| `vc1_start` | voltage of C1's node (`xlpf.mid`) at time zero (V) |
+| `reference_edges` | rising reference edges at the PFD input, increasing, between time zero and `stop` (s) |
+| `first_feedback_edge` | the first rising feedback edge after time zero, within one feedback period of it (s) |
+| `stop` | end of the run (s) |
+| `max_step` | largest time step, 10 ps by default, which bounds only the pump's charge |
+
+Time zero is the moment the state describes. The PFD starts with both flip-flops reset. The result holds the reference and feedback edges as the model's PFD saw them and `vctrl`, C1 and `vtune` against time, all on the caller's time axis. `model/run.py` runs the same deck from parameters given by hand (`model/run.py --help`).
