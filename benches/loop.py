@@ -8,103 +8,23 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import measure, spice, tuning  # noqa: E402
+from fellowphase import core, measure, spice, tuning  # noqa: E402
 
-CELLS = ["pfd", "cp", "lpf", "vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "dutydet",
-         "BUFx12f_ASAP7_75t_R"]
-REF_PERIOD = 4e-9
+CELLS = core.CELLS
+REF_PERIOD = core.REF_PERIOD
 RING_TARGET = 6.0e9
 STEP = 250e-12
-TRIM_MID = 32
-RAMP = 0.5e-9
 OPEN_RUN = 40e-9
 RUN = 1e-6
 LOCK_TOLERANCE = 2e-3
-BIAS_FAST = 20e-9
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
-
-
-def controls(band, icp, pump_on_at, vdd):
-    """Static control levels (and the pump enable step) through a driver resistance."""
-    levels = {"en": 1, "div_sel0": 0, "div_sel1": 1, "pre": 0, "pre_sel0": 0, "pre_sel1": 0,
-              "cmp_clk": 0, "chop": 0}
-    for k, bit in enumerate(bits(band, 3)):
-        levels[f"band{k}"] = bit
-    for k, bit in enumerate(bits(icp, 4)):
-        levels[f"icp{k}"] = bit
-    for k, bit in enumerate(bits(TRIM_MID, 6)):
-        levels[f"trim_i{k}"] = bit
-        levels[f"trim_q{k}"] = bit
-    lines = []
-    for name, bit in levels.items():
-        lines.append(f"vs_{name} s_{name} 0 {vdd * bit}")
-        lines.append(f"rs_{name} s_{name} {name} 1k")
-    if pump_on_at is None:
-        lines.append("vs_pump_en s_pump_en 0 0")
-    else:
-        lines.append(f"vs_pump_en s_pump_en 0 pwl(0 0 {pump_on_at:.6e} 0 {pump_on_at + 20e-12:.6e} {vdd})")
-    lines.append("rs_pump_en s_pump_en pump_en 1k")
-    lines.append(f"vs_bias_fast s_bias_fast 0 pwl(0 {vdd} {BIAS_FAST:.6e} {vdd} {BIAS_FAST + 20e-12:.6e} 0)")
-    lines.append("rs_bias_fast s_bias_fast bias_fast 1k")
-    return "\n".join(lines)
-
-
-PORTS = ("ref en band0 band1 band2 icp0 icp1 icp2 icp3 div_sel0 div_sel1 pre pre_sel0 pre_sel1 "
-         "pump_en bias_fast trim_i0 trim_i1 trim_i2 trim_i3 trim_i4 trim_i5 trim_q0 trim_q1 trim_q2 "
-         "trim_q3 trim_q4 trim_q5 cmp_clk chop clk_i clk_q fb pwin dcmp_i dcmp_q vctrl vdd 0")
+BIAS_FAST = core.BIAS_FAST
 
 
 def deck(header, netlist, band, icp, vlock, stop, ref_first=None, pump_on_at=None, hold_vctrl=False,
          max_step=2e-12):
-    vdd = spice.corner_vdd()
-    if ref_first is None:
-        reference = "vref_src refs 0 0"
-    else:
-        high = REF_PERIOD / 2 - 20e-12
-        reference = f"vref_src refs 0 pulse(0 {vdd} {ref_first - 10e-12:.6e} 20p 20p {high:.6e} {REF_PERIOD:.6e})"
-    hold = f"vhold vhold 0 {vlock}\nrhold vhold vctrl 10" if hold_vctrl else ""
-    return f"""fellowphase closed loop
-.include {header}
-.include {netlist}
-.include {spice.ROOT / 'circuits' / 'fellowphase_core.sp'}
-.param vtmm=0
-.option method=trap rshunt=1e10
-vdd vdd 0 pwl(0 0 {RAMP:.3e} {vdd})
-vload vload 0 pwl(0 0 {RAMP:.3e} {vdd})
-
-* reference through its driver resistance
-{reference}
-rref refs ref 200
-
-* controls
-{controls(band, icp, pump_on_at, vdd)}
-{hold}
-
-xcore {PORTS} fellowphase_core
-
-* output loads
-xloadi 0 vload clk_i yi BUFx12f_ASAP7_75t_R
-xloadq 0 vload clk_q yq BUFx12f_ASAP7_75t_R
-cli clk_i 0 5f
-clq clk_q 0 5f
-cfb fb 0 1f
-cpwin pwin 0 1f
-cdi dcmp_i 0 1f
-cdq dcmp_q 0 1f
-
-.ic v(vctrl)={vlock} v(xcore.xlpf.mid)={vlock}
-.tran 1p {stop:.6e} 0 {max_step:.3e} uic
-.save v(ref) v(fb) v(clk_i) v(vctrl) v(pwin) i(vdd)
-.control
-run
-wrdata loop_wave.txt v(ref) v(fb) v(clk_i) v(vctrl) v(pwin) i(vdd)
-echo {spice.DONE}
-.endc
-.end
-"""
+    # bias_fast is read here at call time, so a caller can lengthen the bias settle phase
+    return core.deck(header, netlist, band, icp, vlock, stop, ref_first, pump_on_at, hold_vctrl, max_step,
+                     bias_fast=BIAS_FAST)
 
 
 def simulate(folder, name, text):

@@ -1,0 +1,260 @@
+"""Ten reference cycles of the whole transistor core in lock after a 250 ps reference step."""
+import csv
+import re
+import resource
+import sys
+import time as clock
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from fellowphase import core, loopmodel, measure, spice, tuning  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+RING_GHZ = 6.0
+DIVIDE = 12
+PERIOD = core.REF_PERIOD
+STEP = 250e-12
+CYCLES = 10
+EDGE = core.EDGE
+# the ring starts from the kick and its period settles within about 8 ns
+WARMUP = 8e-9
+KICK = 0.2
+# steps of 3.3 ps, with 2 ps held near the reference and feedback edges, stopped on "timestep too
+# small" at the reference node while the dividers woke up, so the whole run keeps 2 ps
+MAX_STEP = 2e-12
+# fb is high for half a reference period, so the copy is cut 3 ns after its edge while both are low
+SWITCH_DELAY = 3e-9
+# each cycle runs from 3 ns before its reference edge to 1 ns after it, which holds its pump pulse
+BEFORE_EDGE = 3e-9
+AFTER_EDGE = PERIOD - BEFORE_EDGE
+# a cycle whose net charge is smaller than this has no sign to judge
+CHARGE_FLOOR = 1e-15
+# the model starts after the last quiet pump pulse before the step
+MODEL_START = 1e-9
+
+
+# nets of the bias deck that are nets of the core under the same name, the rest sit inside xcore
+CORE_PORTS = {"vctrl", "en", "pump_en", "bias_fast", "pre", "pre_sel0", "pre_sel1", "band0", "band1", "band2",
+              "icp0", "icp1", "icp2", "icp3"}
+
+
+def bits(value, width, vdd):
+    return {k: f"{vdd * bit:.4f}" for k, bit in enumerate(core.bits(value, width))}
+
+
+def bias_point(folder, header, netlist, band, code, vlock, vdd):
+    """Node voltages of bias, ring, converter, pump and filter at vlock, named as in the core."""
+    fields = dict(header=header, netlist=netlist, vlock=f"{vlock:.5f}", kick=KICK, done=spice.DONE,
+                  **{f"band{k}": v for k, v in bits(band, 3, vdd).items()},
+                  **{f"icp{k}": v for k, v in bits(code, 4, vdd).items()})
+    log = spice.run(folder, "bias", Template((HERE / "cycles_bias.cir").read_text()).substitute(fields))
+    values = {}
+    for name, value in re.findall(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", log, re.M | re.I):
+        name = name.lower()
+        if name == "vdd" or name.startswith("s_"):
+            continue
+        values[name if name in CORE_PORTS else f"xcore.{name}"] = float(value)
+    for node in ("vctrl", "xcore.xlpf.mid", "xcore.xvi.nfg", "xcore.vbp", "xcore.vbn", "xcore.xcp.idle"):
+        if node not in values:
+            raise spice.SimulationError(f"bias operating point has no value for {node}")
+
+    # uic starts every node without a value at 0 V, supplies included, and a capacitor to vdd would
+    # then carry its bias node above the rail once vdd is applied
+    values["vdd"] = vdd
+    values["vload"] = vdd
+    return values
+
+
+def initial_conditions(values):
+    items = [f"v({node})={value:.6g}" for node, value in sorted(values.items())]
+    return "\n".join(".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+
+
+def cycles_deck(header, netlist, band, code, vdd, initial):
+    """The core from its bias point at the lock voltage, the reference a copy of fb until the step."""
+    # the run stops itself once the tenth cycle is complete, so stop is only a bound
+    stop = WARMUP + (CYCLES + 2) * PERIOD
+    fields = dict(header=header, netlist=netlist, core_netlist=spice.ROOT / "circuits" / "fellowphase_core.sp",
+                  core=core.circuit(band, code, vdd, ramp=None, pump_on_at=0, bias_fast=None),
+                  vdd=f"{vdd:.4f}", half=f"{vdd / 2:.4f}", level=f"{vdd / 2:.4f}", edge=f"{EDGE:.3e}",
+                  high=f"{PERIOD / 2 - EDGE:.4e}", period=f"{PERIOD:.4e}", step=f"{STEP:.4e}",
+                  switch_delay=f"{SWITCH_DELAY:.3e}", warmup=f"{WARMUP:.4e}",
+                  end=f"{EDGE / 2 + (CYCLES - 1) * PERIOD + AFTER_EDGE + 20e-12:.5e}",
+                  initial=initial_conditions(initial), stop=f"{stop:.5e}", max_step=f"{MAX_STEP:.2e}",
+                  done=spice.DONE)
+    return Template((HERE / "cycles.cir").read_text()).substitute(fields)
+
+
+def core_run(folder, deck):
+    log = spice.run(folder, "cycles", deck)
+    marks = spice.measures(log, ["last_fb", "switch_at", "grid_at"])
+    time, columns = spice.read_table(folder / "cycles_wave.txt")
+    wave = {key: columns[:, k] for k, key in enumerate(["ref", "fb", "i", "vctrl", "mid", "idd"])}
+    return time, wave, marks
+
+
+def count_between(edges, starts, stops):
+    return np.array([np.sum((edges > start) & (edges <= stop)) for start, stop in zip(starts, stops)])
+
+
+def wrong_signs(charge, errors):
+    """True for each cycle whose net pump charge does not push the edge error towards zero.
+
+    Feedback lagging (positive error) needs charge onto the filter, which raises vctrl and the ring
+    frequency. A charge within CHARGE_FLOOR of zero counts as wrong.
+    """
+    charge = measure._series("charge", charge)
+    errors = measure._series("errors", errors)
+    if charge.size != errors.size:
+        raise ValueError(f"{charge.size} charges against {errors.size} edge errors")
+    return (np.abs(charge) <= CHARGE_FLOOR) | (np.sign(charge) != np.sign(errors))
+
+
+def cycle_figures(time, wave, marks, vdd, c1, c3):
+    """Edge errors, I counts, pump charge and power over the ten cycles after the step."""
+    level = vdd / 2
+    ref = measure.crossings(time, wave["ref"], level)
+    fb = measure.crossings(time, wave["fb"], level)
+    i_edges = measure.crossings(time, wave["i"], level)
+    first = marks["grid_at"] + EDGE / 2
+
+    before = ref[ref < marks["switch_at"]]
+    after = ref[ref > first - PERIOD / 4]
+    if before.size < 2 or after.size < CYCLES:
+        raise spice.SimulationError(f"{before.size} reference edges before the step and {after.size} after it, "
+                                    f"the bench needs 2 and {CYCLES}")
+    if abs(after[0] - first) > 1e-12:
+        raise spice.SimulationError(f"first grid edge at {after[0]:.4e} s, expected {first:.4e} s")
+    after = after[:CYCLES]
+
+    recent = before[before > marks["last_fb"] - 1.5 * PERIOD]
+    warm_errors = np.array([fb[np.argmin(np.abs(fb - edge))] - edge for edge in recent])
+    ref_times, errors = measure.phase_errors(after, fb[(fb > after[0] - PERIOD / 2) & (fb < after[-1] + PERIOD / 2)])
+    if ref_times.size != CYCLES:
+        raise spice.SimulationError(f"{ref_times.size} of {CYCLES} cycles after the step paired with a feedback edge")
+    fb_after = ref_times + errors
+    fb_previous = fb[np.searchsorted(fb, fb_after[0]) - 1]
+    counts = count_between(i_edges, np.concatenate(([fb_previous], fb_after[:-1])), fb_after)
+
+    bounds = np.concatenate((ref_times - BEFORE_EDGE, [ref_times[-1] + AFTER_EDGE]))
+    if bounds[-1] > time[-1]:
+        raise spice.SimulationError("the run ends before the tenth cycle is complete")
+    vctrl = np.interp(bounds, time, wave["vctrl"])
+    mid = np.interp(bounds, time, wave["mid"])
+    charge = c1 * np.diff(mid) + c3 * np.diff(vctrl)
+    right = ~wrong_signs(charge, errors)
+
+    power = measure.average_power_mw(time, wave["idd"], vdd, bounds[0], bounds[-1])
+    # ring frequency at the step, from the I edges before the first grid edge moves the pump
+    settled = i_edges[(i_edges > marks["last_fb"] - 1e-9) & (i_edges < first)]
+    if settled.size < 8:
+        raise spice.SimulationError(f"{settled.size} I edges around the last warm-up fb edge, the bench needs 8")
+    i_period = (settled[-1] - settled[0]) / (settled.size - 1)
+    return dict(ref=ref_times, fb=fb_after, errors=errors, counts=counts, charge=charge, right=right,
+                power=power, warm_errors=warm_errors, ring_hz=2 / i_period, i_period=i_period)
+
+
+def model_errors(fit, folder, time, wave, marks, figures):
+    """Edge errors of the fitted loop started from the core's state 1 ns after its last warm-up fb edge.
+
+    The model's control voltage is offset so that its oscillator starts at the ring frequency the
+    core ran at. The fitted curve comes from the ring's first few ns after a kick, and the settled
+    ring in the core differs from it by tens of MHz at one vctrl.
+    """
+    zero = marks["last_fb"] + MODEL_START
+    vctrl = float(np.interp(zero, time, wave["vctrl"]))
+    vc1 = float(np.interp(zero, time, wave["mid"]))
+    matched = tuning.model_lock_voltage(fit.f0, fit.kvco, fit.kvco2, fit.v0, figures["ring_hz"])
+    offset = matched - vctrl
+    first_fb = marks["last_fb"] + DIVIDE * figures["i_period"] - zero
+    edges = figures["ref"] - zero
+    result = loopmodel.run(fit, folder, "cycles_model", matched, vc1 + offset, edges, first_fb,
+                           edges[-1] + AFTER_EDGE)
+    ref_times, errors = measure.phase_errors(result.reference_edges, result.feedback_edges)
+    if ref_times.size != CYCLES or np.max(np.abs(ref_times - edges)) > 1e-12:
+        raise spice.SimulationError(f"the model paired {ref_times.size} of the {CYCLES} reference edges")
+    return errors, offset, result.cpu_seconds
+
+
+def agreement_pct(transistor, model):
+    """RMS difference of the two changes of edge error since the first cycle after the step, as a
+    share of the RMS of the transistors' change."""
+    transistor = measure._series("transistor", transistor, minimum=2)
+    model = measure._series("model", model, minimum=2)
+    if transistor.size != model.size:
+        raise ValueError(f"{transistor.size} transistor cycles against {model.size} model cycles")
+    change = transistor - transistor[0]
+    scale = np.sqrt(np.mean(change ** 2))
+    if scale == 0:
+        raise ValueError("the transistors' edge error did not change, the agreement has no scale")
+    difference = (model - model[0]) - change
+    return float(100 * np.sqrt(np.mean(difference ** 2)) / scale)
+
+
+def write_edges(path, figures, model_errors=None):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["cycle", "t_ref_s", "t_fb_s", "error_s", "i_cycles", "charge_c", "sign_right",
+                         "model_error_s"])
+        for k in range(CYCLES):
+            model = "" if model_errors is None else f"{model_errors[k]:.6e}"
+            writer.writerow([k + 1, f"{figures['ref'][k]:.6e}", f"{figures['fb'][k]:.6e}",
+                             f"{figures['errors'][k]:.6e}", int(figures["counts"][k]),
+                             f"{figures['charge'][k]:.6e}", int(figures["right"][k]), model])
+
+
+def main():
+    started = clock.process_time()
+    vdd = spice.corner_vdd()
+    folder, header, netlist = spice.prepare("cycles", core.CELLS)
+    merged = spice.merged_netlist(folder, netlist)
+
+    # band and lock voltage as the settling run finds them, and the loop model at this corner
+    runner = tuning.Runner("cycles", folder, header, merged)
+    band, vlock, _ = tuning.lock_point(runner, RING_GHZ)
+    fit = loopmodel.measure(runner, folder, header, merged, band=band, vlock=vlock)
+    code = fit.icp_code
+    tuning.report(runner)
+
+    # whole core on transistors
+    initial = bias_point(folder, header, merged, band, code, vlock, vdd)
+    time, wave, marks = core_run(folder, cycles_deck(header, merged, band, code, vdd, initial))
+    figures = cycle_figures(time, wave, marks, vdd, fit.c1, fit.c3)
+
+    # fitted model from the same state
+    model, offset, model_cpu = model_errors(fit, folder, time, wave, marks, figures)
+    write_edges(folder / "cycles_edges.csv", figures, model)
+    agreement = agreement_pct(figures["errors"], model)
+
+    count_errors = int(np.sum(figures["counts"] != DIVIDE))
+    sign_errors = int(np.sum(~figures["right"]))
+    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+    print(f"count_errors = {count_errors}")
+    print(f"sign_errors = {sign_errors}")
+    print(f"power_mw = {figures['power']:.3f}")
+    print(f"agreement_pct = {agreement:.2f}")
+    print(f"band = {band}")
+    print(f"icp_code = {code}")
+    print(f"vlock_v = {vlock:.4f}")
+    print(f"kvco_ghz_per_v = {fit.kvco / 1e9:.3f}")
+    print(f"ring_ghz_at_step = {figures['ring_hz'] * 1e-9:.4f}")
+    print(f"model_vctrl_offset_mv = {offset * 1e3:.2f}")
+    print(f"error_before_step_ps = {measure.worst_abs(figures['warm_errors']) * 1e12:.2f}")
+    print(f"first_error_ps = {figures['errors'][0] * 1e12:.1f}")
+    for k, (error, modelled) in enumerate(zip(figures["errors"], model), 1):
+        print(f"error_ps_cycle{k} = {error * 1e12:.1f}")
+        print(f"model_error_ps_cycle{k} = {modelled * 1e12:.1f}")
+    print(f"model_cpu_s = {model_cpu:.1f}")
+    print(f"cpu_s = {cpu:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        print(f"cycles bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
