@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 CONFIG := signoff/fellowphase.toml
 
-.PHONY: all venv model test loop loop-full settle ring blocks signoff pending plots clean
+.PHONY: all venv model test loop loop-full settle cycles pfd_cp ring bench signoff pending plots clean
 
 all: venv model
 
@@ -24,10 +24,23 @@ build/model/vco.osdi: model/vco.va
 test: venv
 	$(PY) -m pytest tests -q
 
-loop: settle
+# the two runs of the lock rows
+loop: all
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/settle.py
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/cycles.py
 
 settle: all
 	SIGNOFF_CORNER=$(CORNER) $(PY) benches/settle.py
+
+cycles: all
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/cycles.py
+
+pfd_cp: all
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/settle.py --static
+
+# any other bench, for example make bench NAME=supply CORNER=ss
+bench: all
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/$(NAME).py
 
 # whole transistor core for 1 us, about three CPU hours at tt
 loop-full: all

@@ -50,7 +50,7 @@ rfb fbs fb 200
 
 * time-step guard on the reference and feedback edges
 nguard ref fb step_guard
-.model step_guard settle_guard fine=$fine coarse=$coarse tau=$tau
+.model step_guard step_guard fine=$fine middle=$fine coarse=$coarse tau=$tau threshold=$threshold
 
 * wire loads
 cw_ref ref 0 {cwire}

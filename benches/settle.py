@@ -22,12 +22,17 @@ STEP_TIME = 20e-9
 RUN = 1e-6
 LIMIT = 50e-12
 HOLD_CYCLES = 40
+# the static run ends with two windows of 12 cycles, whose means give the offset and its drift
+STATIC_RUN = 200e-9
+STATIC_CYCLES = 12
 EDGE = 20e-12
-# the transistor PFD fails to converge on a latch flip above about 2 ps, so a guard holds the step
-# there for a while after every reference and feedback edge and lets it grow in between
-FINE_STEP = 2e-12
-COARSE_STEP = 20e-12
+# the transistor PFD fails to converge on a latch flip at 5 ps and above at ff and at 10 ps and above
+# elsewhere, so a guard holds the step at a third of that for a while after every reference and
+# feedback edge and lets it grow in between
+FINE_STEP = {"ff": 2e-12}.get(spice.corner_name(), 3e-12)
+COARSE_STEP = 40e-12
 GUARD_TAU = 80e-12
+GUARD_THRESHOLD = 5e-3
 
 # the divider rises on the fourth I edge, and the oscillator starts a quarter cycle before its first
 FIRST_EDGE_COUNT = 4
@@ -84,14 +89,9 @@ def reference_pwl(edges, vdd):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
 
 
-def main():
-    started = clock.process_time()
-    vdd = spice.corner_vdd()
-    folder, header, netlist = spice.prepare("settle", CELLS)
-    merged = spice.merged_netlist(folder, netlist)
-
-    # band, lock voltage and tuning curve of the transistor ring
-    runner = tuning.Runner("settle", folder, header, merged)
+def fitted_loop(folder, header, netlist, vdd):
+    """Band, lock voltage, tuning fit and divider delay of the transistor blocks at the corner."""
+    runner = tuning.Runner("settle", folder, header, netlist)
     band, vlock, points = tuning.lock_point(runner, RING_GHZ)
     above = [v for v, _ in points if v > vlock + FIT_SPAN / 2]
     runner.frequency(band, vlock + (-FIT_SPAN if above else FIT_SPAN))
@@ -101,36 +101,39 @@ def main():
     vstart = tuning.model_lock_voltage(f0, kvco, kvco2, vlock, RING_GHZ * 1e9)
     if abs(vstart - vlock) > tuning.LOCK_TOLERANCE_V:
         raise spice.SimulationError(f"fitted lock voltage {vstart:.4f} V is more than 2 mV from the ring's {vlock:.4f} V")
-    vref = runner.vref
     tuning.report(runner)
 
-    # dividers on transistors
-    div2_delay, divider_delay, ratio_errors = divider_fit(folder, header, merged, vdd)
+    div2_delay, divider_delay, ratio_errors = divider_fit(folder, header, netlist, vdd)
     if ratio_errors:
         raise spice.SimulationError(f"transistor dividers miscounted {ratio_errors} times at {RING_GHZ} GHz")
+    return dict(band=band, vlock=vlock, vstart=vstart, f0=f0, kvco=kvco, kvco2=kvco2, vref=runner.vref,
+                ring_mw=ring_mw, bias_mw=bias_mw, div2_delay=div2_delay, divider_delay=divider_delay,
+                code=tuning.pump_code(kvco))
 
+
+def closed_run(folder, header, netlist, vdd, fit, step, stop):
+    """Transistor PFD, pump and filter around the fitted oscillator and divider."""
     # reference placed on the feedback edges of the fitted loop, then advanced by the step
-    code = tuning.pump_code(kvco)
     i_hertz = RING_GHZ * 1e9 / 2
-    first_fb = (FIRST_EDGE_COUNT - 1 - PHASE_START) / i_hertz + BRIDGE_DELAY + divider_delay + EDGE / 2
+    first_fb = (FIRST_EDGE_COUNT - 1 - PHASE_START) / i_hertz + BRIDGE_DELAY + fit["divider_delay"] + EDGE / 2
     period = 1 / REFERENCE_HZ
-    count = int((STEP_TIME + RUN - first_fb) / period)
+    count = int((stop - first_fb) / period)
     edges = first_fb + period * np.arange(count)
-    edges[edges >= STEP_TIME] -= STEP
-    stop = STEP_TIME + RUN
+    edges[edges >= STEP_TIME] -= step
 
-    bits = {f"icp{k}": f"{((code >> k) & 1) * vdd:.4f}" for k in range(4)}
-    fields = dict(header=header, netlist=merged, reference=reference_pwl(edges, vdd), vref=f"{vref:.5f}",
-                  f0=f"{f0:.6e}", v0=f"{vlock:.6f}", kvco=f"{kvco:.6e}", kvco2=f"{kvco2:.6e}",
+    bits = {f"icp{k}": f"{((fit['code'] >> k) & 1) * vdd:.4f}" for k in range(4)}
+    fields = dict(header=header, netlist=netlist, reference=reference_pwl(edges, vdd), vref=f"{fit['vref']:.5f}",
+                  f0=f"{fit['f0']:.6e}", v0=f"{fit['vlock']:.6f}", kvco=f"{fit['kvco']:.6e}",
+                  kvco2=f"{fit['kvco2']:.6e}",
                   divide=DIVIDE, high_cycles=DIVIDE // 2, first_count=DIVIDE + 1 - FIRST_EDGE_COUNT,
-                  divider_delay=f"{divider_delay:.4e}", bridge_delay=f"{BRIDGE_DELAY:.1e}",
-                  vdd_level=f"{vdd:.4f}", edge=f"{EDGE:.3e}", vstart=f"{vstart:.6f}",
+                  divider_delay=f"{fit['divider_delay']:.4e}", bridge_delay=f"{BRIDGE_DELAY:.1e}",
+                  vdd_level=f"{vdd:.4f}", edge=f"{EDGE:.3e}", vstart=f"{fit['vstart']:.6f}",
                   phase_start=PHASE_START, print_step="10p",
                   fine=f"{FINE_STEP:.2e}", coarse=f"{COARSE_STEP:.2e}", tau=f"{GUARD_TAU:.2e}",
-                  stop=f"{stop:.6e}", done=spice.DONE, **bits)
+                  threshold=f"{GUARD_THRESHOLD:.2e}", stop=f"{stop:.6e}", done=spice.DONE, **bits)
     deck = Template((HERE / "settle.cir").read_text()).substitute(fields)
     libraries = "".join(f"pre_osdi {library}\n" for library in
-                        (spice.oscillator_library(), spice.compiled(HERE / "settle_guard.va")))
+                        (spice.oscillator_library(), spice.compiled(spice.ROOT / "fellowphase" / "step_guard.va")))
     spice.run(folder, "settle", deck.replace(".control\n", ".control\n" + libraries, 1))
 
     time, columns = spice.read_table(folder / "settle_wave.txt")
@@ -142,32 +145,69 @@ def main():
         writer = csv.writer(handle)
         writer.writerow(["t_ref_s", "error_s"])
         writer.writerows(zip(ref_times, errors))
+    return time, columns, ref_times, errors
 
+
+def print_fit(fit):
+    print(f"band = {fit['band']}")
+    print(f"icp_code = {fit['code']}")
+    print(f"vlock_v = {fit['vlock']:.4f}")
+    print(f"model_vlock_v = {fit['vstart']:.4f}")
+    print(f"kvco_ghz_per_v = {fit['kvco'] / 1e9:.3f}")
+    print(f"kvco2_ghz_per_v2 = {fit['kvco2'] / 1e9:.2f}")
+    print(f"vref_v = {fit['vref']:.4f}")
+    print(f"div2_delay_ps = {fit['div2_delay'] * 1e12:.2f}")
+    print(f"divider_delay_ps = {fit['divider_delay'] * 1e12:.2f}")
+
+
+def settle(folder, header, netlist, vdd, fit):
+    stop = STEP_TIME + RUN
+    time, columns, ref_times, errors = closed_run(folder, header, netlist, vdd, fit, STEP, stop)
     after = ref_times >= STEP_TIME
     origin = ref_times[after][0]
     settled = measure.settled_time(ref_times[after], errors[after], LIMIT, HOLD_CYCLES, origin=origin)
     before = errors[~after]
+
+    # lock window flag just before each reference edge after settling
     samples = np.interp(ref_times[after][1:] - 0.3e-9, time, columns[:, 4])
     settled_samples = ref_times[after][1:] >= origin + settled
-    pwin_high = int(np.sum(samples[settled_samples] > level))
-    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    pwin_high = int(np.sum(samples[settled_samples] > vdd / 2))
 
     print(f"settled_ns = {settled * 1e9:.2f}")
-    print(f"band = {band}")
-    print(f"icp_code = {code}")
-    print(f"vlock_v = {vlock:.4f}")
-    print(f"model_vlock_v = {vstart:.4f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
-    print(f"kvco2_ghz_per_v2 = {kvco2 / 1e9:.2f}")
-    print(f"vref_v = {vref:.4f}")
-    print(f"div2_delay_ps = {div2_delay * 1e12:.2f}")
-    print(f"divider_delay_ps = {divider_delay * 1e12:.2f}")
+    print_fit(fit)
     print(f"error_before_step_ps = {measure.worst_abs(before) * 1e12:.2f}")
     print(f"first_error_ps = {errors[after][0] * 1e12:.1f}")
     print(f"final_error_ps = {np.mean(errors[-20:]) * 1e12:.2f}")
     print(f"pwin_high_after_settle = {pwin_high}")
-    print(f"ring_power_mw = {ring_mw:.3f}")
-    print(f"bias_power_mw = {bias_mw:.3f}")
+    print(f"ring_power_mw = {fit['ring_mw']:.3f}")
+    print(f"bias_power_mw = {fit['bias_mw']:.3f}")
+
+
+def static(folder, header, netlist, vdd, fit):
+    """Settled reference-to-feedback offset from lock with no step."""
+    _, _, ref_times, errors = closed_run(folder, header, netlist, vdd, fit, 0.0, STATIC_RUN)
+    if errors.size < 2 * STATIC_CYCLES:
+        raise spice.SimulationError(f"{errors.size} edge errors in the static run, it needs {2 * STATIC_CYCLES}")
+    last = np.mean(errors[-STATIC_CYCLES:])
+    earlier = np.mean(errors[-2 * STATIC_CYCLES:-STATIC_CYCLES])
+    print(f"static_error_ps = {abs(last) * 1e12:.2f}")
+    print(f"static_error_signed_ps = {last * 1e12:.2f}")
+    print(f"static_drift_ps = {(last - earlier) * 1e12:.2f}")
+    print_fit(fit)
+
+
+def main():
+    started = clock.process_time()
+    vdd = spice.corner_vdd()
+    mode = "pfd_cp" if "--static" in sys.argv[1:] else "settle"
+    folder, header, netlist = spice.prepare(mode, CELLS)
+    merged = spice.merged_netlist(folder, netlist)
+    fit = fitted_loop(folder, header, merged, vdd)
+    if mode == "settle":
+        settle(folder, header, merged, vdd, fit)
+    else:
+        static(folder, header, merged, vdd, fit)
+    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -4,8 +4,9 @@ Design review
 Before design work the plan was checked against concrete cases (headroom, range, stability and
 start-up at the worst corner, the logic's sequences, the run time of the longest simulation), and only
 faults that a case could show were kept (R1 to R10). A second reading of the plan added five cases
-(S1 to S5). The table keeps each failing case, its severity, the fix, and the test or run that covers
-it. "Not built yet" means the test is planned and stands in ``signoff/pending``.
+(S1 to S5), and a review of the first closed loop six more (RV1 to RV6). The table keeps each
+failing case, its severity, the fix, and the test or run that covers it. "Not built yet" means the
+test is planned and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -52,7 +53,9 @@ it. "Not built yet" means the test is planned and stands in ``signoff/pending``.
        giving 6 to 7 ps of jitter.
      - high
      - A 32-leg reference tail, I_fix low-passed below 100 kHz, 2 mW for bias.
-     - Built in ``vi``. The model's noise budget is not built yet.
+     - Built in ``vi``. The model bench's noise budget puts the bias and V-I share of the random
+       jitter at 15 to 29 %, and the row is not met (design note "Random jitter estimate above the
+       limit").
    * - R7
      - Resistor spread breaks band overlap at ss or the range at ff when the currents do not all
        scale with one resistor.
@@ -118,3 +121,48 @@ it. "Not built yet" means the test is planned and stands in ``signoff/pending``.
        of vctrl over temperature gets a budget.
      - Not built yet: band search and a bench of a band chosen at one temperature extreme run at
        the other.
+   * - RV1
+     - Each trim output's rising edge came from a current-starved stage about 88 ps long, so two cells
+       at mid code differed by about 10 ps one sigma (11° at 3 GHz).
+     - high
+     - A new trim cell: the rising edge passes a fixed path of repeated one-fin units, and the bank of
+       switched gate capacitors sits only on the falling path, joined by an AOI gate. It has no rate
+       reference, so it also starts from a supply ramp at ss.
+     - ``trim`` bench over 10 seeds (row trim_iq_delay, at most 0.46 ps) with the range, step and
+       monotonic rows. The iq bench over 20 seeds is not built yet.
+   * - RV2
+     - The feedback divider's clock input loaded i alone, about 2° of systematic I/Q error.
+     - high
+     - A copy of divn held in reset loads q in the core, divn has its own clock buffer, and the div2iq
+       dummies copy the latch stages they stand in for.
+     - ``div2iq`` bench with the real divider and its copy (rows div2iq_latch_spacing and
+       div2iq_output_spacing, within ±0.3°).
+   * - RV3
+     - d2c and div2iq were run only below the ring's top frequency, and the range rows were read at the
+       ring outputs.
+     - medium
+     - The d2c and div2iq benches measure the ring's top frequency at the corner and run at 1.1 times
+       it with the ring's own levels. The ring bench reads the range at i and q with the dividers as
+       load, and counts the points where they do not run at half the ring.
+     - Rows d2c_top, div2iq_top and ring_divide in the ``d2c``, ``div2iq`` and ``ring`` benches.
+   * - RV4
+     - The supply pushing row averaged only 30 ns after the step and could not see the 4 µs I_fix
+       path.
+     - high
+     - The reference mirror has a cascode, and the swing target is vref through a 1 µs low-pass that
+       bias_fast shorts while the bias settles.
+     - ``supply`` bench: 8-cycle averages over 30 ns after a 1 % step each way and the settled shift
+       from operating points at both supplies (row supply_pushing).
+   * - RV5
+     - With en low the released kick detector fought the pull-up on vbp, a steady crowbar.
+     - medium
+     - The kick detector's pull-up and its output are gated by en.
+     - ``standby`` bench: core supply current with en low (row standby_current).
+   * - RV6
+     - phase_errors accepted a feedback clock at twice the reference rate, and spacing_error_deg read
+       a swapped I/Q pair as correct and accepted a period 25 % off.
+     - high
+     - Edges are paired by count and any rate other than one to one raises. The spacing keeps its
+       sign against Q a quarter period ahead of I, and a period more than 2 % off raises.
+     - pytest cases in ``tests/test_measure.py`` (twice the rate with rounding both ways, 2/3 and 3/2,
+       a swapped pair, a 3 % period error).

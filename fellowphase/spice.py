@@ -126,6 +126,8 @@ def run(folder, name, deck, timeout=None):
     Returns the log text. Raises SimulationError on any error line, a missing
     completion marker or a non-zero exit.
     """
+    # wrdata prints six digits by default, which merges time points a few fs apart near a hard edge
+    deck = deck.replace("\n.control\n", "\n.control\nset numdgt=12\n", 1)
     path = Path(folder) / f"{name}.sp"
     path.write_text(deck)
     log = Path(folder) / f"{name}.log"
@@ -151,8 +153,11 @@ def compiled(source, library=None):
     library = Path(library) if library else ROOT / "build" / "va" / (source.stem + ".osdi")
     if not library.exists() or library.stat().st_mtime < source.stat().st_mtime:
         library.parent.mkdir(parents=True, exist_ok=True)
-        subprocess.run(["openvaf", str(source), "-o", str(library)], check=True,
+        # corners run at once, so each builds its own file and renames it into place
+        partial = library.with_name(f"{library.stem}.{os.getpid()}.partial")
+        subprocess.run(["openvaf", str(source), "-o", str(partial)], check=True,
                        stdout=subprocess.DEVNULL)
+        os.replace(partial, library)
     return library
 
 
@@ -162,7 +167,13 @@ def read_table(path):
     if data.size == 0:
         raise SimulationError(f"{path} is empty")
     time = data[:, 0]
-    return time, data[:, 1::2]
+
+    # ngspice can write a breakpoint or the stop time twice, and the later copy is kept
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise SimulationError(f"{path}: time runs backwards")
+    keep = np.append(step > 0, True)
+    return time[keep], data[keep][:, 1::2]
 
 
 def measures(text, names):

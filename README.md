@@ -122,14 +122,14 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 | ref | in | 250 MHz reference |
 | en | in | enables bias and ring, and releases the feedback divider from reset |
 | bias_fast | in | shorts the I_fix filter's resistor while the bias settles after en |
-| band[2:0] | in | ring band (tail legs 24, 27, 30, 34, 38, 42, 47, 53) |
+| band[2:0] | in | ring band (tail legs 24, 27, 30, 34, 38, 43, 48, 54) |
 | icp[3:0] | in | pump current code, (code + 2) units of vref over the pump resistor |
 | div_sel[1:0] | in | 0: ÷8, 1: ÷10, 2 or 3: ÷12 |
 | pre, pre_sel[1:0] | in | pre holds vctrl at 0.20, 0.35 or 0.50 V (ratios of vdd) and turns the pump off |
 | pump_en | in | pump enable |
 | trim_i[5:0], trim_q[5:0] | in | duty trim codes, higher code gives higher duty |
 | cmp_clk, chop | in | duty comparator clock and chopping phase |
-| clk_i, clk_q | out | I and Q clocks, each drives a BUFx12f_ASAP7_75t_R input plus 5 fF |
+| clk_i, clk_q | out | I and Q clocks, Q a quarter period ahead of I, each drives a BUFx12f_ASAP7_75t_R input plus 5 fF |
 | fb | out | feedback clock |
 | pwin | out | high when the last reference edge's phase error was outside about ±150 ps |
 | dcmp_i, dcmp_q | out | duty comparator decisions (high when the output's duty is above 50 %) |
