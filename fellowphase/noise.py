@@ -335,6 +335,9 @@ def _held_node_noise(folder, header, netlist, ports, bits, vdd, vbp, vbn, levels
     # the tails start from their running level, because the operating point with every output held
     # can fail to converge from the default guess at ff
     lines.append(".nodeset " + " ".join(f"v(xring.{node})={levels[node]:.6f}" for node in TAIL_NODES))
+    # with the outputs held the replica nodes have almost no DC path, and the operating point at ff
+    # needs the shunt conductance to converge
+    lines.append(".option rshunt=1e10")
     lines += ["hsense sense 0 vop 1", "cw_vrep vrep 0 {cwire}", "cw_vtd vtd 0 {cwire}",
               "xring " + " ".join(connections[port] for port in ports) + " ring_probe",
               SOLVER, ".control", f"noise v(sense) vvbp {_frequencies_line()}", "setplot noise1",
