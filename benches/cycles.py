@@ -30,8 +30,9 @@ SWITCH_DELAY = 3e-9
 # each cycle runs from 3 ns before its reference edge to 1 ns after it, which holds its pump pulse
 BEFORE_EDGE = 3e-9
 AFTER_EDGE = PERIOD - BEFORE_EDGE
-# a cycle whose net charge is smaller than this has no sign to judge
-CHARGE_FLOOR = 1e-15
+# a cycle whose net charge is smaller than this has no sign to judge; a quiet cycle leaves under
+# 0.01 fC of pump mismatch, and the tenth cycle at ff carries 0.6 fC for 26 ps of error
+CHARGE_FLOOR = 0.1e-15
 # the model starts after the last quiet pump pulse before the step
 MODEL_START = 1e-9
 

@@ -25,7 +25,7 @@ SEARCH_STEPS = 3
 SWEEP_SELECT = 0
 SWEEP_CLOCKS = 32
 FINE_STEP = 3e-12
-COARSE_STEP = 10e-12
+COARSE_STEP = 5e-12
 GUARD_TAU = 12e-12
 HOLD_SECONDS = 0.5e-9
 GUARD = Path(__file__).resolve().parent.parent / "fellowphase" / "step_guard.va"
@@ -51,8 +51,9 @@ def guard_lines(watched):
 
 def control_lines(name, stop, vectors):
     # dynamic nodes have no DC path while the clock is static, and the operating point fails at ff without the shunt
-    # a 5 ps step stopped on the clock driver at ff, so the step is held at 3 ps for about 60 ps after every
-    # source edge, where the drivers and the divider switch, and grows to 10 ps only in between
+    # a 5 ps step stopped on the clock driver at ff and a 10 ps step between edges stopped it at tt once
+    # divn had its clock buffer, so the step is held at 3 ps for about 60 ps after every source edge and
+    # grows to 5 ps only in between
     return [
         ".option method=trap rshunt=1e10",
         f".tran 1p {stop:.4g} 0 {COARSE_STEP:.0e}",

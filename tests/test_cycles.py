@@ -47,7 +47,7 @@ def test_charge_must_follow_the_error():
 
 
 def test_charge_near_zero_is_wrong():
-    assert list(cycles.wrong_signs([0.5e-15, 2e-15], [50e-12, 50e-12])) == [True, False]
+    assert list(cycles.wrong_signs([0.05e-15, 0.6e-15], [50e-12, 26e-12])) == [True, False]
 
 
 def test_signs_need_one_charge_per_cycle():

@@ -23,71 +23,128 @@ The design is pre-layout. Every figure below comes from the schematic (first-cut
 
 Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, R and C +20 %) and ff (0.735 V, -40 °C, R and C -20 %).
 
-Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit 4fdb4cc. The block rows come from the schematic, and the lock rows from the settling run described below (transistor PFD, pump and filter with the oscillator and divider fitted at the corner). That run's verdict was SIGNOFF FAIL for one reason only: `signoff/pending` still listed lock_corners, which the run met, and the row was removed afterwards. Rows marked as not met are listed in `signoff/pending`.
+Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit 14f0eb2 (schematic blocks, and the fitted model for the model rows). That run ended SIGNOFF FAIL on two rows, which the next commit mended: the divn bench stopped on a time step too small at tt, so divider_recovery and divider_fmax have no value in it, and one cycle at ff was judged to have the wrong pump charge sign because the cycles bench treated a charge under 1 fC as having no sign (0.63 fC for 26 ps of error). The figures given for those rows below the table come from reruns of the two benches at every corner after the mend. Rows not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| lowest I/Q frequency (iq_range_low) | ≤ 2.0 GHz | 1.418 | 1.286 | 2.406 | ring | not met at ff |
-| highest I/Q frequency (iq_range_high) | ≥ 3.0 GHz | 4.648 | 3.460 | 6.032 | ring | met |
-| least band overlap (band_overlap) | ≥ 10 % | 14.24 | 10.79 | 15.35 | ring | met |
-| PFD reset pulse | 40 to 80 ps | 56.0 to 57.4 | 74.7 to 77.3 | 44.0 to 45.0 | pfd | met |
-| wrong pwin decisions, feedback leading and lagging | 0 | 0 | 0 | 0 | pfd | met |
-| pump UP/DN mismatch, worst code and vctrl | ≤ 5 % | 1.07 | 11.08 | 0.50 | cp | not met at ss |
-| divider ratio errors from unused states | 0 | 0 | 0 | 0 | divn | met |
-| divider maximum clock (lower bound) | ≥ 4.6 GHz | 12 | 12 | 12 | divn | met |
-| trim range | ≥ 5 % | 6.32 | 7.35 | 5.82 | trim | met |
-| trim largest step | ≤ 0.35 % | 0.207 | 0.270 | 0.206 | trim | met |
-| d2c input offset, one sigma of 10 seeds | ≤ 5 mV | 3.46 | 4.57 | 3.15 | d2c | met |
-| current loop bandwidth / damping | ≥ 100 MHz / ≥ 0.7 | 225 / 0.82 | 147 / 0.73 | 1096 / 0.91 | vi_step | met |
-| swing loop bandwidth / damping | ≥ 100 MHz / ≥ 0.7 | 199 / 0.82 | 143 / 0.73 | 359 / 0.89 | vi_step | met |
-| bias settled from a supply ramp | ≤ 256 ns | 14.4 | 25.1 | 9.8 | startup | met |
-| ring running from a supply ramp | ≤ 256 ns | 15.3 | 24.3 | 10.7 | startup | met |
-| loop settled after a 250 ps step (lock_typical, lock_corners) | ≤ 700 ns | 64.0 | 64.0 | 60.0 | settle | met |
-| ten transistor reference cycles, count and sign (lock_cycles_count, lock_cycles_sign) | 0 errors | no value | no value | no value | cycles | not built yet |
-| core power in lock (power, tt only) | ≤ 20 mW | no value | | | cycles | not built yet |
+| iq_range_low | ≤ 2.0 GHz | 0.9719 | 1.117 | 1.846 | ring | met |
+| iq_range_high | ≥ 3.0 GHz | 4.268 | 3.157 | 5.679 | ring | met |
+| band_overlap | ≥ 10 % | 21.25 | 16.91 | 20.73 | ring | met |
+| supply_pushing | ≤ 0.3 % | 0.1221 | 0.2234 | 0.067 | supply | met |
+| loop_bandwidth | 3 to 10 MHz | 5.817 | 6.435 | 4.899 | model | met |
+| loop_peaking | ≤ 2 dB | 0.642 | 0.542 | 0.964 | model | met |
+| random_jitter | ≤ 4 ps | 6.631 | 9.579 | 5.661 | model | not met at tt, ss, ff |
+| static_phase_error | ≤ 40 ps | 1.56 | 1.5 | 0.18 | pfd_cp | met |
+| duty_after_trim | ≤ 1.5 % | no value | no value | no value | duty | not met at tt, ss, ff |
+| iq_spacing | ≤ 3 deg | no value | no value | no value | iq | not met at tt, ss, ff |
+| lock_typical | ≤ 700 ns | 60 |  |  | settle | met |
+| lock_corners | ≤ 700 ns | 60 | 60 | 60 | settle | met |
+| lock_cycles_count | ≤ 0  | 0 | 0 | 0 | cycles | met |
+| lock_cycles_sign | ≤ 0  | 0 | 0 | 1 | cycles | not met at ff |
+| power | ≤ 20 mW | 5.272 |  |  | cycles | met |
+| model_agreement | ≤ 20 % | 26.13 | 433.4 | 4.41 | cycles | not met at tt, ss |
+| reference_spur | ≤ -35 dBc | -99.8 | -102 | -95.9 | model | stretch, met |
+| ring_divide | ≤ 0  | 0 | 0 | 0 | ring | met |
+| cycles_start_in_lock | -5 to 5 ps | -0.14 | -0.11 | -0.16 | cycles | met |
+| cycles_ring_frequency | 5.97 to 6.03 GHz | 5.972 | 5.88 | 6.016 | cycles | not met at ss |
+| model_step_agreement | ≤ 20 % | 6.8 | 6.7 | 6.4 | model | met |
+| model_starts_in_lock | -1 to 1 ps | 0.05 | 0.05 | 0.05 | model | met |
+| pfd_reset_min | ≥ 40 ps | 56.02 | 74.72 | 43.96 | pfd | met |
+| pfd_reset_max | ≤ 80 ps | 57.43 | 77.35 | 45.02 | pfd | met |
+| pwin_both_sides | ≤ 0  | 0 | 0 | 0 | pfd | met |
+| pump_match | ≤ 5 % | 0.26 | 2.61 | 0.14 | cp | met |
+| pump_enable_charge | ≤ 50 fC | 0.0001 | 0.0048 | 0.0004 | cp | met |
+| pump_disable_charge | ≤ 50 fC | 0.0005 | 0.0006 | 0.0007 | cp | met |
+| pump_enable_pulsed_charge | ≤ 5 fC | 0.0226 | 0.0398 | 0.0002 | cp | met |
+| divider_recovery | ≤ 0  | no value | no value | no value | divn | not met at tt, ss, ff |
+| divider_fmax | ≥ 4.6 GHz | no value | no value | no value | divn | not met at tt, ss, ff |
+| trim_range | ≥ 5 % | 6.552 | 7.205 | 6.229 | trim | met |
+| trim_step | ≤ 0.35 % | 0.235 | 0.2609 | 0.2163 | trim | met |
+| trim_monotonic | ≥ 1  | 1 | 1 | 1 | trim | met |
+| trim_iq_delay | ≤ 0.46 ps | 0.2445 | 0.3342 | 0.2008 | trim | met |
+| d2c_top | ≤ 0  | 0 | 0 | 0 | d2c | met |
+| div2iq_top | ≤ 0  | 0 | 0 | 0 | div2iq | met |
+| d2c_ring_divide | ≤ 0  | 0 | 0 | 0 | d2c | met |
+| div2iq_ring_divide | ≤ 0  | 0 | 0 | 0 | div2iq | met |
+| div2iq_latch_spacing | -0.3 to 0.3 deg | -0.1151 | -0.09538 | -0.1059 | div2iq | met |
+| div2iq_output_spacing | -0.3 to 0.3 deg | -0.1105 | -0.08384 | -0.1213 | div2iq | met |
+| dutydet_decisions | ≤ 0  | 0 | 0 | 0 | dutydet | met |
+| dutydet_offset_chop0 | -3 to 3 % | 1.344 | 1.406 | 1.281 | dutydet | met |
+| dutydet_offset_chop1 | -3 to 3 % | -1.469 | -1.531 | -1.406 | dutydet | met |
+| dutydet_offset_mean | -0.3 to 0.3 % | 0.09375 | 0.0625 | 0.0625 | dutydet | met |
+| d2c_offset | ≤ 5 mV | 3.455 | 4.565 | 3.154 | d2c | met |
+| current_loop_bandwidth | ≥ 100 MHz | 213.7 | 148.2 | 812.1 | vi_step | met |
+| current_loop_damping | ≥ 0.7  | 0.814 | 0.737 | 0.903 | vi_step | met |
+| swing_loop_bandwidth | ≥ 100 MHz | 195.1 | 143 | 352.3 | vi_step | met |
+| swing_loop_damping | ≥ 0.7  | 0.815 | 0.73 | 0.893 | vi_step | met |
+| standby_current | ≤ 1200 uA | 507.2 | 383.2 | 636.4 | standby | met |
+| startup_bias | ≤ 256 ns | 20.59 | 34.36 | 12.54 | startup | met |
+| startup_filter | ≤ 256 ns | 19.72 | 24.09 | 12.84 | startup | met |
+| startup_ring | ≤ 256 ns | 14.57 | 33.31 | 8.83 | startup | met |
+| startup_clk_i | ≤ 256 ns | 11.27 | 20.41 | 8.3 | startup | met |
+| startup_clk_q | ≤ 256 ns | 11.18 | 20.32 | 8.22 | startup | met |
+| startup_clocks | ≥ 1  | 1 | 1 | 1 | startup | met |
 
-### The settling run
+After the mend the two benches were rerun alone on the final code. The divn bench gave 0 ratio errors and a maximum clock of at least 12.0 GHz at tt, ss and ff (183 to 186 CPU s a corner, development runs), and the cycles bench at ff (`signoff sim`) gave 0 count errors, 0 sign errors, 4.41 % agreement and 6.016 GHz at the step, with the same edge errors as before.
 
-The lock rows take the specification's two-run form, because the whole transistor core costs about 12.6 CPU s per simulated ns. The settling run (`settle` bench) keeps the PFD, the pump and the loop filter as transistors and replaces the ring with its V-I converter and the dividers by behavioural models fitted at the same corner:
-
-- The band that holds 6 GHz is found by bisection at vctrl 0.35 V on vi, ring and converter runs (5.5 ns each), and the lock voltage by secant steps until the ring is within 2 mV of it. Four or more points of that band give a quadratic fit of ring frequency against vctrl, which the Verilog-A oscillator (`model/vco.va`, compiled by OpenVAF) integrates into the I phase.
-- A 10 ns run of div2iq and divn, clocked at 6 GHz with the core's loads, checks both ratios and gives the I-to-feedback delay for the XSPICE divider by 12.
-- C1 and C3 start at the fitted curve's lock voltage, the pump code is set from the measured Kvco (Icp·Kvco held at its nominal value), the PFD's flip-flops start reset, and the reference, which is driven through 200 Ω with 20 ps edges, advances by 250 ps after 20 ns. The run lasts 1 µs after the step.
-
-`settled_ns` is the time from the step after which every reference-to-feedback edge error at the PFD's inputs stays within 50 ps for at least 40 reference cycles to the end of the run.
+The band, lock voltage and pump code at 6 GHz are found by every bench that needs them. In the sign-off run the settle bench found:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band for 6 GHz | 3 | 6 | 0 |
-| lock voltage (ring runs) | 0.3940 V | 0.3889 V | 0.3689 V |
-| lock voltage of the fitted curve | 0.3942 V | 0.3888 V | 0.3688 V |
-| Kvco at the lock voltage | 6.14 GHz/V | 4.05 GHz/V | 7.50 GHz/V |
-| pump code | 4 | 7 | 3 |
-| I-to-feedback delay (divn) | 13.1 ps | 17.7 ps | 9.9 ps |
-| ring power at the lock voltage | 3.35 mW | 3.76 mW | 2.73 mW |
-| bias and replica power at the lock voltage | 1.11 mW | 0.91 mW | 1.29 mW |
-| edge error before the step | 0.2 ps | 0.2 ps | 0.0 ps |
-| settled | 64.0 ns | 64.0 ns | 60.0 ns |
-| mean edge error over the last 20 cycles | -2.1 ps | -3.0 ps | -1.5 ps |
+| band for 6 GHz | 5 | 7 | 2 |
+| lock voltage | 0.3380 V | 0.4091 V | 0.3211 V |
+| Kvco at the lock voltage | 7.85 GHz/V | 4.50 GHz/V | 9.01 GHz/V |
+| pump code | 3 | 7 | 2 |
+| I-to-feedback delay (div2iq and divn) | 21.7 ps | 28.9 ps | 16.8 ps |
+| ring and bias power at the lock voltage | 3.51 and 0.96 mW | 3.87 and 0.84 mW | 2.83 and 1.11 mW |
+| edge error before the step | 0.09 ps | 0.25 ps | -0.06 ps |
+| mean edge error over the last 20 cycles of the settling run | -2.64 ps | -2.42 ps | -2.71 ps |
 | pwin high after settling | 0 | 0 | 0 |
-| CPU time of the bench | 1,477 s | 1,405 s | 1,496 s |
+
+### The lock in two runs
+
+The whole transistor core costs about 12.6 CPU s per simulated ns, so the lock rows take the specification's two-run form. Every bench that needs the lock point finds it on the transistors at its own corner: the band that holds 6 GHz by bisection at vctrl 0.35 V, and the lock voltage by secant steps until the ring is within 2 mV, each point a short run of vi, ring, d2c and the dividers as load (`fellowphase/tuning.py`).
+
+The settling run (`settle` bench) keeps the PFD, the pump and the loop filter as transistors. The ring with its V-I converter is a Verilog-A oscillator (`model/vco.va`, compiled by OpenVAF) with a quadratic fit of ring frequency against vctrl from the band's points, and the dividers are an XSPICE divider by 12 whose delay comes from a 10 ns run of div2iq and divn at 6 GHz with the core's loads. C1 and C3 start at the fitted lock voltage, the pump code is set from the measured Kvco, the PFD's flip-flops start reset, and the reference, driven through 200 Ω with 20 ps edges, advances by 250 ps after 20 ns. The run lasts 1 µs after the step. `settled_ns` is the time from the step after which every reference-to-feedback edge error stays within 50 ps for at least 40 reference cycles to the end of the run.
+
+The static offset (`pfd_cp` bench, `benches/settle.py --static`) is the same closed loop started in lock with no step. It runs 200 ns, and the mean edge error of the last 12 reference cycles is the offset. The change from the 12 cycles before them is printed as its drift.
+
+The transistor run (`cycles` bench) warms the whole core up from an operating point at the lock voltage while the reference copies fb, so the pump stays quiet. At the first fb edge after at least 8 ns it stops, places the reference on a 4 ns grid advanced by 250 ps, and runs ten reference cycles. It counts the I cycles between feedback edges, reads the net pump charge of each cycle from the filter's capacitor voltages, and averages the supply power. The fitted model is started from the core's vctrl, C1 voltage and fb phase, and its change of edge error since the step is compared with the transistors'.
 
 ![Lock transient at tt, settling run](doc/plots/lock_transient_tt.png)
 
-Each bench run uses one thread. Its CPU time in that sign-off run was:
+`make loop-full` is the whole transistor core closed for 1 µs at tt, from the lock voltage with the pump enabled 1 ns before a 250 ps step (`benches/loop.py`). It was run once on the blocks of commit 136443f (schematic, 2 ps step) and stopped at 460 ns after 8,611 s of ngspice analysis time on a loaded machine. It has not settled: enabling the pump drained vctrl at about 7 mV per ns with no change in the up and dn pulses, one cycle slipped near 71 ns, and the error then decayed on the R2·C1 tail from 313 ps at 195 ns to 186 ps at 435 ns, so no settled time exists and no comparison with the model over 400 ns was made (design note "Pump enable dumps charge onto vctrl"). The core drew 5.0 mW over its last 200 ns.
+
+### The fitted model
+
+The model bench fits the behavioural loop at the corner (`fellowphase/loopmodel.py`, described in `doc/blocks/model.md`): the oscillator from the band search, the pump's UP and DN currents at the chosen code, the PFD's reset width, the filter, and two lags for the bias loop from a 10 mV vctrl step through vi, ring and d2c. Bandwidth and peaking come from the linear transfer of that loop at mode 2, which is checked against a behavioural run with a 250 ps step (row model_step_agreement). Random jitter is an estimate from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of the ring at 12 bias points of its cycle, of vi, of the pump and of R2, each shaped by the fitted loop, and a reference assumed at -150 dBc/Hz. It is never the jitter of a noiseless run.
+
+![Phase noise at I by source, tt](doc/plots/phase_noise_tt.png)
+
+### CPU time
+
+Each bench run uses one thread. CPU seconds per corner in the sign-off run at commit 14f0eb2 (tt, ss, ff):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| settle | 1,477 s | 1,405 s | 1,496 s |
-| ring (24 points) | 874 s | 800 s | 943 s |
-| startup | 471 s | 623 s | 541 s |
-| vi_step | 111 s | 112 s | 118 s |
-| trim | 104 s | 107 s | 117 s |
-| cp | 53 s | 49 s | 61 s |
+| settle | 1,138 s | 1,129 s | 1,450 s |
+| cycles | 1,102 s | 1,034 s | 1,118 s |
+| pfd_cp | 448 s | 453 s | 535 s |
+| startup | 458 s | 681 s | 360 s |
+| supply | 482 s | 279 s | 416 s |
+| ring (16 points) | 348 s | 359 s | 325 s |
+| model | 185 s | 201 s | 263 s |
+| divn (before the mend, tt stopped) | stopped | 221 s | 226 s |
+| pfd | 129 s | 116 s | 113 s |
+| trim | 106 s | 103 s | 104 s |
+| div2iq | 104 s | 100 s | 92 s |
+| d2c | 102 s | 84 s | 95 s |
+| standby | 54 s | 51 s | 49 s |
+| dutydet | 44 s | 46 s | 48 s |
+| cp | 41 s | 40 s | 52 s |
+| vi_step | 20 s | 21 s | 23 s |
 
-The pfd, divn and d2c benches print only their rate, about 9, 6 and 9 CPU seconds per simulated ns.
-
-`.ci/run` on a fresh clone with an empty HOME (8 cores) at commit b831d89, which differs from 4fdb4cc only in `signoff/pending`, this README and the lock transient plot, gave the same figures and SIGNOFF OPEN in 1,959 s of wall time and about 205 CPU minutes. The three settling runs took 1,284, 1,280 and 1,346 CPU s of that, and the ring bench 731, 665 and 792 s.
+The whole sign-off took about 250 CPU minutes and 45 minutes of wall time on 8 cores, over the aim of about 200 CPU minutes (listed in `signoff/pending`). The settling, cycles and static offset runs take 55 % of it.
 
 ## Use
 
@@ -95,10 +152,10 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the Python environment and the model, then runs the settling run of the lock rows at the typical corner (`benches/settle.py`, about 30 CPU minutes) |
-| `make test` | builds the Python environment and runs the measurement and model tests (pytest) |
+| `make loop` | builds the Python environment and the model, then runs the two runs of the lock rows at the typical corner: the settling run (`benches/settle.py`) and the ten transistor cycles (`benches/cycles.py`), about 45 CPU minutes together |
+| `make test` | builds the Python environment and runs the measurement, tuning and model tests (pytest) |
 
-`make signoff` runs the whole sign-off. `make settle CORNER=ss` or `make ring CORNER=ss` runs one bench at one corner, and every bench under `benches/` runs the same way with `SIGNOFF_CORNER` set. `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes about three CPU hours and is not part of sign-off.
+`make signoff` runs the whole sign-off. `make settle`, `make cycles`, `make pfd_cp` and `make ring` run one bench, and `make bench NAME=supply` runs any bench under `benches/`, at the corner given by `CORNER=tt|ss|ff`. `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes several CPU hours and is not part of sign-off.
 
 The project needs these tools on the machine, which `.ci/run` checks for: ngspice 45 with OSDI and XSPICE, OpenVAF, the ASAP7 PDK under `$PDK_ROOT/asap7`, and `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -107,12 +164,12 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 | Path | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and `fellowphase_core.sp`, which wires them |
-| `benches/` | block and loop benches (Python that writes and runs plain ngspice decks) |
-| `fellowphase/` | deck assembly and ngspice runs (`spice.py`), waveform measurements (`measure.py`), ring tuning and the oscillator fit (`tuning.py`) |
-| `model/` | behavioural loop: Verilog-A quadrature oscillator, XSPICE divider and PFD |
+| `benches/` | block and loop benches (Python that writes and runs plain ngspice decks, with the longer decks as .cir files beside them) |
+| `fellowphase/` | deck assembly and ngspice runs (`spice.py`), waveform measurements (`measure.py`), the band search, lock voltage and oscillator fit (`tuning.py`, `ring_point.cir`), the whole-core deck (`core.py`), clock sources and edge counts for the clock-path benches (`clocks.py`), the fitted loop model (`loopmodel.py`), the noise budget (`noise.py`), and the step guard (`step_guard.va`) |
+| `model/` | behavioural loop deck and its measurement decks: Verilog-A quadrature oscillator, XSPICE divider and PFD |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | block descriptions, the design review, design-failure notes, plots |
-| `tests/` | pytest cases for the measurement code and the model driver |
+| `tests/` | pytest cases for the measurement code, the tuning and clock helpers, the model and the noise budget |
 
 ## Ports of the core
 
@@ -137,16 +194,20 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 ## Status
 
-Every analog block exists as a first cut with its own bench, and the block rows in the table above were run at tt, ss and ff. The whole core (`circuits/fellowphase_core.sp`) starts from a supply ramp with its ring running at all three corners (`startup` bench). In the settling run, with the transistor PFD, pump and filter, the loop settles a 250 ps phase step in 64 ns at tt and ss and in 60 ns at ff, against 700 ns. The second run of the lock rows, ten reference cycles of the whole transistor core started in lock, is not built yet, so the power row has no value in sign-off. A 300 ns closed run of the whole transistor core at tt (schematic, 12.6 CPU s per ns) frequency-locked and drew 5.0 mW, but the pump's enable edge pulled vctrl down by 60 mV and one cycle slipped (design note "Pump enable dumps charge onto vctrl"). The settling run enables the pump from the start and does not see that fault. At ss the open-loop run of the whole core also found clk_i silent after power-up, which is traced to the trim cell's start-up (design note "Trim cell silent after power-up at ss"). The model, the logic, its flow, the supply, pfd_cp, duty, iq and cycles benches, the doubled-wire study and the four faults are not built yet. `signoff/pending` lists each of them.
+Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. The ring's range now meets all three range rows, read at i and q. The pump comes up without moving charge into vctrl and matches UP and DN over the whole window, the trim cell's I/Q delay spread is within its share of the spacing budget, the clock chain divides correctly at the ring's own small swing, the I and Q loads are balanced, and the kick detector is gated by en.
+
+Three loop rows are not met and stand in `signoff/pending`. The random jitter estimate is 5.7 to 9.6 ps against 4 ps, mostly the ring's flicker noise (design note "Random jitter estimate above the limit"). The model agrees with the transistor cycles within 4.4 % at ff but not at tt (26 %) or ss (433 %), because the transistor ring is still settling when the step is applied, 2 % slow at ss (design note "Whole-core start for the cycles run"). The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
-Both plots are generated files, written by `doc/plots/make_plots.py` (`make plots`) from finished runs. The tuning curves come from the ring bench's four-point sweep at tt in the sign-off run at commit bb76c7b (schematic), and the lock transient from the settle bench at tt in the sign-off run at commit 4fdb4cc (transistor PFD, pump and filter, fitted oscillator and divider).
+The three plots are generated files, written by `doc/plots/make_plots.py` from the ring, settle and model benches at tt in the sign-off run at commit 14f0eb2 (schematic blocks; the settling run with the fitted oscillator and divider; the phase noise an estimate of the fitted model). The tuning curves join the two ends of each band, at vctrl 0.20 and 0.50 V.
 
 ## Simulation notes
 
-The benches run ngspice with one thread and fixed seeds. Mismatch is `delvtrand` on every device, drawn from a Gaussian of `vtmm` (10 mV in the mismatch runs, 0 elsewhere). In runs without mismatch, the settle and loop benches join devices that share every terminal, model and length into one device with the summed fin count before it simulates. This is exact when `vtmm` is 0, and it cuts the core from about 1,080 to about 720 device evaluations a step.
+The benches run ngspice with one thread and fixed seeds. Mismatch is `delvtrand` on every device, drawn from a Gaussian of `vtmm` (10 mV in the mismatch runs, 0 elsewhere). In runs without mismatch the benches join devices that share every terminal, model and length into one device with the summed fin count before they simulate. This is exact when `vtmm` is 0.
 
-The settling run holds its time step at 2 ps for about 400 ps after every reference and feedback edge and lets it grow to 20 ps in between (a Verilog-A guard in the deck), because the transistor PFD does not converge on some latch flips at larger steps (design note "Settling run stops on a PFD latch flip"). The behavioural oscillator bounds the step at each upward crossing of its I output, so the feedback edges do not depend on the step.
+The PFD does not converge on some latch flips at larger time steps (design note "Settling run stops on a PFD latch flip"), so the decks that hold it place a Verilog-A guard on the reference and feedback edges (`fellowphase/step_guard.va`). The settling run steps 3 ps (2 ps at ff) for about 400 ps after every edge and up to 40 ps in between. The behavioural oscillator bounds the step at each upward crossing of its I output, so the feedback edges do not depend on the step. The band search, the power-up, cycles and supply runs use Gear integration, because the trapezoidal rule stops on a time step too small at ff once the core's dividers start.
+
+ngspice's wrdata is set to twelve digits, and a time point written twice is dropped when a table is read.
 
 The ngspice header written by `fellowphase/spice.py` for runs outside the sign-off tool, and the one that tool writes, both set `.option seed`. ngspice keeps the first seed it reads, so a bench that loops over seeds puts its own seed line above the header's include.

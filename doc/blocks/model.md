@@ -52,7 +52,7 @@ The plot comes from the model bench at tt (development run, schematic blocks, fi
 
 ## Results
 
-tt and ss come from one development run of the model bench at each corner (schematic blocks, fitted model). At ff the tuning search of that run stopped on a ring run that did not converge ("Timestep too small" at a band input of the ring deck), so the ff column comes from the run before it, made before the last change to the vi block.
+tt and ss come from one development run of the model bench at each corner (schematic blocks, fitted model), and ff from the run before it, made before the last change to the vi block. The README gives the figures of the sign-off run at commit 14f0eb2, where the band search deck uses Gear integration and the held ring noise deck a shunt conductance, both for convergence at ff.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

@@ -23,3 +23,9 @@ The pump testbench now checks one transient at every corner. pump_en rises at 2 
 | enable_pulsed_charge_fc (ten pulse pairs) | -0.023 | -0.040 | 0.000 |
 
 The charge left by the pulse pairs is what their own UP and DN mismatch gives. The next whole-core run will show whether this removes the drop seen in the core.
+
+## Whole-core run after the repair
+
+The whole transistor core was run closed again at tt with the repaired pump (`make loop-full` deck at commit 136443f, trapezoidal integration, 2 ps step, stopped at 460 ns after 8,611 s of analysis time; the other blocks were those of the commit before the ring, clock-path and trim changes). The drop is still there. From the moment pump_en rises at 34.0 ns, vctrl falls steadily at about 7 mV per ns (0.3940 V at 34.0 ns, 0.3871 V at 35.0 ns, 0.3759 V at 37.0 ns) with pwin high, which is a steady current of roughly 28 µA out of the filter, and the 250 ps UP pulse at 35.0 ns barely interrupts it. vctrl reached 0.328 V, the error grew to 1.95 ns, one reference cycle slipped near 71 ns, and after recovery the error decayed on the R2·C1 tail from 313 ps at 195 ns to 186 ps at 435 ns, so the run had not settled within 50 ps by 460 ns. The core drew 5.0 mW over the last 200 ns.
+
+A steady drain with no change in the up and dn pulses points to a state that the pump testbench does not reach: the pump enabled while the PFD has been running with the pump off (DN held on, or the steering of the sources left on the DN side), rather than the bias start-up that the repair removed. The settling and cycles runs enable the pump from their start and do not see it. This is not found yet, and the waveforms of up, dn and the pump's internal nodes in that state are the next thing to record.
