@@ -194,9 +194,9 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 ## Status
 
-Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. The ring's range now meets all three range rows, read at i and q. The pump comes up without moving charge into vctrl and matches UP and DN over the whole window, the trim cell's I/Q delay spread is within its share of the spacing budget, the clock chain divides correctly at the ring's own small swing, the I and Q loads are balanced, and the kick detector is gated by en.
+Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. The ring's range now meets all three range rows, read at i and q. The pump's own enable edge moves no charge into vctrl in the pump testbench and UP matches DN over the whole window, though the whole-core loop run still drains vctrl once the pump is enabled (above); the trim cell's I/Q delay spread is within its share of the spacing budget, the clock chain divides correctly at the ring's own small swing, the I and Q loads are balanced, and the kick detector is gated by en.
 
-Three loop rows are not met and stand in `signoff/pending`. The random jitter estimate is 5.7 to 9.6 ps against 4 ps, mostly the ring's flicker noise (design note "Random jitter estimate above the limit"). The model agrees with the transistor cycles within 4.4 % at ff but not at tt (26 %) or ss (433 %), because the transistor ring is still settling when the step is applied, 2 % slow at ss (design note "Whole-core start for the cycles run"). The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
+Two loop rows of the specification and one of the project's are not met and stand in `signoff/pending`. The random jitter estimate is 5.7 to 9.6 ps against 4 ps, mostly the ring's flicker noise (design note "Random jitter estimate above the limit"). The model agrees with the transistor cycles within 4.4 % at ff but not at tt (26 %) or ss (433 %), because the transistor ring is still settling when the step is applied, and at ss it is 2 % slow at the step, which misses the project's row cycles_ring_frequency (design note "Whole-core start for the cycles run"). The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
