@@ -9,7 +9,7 @@ from string import Template
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import measure, spice, tuning  # noqa: E402
+from fellowphase import loopmodel, measure, spice, tuning  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CELLS = ["pfd", "cp", "lpf", "vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "dutydet",
@@ -80,15 +80,6 @@ def divider_fit(folder, header, netlist, vdd):
     return float(np.mean(to_i)), float(np.mean(to_fb)), errors
 
 
-def reference_pwl(edges, vdd):
-    half = 0.5 / REFERENCE_HZ
-    ramp = EDGE / 2
-    points = [(0.0, 0.0)]
-    for edge in edges:
-        points += [(edge - ramp, 0.0), (edge + ramp, vdd), (edge + half - ramp, vdd), (edge + half + ramp, 0.0)]
-    return " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
-
-
 def fitted_loop(folder, header, netlist, vdd):
     """Band, lock voltage, tuning fit and divider delay of the transistor blocks at the corner."""
     runner = tuning.Runner("settle", folder, header, netlist)
@@ -122,7 +113,7 @@ def closed_run(folder, header, netlist, vdd, fit, step, stop):
     edges[edges >= STEP_TIME] -= step
 
     bits = {f"icp{k}": f"{((fit['code'] >> k) & 1) * vdd:.4f}" for k in range(4)}
-    fields = dict(header=header, netlist=netlist, reference=reference_pwl(edges, vdd), vref=f"{fit['vref']:.5f}",
+    fields = dict(header=header, netlist=netlist, reference=loopmodel.clock_pwl(edges, vdd), vref=f"{fit['vref']:.5f}",
                   f0=f"{fit['f0']:.6e}", v0=f"{fit['vlock']:.6f}", kvco=f"{fit['kvco']:.6e}",
                   kvco2=f"{fit['kvco2']:.6e}",
                   divide=DIVIDE, high_cycles=DIVIDE // 2, first_count=DIVIDE + 1 - FIRST_EDGE_COUNT,

@@ -122,7 +122,8 @@ def _bits(code, vdd, count):
     return [((code >> k) & 1) * vdd for k in range(count)]
 
 
-def _clock_pwl(edges, vdd):
+def clock_pwl(edges, vdd):
+    """A 250 MHz clock with 20 ps edges rising at the given times, as PWL text."""
     half = 0.5 / REFERENCE_HZ
     ramp = EDGE / 2
     points = [(0.0, 0.0)]
@@ -234,7 +235,7 @@ def pump_in_lock(folder, header, netlist, vdd, code, vctrl, vref):
     edges = PUMP_FIRST_EDGE + period * np.arange(PUMP_CYCLES)
     stop = edges[-1] + 0.8 * period
     bits = {f"icp{k}": f"{level:.4f}" for k, level in enumerate(_bits(code, vdd, 4))}
-    deck = _deck("pump.cir", header=header, netlist=netlist, clock=_clock_pwl(edges, vdd), vref=f"{vref:.5f}",
+    deck = _deck("pump.cir", header=header, netlist=netlist, clock=clock_pwl(edges, vdd), vref=f"{vref:.5f}",
                  vdd_level=f"{vdd:.4f}", vstart=f"{vctrl:.5f}", stop=f"{stop:.4e}",
                  guard=spice.compiled(spice.ROOT / "fellowphase" / "step_guard.va"), done=spice.DONE, **GUARD, **bits)
     spice.run(folder, "loopmodel_pump", deck)
