@@ -13,9 +13,11 @@ rref refs ref 200
 
 $core
 
-* bias, ring, pump and filter start from their operating point at the lock voltage with the ring kicked.
-* the pfd starts reset, the duty averages start at mid supply and the dividers find their own states.
+* bias, ring, pump and filter start from their operating point at the lock voltage with the ring kicked,
+* and the holds keep them there until the control block opens them. the pfd starts reset, the duty
+* averages start at mid supply and the dividers find their own states.
 $initial
+$holds
 .ic v(xcore.xpfd.qu)=0 v(xcore.xpfd.qub)=$vdd v(xcore.xpfd.qd)=0 v(xcore.xpfd.qdb)=$vdd
 .ic v(xcore.xdeti.a1p)=$half v(xcore.xdeti.a2p)=$half v(xcore.xdeti.a1n)=$half v(xcore.xdeti.a2n)=$half
 .ic v(xcore.xdetq.a1p)=$half v(xcore.xdetq.a2p)=$half v(xcore.xdetq.a1n)=$half v(xcore.xdetq.a2n)=$half
@@ -23,9 +25,14 @@ $initial
 .tran 1p $stop 0 $max_step uic
 .save v(ref) v(fb) v(xcore.i) v(vctrl) v(xcore.xlpf.mid) i(vdd)
 .control
+stop when time > $hold
+run
+$releases
+delete all
+
 * the first fb edge past the warm-up places the grid, which takes over once fb is low again
 stop when time > $warmup when v(fb) > $level
-run
+resume
 meas tran last_fb when v(fb)=$level rise=last
 let switch_at = last_fb + $switch_delay
 let grid_at = last_fb + $period - $step - $edge / 2

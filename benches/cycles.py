@@ -1,6 +1,5 @@
 """Ten reference cycles of the whole transistor core in lock after a 250 ps reference step."""
 import csv
-import re
 import resource
 import sys
 import time as clock
@@ -19,8 +18,14 @@ PERIOD = core.REF_PERIOD
 STEP = 250e-12
 CYCLES = 10
 EDGE = core.EDGE
-# the ring starts from the kick and its period settles within about 8 ns
-WARMUP = 8e-9
+# the analog nodes are held at their operating point for the first 0.3 ns, because a uic start
+# leaves the kit devices' internal nodes at 0 V and the kick of their first step threw the bias
+# loops far enough off that the ring was still 1 % slow 10 ns later at ss
+HOLD = 0.3e-9
+# the ring is within 0.05 % of its settled frequency 1.5 ns after the release at ss. The run stops
+# at the first time past the warm-up with fb high, so two copied edges come before the step as long
+# as the dividers raise fb within 4.5 ns of the start (0.65 ns at ss).
+WARMUP = 6.5e-9
 KICK = 0.2
 # steps of 3.3 ps, with 2 ps held near the reference and feedback edges, stopped on "timestep too
 # small" at the reference node while the dividers woke up, so the whole run keeps 2 ps
@@ -37,54 +42,19 @@ CHARGE_FLOOR = 0.1e-15
 MODEL_START = 1e-9
 
 
-# nets of the bias deck that are nets of the core under the same name, the rest sit inside xcore
-CORE_PORTS = {"vctrl", "en", "pump_en", "bias_fast", "pre", "pre_sel0", "pre_sel1", "band0", "band1", "band2",
-              "icp0", "icp1", "icp2", "icp3"}
-
-
-def bits(value, width, vdd):
-    return {k: f"{vdd * bit:.4f}" for k, bit in enumerate(core.bits(value, width))}
-
-
-def bias_point(folder, header, netlist, band, code, vlock, vdd):
-    """Node voltages of bias, ring, converter, pump and filter at vlock, named as in the core."""
-    fields = dict(header=header, netlist=netlist, vlock=f"{vlock:.5f}", kick=KICK, done=spice.DONE,
-                  **{f"band{k}": v for k, v in bits(band, 3, vdd).items()},
-                  **{f"icp{k}": v for k, v in bits(code, 4, vdd).items()})
-    log = spice.run(folder, "bias", Template((HERE / "cycles_bias.cir").read_text()).substitute(fields))
-    values = {}
-    for name, value in re.findall(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", log, re.M | re.I):
-        name = name.lower()
-        if name == "vdd" or name.startswith("s_"):
-            continue
-        values[name if name in CORE_PORTS else f"xcore.{name}"] = float(value)
-    for node in ("vctrl", "xcore.xlpf.mid", "xcore.xvi.nfg", "xcore.vbp", "xcore.vbn", "xcore.xcp.idle"):
-        if node not in values:
-            raise spice.SimulationError(f"bias operating point has no value for {node}")
-
-    # uic starts every node without a value at 0 V, supplies included, and a capacitor to vdd would
-    # then carry its bias node above the rail once vdd is applied
-    values["vdd"] = vdd
-    values["vload"] = vdd
-    return values
-
-
-def initial_conditions(values):
-    items = [f"v({node})={value:.6g}" for node, value in sorted(values.items())]
-    return "\n".join(".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
-
-
 def cycles_deck(header, netlist, band, code, vdd, initial):
     """The core from its bias point at the lock voltage, the reference a copy of fb until the step."""
     # the run stops itself once the tenth cycle is complete, so stop is only a bound
     stop = WARMUP + (CYCLES + 2) * PERIOD
+    hold_lines, releases = core.holds(initial)
     fields = dict(header=header, netlist=netlist, core_netlist=spice.ROOT / "circuits" / "fellowphase_core.sp",
                   core=core.circuit(band, code, vdd, ramp=None, pump_on_at=0, bias_fast=None),
                   vdd=f"{vdd:.4f}", half=f"{vdd / 2:.4f}", level=f"{vdd / 2:.4f}", edge=f"{EDGE:.3e}",
                   high=f"{PERIOD / 2 - EDGE:.4e}", period=f"{PERIOD:.4e}", step=f"{STEP:.4e}",
                   switch_delay=f"{SWITCH_DELAY:.3e}", warmup=f"{WARMUP:.4e}",
                   end=f"{EDGE / 2 + (CYCLES - 1) * PERIOD + AFTER_EDGE + 20e-12:.5e}",
-                  initial=initial_conditions(initial), stop=f"{stop:.5e}", max_step=f"{MAX_STEP:.2e}",
+                  initial=core.initial_conditions(initial), holds=hold_lines, hold=f"{HOLD:.3e}", releases=releases,
+                  stop=f"{stop:.5e}", max_step=f"{MAX_STEP:.2e}",
                   done=spice.DONE)
     return Template((HERE / "cycles.cir").read_text()).substitute(fields)
 
@@ -162,8 +132,8 @@ def model_errors(fit, folder, time, wave, marks, figures):
     """Edge errors of the fitted loop started from the core's state 1 ns after its last warm-up fb edge.
 
     The model's control voltage is offset so that its oscillator starts at the ring frequency the
-    core ran at. The fitted curve comes from the ring's first few ns after a kick, and the settled
-    ring in the core differs from it by tens of MHz at one vctrl.
+    core ran at. The offset is a fraction of a millivolt, but 1 MHz left between the two moves the
+    tenth edge by about 7 ps.
     """
     zero = marks["last_fb"] + MODEL_START
     vctrl = float(np.interp(zero, time, wave["vctrl"]))
@@ -221,7 +191,7 @@ def main():
     tuning.report(runner)
 
     # whole core on transistors
-    initial = bias_point(folder, header, merged, band, code, vlock, vdd)
+    initial = core.bias_point(folder, header, merged, band, code, vlock, vdd, KICK)
     time, wave, marks = core_run(folder, cycles_deck(header, merged, band, code, vdd, initial))
     figures = cycle_figures(time, wave, marks, vdd, fit.c1, fit.c3)
 

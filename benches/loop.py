@@ -1,105 +1,145 @@
-"""Closed transistor loop from a preset lock voltage with a 250 ps phase step."""
+"""Whole transistor core settling from lock after a 250 ps reference step, 1 us (make loop-full)."""
 import csv
 import resource
 import sys
 import time as clock
 from pathlib import Path
+from string import Template
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import core, measure, spice, tuning  # noqa: E402
+from fellowphase import core, loopmodel, measure, spice, tuning  # noqa: E402
 
-CELLS = core.CELLS
-REF_PERIOD = core.REF_PERIOD
-RING_TARGET = 6.0e9
+HERE = Path(__file__).resolve().parent
+RING_GHZ = 6.0
+PERIOD = core.REF_PERIOD
+EDGE = core.EDGE
 STEP = 250e-12
-OPEN_RUN = 40e-9
+# the bias nodes are held at their operating point for the first 0.3 ns, as in the cycles run
+HOLD = 0.3e-9
+WARMUP = 8e-9
 RUN = 1e-6
-LOCK_TOLERANCE = 2e-3
-BIAS_FAST = core.BIAS_FAST
+MAX_STEP = 2e-12
+SWITCH_DELAY = 3e-9
+# the waveform is written at each of these times after the step, so a stopped run keeps its record
+CHECKPOINTS = (100e-9, 200e-9, 300e-9, 400e-9, 500e-9, 600e-9, 700e-9, 800e-9, 900e-9, RUN)
+COMPARED = 400e-9
+SIGNALS = ("ref", "fb", "i", "vctrl", "mid", "pwin", "idd")
+SAVED = "v(ref) v(fb) v(xcore.i) v(vctrl) v(xcore.xlpf.mid) v(pwin) i(vdd)"
 
 
-def deck(header, netlist, band, icp, vlock, stop, ref_first=None, pump_on_at=None, hold_vctrl=False,
-         max_step=2e-12):
-    # bias_fast is read here at call time, so a caller can lengthen the bias settle phase
-    return core.deck(header, netlist, band, icp, vlock, stop, ref_first, pump_on_at, hold_vctrl, max_step,
-                     bias_fast=BIAS_FAST)
+def checkpoint_lines():
+    lines = []
+    for k, after in enumerate(CHECKPOINTS):
+        lines += ["delete all", f"let check{k} = grid_at + {after:.4e}", f"stop when time > $&check{k}", "resume",
+                  f"wrdata loop_wave.txt {SAVED}", f"echo checkpoint = {after * 1e9:.0f}"]
+    return "\n".join(lines)
 
 
-def simulate(folder, name, text):
-    spice.run(folder, name, text)
+def loop_deck(header, netlist, band, code, vdd, initial):
+    stop = WARMUP + RUN + 3 * PERIOD
+    hold_lines, releases = core.holds(initial)
+    fields = dict(header=header, netlist=netlist, core_netlist=spice.ROOT / "circuits" / "fellowphase_core.sp",
+                  core=core.circuit(band, code, vdd, ramp=None, pump_on_at=0, bias_fast=None),
+                  vdd=f"{vdd:.4f}", half=f"{vdd / 2:.4f}", level=f"{vdd / 2:.4f}", edge=f"{EDGE:.3e}",
+                  high=f"{PERIOD / 2 - EDGE:.4e}", period=f"{PERIOD:.4e}", step=f"{STEP:.4e}",
+                  switch_delay=f"{SWITCH_DELAY:.3e}", warmup=f"{WARMUP:.4e}",
+                  initial=core.initial_conditions(initial), holds=hold_lines, hold=f"{HOLD:.3e}",
+                  releases=releases, stop=f"{stop:.5e}", max_step=f"{MAX_STEP:.2e}",
+                  checkpoints=checkpoint_lines(), done=spice.DONE)
+    return Template((HERE / "loop.cir").read_text()).substitute(fields)
+
+
+def read_wave(folder):
     time, columns = spice.read_table(folder / "loop_wave.txt")
-    return time, {key: columns[:, k] for k, key in enumerate(["ref", "fb", "clk_i", "vctrl", "pwin", "idd"])}
+    return time, {key: columns[:, k] for k, key in enumerate(SIGNALS)}
 
 
-def i_frequency(time, wave, start, stop):
-    return measure.frequency(time, wave["clk_i"], spice.corner_vdd() / 2, start, stop)
+def edge_errors(time, wave, grid_at, vdd):
+    level = vdd / 2
+    ref = measure.crossings(time, wave["ref"], level)
+    fb = measure.crossings(time, wave["fb"], level)
+    ref = ref[ref > grid_at]
+    return measure.phase_errors(ref, fb[fb > ref[0] - PERIOD / 2])
 
 
-def open_loop(folder, header, netlist, band, icp, vlock, kvco, tries=4):
-    """Open-loop runs from the preset, correcting vlock until the ring is within 2 mV of 6 GHz."""
-    for attempt in range(tries):
-        time, wave = simulate(folder, f"open{attempt}", deck(header, netlist, band, icp, vlock, OPEN_RUN))
-        ring = 2 * i_frequency(time, wave, OPEN_RUN - 15e-9, OPEN_RUN)
-        error = (ring - RING_TARGET) / kvco
-        if abs(error) <= LOCK_TOLERANCE:
-            return vlock, error, time, wave
-        vlock -= error
-    raise spice.SimulationError(f"open-loop ring stays {error * 1e3:.1f} mV from 6 GHz after {tries} runs")
+def model_errors(fit, folder, time, wave, grid_at, last_fb, ring_hz, ref_times):
+    """Edge errors of the fitted loop started from the core's state 1 ns after its last warm-up fb edge."""
+    zero = last_fb + 1e-9
+    vctrl = float(np.interp(zero, time, wave["vctrl"]))
+    vc1 = float(np.interp(zero, time, wave["mid"]))
+    matched = tuning.model_lock_voltage(fit.f0, fit.kvco, fit.kvco2, fit.v0, ring_hz)
+    edges = ref_times[ref_times < grid_at + COMPARED] - zero
+    first_fb = last_fb + 12 / ring_hz * 2 - zero
+    result = loopmodel.run(fit, folder, "loop_model", matched, vc1 + matched - vctrl, edges, first_fb,
+                           edges[-1] + PERIOD / 2)
+    return measure.phase_errors(result.reference_edges, result.feedback_edges)
 
 
-def main():
+def main(record=False):
+    """record: read the waveform that a stopped or finished run left in its run folder instead of
+    simulating, and fit the model in a folder of its own; the figures cover the record up to its
+    last checkpoint."""
     started = clock.process_time()
-    folder, header, netlist = spice.prepare("loop", CELLS)
+    vdd = spice.corner_vdd()
+    source = spice.workdir("loop")
+    folder, header, netlist = spice.prepare("loop_record" if record else "loop", core.CELLS)
     merged = spice.merged_netlist(folder, netlist)
+
     runner = tuning.Runner("loop", folder, header, merged)
-    band, vlock, points = tuning.lock_point(runner, RING_TARGET / 1e9)
-    kvco = tuning.local_kvco(points, vlock) * 1e9
-    icp = tuning.pump_code(kvco)
+    band, vlock, _ = tuning.lock_point(runner, RING_GHZ)
+    fit = loopmodel.measure(runner, folder, header, merged, band=band, vlock=vlock)
+    code = fit.icp_code
 
-    vlock, preset_error, time, wave = open_loop(folder, header, merged, band, icp, vlock, kvco)
-    level = spice.corner_vdd() / 2
-    fb_edges = measure.crossings(time, wave["fb"], level)
-    anchor = fb_edges[fb_edges > OPEN_RUN - 2 * REF_PERIOD][0]
-    ref_first = anchor - STEP - 4 * REF_PERIOD
-    pump_on_at = anchor - STEP - 1e-9
+    if record:
+        log = (source / "closed.log").read_text(errors="replace")
+    else:
+        initial = core.bias_point(folder, header, merged, band, code, vlock, vdd)
+        log = spice.run(folder, "closed", loop_deck(header, merged, band, code, vdd, initial))
+    marks = spice.measures(log, ["last_fb", "grid_at"])
+    time, wave = read_wave(source)
+    ref_times, errors = edge_errors(time, wave, marks["grid_at"], vdd)
 
-    stop = pump_on_at + 1e-9 + RUN
-    time, wave = simulate(folder, "closed", deck(header, merged, band, icp, vlock, stop, ref_first, pump_on_at))
-    ref_edges = measure.crossings(time, wave["ref"], level)
-    fb_edges = measure.crossings(time, wave["fb"], level)
-    ref_edges = ref_edges[ref_edges > pump_on_at]
-    fb_edges = fb_edges[fb_edges > pump_on_at - REF_PERIOD / 2]
-    ref_times, errors = measure.phase_errors(ref_edges, fb_edges)
+    i_edges = measure.crossings(time, wave["i"], vdd / 2)
+    warm = i_edges[(i_edges > marks["last_fb"] - 1e-9) & (i_edges < marks["grid_at"])]
+    ring_hz = 2 * (warm.size - 1) / (warm[-1] - warm[0])
+    if time[-1] < marks["grid_at"] + COMPARED:
+        raise ValueError(f"the record ends {(time[-1] - marks['grid_at']) * 1e9:.0f} ns after the step, "
+                         f"the model comparison needs {COMPARED * 1e9:.0f} ns")
+    model_times, modelled = model_errors(fit, folder, time, wave, marks["grid_at"], marks["last_fb"], ring_hz,
+                                         ref_times)
+    compared = errors[:modelled.size]
+    difference = np.sqrt(np.mean(((modelled - modelled[0]) - (compared - compared[0])) ** 2))
+    scale = np.sqrt(np.mean((compared - compared[0]) ** 2))
 
     with open(folder / "loop_phase_error.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["t_ref_s", "error_s"])
-        writer.writerows(zip(ref_times, errors))
+        writer.writerow(["t_ref_s", "error_s", "model_error_s"])
+        for k, (t_ref, error) in enumerate(zip(ref_times, errors)):
+            writer.writerow([f"{t_ref:.6e}", f"{error:.6e}", f"{modelled[k]:.6e}" if k < modelled.size else ""])
 
     settled = measure.settled_time(ref_times, errors, limit=50e-12, hold_cycles=40, origin=ref_times[0])
-
-    # lock window flag after settling, read just before each following reference edge
-    after = ref_times[ref_times >= ref_times[0] + settled]
-    samples = np.interp(after[1:] - 0.3e-9, time, wave["pwin"])
-    pwin_high = int(np.sum(samples > level))
-
-    power = measure.average_power_mw(time, wave["idd"], spice.corner_vdd(), time[-1] - 200e-9, time[-1])
+    power = measure.average_power_mw(time, wave["idd"], vdd, time[-1] - 200e-9, time[-1])
     cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
+    print(f"record_ns_after_step = {(time[-1] - marks['grid_at']) * 1e9:.1f}")
     print(f"settled_ns = {settled * 1e9:.2f}")
     print(f"power_mw = {power:.3f}")
     print(f"band = {band}")
-    print(f"icp_code = {icp}")
+    print(f"icp_code = {code}")
     print(f"vlock_v = {vlock:.4f}")
-    print(f"preset_error_mv = {preset_error * 1e3:.2f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.3f}")
+    print(f"ring_ghz_at_step = {ring_hz * 1e-9:.4f}")
     print(f"first_error_ps = {errors[0] * 1e12:.1f}")
     print(f"final_error_ps = {np.mean(errors[-20:]) * 1e12:.2f}")
-    print(f"pwin_high_after_settle = {pwin_high}")
+    print(f"model_difference_rms_ps = {difference * 1e12:.2f}")
+    print(f"model_agreement_pct = {100 * difference / scale:.2f}")
     print(f"cpu_s = {cpu:.1f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main(record="--record" in sys.argv[1:])
+    except (spice.SimulationError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

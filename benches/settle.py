@@ -26,11 +26,11 @@ HOLD_CYCLES = 40
 STATIC_RUN = 200e-9
 STATIC_CYCLES = 12
 EDGE = 20e-12
-# the transistor PFD fails to converge on a latch flip at 5 ps and above at ff and at 10 ps and above
-# elsewhere, so a guard holds the step at a third of that for a while after every reference and
-# feedback edge and lets it grow in between
-FINE_STEP = {"ff": 2e-12}.get(spice.corner_name(), 3e-12)
-COARSE_STEP = 40e-12
+# the closed run stops on a time step too small at 4 ps and above at ff and at 10 ps and above
+# elsewhere, so a guard holds the step below that for about 400 ps after every reference and feedback
+# edge and lets it grow in between
+FINE_STEP = {"ff": 3e-12}.get(spice.corner_name(), 5e-12)
+COARSE_STEP = 100e-12
 GUARD_TAU = 80e-12
 GUARD_THRESHOLD = 5e-3
 
@@ -42,6 +42,13 @@ FIT_SPAN = 0.02
 
 DIVIDER_CK_PERIOD = 1 / (RING_GHZ * 1e9)
 DIVIDER_RUN = 10e-9
+# a 3 ps step moves the fitted delay by about 0.4 ps, which shifts the reference and the fitted
+# divider alike and so leaves every edge error as it was
+DIVIDER_STEP = 3e-12
+
+
+def cpu_seconds():
+    return clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def last_before(edges, times):
@@ -55,7 +62,7 @@ def divider_fit(folder, header, netlist, vdd):
     """Delay from the I edge to the feedback edge of the transistor dividers, and their ratio errors."""
     fields = dict(header=header, netlist=netlist, ck_delay=f"{DIVIDER_CK_PERIOD / 4:.4e}", edge=f"{EDGE:.3e}",
                   ck_high=f"{DIVIDER_CK_PERIOD / 2 - EDGE:.4e}", ck_period=f"{DIVIDER_CK_PERIOD:.5e}",
-                  stop=f"{DIVIDER_RUN:.3e}", max_step="2e-12", ramp="0.3n", done=spice.DONE)
+                  stop=f"{DIVIDER_RUN:.3e}", max_step=f"{DIVIDER_STEP:.1e}", ramp="0.3n", done=spice.DONE)
     deck = Template((HERE / "settle_dividers.cir").read_text()).substitute(fields)
     spice.run(folder, "dividers", deck)
     time, columns = spice.read_table(folder / "dividers_wave.txt")
@@ -83,7 +90,9 @@ def divider_fit(folder, header, netlist, vdd):
 def fitted_loop(folder, header, netlist, vdd):
     """Band, lock voltage, tuning fit and divider delay of the transistor blocks at the corner."""
     runner = tuning.Runner("settle", folder, header, netlist)
+    started = cpu_seconds()
     band, vlock, points = tuning.lock_point(runner, RING_GHZ)
+    search_cpu = cpu_seconds() - started
     above = [v for v, _ in points if v > vlock + FIT_SPAN / 2]
     runner.frequency(band, vlock + (-FIT_SPAN if above else FIT_SPAN))
     in_band = [(v, ghz) for b, v, ghz, _, _ in runner.points if b == band]
@@ -99,7 +108,7 @@ def fitted_loop(folder, header, netlist, vdd):
         raise spice.SimulationError(f"transistor dividers miscounted {ratio_errors} times at {RING_GHZ} GHz")
     return dict(band=band, vlock=vlock, vstart=vstart, f0=f0, kvco=kvco, kvco2=kvco2, vref=runner.vref,
                 ring_mw=ring_mw, bias_mw=bias_mw, div2_delay=div2_delay, divider_delay=divider_delay,
-                code=tuning.pump_code(kvco))
+                code=tuning.pump_code(kvco), search_cpu=search_cpu)
 
 
 def closed_run(folder, header, netlist, vdd, fit, step, stop):
@@ -149,6 +158,7 @@ def print_fit(fit):
     print(f"vref_v = {fit['vref']:.4f}")
     print(f"div2_delay_ps = {fit['div2_delay'] * 1e12:.2f}")
     print(f"divider_delay_ps = {fit['divider_delay'] * 1e12:.2f}")
+    print(f"lock_search_cpu_s = {fit['search_cpu']:.1f}")
 
 
 def settle(folder, header, netlist, vdd, fit):
@@ -188,7 +198,7 @@ def static(folder, header, netlist, vdd, fit):
 
 
 def main():
-    started = clock.process_time()
+    started = cpu_seconds()
     vdd = spice.corner_vdd()
     mode = "pfd_cp" if "--static" in sys.argv[1:] else "settle"
     folder, header, netlist = spice.prepare(mode, CELLS)
@@ -198,8 +208,7 @@ def main():
         settle(folder, header, merged, vdd, fit)
     else:
         static(folder, header, merged, vdd, fit)
-    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    print(f"cpu_s = {cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds() - started:.1f}")
 
 
 if __name__ == "__main__":

@@ -25,9 +25,14 @@ cpwin pwin 0 1f
 cdi dcmp_i 0 1f
 cdq dcmp_q 0 1f
 
+* the core is quiet once the supply has settled, so the step may grow after the hold
+nguard vdd xcore.op step_guard
+.model step_guard step_guard fine=${max_step}n middle=${max_step}n coarse=${coarse}n hold=${hold}n
+
 .option method=trap rshunt=1e10
-.tran 1p ${stop}n 0 ${max_step}n uic
+.tran 1p ${stop}n 0 ${coarse}n uic
 .control
+pre_osdi $guard
 run
 meas tran standby_idd avg i(vdd) from=${early}n to=${middle}n
 meas tran standby_idd_late avg i(vdd) from=${middle}n to=${stop}n

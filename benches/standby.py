@@ -13,6 +13,8 @@ ICP = 5
 RAMP_NS = 0.5
 STOP_NS = 8
 MAX_STEPS_NS = (0.003, 0.002, 0.0015)
+HOLD_NS = 2
+COARSE_STEP_NS = 0.05
 STEADY = 0.1
 NODES = ("vbp", "vbn", "vref", "xvi.nref", "xvi.nbs", "op", "on", "ck", "ckb", "i", "q", "ti", "tq")
 FLAVOURS = ("lvt", "rvt", "slvt", "sram")
@@ -118,7 +120,8 @@ def main():
         deck = DECK.substitute(header=header, netlist=merged, core=core_path, controls=controls(),
                                ports=core.PORTS, probes=probes, ramp=RAMP_NS, stop=STOP_NS,
                                early=STOP_NS / 2, middle=STOP_NS * 3 / 4, max_step=max_step,
-                               done=spice.DONE)
+                               hold=HOLD_NS, coarse=COARSE_STEP_NS,
+                               guard=spice.compiled(spice.ROOT / "fellowphase" / "step_guard.va"), done=spice.DONE)
         try:
             log = spice.run(folder, "standby", deck)
             break

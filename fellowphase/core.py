@@ -1,4 +1,8 @@
 """The whole transistor core in a bench: control levels, output loads and the closed-loop deck."""
+import re
+from pathlib import Path
+from string import Template
+
 from fellowphase import spice
 
 CELLS = ["pfd", "cp", "lpf", "vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "dutydet",
@@ -110,3 +114,54 @@ echo {spice.DONE}
 .endc
 .end
 """
+
+
+# nets of the bias deck that are nets of the core under the same name, the rest sit inside xcore
+CORE_NETS = {"vctrl", "en", "pump_en", "bias_fast", "pre", "pre_sel0", "pre_sel1", "band0", "band1", "band2",
+             "icp0", "icp1", "icp2", "icp3"}
+BIAS_DECK = Path(__file__).resolve().parent / "core_bias.cir"
+BIAS_NODES = ("vctrl", "xcore.xlpf.mid", "xcore.xvi.nfg", "xcore.vbp", "xcore.vbn", "xcore.xcp.idle")
+
+
+def bias_point(folder, header, netlist, band, code, vlock, vdd, kick=0.2):
+    """Node voltages of bias, ring, converter, pump and filter at vlock, named as in the core.
+
+    The pump's replica loop takes tens of ns to settle from a supply ramp, so a closed run that
+    starts from these values finds the pump ready at its first edge. A uic start leaves the kit
+    devices' internal nodes at 0 V, so the run should hold these nodes for its first steps (holds).
+    """
+    levels = {f"band{k}": f"{vdd * bit:.4f}" for k, bit in enumerate(bits(band, 3))}
+    levels.update({f"icp{k}": f"{vdd * bit:.4f}" for k, bit in enumerate(bits(code, 4))})
+    fields = dict(header=header, netlist=netlist, vlock=f"{vlock:.5f}", kick=kick, done=spice.DONE, **levels)
+    log = spice.run(folder, "bias", Template(BIAS_DECK.read_text()).substitute(fields))
+    values = {}
+    for name, value in re.findall(r"^([a-z_][\w.]*) = ([-+0-9.e]+)$", log, re.M | re.I):
+        name = name.lower()
+        if name == "vdd" or name.startswith("s_"):
+            continue
+        values[name if name in CORE_NETS else f"xcore.{name}"] = float(value)
+    for node in BIAS_NODES:
+        if node not in values:
+            raise spice.SimulationError(f"bias operating point has no value for {node}")
+
+    # uic starts every node without a value at 0 V, supplies included, and a capacitor to vdd would
+    # then carry its bias node above the rail once vdd is applied
+    values["vdd"] = vdd
+    values["vload"] = vdd
+    return values
+
+
+def initial_conditions(values):
+    items = [f"v({node})={value:.6g}" for node, value in sorted(values.items())]
+    return "\n".join(".ic " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+
+
+def holds(values):
+    """A 1 S transconductance from a source at its initial value onto every node of the bias point,
+    and the control lines that open them all."""
+    nodes = sorted(node for node in values if node not in ("vdd", "vload"))
+    lines, releases = [], []
+    for k, node in enumerate(nodes):
+        lines += [f"vhold{k} hold{k} 0 {values[node]:.6g}", f"ghold{k} 0 {node} hold{k} {node} 1"]
+        releases.append(f"alter @ghold{k}[gain] = 0")
+    return "\n".join(lines), "\n".join(releases)

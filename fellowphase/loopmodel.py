@@ -32,10 +32,16 @@ GUARD = dict(fine="2e-12", coarse="20e-12", tau="80e-12")
 
 BIAS_STEP_V = 0.01
 BIAS_STEP_TIME = 2.0e-9
-BIAS_STOP = 6.5e-9
+# the ring frequency takes up to 6 ns to follow a vctrl step at ss
+BIAS_STOP = 12.0e-9
 BIAS_GRID = 0.25e-12
+# the ring frequency first moves against a vctrl step at ss, which the fit gives as a slow share
+# above 1 with a negative fast part
+BIAS_SHARE_RANGE = (-0.05, 3.0)
 
 DIVIDER_RUN = 10.5e-9
+# a 3 ps step moves the fitted delay by 0.13 ps at ss and saves a third of the run
+DIVIDER_STEP = 3e-12
 
 
 @dataclasses.dataclass
@@ -275,7 +281,7 @@ def fit_two_poles(time, values, step_time, width):
     def rise(constant):
         return stepped - _moving_average(after * np.exp(-np.maximum(offsets, 0) / constant), window)[::4]
 
-    fast_grid = np.geomspace(2e-12, 1e-9, 36)
+    fast_grid = np.geomspace(2e-12, 2e-9, 40)
     fast_basis = [rise(constant) for constant in fast_grid]
     best = None
     for slow in np.geomspace(0.1e-9, 30e-9, 48):
@@ -293,13 +299,17 @@ def fit_two_poles(time, values, step_time, width):
     if abs(gain) < 1e-5:
         raise spice.SimulationError("the bias step response is too small to fit")
     share = slow_part / gain
-    if not -0.05 <= share <= 1.05:
+    if not BIAS_SHARE_RANGE[0] <= share <= BIAS_SHARE_RANGE[1]:
         raise spice.SimulationError(f"the bias step is not two first-order lags (slow share {share:.2f})")
-    return float(slow), float(fast), float(min(1.0, max(0.0, share)))
+    return float(slow), float(fast), float(max(0.0, share))
 
 
 def bias_loop(folder, header, netlist, vdd, band, vctrl):
-    """Time constants of vbp after a small vctrl step, as the vi_step bench applies it."""
+    """Two lags from vctrl to the ring frequency, from the ring's period by period after a small
+    vctrl step, as the vi_step bench applies it.
+
+    vbp alone moves about half way within 60 ps, but the swing loop takes the ring's frequency
+    with it over several ns, so the lags are read from the frequency."""
     bits = _bits(band, vdd, 3)
     deck = _deck("bias_step.cir", header=header, netlist=netlist,
                  band0=f"{bits[0]:.4f}", band1=f"{bits[1]:.4f}", band2=f"{bits[2]:.4f}",
@@ -308,8 +318,13 @@ def bias_loop(folder, header, netlist, vdd, band, vctrl):
                  stop=f"{BIAS_STOP:.4e}", max_step="2p", done=spice.DONE)
     spice.run(folder, "loopmodel_bias", deck)
     time, columns = spice.read_table(folder / "bias_step_wave.txt")
-    ring_hz = tuning.ring_frequency_ghz(time, columns[:, 1] - columns[:, 2], BIAS_STEP_TIME - 0.5e-9) * 1e9
-    return fit_two_poles(time, columns[:, 0], BIAS_STEP_TIME, 1 / ring_hz)
+    crossings = measurement.crossings(time, columns[:, 1] - columns[:, 2], 0.0)
+    if crossings.size < 20 or crossings[0] > BIAS_STEP_TIME - 0.5e-9:
+        raise spice.SimulationError("the ring does not run before the bias step")
+    centres = 0.5 * (crossings[1:] + crossings[:-1])
+    ghz = 1e-9 / np.diff(crossings)
+    period = np.mean(np.diff(crossings)[centres < BIAS_STEP_TIME])
+    return fit_two_poles(centres, ghz, BIAS_STEP_TIME, period)
 
 
 def divider_delay_of(folder, header, netlist, vdd):
@@ -317,7 +332,7 @@ def divider_delay_of(folder, header, netlist, vdd):
     period = 2 / RING_HZ
     fields = dict(header=header, netlist=netlist, clock_delay=f"{period / 4:.4e}", edge=f"{EDGE:.3e}",
                   clock_high=f"{period / 2 - EDGE:.4e}", clock_period=f"{period:.5e}",
-                  stop=f"{DIVIDER_RUN:.3e}", max_step="2e-12", ramp="0.3n", done=spice.DONE)
+                  stop=f"{DIVIDER_RUN:.3e}", max_step=f"{DIVIDER_STEP:.0e}", ramp="0.3n", done=spice.DONE)
     spice.run(folder, "loopmodel_divider", _deck("divider.cir", **fields))
     time, columns = spice.read_table(folder / "divider_wave.txt")
     i_clock, fb = (measurement.crossings(time, columns[:, k], vdd / 2) for k in range(2))

@@ -1,5 +1,6 @@
 """Ring tuning at the corner: vi, ring, converter and divider runs, the band that holds a
 target frequency and the lock voltage in it."""
+import math
 import sys
 from pathlib import Path
 from string import Template
@@ -14,8 +15,18 @@ SETTLE_NS = 1.5
 MEASURE_NS = 3.5
 SHORTEST_MEASURE_NS = 1.0
 MEASURE_PERIODS = 10
+# the band search only needs the band, so its points are cut short
+SEARCH_SETTLE_NS = 0.8
+SEARCH_PERIODS = 8
+# the ring and its bias loops come within 0.05 % of their settled frequency 1.5 ns after the kick
+# at ss, and the points that fix the lock voltage wait longer than that
+LOCK_SETTLE_NS = 2.0
+LOCK_TOLERANCE = 0.001
+SLOPE_STEP_V = 0.001
 POINTS_PER_CYCLE = 50
 FIRST_GUESS_GHZ = 12.5
+# band 3 at the window middle runs at 3.6 GHz at ss, so a first search point sees 9 periods
+FIRST_SEARCH_NS = 2.5
 BAND_STEP = 1.15
 # longer steps stop on "timestep too small" at a band input (5 ps at tt, 3 ps at ff, with gear too),
 # and trap stops at ff even at 2 ps once the dividers carry their latch-copy dummies, so the deck uses gear
@@ -49,9 +60,11 @@ class Runner:
             folder, header, netlist = spice.prepare(bench, CELLS)
             netlist = spice.merged_netlist(folder, netlist)
         self.folder, self.header, self.netlist = folder, header, netlist
+        self.settle_ns = SETTLE_NS
         self.simulated_ns = 0.0
         self.count = 0
         self.points = []
+        self.search = []
         self.iq = {}
 
     def estimate_ghz(self, band, vctrl):
@@ -60,60 +73,73 @@ class Runner:
         It is taken from the nearest lower band at the same control voltage, raised by BAND_STEP
         a band, and otherwise from the fastest point at or below the band, raised by half when
         the control voltage is higher. Both err on the fast side."""
-        same = [(b, ghz) for b, v, ghz, _, _ in self.points if b <= band and abs(v - vctrl) < 1e-9]
+        seen = self.points + self.search
+        same = [(b, ghz) for b, v, ghz, _, _ in seen if b <= band and abs(v - vctrl) < 1e-9]
         if same:
             b, ghz = max(same)
             return ghz * BAND_STEP ** (band - b)
-        below = [(b, v, ghz) for b, v, ghz, _, _ in self.points if b <= band]
+        below = [(b, v, ghz) for b, v, ghz, _, _ in seen if b <= band]
         if not below:
             return None
         b, v, ghz = max(below, key=lambda p: p[2])
         return ghz * BAND_STEP ** (band - b) * (1.5 if vctrl > v + 1e-9 else 1.0)
 
-    def plan(self, band, vctrl):
+    def plan(self, band, vctrl, periods=MEASURE_PERIODS, first_ns=MEASURE_NS, first_step_ps=None):
         """Longest time step (ps) and measurement window (ns) for a point."""
         guess = self.estimate_ghz(band, vctrl)
         if guess is None:
-            return round(1e3 / (FIRST_GUESS_GHZ * POINTS_PER_CYCLE), 1), MEASURE_NS
+            if first_step_ps is None:
+                first_step_ps = round(1e3 / (FIRST_GUESS_GHZ * POINTS_PER_CYCLE), 1)
+            return first_step_ps, first_ns
         step = min(LONGEST_STEP_PS, max(1.0, round(1e3 / (guess * POINTS_PER_CYCLE), 1)))
-        return step, round(min(MEASURE_NS, max(SHORTEST_MEASURE_NS, MEASURE_PERIODS / guess)), 2)
+        return step, round(min(MEASURE_NS, max(SHORTEST_MEASURE_NS, periods / guess)), 2)
 
-    def deck(self, band, vctrl, data, kick, max_step_ps=None, measure_ns=None):
+    def deck(self, band, vctrl, data, kick, max_step_ps=None, measure_ns=None, settle_ns=None):
         planned_step, planned_measure = self.plan(band, vctrl)
         max_step_ps = planned_step if max_step_ps is None else max_step_ps
         measure_ns = planned_measure if measure_ns is None else measure_ns
-        stop = SETTLE_NS + measure_ns
+        settle_ns = self.settle_ns if settle_ns is None else settle_ns
+        stop = settle_ns + measure_ns
         fields = dict(header=self.header, netlist=self.netlist, band=band, vctrl=f"{vctrl:.5f}",
                       kick=kick, data=data, ramp=f"{DIVIDER_RAMP_PS}p", stop=f"{stop:.3f}n",
-                      settle=f"{SETTLE_NS}n", max_step=f"{max_step_ps}p", done=spice.DONE,
+                      settle=f"{settle_ns}n", max_step=f"{max_step_ps}p", done=spice.DONE,
                       **{f"bit{k}": (band >> k) & 1 for k in range(3)})
         return Template(DECK.read_text()).substitute(fields)
 
-    def frequency(self, band, vctrl):
-        """Ring frequency in GHz, ring and bias power in mW; the I and Q frequencies go to iq."""
-        name = f"b{band}_v{round(vctrl * 1e4):04d}"
+    def frequency(self, band, vctrl, search=False):
+        """Ring frequency in GHz, ring and bias power in mW; the I and Q frequencies go to iq.
+
+        A search point is settled and measured for less time and is kept in search, not in points.
+        """
+        name = f"b{band}_v{round(vctrl * 1e4):04d}" + ("_search" if search else "")
         data = f"{name}.txt"
-        max_step_ps, measure_ns = self.plan(band, vctrl)
+        if search:
+            settle_ns = SEARCH_SETTLE_NS
+            max_step_ps, measure_ns = self.plan(band, vctrl, SEARCH_PERIODS, FIRST_SEARCH_NS, LONGEST_STEP_PS)
+        else:
+            settle_ns = self.settle_ns
+            max_step_ps, measure_ns = self.plan(band, vctrl)
         for attempt, kick in enumerate(KICKS_V):
             try:
-                log = spice.run(self.folder, name, self.deck(band, vctrl, data, kick, max_step_ps, measure_ns))
+                deck = self.deck(band, vctrl, data, kick, max_step_ps, measure_ns, settle_ns)
+                log = spice.run(self.folder, name, deck)
                 break
             except spice.SimulationError:
                 # the balanced operating point sometimes fails to converge; another start level gets past it
                 if attempt == len(KICKS_V) - 1:
                     raise
-        self.simulated_ns += SETTLE_NS + measure_ns
+        self.simulated_ns += settle_ns + measure_ns
         self.count += 1
         values = spice.measures(log, ["iring", "ibias", "vbnavg", "vbpavg", "vrefavg"])
         time, columns = spice.read_table(self.folder / data)
-        start = SETTLE_NS * 1e-9
+        start = settle_ns * 1e-9
         ghz = ring_frequency_ghz(time, columns[:, 0] - columns[:, 1], start)
         vdd = spice.corner_vdd()
         self.iq[(band, vctrl)] = tuple(clock_frequency_ghz(time, columns[:, k], vdd / 2, start) for k in (2, 3))
         self.bias = (values["vbpavg"], values["vbnavg"])
         self.vref = values["vrefavg"]
         ring_mw, bias_mw = values["iring"] * vdd * 1e3, values["ibias"] * vdd * 1e3
-        self.points.append((band, vctrl, ghz, ring_mw, bias_mw))
+        (self.search if search else self.points).append((band, vctrl, ghz, ring_mw, bias_mw))
         return ghz, ring_mw, bias_mw
 
 
@@ -146,40 +172,56 @@ def ring_frequency_ghz(time, differential, start):
     return (len(periods) / (crossings[-1] - crossings[0])) * 1e-9
 
 
-def secant_lock(runner, band, target_ghz, points, kvco_ghz):
-    """Refine the control voltage for target_ghz by secant steps from the measured points
-    [(vctrl, ghz), ...] until the ring is within LOCK_TOLERANCE_V of it."""
-    points = list(points)
+def secant_lock(runner, band, target_ghz, start, kvco_ghz):
+    """Control voltage for target_ghz from settled points, the first at start and the next one
+    on the slope kvco_ghz (GHz/V) but at least SLOPE_STEP_V away, then by secant steps until
+    the point nearest the target is within LOCK_TOLERANCE of it.
+
+    At least two points are run, so the points returned always give a slope."""
+    points = []
+    estimate = start
     for _ in range(MAX_REFINEMENTS):
+        ghz = runner.frequency(band, estimate)[0]
+        points.append((estimate, ghz))
+        nearest = min(points, key=lambda p: abs(p[1] - target_ghz))
+        if len(points) >= 2 and abs(nearest[1] - target_ghz) <= LOCK_TOLERANCE * target_ghz:
+            return nearest[0], points
+        if len(points) == 1:
+            step = (target_ghz - ghz) / kvco_ghz
+            estimate += math.copysign(max(abs(step), SLOPE_STEP_V), step)
+            continue
         (v_a, f_a), (v_b, f_b) = sorted(points, key=lambda p: abs(p[1] - target_ghz))[:2]
         if f_a == f_b:
             raise spice.SimulationError("secant refinement met a flat tuning curve")
         estimate = v_a + (target_ghz - f_a) * (v_b - v_a) / (f_b - f_a)
-        ghz, _, _ = runner.frequency(band, estimate)
-        points.append((estimate, ghz))
-        if abs(ghz - target_ghz) / kvco_ghz < LOCK_TOLERANCE_V:
-            return estimate, points
     raise spice.SimulationError("lock voltage refinement did not converge")
 
 
 def find_band(runner, target_ghz, bands=8):
-    """Band whose frequency at the window's middle is nearest target_ghz, by bisection over
-    the bands, which rise monotonically. Returns the band and the mid-window points seen."""
+    """Band whose frequency at the window's middle is nearest target_ghz, by a search over the
+    bands, which rise monotonically. The next band is the one that BAND_STEP a band predicts
+    from the nearest band seen, inside the bracket of bands known to be slow and fast. Returns
+    the band and the mid-window search points seen."""
     seen = {}
 
     def mid(band):
         if band not in seen:
-            seen[band] = runner.frequency(band, WINDOW_MID_V)[0]
+            seen[band] = runner.frequency(band, WINDOW_MID_V, search=True)[0]
         return seen[band]
 
-    low, high = 0, bands - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if mid(middle) <= target_ghz:
-            low = middle
+    slow, fast = -1, bands
+    while fast - slow > 1:
+        if seen:
+            nearest = min(seen, key=lambda b: abs(math.log(seen[b] / target_ghz)))
+            predicted = round(nearest + math.log(target_ghz / seen[nearest]) / math.log(BAND_STEP))
+            band = min(fast - 1, max(slow + 1, predicted))
         else:
-            high = middle
-    band = min((low, high), key=lambda b: abs(mid(b) - target_ghz))
+            band = (slow + fast) // 2
+        if mid(band) <= target_ghz:
+            slow = band
+        else:
+            fast = band
+    band = min((b for b in (slow, fast) if 0 <= b < bands), key=lambda b: abs(mid(b) - target_ghz))
     for lower, upper in zip(sorted(seen), sorted(seen)[1:]):
         if seen[upper] <= seen[lower]:
             raise spice.SimulationError(f"band {upper} is not faster than band {lower} at the window middle")
@@ -187,15 +229,22 @@ def find_band(runner, target_ghz, bands=8):
 
 
 def lock_point(runner, target_ghz, probe_v=0.04):
-    """Band, lock voltage within LOCK_TOLERANCE_V, and every point measured in that band."""
+    """Band, lock voltage within LOCK_TOLERANCE of target_ghz, and the settled (vctrl, GHz) points
+    run in that band.
+
+    The band and a first slope come from search points. The points that fix the voltage settle
+    for LOCK_SETTLE_NS, and the runner keeps that settle, so later points in the band match them."""
     band, seen = find_band(runner, target_ghz)
     mid_ghz = seen[band]
     probe = WINDOW_MID_V + (probe_v if mid_ghz < target_ghz else -probe_v)
-    probe_ghz = runner.frequency(band, probe)[0]
+    probe_ghz = runner.frequency(band, probe, search=True)[0]
     kvco = (probe_ghz - mid_ghz) / (probe - WINDOW_MID_V)
     if kvco <= 0:
         raise spice.SimulationError(f"band {band} does not tune up at the window middle")
-    vlock, points = secant_lock(runner, band, target_ghz, [(WINDOW_MID_V, mid_ghz), (probe, probe_ghz)], kvco)
+
+    runner.settle_ns = LOCK_SETTLE_NS
+    start = WINDOW_MID_V + (target_ghz - mid_ghz) / kvco
+    vlock, points = secant_lock(runner, band, target_ghz, start, kvco)
     if not WINDOW_V[0] <= vlock <= WINDOW_V[1]:
         raise spice.SimulationError(f"lock voltage {vlock:.3f} V lies outside the pump's window")
     return band, vlock, points
@@ -251,6 +300,7 @@ def model_lock_voltage(f0, kvco, kvco2, v0, target):
 
 
 def report(runner):
-    for band, vctrl, ghz, ring_mw, bias_mw in runner.points:
-        print(f"band {band} vctrl {vctrl:.4f} V: {ghz:.4f} GHz, ring {ring_mw:.2f} mW, "
-              f"bias {bias_mw:.2f} mW", file=sys.stderr)
+    for label, points in (("search", runner.search), ("settled", runner.points)):
+        for band, vctrl, ghz, ring_mw, bias_mw in points:
+            print(f"{label} band {band} vctrl {vctrl:.4f} V: {ghz:.4f} GHz, ring {ring_mw:.2f} mW, "
+                  f"bias {bias_mw:.2f} mW", file=sys.stderr)

@@ -197,6 +197,18 @@ def test_two_pole_fit_recovers_the_bias_step():
     assert share == pytest.approx(0.4, abs=0.05)
 
 
+def test_two_pole_fit_follows_a_frequency_that_first_moves_back():
+    step_time = 2e-9
+    centres = np.arange(0.1e-9, 12e-9, 1 / 6e9)
+    offset = np.maximum(centres - step_time, 0)
+    response = 1.5 * (1 - np.exp(-offset / 5e-9)) - 0.5 * (1 - np.exp(-offset / 1e-9))
+    ghz = 6.0 + 0.045 * np.where(centres >= step_time, response, 0)
+    slow, fast, share = loopmodel.fit_two_poles(centres, ghz, step_time, 1 / 6e9)
+    assert slow == pytest.approx(5e-9, rel=0.1)
+    assert fast == pytest.approx(1e-9, rel=0.2)
+    assert share == pytest.approx(1.5, abs=0.1)
+
+
 def test_two_pole_fit_of_a_flat_record_raises():
     time = np.arange(0, 6.5e-9, 1e-12)
     with pytest.raises(loopmodel.spice.SimulationError):

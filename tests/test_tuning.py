@@ -71,3 +71,82 @@ def test_local_slope_needs_two_voltages():
 @pytest.mark.parametrize("kvco, code", [(5.5e9, 5), (11.0e9, 2), (2.75e9, 12), (1.0e9, 15), (50e9, 0)])
 def test_pump_code_holds_the_loop_gain(kvco, code):
     assert tuning.pump_code(kvco) == code
+
+
+class CurveRunner:
+    """A ring whose settled frequency follows one quadratic per band, with search points read
+    a set share fast, as short runs after a kick are."""
+
+    def __init__(self, lowest_ghz, search_error=0.01, kvco=5.0, kvco2=-8.0):
+        self.lowest_ghz, self.search_error = lowest_ghz, search_error
+        self.kvco, self.kvco2 = kvco, kvco2
+        self.settle_ns = tuning.SETTLE_NS
+        self.points, self.search, self.asked = [], [], []
+
+    def settled_ghz(self, band, vctrl):
+        offset = vctrl - tuning.WINDOW_MID_V
+        return self.lowest_ghz * tuning.BAND_STEP ** band + self.kvco * offset + self.kvco2 * offset ** 2
+
+    def frequency(self, band, vctrl, search=False):
+        self.asked.append((band, vctrl, search))
+        ghz = self.settled_ghz(band, vctrl) * (1 + self.search_error if search else 1)
+        (self.search if search else self.points).append((band, vctrl, ghz, 1.0, 1.0))
+        return ghz, 1.0, 1.0
+
+
+@pytest.mark.parametrize("lowest_ghz", [2.2, 2.6, 3.3, 4.5, 6.5])
+def test_band_search_finds_the_nearest_band(lowest_ghz):
+    runner = CurveRunner(lowest_ghz)
+    band, seen = tuning.find_band(runner, 6.0)
+    at_mid = [runner.settled_ghz(b, tuning.WINDOW_MID_V) for b in range(8)]
+    assert band == min(range(8), key=lambda b: abs(at_mid[b] - 6.0))
+    assert runner.points == [] and len(runner.search) == len(seen) <= 4
+
+
+def test_band_search_goes_straight_to_the_predicted_band():
+    runner = CurveRunner(2.2)
+    band, seen = tuning.find_band(runner, 6.0)
+    assert band == 7 and sorted(seen) == [3, 7]
+
+
+def test_band_search_stops_at_the_top_band():
+    band, _ = tuning.find_band(CurveRunner(1.0), 6.0)
+    assert band == 7
+
+
+def test_band_search_fails_on_a_band_that_does_not_rise():
+    class Falling(CurveRunner):
+        def settled_ghz(self, band, vctrl):
+            return 9.0 - 0.5 * band
+
+    with pytest.raises(spice.SimulationError):
+        tuning.find_band(Falling(1.0), 6.0)
+
+
+@pytest.mark.parametrize("search_error", [-0.02, 0.0, 0.02])
+def test_lock_voltage_lies_on_the_settled_curve(search_error):
+    runner = CurveRunner(3.0, search_error)
+    band, vlock, points = tuning.lock_point(runner, 6.0)
+    assert runner.settled_ghz(band, vlock) == pytest.approx(6.0, rel=tuning.LOCK_TOLERANCE)
+    assert len(points) >= 2 and all(not search for b, v, search in runner.asked[-len(points):])
+    assert [(v, ghz) for b, v, ghz, _, _ in runner.points] == points
+    assert runner.settle_ns == tuning.LOCK_SETTLE_NS
+
+
+def test_a_first_hit_still_runs_a_second_point_for_the_slope():
+    runner = CurveRunner(3.0)
+    vlock, points = tuning.secant_lock(runner, 5, runner.settled_ghz(5, 0.40), 0.40, runner.kvco)
+    assert len(points) == 2 and vlock == 0.40
+    assert abs(points[1][0] - 0.40) == pytest.approx(tuning.SLOPE_STEP_V)
+
+
+def test_secant_gives_up_on_a_flat_curve():
+    runner = CurveRunner(3.0, kvco=0.0, kvco2=0.0)
+    with pytest.raises(spice.SimulationError):
+        tuning.secant_lock(runner, 5, 7.0, 0.35, 5.0)
+
+
+def test_search_points_guide_the_next_plan():
+    runner = tuning.Runner("nobench", folder=Path("."), header=None, netlist=None)
+    runner.search.append((5, 0.35, 6.0, 1.0, 1.0))
+    assert runner.estimate_ghz(6, 0.35) == pytest.approx(6.0 * tuning.BAND_STEP)

@@ -1,4 +1,4 @@
-fellowphase cycles, bias operating point of the core at the lock voltage
+fellowphase core, bias operating point at the lock voltage
 .include $header
 .include $netlist
 .param vtmm=0

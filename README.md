@@ -103,21 +103,21 @@ The band, lock voltage and pump code at 6 GHz are found by every bench that need
 
 ### The lock in two runs
 
-The whole transistor core costs about 12.6 CPU s per simulated ns, so the lock rows take the specification's two-run form. Every bench that needs the lock point finds it on the transistors at its own corner: the band that holds 6 GHz by bisection at vctrl 0.35 V, and the lock voltage by secant steps until the ring is within 2 mV, each point a short run of vi, ring, d2c and the dividers as load (`fellowphase/tuning.py`).
+The whole transistor core costs about 12.6 CPU s per simulated ns, so the lock rows take the specification's two-run form. Every bench that needs the lock point finds it on the transistors at its own corner, each point a short run of vi, ring, d2c and the dividers as load (`fellowphase/tuning.py`). Short search points at vctrl 0.35 V choose the band that holds 6 GHz, the next band predicted from the ratio of about 1.15 between bands. Points settled for 2 ns then fix the lock voltage by secant steps until the ring is within 0.1 % of 6 GHz, because the ring's bias loops leave a tail of a few MHz for several ns after a kick at ss.
 
-The settling run (`settle` bench) keeps the PFD, the pump and the loop filter as transistors. The ring with its V-I converter is a Verilog-A oscillator (`model/vco.va`, compiled by OpenVAF) with a quadratic fit of ring frequency against vctrl from the band's points, and the dividers are an XSPICE divider by 12 whose delay comes from a 10 ns run of div2iq and divn at 6 GHz with the core's loads. C1 and C3 start at the fitted lock voltage, the pump code is set from the measured Kvco, the PFD's flip-flops start reset, and the reference, driven through 200 Ω with 20 ps edges, advances by 250 ps after 20 ns. The run lasts 1 µs after the step. `settled_ns` is the time from the step after which every reference-to-feedback edge error stays within 50 ps for at least 40 reference cycles to the end of the run.
+The settling run (`settle` bench) keeps the PFD, the pump and the loop filter as transistors. The ring with its V-I converter is a Verilog-A oscillator (`model/vco.va`, compiled by OpenVAF) with a quadratic fit of ring frequency against vctrl from the band's points, and the dividers are an XSPICE divider by 12 whose delay comes from a 10 ns run of div2iq and divn at 6 GHz with the core's loads. C1 and C3 start at the fitted lock voltage, the pump code is set from the measured Kvco, the PFD's flip-flops start reset, and the reference, driven through 200 Ω with 20 ps edges and 2 fF, advances by 250 ps after 20 ns. The run lasts 1 µs after the step. `settled_ns` is the time from the step after which every reference-to-feedback edge error stays within 50 ps for at least 40 reference cycles to the end of the run.
 
 The static offset (`pfd_cp` bench, `benches/settle.py --static`) is the same closed loop started in lock with no step. It runs 200 ns, and the mean edge error of the last 12 reference cycles is the offset. The change from the 12 cycles before them is printed as its drift.
 
-The transistor run (`cycles` bench) warms the whole core up from an operating point at the lock voltage while the reference copies fb, so the pump stays quiet. At the first fb edge after at least 8 ns it stops, places the reference on a 4 ns grid advanced by 250 ps, and runs ten reference cycles. It counts the I cycles between feedback edges, reads the net pump charge of each cycle from the filter's capacitor voltages, and averages the supply power. The fitted model is started from the core's vctrl, C1 voltage and fb phase, and its change of edge error since the step is compared with the transistors'.
+The transistor run (`cycles` bench) starts the whole core from the operating point of bias, ring, converter, pump and filter at the lock voltage while the reference copies fb, so the pump stays quiet. A `uic` start leaves the kit devices' internal nodes at 0 V, so every node of that operating point is held through 1 S for the first 0.3 ns and then released. At the first fb edge after 6.5 ns the run places the reference on a 4 ns grid advanced by 250 ps and runs ten reference cycles. It counts the I cycles between feedback edges, reads the net pump charge of each cycle from the filter's capacitor voltages, and averages the supply power. The fitted model is started from the core's vctrl, C1 voltage and fb phase, and its change of edge error since the step is compared with the transistors'.
 
 ![Lock transient at tt, settling run](doc/plots/lock_transient_tt.png)
 
-`make loop-full` is the whole transistor core closed for 1 µs at tt, from the lock voltage with the pump enabled 1 ns before a 250 ps step (`benches/loop.py`). It was run once on the blocks of commit 136443f (schematic, 2 ps step) and stopped at 460 ns after 8,611 s of ngspice analysis time on a loaded machine. It has not settled: enabling the pump drained vctrl at about 7 mV per ns with no change in the up and dn pulses, one cycle slipped near 71 ns, and the error then decayed on the R2·C1 tail from 313 ps at 195 ns to 186 ps at 435 ns, so no settled time exists and no comparison with the model over 400 ns was made (design note "Pump enable dumps charge onto vctrl"). The core drew 5.0 mW over its last 200 ns.
+`make loop-full` is the whole transistor core closed for 1 µs at tt (`benches/loop.py`), started in lock from the operating point of bias, ring, converter, pump and filter as the cycles run is, with the reference a copy of fb until a 250 ps step. It writes its waveform at every 100 ns after the step, and `benches/loop.py --record` reports from what a stopped run left. It was run once at tt on the circuits of this commit, with the lock search of commit 64845ac and before the 0.3 ns bias hold was added to its start (schematic, Gear, 2 ps step, one thread, about 20 CPU s per simulated ns), and its record to 400 ns after the step was read with `--record` after 8,300 CPU s. The ring ran at 5.972 GHz at the step (band 5, code 3, 0.3381 V). The edge error rose from 268 ps to 290 ps at 12 ns while the loop took out that offset, then fell on the R2·C1 tail, and settled within 50 ps at 216 ns after the step (40 cycles held), ending at -3.6 ps over the last 20 cycles. vctrl never fell, so the drain of the earlier run is gone (design note "Pump enable dumps charge onto vctrl"). The core drew 5.26 mW over the last 200 ns of the record. The fitted model started from the same state does not agree over 400 ns: its error falls from 268 ps to 84 ps at 380 ns while the transistors' reaches -10 ps, an RMS difference of 68 ps, 33 % of the transistors' change. The run predates the bias hold of the cycles run, so its I_fix and swing-target filters started a few mV off after the `uic` start and relax over microseconds, which the model does not hold. This is the likely cause but it is not proven, and a rerun with the hold (about six CPU hours) has not been made.
 
 ### The fitted model
 
-The model bench fits the behavioural loop at the corner (`fellowphase/loopmodel.py`, described in `doc/blocks/model.md`): the oscillator from the band search, the pump's UP and DN currents at the chosen code, the PFD's reset width, the filter, and two lags for the bias loop from a 10 mV vctrl step through vi, ring and d2c. Bandwidth and peaking come from the linear transfer of that loop at mode 2, which is checked against a behavioural run with a 250 ps step (row model_step_agreement). Random jitter is an estimate from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of the ring at 12 bias points of its cycle, of vi, of the pump and of R2, each shaped by the fitted loop, and a reference assumed at -150 dBc/Hz. It is never the jitter of a noiseless run.
+The model bench fits the behavioural loop at the corner (`fellowphase/loopmodel.py`, described in `doc/blocks/model.md`): the oscillator from the band search, the pump's UP and DN currents at the chosen code, the PFD's reset width, the filter, and two lags for the bias loop fitted period by period to the ring frequency after a 10 mV vctrl step through vi, ring and d2c. Bandwidth and peaking come from the linear transfer of that loop at mode 2, which is checked against a behavioural run with a 250 ps step (row model_step_agreement). Random jitter is an estimate from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of the ring at 12 bias points of its cycle, of vi, of the pump and of R2, each shaped by the fitted loop, and a reference assumed at -150 dBc/Hz. It is never the jitter of a noiseless run.
 
 ![Phase noise at I by source, tt](doc/plots/phase_noise_tt.png)
 
@@ -165,7 +165,7 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and `fellowphase_core.sp`, which wires them |
 | `benches/` | block and loop benches (Python that writes and runs plain ngspice decks, with the longer decks as .cir files beside them) |
-| `fellowphase/` | deck assembly and ngspice runs (`spice.py`), waveform measurements (`measure.py`), the band search, lock voltage and oscillator fit (`tuning.py`, `ring_point.cir`), the whole-core deck (`core.py`), clock sources and edge counts for the clock-path benches (`clocks.py`), the fitted loop model (`loopmodel.py`), the noise budget (`noise.py`), and the step guard (`step_guard.va`) |
+| `fellowphase/` | deck assembly and ngspice runs (`spice.py`), waveform measurements (`measure.py`), the band search, lock voltage and oscillator fit (`tuning.py`, `ring_point.cir`), the whole-core deck and its operating point (`core.py`, `core_bias.cir`), clock sources and edge counts for the clock-path benches (`clocks.py`), the fitted loop model (`loopmodel.py`), the noise budget (`noise.py`), and the step guard (`step_guard.va`) |
 | `model/` | behavioural loop deck and its measurement decks: Verilog-A quadrature oscillator, XSPICE divider and PFD |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | block descriptions, the design review, design-failure notes, plots |
@@ -194,9 +194,9 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 ## Status
 
-Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. The ring's range now meets all three range rows, read at i and q. The pump's own enable edge moves no charge into vctrl in the pump testbench and UP matches DN over the whole window, though the whole-core loop run still drains vctrl once the pump is enabled (above); the trim cell's I/Q delay spread is within its share of the spacing budget, the clock chain divides correctly at the ring's own small swing, the I and Q loads are balanced, and the kick detector is gated by en.
+Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. The ring's range now meets all three range rows, read at i and q. The pump's own enable edge moves no charge into vctrl in the pump testbench and UP matches DN over the whole window, and the whole-core loop run settles from lock without the drain that an unsettled pump bias gave it before (above); the trim cell's I/Q delay spread is within its share of the spacing budget, the clock chain divides correctly at the ring's own small swing, the I and Q loads are balanced, and the kick detector is gated by en.
 
-Two loop rows of the specification and one of the project's are not met and stand in `signoff/pending`. The random jitter estimate is 5.7 to 9.6 ps against 4 ps, mostly the ring's flicker noise (design note "Random jitter estimate above the limit"). The model agrees with the transistor cycles within 4.4 % at ff but not at tt (26 %) or ss (433 %), because the transistor ring is still settling when the step is applied, and at ss it is 2 % slow at the step, which misses the project's row cycles_ring_frequency (design note "Whole-core start for the cycles run"). The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
+One loop row of the specification is not met and stands in `signoff/pending`. The random jitter estimate is 5.7 to 9.6 ps against 4 ps. Three design attempts are recorded: a wider loop bandwidth with C3 of 1 pF, quieter replica amplifiers, and a quiet band decoder with a ring three times as wide. The third brings the estimate to 2.4 to 3.2 ps, but the ring then starts too late in the startup bench at ss, so none of them is in the design yet (design notes "Random jitter estimate above the limit" and "Ring starts late at ss after the noise changes"). The model now agrees with the ten transistor cycles at every corner, and the ring runs at 6 GHz at the step, after the lock voltage was read from settled ring points and the whole-core start was held at its operating point (design note "Whole-core start for the cycles run"). Over 400 ns of the whole-core loop run the model does not yet agree (above). The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
@@ -206,7 +206,7 @@ The three plots are generated files, written by `doc/plots/make_plots.py` from t
 
 The benches run ngspice with one thread and fixed seeds. Mismatch is `delvtrand` on every device, drawn from a Gaussian of `vtmm` (10 mV in the mismatch runs, 0 elsewhere). In runs without mismatch the benches join devices that share every terminal, model and length into one device with the summed fin count before they simulate. This is exact when `vtmm` is 0.
 
-The PFD does not converge on some latch flips at larger time steps (design note "Settling run stops on a PFD latch flip"), so the decks that hold it place a Verilog-A guard on the reference and feedback edges (`fellowphase/step_guard.va`). The settling run steps 3 ps (2 ps at ff) for about 400 ps after every edge and up to 40 ps in between. The behavioural oscillator bounds the step at each upward crossing of its I output, so the feedback edges do not depend on the step. The band search, the power-up, cycles and supply runs use Gear integration, because the trapezoidal rule stops on a time step too small at ff once the core's dividers start.
+The PFD does not converge on some latch flips at larger time steps (design note "Settling run stops on a PFD latch flip"), so the decks that hold it place a Verilog-A guard on the reference and feedback edges (`fellowphase/step_guard.va`). The settling run steps 5 ps (3 ps at ff) for about 400 ps after every edge and up to 100 ps in between, and the standby run holds 3 ps for its first 2 ns and then allows 50 ps. The static offset moved by about 1.2 ps at tt and ss when the settling run's steps grew from 3 to 5 ps (design note "Larger steps in the settling run"), which bounds the step's share of that figure. The behavioural oscillator bounds the step at each upward crossing of its I output, so the feedback edges do not depend on the step. The band search, the power-up, cycles and supply runs use Gear integration, because the trapezoidal rule stops on a time step too small at ff once the core's dividers start.
 
 ngspice's wrdata is set to twelve digits, and a time point written twice is dropped when a table is read.
 

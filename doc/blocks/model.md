@@ -10,11 +10,11 @@ The model is the loop in mode 2 (6 GHz ring, 3.0 GHz I and Q, feedback divider 1
 | PFD | two `d_dff` and a `d_and`, 2 ps a gate | the AND delay makes the UP and DN pulses as wide as the reset pulse of the transistor PFD |
 | pump | `dac_bridge` (1 ps edges) into two controlled current sources | UP and DN currents from an operating point of cp at the chosen code with `vctrl` at the lock voltage |
 | filter | R2, C1, C3 | instance values of the lpf cell at the corner (`@r.xlpf.r2[resistance]` and so on) |
-| bias loop | two first-order lags in parallel from `vctrl` to `vtune` | a 10 mV `vctrl` step through vi, ring and d2c, with `vbp` fitted |
+| bias loop | two first-order lags in parallel from `vctrl` to `vtune` | a 10 mV `vctrl` step through vi, ring and d2c, with the ring frequency fitted period by period |
 
 The pump code follows the measured Kvco as in the settling run (`tuning.pump_code`). The reset width and the pump's ripple come from one run of the transistor PFD, pump and filter with the reference and feedback driven by the same edges for two reference cycles.
 
-The bias step is not a second-order response. `vbp` moves 40 to 80 % of the way with a time constant of 30 to 60 ps and the rest with 0.9 to 3.8 ns, so a single pole fitted to its rise time would misplace both. The fit keeps both lags and reads them from `vbp` averaged over one ring period.
+The bias step is not a second-order response. `vbp` moves at once, but the swing loop moves `vbn` after it, and the ring frequency first dips and then follows with lags of about 1 to 5 ns (design note "Bias lags read from the ring frequency"). The fit keeps two lags and reads them from the ring frequency, taken period by period over 10 ns after the step. The dip appears as a negative fast part, so the slow share may reach 3. At tt, ss and ff the lags are 2.35 ns and 0.24 ns with a slow share of 1.18, 4.86 ns and 0.98 ns with 1.51, and 1.00 ns and 0.29 ns with 1.16 (development runs of the cycles bench, schematic).
 
 ## Linear transfer
 
@@ -52,7 +52,7 @@ The plot comes from the model bench at tt (development run, schematic blocks, fi
 
 ## Results
 
-tt and ss come from one development run of the model bench at each corner (schematic blocks, fitted model), and ff from the run before it, made before the last change to the vi block. The README gives the figures of the sign-off run at commit 14f0eb2, where the band search deck uses Gear integration and the held ring noise deck a shunt conductance, both for convergence at ff.
+tt and ss come from one development run of the model bench at each corner (schematic blocks, fitted model), and ff from the run before it, made before the last change to the vi block. All three predate the lag fit on the ring frequency, which at ss moved the bandwidth to 6.96 MHz, the peaking to 1.02 dB and the jitter estimate to 10.24 ps in a development run. The README gives the figures of the sign-off run at commit 14f0eb2, where the band search deck uses Gear integration and the held ring noise deck a shunt conductance, both for convergence at ff.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|

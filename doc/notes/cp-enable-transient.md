@@ -28,4 +28,12 @@ The charge left by the pulse pairs is what their own UP and DN mismatch gives. T
 
 The whole transistor core was run closed again at tt with the repaired pump (`make loop-full` deck at commit 136443f, trapezoidal integration, 2 ps step, stopped at 460 ns after 8,611 s of analysis time; the other blocks were those of the commit before the ring, clock-path and trim changes). The drop is still there. From the moment pump_en rises at 34.0 ns, vctrl falls steadily at about 7 mV per ns (0.3940 V at 34.0 ns, 0.3871 V at 35.0 ns, 0.3759 V at 37.0 ns) with pwin high, which is a steady current of roughly 28 µA out of the filter, and the 250 ps UP pulse at 35.0 ns barely interrupts it. vctrl reached 0.328 V, the error grew to 1.95 ns, one reference cycle slipped near 71 ns, and after recovery the error decayed on the R2·C1 tail from 313 ps at 195 ns to 186 ps at 435 ns, so the run had not settled within 50 ps by 460 ns. The core drew 5.0 mW over the last 200 ns.
 
-A steady drain with no change in the up and dn pulses points to a state that the pump testbench does not reach: the pump enabled while the PFD has been running with the pump off (DN held on, or the steering of the sources left on the DN side), rather than the bias start-up that the repair removed. The settling and cycles runs enable the pump from their start and do not see it. This is not found yet, and the waveforms of up, dn and the pump's internal nodes in that state are the next thing to record.
+## Cause of the drain in the whole core
+
+A 44 ns development run of the whole core at tt with the current blocks (`core.deck` from a supply ramp, band 5, code 3, C1 and C3 preset at 0.338 V, reference from 27 ns, pump_en rising at 34 ns, schematic) recorded the pump's own nodes. `vbp` was still slewing down from the supply at about 6.5 mV per ns (0.525 V at 26 ns, 0.469 V at 34.5 ns, 0.411 V at 43.5 ns) against about 0.38 V settled, so the UP sources gave a fraction of their current when the pump was enabled. `vbn` had settled at 0.238 V by 26 ns. Once enabled, the idle node and `sp` and `sn` fell to 0.10 V, 0.21 V and 0.09 V within 6 ns, which is the same state that the first-cut pump showed after its enable edge. The drain of the earlier whole-core run is therefore the pump's replica loop still settling from power-up, not the enable edge.
+
+Cvbp sits between `vbp` and vdd, so the supply ramp carries `vbp` up to the rail, and the 4 µA tails of the replica amplifier then slew it down over about 50 ns at tt. The earlier run enabled the pump 34 ns after the supply ramp, and the settling and cycles runs start from an operating point, so only the whole-core run from a ramp saw it.
+
+## Fix
+
+The circuit is unchanged. The start-up budget in FELLOWPHASE architecture (Budgets) holds the bias for 64 reference cycles (256 ns) before the band search, and the pump is enabled only after the band search, so the pump's bias has settled long before pump_en rises in normal operation. The logic must keep that order. `make loop-full` now starts the whole core from the operating point of bias, ring, converter, pump and filter at the lock voltage, as the cycles run does, instead of a supply ramp with the pump enabled 34 ns later.
