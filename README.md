@@ -196,7 +196,7 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. The ring's range now meets all three range rows, read at i and q. The pump's own enable edge moves no charge into vctrl in the pump testbench and UP matches DN over the whole window, and the whole-core loop run settles from lock without the drain that an unsettled pump bias gave it before (above); the trim cell's I/Q delay spread is within its share of the spacing budget, the clock chain divides correctly at the ring's own small swing, the I and Q loads are balanced, and the kick detector is gated by en.
 
-One loop row of the specification is not met and stands in `signoff/pending`. The random jitter estimate is 5.7 to 9.6 ps against 4 ps. Three design attempts are recorded: a wider loop bandwidth with C3 of 1 pF, quieter replica amplifiers, and a quiet band decoder with a ring three times as wide. The third brings the estimate to 2.4 to 3.2 ps, but the ring then starts too late in the startup bench at ss, so none of them is in the design yet (design notes "Random jitter estimate above the limit" and "Ring starts late at ss after the noise changes"). The model now agrees with the ten transistor cycles at every corner, and the ring runs at 6 GHz at the step, after the lock voltage was read from settled ring points and the whole-core start was held at its operating point (design note "Whole-core start for the cycles run"). Over 400 ns of the whole-core loop run the model does not yet agree (above). The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
+One loop row of the specification is not met and stands in `signoff/pending`. The random jitter estimate is 5.7 to 9.6 ps against 4 ps. Three design attempts are recorded: a wider loop bandwidth with C3 of 1 pF, quieter replica amplifiers, and a quiet band decoder with a ring three times as wide. The third brings the estimate to 2.4 to 3.2 ps. It first made the ring start too late in the startup bench at ss, which a faster precharge of the swing target mended at ss, but the whole change has not been through every bench at every corner, so it is kept on the branch low-jitter-ring and is not in the design yet (design notes "Random jitter estimate above the limit" and "Ring starts late at ss after the noise changes"). The model now agrees with the ten transistor cycles at every corner, and the ring runs at 6 GHz at the step, after the lock voltage was read from settled ring points and the whole-core start was held at its operating point (design note "Whole-core start for the cycles run"). Over 400 ns of the whole-core loop run the model does not yet agree (above). The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
