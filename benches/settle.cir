@@ -52,11 +52,6 @@ rfb fbs fb 200
 nguard ref fb step_guard
 .model step_guard step_guard fine=$fine middle=$fine coarse=$coarse tau=$tau threshold=$threshold
 
-* driver capacitance on the two pfd inputs; without it, steps above 3 ps moved the edge errors by
-* about 1 ps and stopped some runs at the ref node
-cdrive_ref ref 0 2f
-cdrive_fb fb 0 2f
-
 * wire loads
 cw_ref ref 0 {cwire}
 cw_fb fb 0 {cwire}

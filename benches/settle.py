@@ -26,11 +26,11 @@ HOLD_CYCLES = 40
 STATIC_RUN = 200e-9
 STATIC_CYCLES = 12
 EDGE = 20e-12
-# the closed run stops on a time step too small at 4 ps and above at ff and at 10 ps and above
-# elsewhere, so a guard holds the step below that for about 400 ps after every reference and feedback
-# edge and lets it grow in between
-FINE_STEP = {"ff": 3e-12}.get(spice.corner_name(), 5e-12)
-COARSE_STEP = 100e-12
+# the transistor PFD fails to converge on a latch flip at 5 ps and above at ff, and a 5 ps step stopped
+# the 1 us run at tt in sign-off, so a guard holds the step at 3 ps (2 ps at ff) for a while after every
+# reference and feedback edge and lets it grow in between
+FINE_STEP = {"ff": 2e-12}.get(spice.corner_name(), 3e-12)
+COARSE_STEP = 40e-12
 GUARD_TAU = 80e-12
 GUARD_THRESHOLD = 5e-3
 

@@ -105,7 +105,7 @@ The band, lock voltage and pump code at 6 GHz are found by every bench that need
 
 The whole transistor core costs about 12.6 CPU s per simulated ns, so the lock rows take the specification's two-run form. Every bench that needs the lock point finds it on the transistors at its own corner, each point a short run of vi, ring, d2c and the dividers as load (`fellowphase/tuning.py`). Short search points at vctrl 0.35 V choose the band that holds 6 GHz, the next band predicted from the ratio of about 1.15 between bands. Points settled for 2 ns then fix the lock voltage by secant steps until the ring is within 0.1 % of 6 GHz, because the ring's bias loops leave a tail of a few MHz for several ns after a kick at ss.
 
-The settling run (`settle` bench) keeps the PFD, the pump and the loop filter as transistors. The ring with its V-I converter is a Verilog-A oscillator (`model/vco.va`, compiled by OpenVAF) with a quadratic fit of ring frequency against vctrl from the band's points, and the dividers are an XSPICE divider by 12 whose delay comes from a 10 ns run of div2iq and divn at 6 GHz with the core's loads. C1 and C3 start at the fitted lock voltage, the pump code is set from the measured Kvco, the PFD's flip-flops start reset, and the reference, driven through 200 Ω with 20 ps edges and 2 fF, advances by 250 ps after 20 ns. The run lasts 1 µs after the step. `settled_ns` is the time from the step after which every reference-to-feedback edge error stays within 50 ps for at least 40 reference cycles to the end of the run.
+The settling run (`settle` bench) keeps the PFD, the pump and the loop filter as transistors. The ring with its V-I converter is a Verilog-A oscillator (`model/vco.va`, compiled by OpenVAF) with a quadratic fit of ring frequency against vctrl from the band's points, and the dividers are an XSPICE divider by 12 whose delay comes from a 10 ns run of div2iq and divn at 6 GHz with the core's loads. C1 and C3 start at the fitted lock voltage, the pump code is set from the measured Kvco, the PFD's flip-flops start reset, and the reference, driven through 200 Ω with 20 ps edges, advances by 250 ps after 20 ns. The run lasts 1 µs after the step. `settled_ns` is the time from the step after which every reference-to-feedback edge error stays within 50 ps for at least 40 reference cycles to the end of the run.
 
 The static offset (`pfd_cp` bench, `benches/settle.py --static`) is the same closed loop started in lock with no step. It runs 200 ns, and the mean edge error of the last 12 reference cycles is the offset. The change from the 12 cycles before them is printed as its drift.
 
@@ -113,7 +113,7 @@ The transistor run (`cycles` bench) starts the whole core from the operating poi
 
 ![Lock transient at tt, settling run](doc/plots/lock_transient_tt.png)
 
-`make loop-full` is the whole transistor core closed for 1 µs at tt (`benches/loop.py`), started in lock from the operating point of bias, ring, converter, pump and filter as the cycles run is, with the reference a copy of fb until a 250 ps step. It writes its waveform at every 100 ns after the step, and `benches/loop.py --record` reports from what a stopped run left. It was run once at tt on the circuits of this commit, with the lock search of commit 64845ac and before the 0.3 ns bias hold was added to its start (schematic, Gear, 2 ps step, one thread, about 20 CPU s per simulated ns), and its record to 400 ns after the step was read with `--record` after 8,300 CPU s. The ring ran at 5.972 GHz at the step (band 5, code 3, 0.3381 V). The edge error rose from 268 ps to 290 ps at 12 ns while the loop took out that offset, then fell on the R2·C1 tail, and settled within 50 ps at 216 ns after the step (40 cycles held), ending at -3.6 ps over the last 20 cycles. vctrl never fell, so the drain of the earlier run is gone (design note "Pump enable dumps charge onto vctrl"). The core drew 5.26 mW over the last 200 ns of the record. The fitted model started from the same state does not agree over 400 ns: its error falls from 268 ps to 84 ps at 380 ns while the transistors' reaches -10 ps, an RMS difference of 68 ps, 33 % of the transistors' change. The run predates the bias hold of the cycles run, so its I_fix and swing-target filters started a few mV off after the `uic` start and relax over microseconds, which the model does not hold. This is the likely cause but it is not proven, and a rerun with the hold (about six CPU hours) has not been made.
+`make loop-full` is the whole transistor core closed for 1 µs at tt (`benches/loop.py`), started in lock from the operating point of bias, ring, converter, pump and filter as the cycles run is, with the reference a copy of fb until a 250 ps step. It writes its waveform at every 100 ns after the step, and `benches/loop.py --record` reports from what a stopped run left. It was run once at tt on the circuits of this commit, with the lock search of commit 64845ac and before the 0.3 ns bias hold was added to its start (schematic, Gear, 2 ps step, one thread, about 20 CPU s per simulated ns), and it was stopped at 535 ns after about 11,000 CPU s. Its record to 500 ns after the step was read with `--record`. The ring ran at 5.972 GHz at the step (band 5, code 3, 0.3381 V). The edge error rose from 268 ps to 290 ps at 12 ns while the loop took out that offset, then fell on the R2·C1 tail, and settled within 50 ps at 216 ns after the step (at least 40 cycles held), but it kept drifting through zero to -27.8 ps over the last 20 cycles of the record. vctrl never fell, so the drain of the earlier run is gone (design note "Pump enable dumps charge onto vctrl"). The core drew 5.25 mW over the last 200 ns of the record. The fitted model started from the same state does not agree over 400 ns: its error falls from 268 ps to 84 ps at 380 ns while the transistors' reaches -10 ps, an RMS difference of 68 ps, 33 % of the transistors' change. The run predates the bias hold of the cycles run, so its I_fix and swing-target filters started a few mV off after the `uic` start and relax over microseconds, which the model does not hold and which would also explain the drift. This is the likely cause but it is not proven, and a rerun with the hold (about six CPU hours) has not been made.
 
 ### The fitted model
 
@@ -196,7 +196,7 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. The ring's range now meets all three range rows, read at i and q. The pump's own enable edge moves no charge into vctrl in the pump testbench and UP matches DN over the whole window, and the whole-core loop run settles from lock without the drain that an unsettled pump bias gave it before (above); the trim cell's I/Q delay spread is within its share of the spacing budget, the clock chain divides correctly at the ring's own small swing, the I and Q loads are balanced, and the kick detector is gated by en.
 
-One loop row of the specification is not met and stands in `signoff/pending`. The random jitter estimate is 5.7 to 9.6 ps against 4 ps. Three design attempts are recorded: a wider loop bandwidth with C3 of 1 pF, quieter replica amplifiers, and a quiet band decoder with a ring three times as wide. The third brings the estimate to 2.4 to 3.2 ps. It first made the ring start too late in the startup bench at ss, which a faster precharge of the swing target mended at ss, but the whole change has not been through every bench at every corner, so it is kept on the branch low-jitter-ring and is not in the design yet (design notes "Random jitter estimate above the limit" and "Ring starts late at ss after the noise changes"). The model now agrees with the ten transistor cycles at every corner, and the ring runs at 6 GHz at the step, after the lock voltage was read from settled ring points and the whole-core start was held at its operating point (design note "Whole-core start for the cycles run"). Over 400 ns of the whole-core loop run the model does not yet agree (above). The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
+One loop row of the specification is not met and stands in `signoff/pending`. The random jitter estimate is 5.7 to 10.2 ps against 4 ps. Three design attempts are recorded: a wider loop bandwidth with C3 of 1 pF, quieter replica amplifiers, and a quiet band decoder with a ring three times as wide. The third brings the estimate to 2.4 to 3.2 ps. It first made the ring start too late in the startup bench at ss, which a faster precharge of the swing target mended at ss, but the whole change has not been through every bench at every corner, so it is kept on the branch low-jitter-ring and is not in the design yet (design notes "Random jitter estimate above the limit" and "Ring starts late at ss after the noise changes"). The model now agrees with the ten transistor cycles at every corner, and the ring runs at 6 GHz at the step, after the lock voltage was read from settled ring points and the whole-core start was held at its operating point (design note "Whole-core start for the cycles run"). Over 400 ns of the whole-core loop run the model does not yet agree (above). The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
@@ -206,7 +206,7 @@ The three plots are generated files, written by `doc/plots/make_plots.py` from t
 
 The benches run ngspice with one thread and fixed seeds. Mismatch is `delvtrand` on every device, drawn from a Gaussian of `vtmm` (10 mV in the mismatch runs, 0 elsewhere). In runs without mismatch the benches join devices that share every terminal, model and length into one device with the summed fin count before they simulate. This is exact when `vtmm` is 0.
 
-The PFD does not converge on some latch flips at larger time steps (design note "Settling run stops on a PFD latch flip"), so the decks that hold it place a Verilog-A guard on the reference and feedback edges (`fellowphase/step_guard.va`). The settling run steps 5 ps (3 ps at ff) for about 400 ps after every edge and up to 100 ps in between, and the standby run holds 3 ps for its first 2 ns and then allows 50 ps. The static offset moved by about 1.2 ps at tt and ss when the settling run's steps grew from 3 to 5 ps (design note "Larger steps in the settling run"), which bounds the step's share of that figure. The behavioural oscillator bounds the step at each upward crossing of its I output, so the feedback edges do not depend on the step. The band search, the power-up, cycles and supply runs use Gear integration, because the trapezoidal rule stops on a time step too small at ff once the core's dividers start.
+The PFD does not converge on some latch flips at larger time steps (design note "Settling run stops on a PFD latch flip"), so the decks that hold it place a Verilog-A guard on the reference and feedback edges (`fellowphase/step_guard.va`). The settling run steps 3 ps (2 ps at ff) for about 400 ps after every edge and up to 40 ps in between, and the standby run holds 3 ps for its first 2 ns and then allows 50 ps. Steps of 5 ps (3 ps at ff) with 100 ps between edges saved about a quarter of the settling run's iterations in development, but stopped the 1 µs run at tt on a time step too small at 57 ns in sign-off, so they were taken back (design note "Larger steps in the settling run"). The behavioural oscillator bounds the step at each upward crossing of its I output, so the feedback edges do not depend on the step. The band search, the power-up, cycles and supply runs use Gear integration, because the trapezoidal rule stops on a time step too small at ff once the core's dividers start.
 
 ngspice's wrdata is set to twelve digits, and a time point written twice is dropped when a table is read.
 

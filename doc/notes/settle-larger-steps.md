@@ -34,3 +34,7 @@ The 4 ps run at ff passed over 60 ns but not over the whole microsecond, so ff k
 Over the whole runs the settled figures moved more than the short runs suggested. With the same fit at tt, the old steps gave a static offset of 1.50 ps that was still drifting by 0.37 ps per 12 cycles at 200 ns, and the new steps 0.35 ps drifting by 0.06 ps. The mean error over the last 20 cycles of the settling run was -2.65 ps with the old steps and -4.30 ps with the new ones, and settled_ns stayed at 60 ns. These are development and signoff sim runs on the schematic with the working tree of the tuning code at the time. Which of the two is nearer the converged answer was not checked with a 1 ps run.
 
 Two other benches were tried at a larger step and keep their old one. The startup run at 3 ps with 5 fF on every control input stopped at 2.99 ns on node en at ff, and the supply step run at 3 ps at ff with 5 fF on band0 to band2, en and bias_fast stopped at 0.18 ns on node band0.
+
+## Taken back
+
+The clean-clone sign-off run of commit b14b1df stopped the settling run at tt on a time step too small at 57.08 ns, with the 5 ps fine step, the 100 ps coarse step and the driver capacitance in place. ss and ff passed. The settle bench is back to a 3 ps fine step (2 ps at ff), a 40 ps coarse step and no driver capacitance, the settings of every earlier sign-off run. Only the 3 ps divider fit and the standby guard remain of these changes.
