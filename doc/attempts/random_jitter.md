@@ -108,3 +108,18 @@ The startup bench fails at ss. In the first run the 4.8 pF of Cvf hung on `vref`
 ## Result
 
 Attempt 3 is the best. Its estimate meets the random jitter row at every corner, with 3.18 ps at ss as the worst case, and the ring, vi_step, supply, cp, pfd, standby and pfd_cp rows at ss are no worse than in the sign-off run. With 8-fin precharge switches it broke the startup bench at ss. With 64-fin switches the startup bench at ss passes, but the startup bench at tt and ff, the model bench after that change, and the settling, cycles, supply, standby and ring benches at every corner have not been run on the whole change, so it is not in the design yet. The three attempts are kept together, with the wider switches, on the branch low-jitter-ring. Attempts 1 and 2 lower the estimate to 7.48 and 7.09 ps at ss but miss the row at every corner, because the ring's own noise dominates at ss until the decoder is quiet and the ring is wider. Attempt 1 changes only the pump code table and C3, and the cp, pfd and pfd_cp rows above were met with it in place.
+
+## Sign-off run of the whole change, stopped
+
+A clean-clone sign-off run of the three attempts with the wider precharge switches (commit 0cf7c3e on the branch low-jitter-ring) was stopped after about 23 minutes to free the machine. The benches it had finished gave the figures below (schematic, and the fitted model for the model bench). The settling, cycles, startup, standby and static-offset benches did not finish, except the static offset at ff (0.01 ps).
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| rj_ps | 2.514 | 3.502 | 2.474 |
+| bw_mhz, peaking_db | 7.79, 0.44 | 9.77, 0.35 | 6.83, 0.65 |
+| phase margin (deg), step agreement (%) | 72.1, 10.1 | 62.4, 9.7 | 75.0, 9.7 |
+| iq_range_low, iq_range_high (GHz) | 0.974, 4.272 | 1.118, 3.168 | 1.849, 5.689 |
+| overlap (%) | 21.33 | 16.80 | 20.77 |
+| supply_pushing (%) | 0.107 | 0.229 | 0.064 |
+
+These runs carry the bias lags fitted to the ring frequency, which raise the bandwidth at ss from 7.88 MHz to 9.77 MHz. That leaves little margin to the 10 MHz limit, so the pump code at ss must come down before the change can land.
