@@ -23,31 +23,31 @@ The design is pre-layout. Every figure below comes from the schematic (first-cut
 
 Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, R and C +20 %) and ff (0.735 V, -40 °C, R and C -20 %).
 
-Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit 14f0eb2 (schematic blocks, and the fitted model for the model rows). That run ended SIGNOFF FAIL on two rows, which the next commit mended: the divn bench stopped on a time step too small at tt, so divider_recovery and divider_fmax have no value in it, and one cycle at ff was judged to have the wrong pump charge sign because the cycles bench treated a charge under 1 fC as having no sign (0.63 fC for 26 ps of error). The figures given for those rows below the table come from reruns of the two benches at every corner after the mend. Rows not met are listed in `signoff/pending`.
+Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit 996eb91 (schematic blocks, and the fitted model for the model rows), which ended SIGNOFF OPEN. Rows not met are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
 | iq_range_low | ≤ 2.0 GHz | 0.9719 | 1.117 | 1.846 | ring | met |
 | iq_range_high | ≥ 3.0 GHz | 4.268 | 3.157 | 5.679 | ring | met |
 | band_overlap | ≥ 10 % | 21.25 | 16.91 | 20.73 | ring | met |
-| supply_pushing | ≤ 0.3 % | 0.1221 | 0.2234 | 0.067 | supply | met |
-| loop_bandwidth | 3 to 10 MHz | 5.817 | 6.435 | 4.899 | model | met |
-| loop_peaking | ≤ 2 dB | 0.642 | 0.542 | 0.964 | model | met |
-| random_jitter | ≤ 4 ps | 6.631 | 9.579 | 5.661 | model | not met at tt, ss, ff |
-| static_phase_error | ≤ 40 ps | 1.56 | 1.5 | 0.18 | pfd_cp | met |
+| supply_pushing | ≤ 0.3 % | 0.122 | 0.2233 | 0.0668 | supply | met |
+| loop_bandwidth | 3 to 10 MHz | 6.193 | 6.965 | 5.054 | model | met |
+| loop_peaking | ≤ 2 dB | 0.669 | 1.024 | 0.977 | model | met |
+| random_jitter | ≤ 4 ps | 6.81 | 10.24 | 5.715 | model | not met at tt, ss, ff |
+| static_phase_error | ≤ 40 ps | 1.47 | 1.46 | 0.24 | pfd_cp | met |
 | duty_after_trim | ≤ 1.5 % | no value | no value | no value | duty | not met at tt, ss, ff |
 | iq_spacing | ≤ 3 deg | no value | no value | no value | iq | not met at tt, ss, ff |
 | lock_typical | ≤ 700 ns | 60 |  |  | settle | met |
 | lock_corners | ≤ 700 ns | 60 | 60 | 60 | settle | met |
 | lock_cycles_count | ≤ 0  | 0 | 0 | 0 | cycles | met |
-| lock_cycles_sign | ≤ 0  | 0 | 0 | 1 | cycles | not met at ff |
-| power | ≤ 20 mW | 5.272 |  |  | cycles | met |
-| model_agreement | ≤ 20 % | 26.13 | 433.4 | 4.41 | cycles | not met at tt, ss |
-| reference_spur | ≤ -35 dBc | -99.8 | -102 | -95.9 | model | stretch, met |
+| lock_cycles_sign | ≤ 0  | 0 | 0 | 0 | cycles | met |
+| power | ≤ 20 mW | 5.229 |  |  | cycles | met |
+| model_agreement | ≤ 20 % | 4.54 | 17.24 | 1.14 | cycles | met |
+| reference_spur | ≤ -35 dBc | -108.5 | -112.5 | -100.7 | model | stretch, met |
 | ring_divide | ≤ 0  | 0 | 0 | 0 | ring | met |
-| cycles_start_in_lock | -5 to 5 ps | -0.14 | -0.11 | -0.16 | cycles | met |
-| cycles_ring_frequency | 5.97 to 6.03 GHz | 5.972 | 5.88 | 6.016 | cycles | not met at ss |
-| model_step_agreement | ≤ 20 % | 6.8 | 6.7 | 6.4 | model | met |
+| cycles_start_in_lock | -5 to 5 ps | -0.14 | -0.12 | -0.17 | cycles | met |
+| cycles_ring_frequency | 5.97 to 6.03 GHz | 5.999 | 5.999 | 6.003 | cycles | met |
+| model_step_agreement | ≤ 20 % | 7.1 | 7.2 | 6.6 | model | met |
 | model_starts_in_lock | -1 to 1 ps | 0.05 | 0.05 | 0.05 | model | met |
 | pfd_reset_min | ≥ 40 ps | 56.02 | 74.72 | 43.96 | pfd | met |
 | pfd_reset_max | ≤ 80 ps | 57.43 | 77.35 | 45.02 | pfd | met |
@@ -56,8 +56,8 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | pump_enable_charge | ≤ 50 fC | 0.0001 | 0.0048 | 0.0004 | cp | met |
 | pump_disable_charge | ≤ 50 fC | 0.0005 | 0.0006 | 0.0007 | cp | met |
 | pump_enable_pulsed_charge | ≤ 5 fC | 0.0226 | 0.0398 | 0.0002 | cp | met |
-| divider_recovery | ≤ 0  | no value | no value | no value | divn | not met at tt, ss, ff |
-| divider_fmax | ≥ 4.6 GHz | no value | no value | no value | divn | not met at tt, ss, ff |
+| divider_recovery | ≤ 0  | 0 | 0 | 0 | divn | met |
+| divider_fmax | ≥ 4.6 GHz | 12 | 12 | 12 | divn | met |
 | trim_range | ≥ 5 % | 6.552 | 7.205 | 6.229 | trim | met |
 | trim_step | ≤ 0.35 % | 0.235 | 0.2609 | 0.2163 | trim | met |
 | trim_monotonic | ≥ 1  | 1 | 1 | 1 | trim | met |
@@ -77,7 +77,7 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | current_loop_damping | ≥ 0.7  | 0.814 | 0.737 | 0.903 | vi_step | met |
 | swing_loop_bandwidth | ≥ 100 MHz | 195.1 | 143 | 352.3 | vi_step | met |
 | swing_loop_damping | ≥ 0.7  | 0.815 | 0.73 | 0.893 | vi_step | met |
-| standby_current | ≤ 1200 uA | 507.2 | 383.2 | 636.4 | standby | met |
+| standby_current | ≤ 1200 uA | 507.1 | 383.2 | 636.3 | standby | met |
 | startup_bias | ≤ 256 ns | 20.59 | 34.36 | 12.54 | startup | met |
 | startup_filter | ≤ 256 ns | 19.72 | 24.09 | 12.84 | startup | met |
 | startup_ring | ≤ 256 ns | 14.57 | 33.31 | 8.83 | startup | met |
@@ -85,20 +85,18 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | startup_clk_q | ≤ 256 ns | 11.18 | 20.32 | 8.22 | startup | met |
 | startup_clocks | ≥ 1  | 1 | 1 | 1 | startup | met |
 
-After the mend the two benches were rerun alone on the final code. The divn bench gave 0 ratio errors and a maximum clock of at least 12.0 GHz at tt, ss and ff (183 to 186 CPU s a corner, development runs), and the cycles bench at ff (`signoff sim`) gave 0 count errors, 0 sign errors, 4.41 % agreement and 6.016 GHz at the step, with the same edge errors as before.
-
 The band, lock voltage and pump code at 6 GHz are found by every bench that needs them. In the sign-off run the settle bench found:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band for 6 GHz | 5 | 7 | 2 |
-| lock voltage | 0.3380 V | 0.4091 V | 0.3211 V |
-| Kvco at the lock voltage | 7.85 GHz/V | 4.50 GHz/V | 9.01 GHz/V |
+| lock voltage | 0.3381 V | 0.4106 V | 0.3213 V |
+| Kvco at the lock voltage | 7.84 GHz/V | 4.49 GHz/V | 9.05 GHz/V |
 | pump code | 3 | 7 | 2 |
-| I-to-feedback delay (div2iq and divn) | 21.7 ps | 28.9 ps | 16.8 ps |
-| ring and bias power at the lock voltage | 3.51 and 0.96 mW | 3.87 and 0.84 mW | 2.83 and 1.11 mW |
-| edge error before the step | 0.09 ps | 0.25 ps | -0.06 ps |
-| mean edge error over the last 20 cycles of the settling run | -2.64 ps | -2.42 ps | -2.71 ps |
+| I-to-feedback delay (div2iq and divn) | 22.1 ps | 29.1 ps | 17.2 ps |
+| ring and bias power at the lock voltage | 3.51 and 0.96 mW | 3.88 and 0.84 mW | 2.83 and 1.11 mW |
+| edge error before the step | 0.09 ps | 0.21 ps | -0.07 ps |
+| mean edge error over the last 20 cycles of the settling run | -2.56 ps | -2.40 ps | -2.82 ps |
 | pwin high after settling | 0 | 0 | 0 |
 
 ### The lock in two runs
@@ -123,28 +121,28 @@ The model bench fits the behavioural loop at the corner (`fellowphase/loopmodel.
 
 ### CPU time
 
-Each bench run uses one thread. CPU seconds per corner in the sign-off run at commit 14f0eb2 (tt, ss, ff):
+Each bench run uses one thread. CPU seconds per corner in the sign-off run at commit 996eb91 (tt, ss, ff):
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| settle | 1,138 s | 1,129 s | 1,450 s |
-| cycles | 1,102 s | 1,034 s | 1,118 s |
-| pfd_cp | 448 s | 453 s | 535 s |
-| startup | 458 s | 681 s | 360 s |
-| supply | 482 s | 279 s | 416 s |
-| ring (16 points) | 348 s | 359 s | 325 s |
-| model | 185 s | 201 s | 263 s |
-| divn (before the mend, tt stopped) | stopped | 221 s | 226 s |
-| pfd | 129 s | 116 s | 113 s |
-| trim | 106 s | 103 s | 104 s |
-| div2iq | 104 s | 100 s | 92 s |
-| d2c | 102 s | 84 s | 95 s |
-| standby | 54 s | 51 s | 49 s |
-| dutydet | 44 s | 46 s | 48 s |
-| cp | 41 s | 40 s | 52 s |
-| vi_step | 20 s | 21 s | 23 s |
+| settle | 1,467 s | 1,378 s | 1,889 s |
+| cycles | 1,307 s | 1,214 s | 1,390 s |
+| pfd_cp | 458 s | 421 s | 552 s |
+| startup | 653 s | 951 s | 494 s |
+| supply | 611 s | 345 s | 518 s |
+| ring | 456 s | 471 s | 444 s |
+| model | 302 s | 269 s | 325 s |
+| divn | 343 s | 333 s | 349 s |
+| pfd | 170 s | 166 s | 166 s |
+| trim | 142 s | 144 s | 139 s |
+| div2iq | 151 s | 150 s | 140 s |
+| d2c | 136 s | 124 s | 148 s |
+| standby | 23 s | 23 s | 24 s |
+| dutydet | 65 s | 63 s | 67 s |
+| cp | 61 s | 60 s | 71 s |
+| vi_step | 33 s | 31 s | 34 s |
 
-The whole sign-off took about 250 CPU minutes and 45 minutes of wall time on 8 cores, over the aim of about 200 CPU minutes (listed in `signoff/pending`). The settling, cycles and static offset runs take 55 % of it.
+The whole of that CI run took 3,435 s of wall time and about 322 CPU minutes on 8 cores, part of it while a second sign-off run shared the machine for about 10 minutes, over the aim of about 200 CPU minutes (listed in `signoff/pending`). The settling, cycles and static offset runs take about half of it.
 
 ## Use
 
