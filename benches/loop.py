@@ -39,15 +39,9 @@ def checkpoint_lines():
 
 def loop_deck(header, netlist, band, code, vdd, initial):
     stop = WARMUP + RUN + 3 * PERIOD
-    hold_lines, releases = core.holds(initial)
-    fields = dict(header=header, netlist=netlist, core_netlist=spice.ROOT / "circuits" / "fellowphase_core.sp",
-                  core=core.circuit(band, code, vdd, ramp=None, pump_on_at=0, bias_fast=None),
-                  vdd=f"{vdd:.4f}", half=f"{vdd / 2:.4f}", level=f"{vdd / 2:.4f}", edge=f"{EDGE:.3e}",
-                  high=f"{PERIOD / 2 - EDGE:.4e}", period=f"{PERIOD:.4e}", step=f"{STEP:.4e}",
-                  switch_delay=f"{SWITCH_DELAY:.3e}", warmup=f"{WARMUP:.4e}",
-                  initial=core.initial_conditions(initial), holds=hold_lines, hold=f"{HOLD:.3e}",
-                  releases=releases, stop=f"{stop:.5e}", max_step=f"{MAX_STEP:.2e}",
-                  checkpoints=checkpoint_lines(), done=spice.DONE)
+    fields = core.started_fields(header, netlist, band, code, vdd, initial, STEP, SWITCH_DELAY, WARMUP, HOLD,
+                                 MAX_STEP, stop)
+    fields["checkpoints"] = checkpoint_lines()
     return Template((HERE / "loop.cir").read_text()).substitute(fields)
 
 

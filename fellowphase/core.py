@@ -165,3 +165,16 @@ def holds(values):
         lines += [f"vhold{k} hold{k} 0 {values[node]:.6g}", f"ghold{k} 0 {node} hold{k} {node} 1"]
         releases.append(f"alter @ghold{k}[gain] = 0")
     return "\n".join(lines), "\n".join(releases)
+
+
+def started_fields(header, netlist, band, code, vdd, initial, step, switch_delay, warmup, hold, max_step, stop):
+    """Template fields shared by the decks that start the core in lock from its operating point, the
+    reference a copy of fb until a grid advanced by step takes over."""
+    hold_lines, releases = holds(initial)
+    return dict(header=header, netlist=netlist, core_netlist=spice.ROOT / "circuits" / "fellowphase_core.sp",
+                core=circuit(band, code, vdd, ramp=None, pump_on_at=0, bias_fast=None),
+                vdd=f"{vdd:.4f}", half=f"{vdd / 2:.4f}", level=f"{vdd / 2:.4f}", edge=f"{EDGE:.3e}",
+                high=f"{REF_PERIOD / 2 - EDGE:.4e}", period=f"{REF_PERIOD:.4e}", step=f"{step:.4e}",
+                switch_delay=f"{switch_delay:.3e}", warmup=f"{warmup:.4e}",
+                initial=initial_conditions(initial), holds=hold_lines, hold=f"{hold:.3e}", releases=releases,
+                stop=f"{stop:.5e}", max_step=f"{max_step:.2e}", done=spice.DONE)
