@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 CONFIG := signoff/fellowphase.toml
 
-.PHONY: all venv model test loop loop-full settle cycles pfd_cp ring bench signoff pending plots clean
+.PHONY: all venv model test loop loop-full settle cycles ring bench signoff pending plots clean
 
 all: venv model
 
@@ -24,19 +24,21 @@ build/model/vco.osdi: model/vco.va
 test: venv
 	$(PY) -m pytest tests -q
 
-# the two runs of the lock rows
+# the two runs of the lock rows side by side, with progress on stderr and the figures of both
+# printed once both have ended
 loop: all
-	SIGNOFF_CORNER=$(CORNER) $(PY) benches/settle.py
-	SIGNOFF_CORNER=$(CORNER) $(PY) benches/cycles.py
+	mkdir -p build/loop
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/settle.py > build/loop/settle_$(CORNER).txt & settle=$$!; \
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/cycles.py > build/loop/cycles_$(CORNER).txt & cycles=$$!; \
+	wait $$settle; settle_status=$$?; wait $$cycles; cycles_status=$$?; \
+	sed 's/^/settle./' build/loop/settle_$(CORNER).txt; sed 's/^/cycles./' build/loop/cycles_$(CORNER).txt; \
+	test $$settle_status -eq 0 && test $$cycles_status -eq 0
 
 settle: all
 	SIGNOFF_CORNER=$(CORNER) $(PY) benches/settle.py
 
 cycles: all
 	SIGNOFF_CORNER=$(CORNER) $(PY) benches/cycles.py
-
-pfd_cp: all
-	SIGNOFF_CORNER=$(CORNER) $(PY) benches/settle.py --static
 
 # any other bench, for example make bench NAME=supply CORNER=ss
 bench: all

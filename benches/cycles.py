@@ -9,7 +9,7 @@ from string import Template
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import core, loopmodel, measure, spice, tuning  # noqa: E402
+from fellowphase import core, loopmodel, measure, progress, spice, tuning  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 RING_GHZ = 6.0
@@ -40,6 +40,7 @@ AFTER_EDGE = PERIOD - BEFORE_EDGE
 CHARGE_FLOOR = 0.1e-15
 # the model starts after the last quiet pump pulse before the step
 MODEL_START = 1e-9
+PROGRESS_EVERY = 5e-9
 
 
 def cycles_deck(header, netlist, band, code, vdd, initial):
@@ -53,7 +54,8 @@ def cycles_deck(header, netlist, band, code, vdd, initial):
 
 
 def core_run(folder, deck):
-    log = spice.run(folder, "cycles", deck)
+    with progress.transient("cycles", folder / "cycles.log", "core run", PROGRESS_EVERY):
+        log = spice.run(folder, "cycles", deck)
     marks = spice.measures(log, ["last_fb", "switch_at", "grid_at"])
     time, columns = spice.read_table(folder / "cycles_wave.txt")
     wave = {key: columns[:, k] for k, key in enumerate(["ref", "fb", "i", "vctrl", "mid", "idd"])}
@@ -177,18 +179,23 @@ def main():
     merged = spice.merged_netlist(folder, netlist)
 
     # band and lock voltage as the settling run finds them, and the loop model at this corner
-    runner = tuning.Runner("cycles", folder, header, merged)
+    runner = progress.Runner("cycles", folder, header, merged)
+    progress.say("cycles", "lock search")
     band, vlock, _ = tuning.lock_point(runner, RING_GHZ)
+    progress.say("cycles", f"loop model fit in band {band} at {vlock:.4f} V")
     fit = loopmodel.measure(runner, folder, header, merged, band=band, vlock=vlock)
     code = fit.icp_code
     tuning.report(runner)
 
     # whole core on transistors
+    progress.say("cycles", "operating point of the core")
     initial = core.bias_point(folder, header, merged, band, code, vlock, vdd, KICK)
+    progress.say("cycles", "core run")
     time, wave, marks = core_run(folder, cycles_deck(header, merged, band, code, vdd, initial))
     figures = cycle_figures(time, wave, marks, vdd, fit.c1, fit.c3)
 
     # fitted model from the same state
+    progress.say("cycles", "model run")
     model, offset, model_cpu = model_errors(fit, folder, time, wave, marks, figures)
     write_edges(folder / "cycles_edges.csv", figures, model)
     agreement = agreement_pct(figures["errors"], model)
@@ -214,6 +221,7 @@ def main():
         print(f"model_error_ps_cycle{k} = {modelled * 1e12:.1f}")
     print(f"model_cpu_s = {model_cpu:.1f}")
     print(f"cpu_s = {cpu:.1f}")
+    progress.say("cycles", "done")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 """Whole transistor core settling from lock after a 250 ps reference step, 1 us (make loop-full)."""
 import csv
+import re
 import resource
 import sys
 import time as clock
@@ -27,6 +28,7 @@ CHECKPOINTS = (100e-9, 200e-9, 300e-9, 400e-9, 500e-9, 600e-9, 700e-9, 800e-9, 9
 COMPARED = 400e-9
 SIGNALS = ("ref", "fb", "i", "vctrl", "mid", "pwin", "idd")
 SAVED = "v(ref) v(fb) v(xcore.i) v(vctrl) v(xcore.xlpf.mid) v(pwin) i(vdd)"
+CHECKPOINT_LINE = re.compile(r"^checkpoint = (\d+)\s*$", re.M)
 
 
 def checkpoint_lines():
@@ -56,6 +58,15 @@ def edge_errors(time, wave, grid_at, vdd):
     fb = measure.crossings(time, wave["fb"], level)
     ref = ref[ref > grid_at]
     return measure.phase_errors(ref, fb[fb > ref[0] - PERIOD / 2])
+
+
+def reached_ns(log):
+    """The last checkpoint, in whole ns after the step, at which the run wrote its waveform; 0 before the first.
+
+    The reach is read from the echoed checkpoints and not from the record's last time, because ngspice
+    substitutes grid_at and the stop times with six digits, so a record that ends on a checkpoint can
+    end up to a few ps short of it."""
+    return max((int(value) for value in CHECKPOINT_LINE.findall(log)), default=0)
 
 
 def model_errors(fit, folder, time, wave, grid_at, last_fb, ring_hz, ref_times):
@@ -98,8 +109,8 @@ def main(record=False):
     i_edges = measure.crossings(time, wave["i"], vdd / 2)
     warm = i_edges[(i_edges > marks["last_fb"] - 1e-9) & (i_edges < marks["grid_at"])]
     ring_hz = 2 * (warm.size - 1) / (warm[-1] - warm[0])
-    if time[-1] < marks["grid_at"] + COMPARED:
-        raise ValueError(f"the record ends {(time[-1] - marks['grid_at']) * 1e9:.0f} ns after the step, "
+    if reached_ns(log) < round(COMPARED * 1e9):
+        raise ValueError(f"the record reaches the checkpoint {reached_ns(log)} ns after the step, "
                          f"the model comparison needs {COMPARED * 1e9:.0f} ns")
     model_times, modelled = model_errors(fit, folder, time, wave, marks["grid_at"], marks["last_fb"], ring_hz,
                                          ref_times)

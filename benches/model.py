@@ -1,4 +1,4 @@
-"""Fitted behavioural loop: bandwidth, peaking, jitter budget and reference spur at the corner."""
+"""Fitted behavioural loop at the corner: bandwidth and peaking in every mode, jitter budget and reference spur."""
 import csv
 import resource
 import sys
@@ -20,6 +20,9 @@ COMPARE_CYCLES = 75
 LIMIT = 50e-12
 HOLD_CYCLES = 40
 TRANSFER_GRID = np.geomspace(1e4, 1e9, 2001)
+OTHER_MODES = (0, 1)
+MODE_FIGURES = ("band", "vlock_v", "kvco_ghz_per_v", "icp_code", "icp_up_ua", "icp_dn_ua", "bias_slow_ns",
+                "bias_fast_ps", "bias_slow_share")
 BUDGET_GRID = np.geomspace(noise.BAND_LOW, noise.BAND_HIGH, 201)
 
 
@@ -95,7 +98,6 @@ def main():
     # blocks at the corner
     runner = tuning.Runner("model", folder, header, merged)
     band, vlock, _ = tuning.lock_point(runner, loopmodel.RING_HZ / 1e9)
-    tuning.report(runner)
     print(f"cpu after tuning {cpu_since(started):.1f} s", file=sys.stderr)
     fit = loopmodel.measure(runner, folder, header, merged, band, vlock)
     print(f"cpu after the fit {cpu_since(started):.1f} s", file=sys.stderr)
@@ -106,6 +108,15 @@ def main():
     crossover, margin = loopmodel.phase_margin(fit)
     step = step_response(fit, folder)
     print(f"cpu after the step run {cpu_since(started):.1f} s", file=sys.stderr)
+
+    # modes 0 and 1
+    modes = {}
+    for mode in OTHER_MODES:
+        other = loopmodel.measure_mode(runner, folder, header, merged, fit, mode)
+        transfer = loopmodel.closed_loop(other, TRANSFER_GRID)
+        modes[mode] = (other, loopmodel.bandwidth_and_peaking(TRANSFER_GRID, transfer), loopmodel.phase_margin(other))
+    tuning.report(runner)
+    print(f"cpu after modes 0 and 1 {cpu_since(started):.1f} s", file=sys.stderr)
 
     # noise budget
     ring = noise.ring_noise(fit, folder, header, merged)
@@ -147,6 +158,14 @@ def main():
     print(f"ripple_uv = {ripple * 1e6:.3f}")
     for name, value, _ in fit.table():
         print(f"{name} = {value:.4g}")
+    for mode, (other, (mode_bandwidth, mode_peaking), (mode_crossover, mode_margin)) in modes.items():
+        print(f"bw_mhz_mode{mode} = {mode_bandwidth / 1e6:.3f}")
+        print(f"peaking_db_mode{mode} = {mode_peaking:.3f}")
+        print(f"crossover_mhz_mode{mode} = {mode_crossover / 1e6:.3f}")
+        print(f"phase_margin_deg_mode{mode} = {mode_margin:.1f}")
+        for name, value, _ in other.table():
+            if name in MODE_FIGURES:
+                print(f"{name}_mode{mode} = {value:.4g}")
     print(f"cpu_s = {cpu:.1f}")
     print("rj_ps is an estimate from simulated impulse sensitivity and device noise (.noise at bias points), "
           "shaped by the fitted loop, with an assumed reference of "

@@ -34,8 +34,16 @@ xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref v
 xlpf vctrl 0 lpf
 cpwin pwin 0 1f
 
-* fitted oscillator from vctrl, the v-i converter included
-noscillator vctrl outi outq phase fitted_vco
+* bias loop lags of the fitted oscillator, sensing vctrl without loading it
+elag lag_in 0 vctrl 0 1
+rslow lag_in slow $slow_r
+cslow slow 0 $lag_c
+rfast lag_in fast $fast_r
+cfast fast 0 $lag_c
+btune vtune 0 v = $share * v(slow) + $rest * v(fast)
+
+* fitted oscillator from vtune, the v-i converter included
+noscillator vtune outi outq phase fitted_vco
 .model fitted_vco fellowphase_vco f0=$f0 v0=$v0 kvco=$kvco kvco2=$kvco2 vmid=0.35 amplitude=0.35
 aclock [outi] [clock_i] clock_bridge
 .model clock_bridge adc_bridge(in_low=0.35 in_high=0.35 rise_delay=$bridge_delay fall_delay=$bridge_delay)

@@ -9,7 +9,8 @@ from string import Template
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import loopmodel, measure, spice, tuning  # noqa: E402
+from fellowphase import loopmodel, measure, registers, spice, tuning  # noqa: E402
+from fellowphase import progress  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CELLS = ["pfd", "cp", "lpf", "vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "dutydet",
@@ -22,9 +23,9 @@ STEP_TIME = 20e-9
 RUN = 1e-6
 LIMIT = 50e-12
 HOLD_CYCLES = 40
-# the static run ends with two windows of 12 cycles, whose means give the offset and its drift
-STATIC_RUN = 200e-9
-STATIC_CYCLES = 12
+# the static offset is the mean of the last 40 cycles of the run, and the 40 before them show its drift
+STATIC_CYCLES = 40
+PROGRESS_EVERY = 100e-9
 EDGE = 20e-12
 # the transistor PFD fails to converge on a latch flip at 5 ps and above at ff, and a 5 ps step stopped
 # the 1 us run at tt in sign-off, so a guard holds the step at 3 ps (2 ps at ff) for a while after every
@@ -38,7 +39,7 @@ GUARD_THRESHOLD = 5e-3
 FIRST_EDGE_COUNT = 4
 PHASE_START = -0.25
 BRIDGE_DELAY = 1e-12
-FIT_SPAN = 0.02
+LAG_CAPACITANCE = 1e-12
 
 DIVIDER_CK_PERIOD = 1 / (RING_GHZ * 1e9)
 DIVIDER_RUN = 10e-9
@@ -88,27 +89,32 @@ def divider_fit(folder, header, netlist, vdd):
 
 
 def fitted_loop(folder, header, netlist, vdd):
-    """Band, lock voltage, tuning fit and divider delay of the transistor blocks at the corner."""
-    runner = tuning.Runner("settle", folder, header, netlist)
+    """Band, lock voltage, tuning fit, bias-loop lags and divider delay of the transistor blocks at the corner."""
+    runner = progress.Runner("settle", folder, header, netlist)
     started = cpu_seconds()
-    band, vlock, points = tuning.lock_point(runner, RING_GHZ)
-    search_cpu = cpu_seconds() - started
-    above = [v for v, _ in points if v > vlock + FIT_SPAN / 2]
-    runner.frequency(band, vlock + (-FIT_SPAN if above else FIT_SPAN))
-    in_band = [(v, ghz) for b, v, ghz, _, _ in runner.points if b == band]
+    progress.say("settle", "lock search")
+    band, vlock, _ = tuning.lock_point(runner, RING_GHZ)
+    f0, kvco, kvco2, vstart = loopmodel.fit_oscillator(runner, band, vlock)
     ring_mw, bias_mw = min((p for p in runner.points if p[0] == band), key=lambda p: abs(p[1] - vlock))[3:]
-    f0, kvco, kvco2 = tuning.fit_tuning(in_band, vlock)
-    vstart = tuning.model_lock_voltage(f0, kvco, kvco2, vlock, RING_GHZ * 1e9)
-    if abs(vstart - vlock) > tuning.LOCK_TOLERANCE_V:
-        raise spice.SimulationError(f"fitted lock voltage {vstart:.4f} V is more than 2 mV from the ring's {vlock:.4f} V")
     tuning.report(runner)
+    search_cpu = cpu_seconds() - started
 
+    # the same two lags as the model, fitted from a vctrl step through vi, ring and d2c
+    started = cpu_seconds()
+    progress.say("settle", f"bias lag fit in band {band} at {vlock:.4f} V")
+    slow, fast, share = loopmodel.bias_loop(folder, header, netlist, vdd, band, vlock)
+    lag_cpu = cpu_seconds() - started
+
+    started = cpu_seconds()
+    progress.say("settle", "divider fit")
     div2_delay, divider_delay, ratio_errors = divider_fit(folder, header, netlist, vdd)
     if ratio_errors:
         raise spice.SimulationError(f"transistor dividers miscounted {ratio_errors} times at {RING_GHZ} GHz")
+    divider_cpu = cpu_seconds() - started
     return dict(band=band, vlock=vlock, vstart=vstart, f0=f0, kvco=kvco, kvco2=kvco2, vref=runner.vref,
                 ring_mw=ring_mw, bias_mw=bias_mw, div2_delay=div2_delay, divider_delay=divider_delay,
-                code=tuning.pump_code(kvco), search_cpu=search_cpu)
+                bias_slow=slow, bias_fast=fast, bias_share=share, lag_cpu=lag_cpu, divider_cpu=divider_cpu,
+                code=registers.pump_code(band), search_cpu=search_cpu)
 
 
 def closed_run(folder, header, netlist, vdd, fit, step, stop):
@@ -124,7 +130,9 @@ def closed_run(folder, header, netlist, vdd, fit, step, stop):
     bits = {f"icp{k}": f"{((fit['code'] >> k) & 1) * vdd:.4f}" for k in range(4)}
     fields = dict(header=header, netlist=netlist, reference=loopmodel.clock_pwl(edges, vdd), vref=f"{fit['vref']:.5f}",
                   f0=f"{fit['f0']:.6e}", v0=f"{fit['vlock']:.6f}", kvco=f"{fit['kvco']:.6e}",
-                  kvco2=f"{fit['kvco2']:.6e}",
+                  kvco2=f"{fit['kvco2']:.6e}", slow_r=f"{fit['bias_slow'] / LAG_CAPACITANCE:.5e}",
+                  fast_r=f"{fit['bias_fast'] / LAG_CAPACITANCE:.5e}", lag_c=f"{LAG_CAPACITANCE:.1e}",
+                  share=f"{fit['bias_share']:.5f}", rest=f"{1 - fit['bias_share']:.5f}",
                   divide=DIVIDE, high_cycles=DIVIDE // 2, first_count=DIVIDE + 1 - FIRST_EDGE_COUNT,
                   divider_delay=f"{fit['divider_delay']:.4e}", bridge_delay=f"{BRIDGE_DELAY:.1e}",
                   vdd_level=f"{vdd:.4f}", edge=f"{EDGE:.3e}", vstart=f"{fit['vstart']:.6f}",
@@ -134,7 +142,8 @@ def closed_run(folder, header, netlist, vdd, fit, step, stop):
     deck = Template((HERE / "settle.cir").read_text()).substitute(fields)
     libraries = "".join(f"pre_osdi {library}\n" for library in
                         (spice.oscillator_library(), spice.compiled(spice.ROOT / "fellowphase" / "step_guard.va")))
-    spice.run(folder, "settle", deck.replace(".control\n", ".control\n" + libraries, 1))
+    with progress.transient("settle", folder / "settle.log", "closed run", PROGRESS_EVERY, stop):
+        spice.run(folder, "settle", deck.replace(".control\n", ".control\n" + libraries, 1))
 
     time, columns = spice.read_table(folder / "settle_wave.txt")
     level = vdd / 2
@@ -158,13 +167,24 @@ def print_fit(fit):
     print(f"vref_v = {fit['vref']:.4f}")
     print(f"div2_delay_ps = {fit['div2_delay'] * 1e12:.2f}")
     print(f"divider_delay_ps = {fit['divider_delay'] * 1e12:.2f}")
+    print(f"bias_slow_ns = {fit['bias_slow'] * 1e9:.3f}")
+    print(f"bias_fast_ps = {fit['bias_fast'] * 1e12:.1f}")
+    print(f"bias_slow_share = {fit['bias_share']:.3f}")
     print(f"lock_search_cpu_s = {fit['search_cpu']:.1f}")
+    print(f"lag_fit_cpu_s = {fit['lag_cpu']:.1f}")
+    print(f"divider_fit_cpu_s = {fit['divider_cpu']:.1f}")
 
 
 def settle(folder, header, netlist, vdd, fit):
     stop = STEP_TIME + RUN
+    started = cpu_seconds()
+    progress.say("settle", "closed run")
     time, columns, ref_times, errors = closed_run(folder, header, netlist, vdd, fit, STEP, stop)
+    closed_cpu = cpu_seconds() - started
     after = ref_times >= STEP_TIME
+    if np.sum(after) < 2 * STATIC_CYCLES:
+        raise spice.SimulationError(f"{np.sum(after)} edge errors after the step, the static offset needs "
+                                    f"{2 * STATIC_CYCLES}")
     origin = ref_times[after][0]
     settled = measure.settled_time(ref_times[after], errors[after], LIMIT, HOLD_CYCLES, origin=origin)
     before = errors[~after]
@@ -179,36 +199,27 @@ def settle(folder, header, netlist, vdd, fit):
     print(f"error_before_step_ps = {measure.worst_abs(before) * 1e12:.2f}")
     print(f"first_error_ps = {errors[after][0] * 1e12:.1f}")
     print(f"final_error_ps = {np.mean(errors[-20:]) * 1e12:.2f}")
-    print(f"pwin_high_after_settle = {pwin_high}")
-    print(f"ring_power_mw = {fit['ring_mw']:.3f}")
-    print(f"bias_power_mw = {fit['bias_mw']:.3f}")
-
-
-def static(folder, header, netlist, vdd, fit):
-    """Settled reference-to-feedback offset from lock with no step."""
-    _, _, ref_times, errors = closed_run(folder, header, netlist, vdd, fit, 0.0, STATIC_RUN)
-    if errors.size < 2 * STATIC_CYCLES:
-        raise spice.SimulationError(f"{errors.size} edge errors in the static run, it needs {2 * STATIC_CYCLES}")
     last = np.mean(errors[-STATIC_CYCLES:])
     earlier = np.mean(errors[-2 * STATIC_CYCLES:-STATIC_CYCLES])
     print(f"static_error_ps = {abs(last) * 1e12:.2f}")
     print(f"static_error_signed_ps = {last * 1e12:.2f}")
+    print(f"static_error_earlier_ps = {earlier * 1e12:.2f}")
     print(f"static_drift_ps = {(last - earlier) * 1e12:.2f}")
-    print_fit(fit)
+    print(f"pwin_high_after_settle = {pwin_high}")
+    print(f"ring_power_mw = {fit['ring_mw']:.3f}")
+    print(f"bias_power_mw = {fit['bias_mw']:.3f}")
+    print(f"closed_run_cpu_s = {closed_cpu:.1f}")
 
 
 def main():
     started = cpu_seconds()
     vdd = spice.corner_vdd()
-    mode = "pfd_cp" if "--static" in sys.argv[1:] else "settle"
-    folder, header, netlist = spice.prepare(mode, CELLS)
+    folder, header, netlist = spice.prepare("settle", CELLS)
     merged = spice.merged_netlist(folder, netlist)
     fit = fitted_loop(folder, header, merged, vdd)
-    if mode == "settle":
-        settle(folder, header, merged, vdd, fit)
-    else:
-        static(folder, header, merged, vdd, fit)
+    settle(folder, header, merged, vdd, fit)
     print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    progress.say("settle", "done")
 
 
 if __name__ == "__main__":

@@ -13,11 +13,13 @@ sys.path.insert(0, str(BENCHES.parent))
 from fellowphase import core, measure, spice  # noqa: E402
 
 # 6 GHz band and control voltage of each corner, from the ring bench
-MODE2_POINT = {"tt": (5, 0.338), "ss": (7, 0.409), "ff": (2, 0.321)}
+MODE2_POINT = {"tt": (5, 0.342), "ss": (6, 0.332), "ff": (3, 0.324)}
 ICP = 5
-STOP_NS = {"tt": 28.0, "ss": 46.0, "ff": 20.0}
+# the I_fix filter charges from nfix through the shorted rlp, and the ring starts once vref has recovered
+STOP_NS = {"tt": 45.0, "ss": 60.0, "ff": 32.0}
 # every larger step limit tried ended in a time step too small at node en
-MAX_STEP = 2e-12
+# the rebuilt ring's edges stop ff runs with 2 ps
+MAX_STEP = {"ff": 1.5e-12}.get(spice.corner_name(), 2e-12)
 BIAS_SETTLE_NS = 256.0
 HOLD_NS = 5.0
 FREQUENCY_TOLERANCE = 0.01

@@ -15,7 +15,8 @@ CURRENT_STEP_NS = 2.0
 SWING_STEP_NS = 6.0
 STOP_NS = 10.0
 INJECT_OHMS = 70e3
-MAX_STEP_PS = 2
+# the rebuilt ring's edges stop ff runs at band0 with 2 ps
+MAX_STEP_PS = {"ff": 1.5}.get(spice.corner_name(), 2)
 
 D2C = (spice.ROOT / "circuits" / "d2c.sp").exists()
 CELLS = ["vi", "ring", "d2c"] if D2C else ["vi", "ring"]
@@ -54,12 +55,13 @@ rctl ctlsrc vctrl 1k
 vinj injsrc 0 pwl(0 0 {SWING_STEP_NS}n 0 {SWING_STEP_NS + edge}n {{vdd}})
 rinj injsrc vrep {INJECT_OHMS}
 
-Xvi vctrl en bias_fast vrep vtd vbp vbn vref vdd 0 vi
-Xring vbp vbn band0 band1 band2 op on vrep vtd vdd 0 ring
+Xvi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd 0 vi
+Xring vbp vbn band0 band1 band2 op on vrep vtg vtd vdd 0 ring
 Cw_op op 0 {{cwire}}
 Cw_on on 0 {{cwire}}
 Cw_vrep vrep 0 {{cwire}}
 Cw_vtd vtd 0 {{cwire}}
+Cw_vtg vtg 0 {{cwire}}
 Cw_vbp vbp 0 {{cwire}}
 Cw_vbn vbn 0 {{cwire}}
 Cw_vref vref 0 {{cwire}}

@@ -1,12 +1,45 @@
-.subckt vi vctrl en bias_fast vrep vtd vbp vbn vref vdd vss
+.subckt vi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd vss
 
 * reference current and vref
-Nrp1 nfix nrb vdd vdd pmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror of nrp2, 20 uA
-Nrp2 nrd2 nrb vdd vdd pmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ 20 uA at about 0.33 V gate drive
+* every device that sets the current or vref is repeated, because the offset of one instance does not shrink with its fins
+Nrp1_1 nfix nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ mirror of nrp2, 8 one-fin copies
+Nrp1_2 nfix nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ mirror of nrp2, 8 one-fin copies
+Nrp1_3 nfix nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ mirror of nrp2, 8 one-fin copies
+Nrp1_4 nfix nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ mirror of nrp2, 8 one-fin copies
+Nrp1_5 nfix nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ mirror of nrp2, 8 one-fin copies
+Nrp1_6 nfix nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ mirror of nrp2, 8 one-fin copies
+Nrp1_7 nfix nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ mirror of nrp2, 8 one-fin copies
+Nrp1_8 nfix nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ mirror of nrp2, 8 one-fin copies
+Nrp2_1 nrd2 nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ 20 uA at about 0.33 V gate drive, 8 one-fin copies
+Nrp2_2 nrd2 nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ 20 uA at about 0.33 V gate drive, 8 one-fin copies
+Nrp2_3 nrd2 nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ 20 uA at about 0.33 V gate drive, 8 one-fin copies
+Nrp2_4 nrd2 nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ 20 uA at about 0.33 V gate drive, 8 one-fin copies
+Nrp2_5 nrd2 nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ 20 uA at about 0.33 V gate drive, 8 one-fin copies
+Nrp2_6 nrd2 nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ 20 uA at about 0.33 V gate drive, 8 one-fin copies
+Nrp2_7 nrd2 nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ 20 uA at about 0.33 V gate drive, 8 one-fin copies
+Nrp2_8 nrd2 nrb vdd vdd pmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ 20 uA at about 0.33 V gate drive, 8 one-fin copies
 Nrc2 nrb vref nrd2 vdd pmos_slvt l=42n nfin=24 delvtrand={vtmm*agauss(0,1,1)} $ holds nrd2 near nfix, so both mirror drains move together with vdd
-Nrn1 vref vref vss vss nmos_slvt l=42n nfin=10 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA
-Nrn2 nrb vref nrs vss nmos_slvt l=42n nfin=80 delvtrand={vtmm*agauss(0,1,1)} $ 8 times nrn1, the density step sets a ptat drop on rrb
-Rrb nrs vss {3.5k*rscale}
+Nrn1_1 vref vref vss vss nmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA, 10 one-fin copies
+Nrn1_2 vref vref vss vss nmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA, 10 one-fin copies
+Nrn1_3 vref vref vss vss nmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA, 10 one-fin copies
+Nrn1_4 vref vref vss vss nmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA, 10 one-fin copies
+Nrn1_5 vref vref vss vss nmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA, 10 one-fin copies
+Nrn1_6 vref vref vss vss nmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA, 10 one-fin copies
+Nrn1_7 vref vref vss vss nmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA, 10 one-fin copies
+Nrn1_8 vref vref vss vss nmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA, 10 one-fin copies
+Nrn1_9 vref vref vss vss nmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA, 10 one-fin copies
+Nrn1_10 vref vref vss vss nmos_slvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ sets vref near 0.25 V at 20 uA, 10 one-fin copies
+Nrn2_1 nrb vref nrs vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrn1 for about 90 mV on rrb
+Nrn2_2 nrb vref nrs vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrn1 for about 90 mV on rrb
+Nrn2_3 nrb vref nrs vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrn1 for about 90 mV on rrb
+Nrn2_4 nrb vref nrs vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrn1 for about 90 mV on rrb
+Nrn2_5 nrb vref nrs vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrn1 for about 90 mV on rrb
+Nrn2_6 nrb vref nrs vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrn1 for about 90 mV on rrb
+Nrn2_7 nrb vref nrs vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrn1 for about 90 mV on rrb
+Nrn2_8 nrb vref nrs vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrn1 for about 90 mV on rrb
+Nrn2_9 nrb vref nrs vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrn1 for about 90 mV on rrb
+Nrn2_10 nrb vref nrs vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrn1 for about 90 mV on rrb
+Rrb nrs vss {4.6k*rscale}
 Rrx nfix vref {10k*rscale}
 
 * start-up
@@ -22,42 +55,81 @@ Nfp fastb bias_fast vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)}
 Nfn fastb bias_fast vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
 
 * fixed current
-Rlp nfix nfg {2meg*rscale}
-Clp nfg vss {2p*cscale}
-Nfx nref nfg nfxs vss nmos_slvt l=42n nfin=560 delvtrand={vtmm*agauss(0,1,1)} $ same density as nrn1, so its gate drop cancels
-Rfx nfxs vss {250*rscale} $ I_fix low enough for band 0 to reach 4 GHz at ff, and wide tuning in every band
+Rlp nfix nfg {8meg*rscale} $ 4 us with clp, below 100 kHz
+Clp nfg vss {0.5p*cscale} $ small, so nfix charges it through the shorted rlp within the bias settle
+Nfx1 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx2 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx3 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx4 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx5 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx6 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx7 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx8 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx9 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx10 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx11 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx12 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx13 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx14 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx15 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx16 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Rfx nfxs vss {480*rscale} $ I_fix low enough for band 0 to reach 4 GHz at ff on every die, and about 60 % of tuning in every band
 
 * filter precharge
-* clp charges from a 32 times copy of the nfix divider, because loading nfix itself pulls vref down and stalls the ring until the filter is charged
-Nqgn nqg bias_fast nrb vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ passes the mirror gate during bias settle
-Nqgp nqg fastb nrb vdd pmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ passes the mirror gate during bias settle
-Nqu nqg bias_fast vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ turns the copy off afterwards
-Nqp nqf nqg vdd vdd pmos_slvt l=42n nfin=256 delvtrand={vtmm*agauss(0,1,1)} $ 32 times nrp1
-Rqx nqf nqr {312.5*rscale}
-Nqn nqr nqr vss vss nmos_slvt l=42n nfin=320 delvtrand={vtmm*agauss(0,1,1)} $ 32 times nrn1, so nqf tracks nfix
-Nqt1 nqf fastb nqm vdd pmos_slvt l=21n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ drives the filter node during bias settle
-Nqt2 nqm fastb nfg vdd pmos_slvt l=21n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ drives the filter node during bias settle
-* the switch middle is tied to nfix afterwards, so the off switch on nfg has no voltage across it and does not leak at 125 C
-Nqh nqm bias_fast nfix vdd pmos_slvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ holds the switch middle at nfix
+* bias_fast shorts rlp, so clp charges from nfix itself and holds no offset when it opens
+Nqn nfix bias_fast nfg vss nmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ wide enough that nfix settles clp within about 6 ns, its charge on release moves nfg under 1 mV
+Nqp nfix fastb nfg vdd pmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ wide enough that nfix settles clp within about 6 ns, its charge on release moves nfg under 1 mV
 
 * control follower
 Nvi nref vctrl nvis vss nmos_slvt l=21n nfin=96 delvtrand={vtmm*agauss(0,1,1)} $ 0.3 V gate drop at the top of the window
 Rvi nvis vss {450*rscale}
 
 * reference tail, 32 legs
-Nrt0 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 8 legs of the ring tail unit
-Nrt1 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 8 legs of the ring tail unit
-Nrt2 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 8 legs of the ring tail unit
-Nrt3 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 8 legs of the ring tail unit
+Nrt1 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt2 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt3 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt4 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt5 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt6 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt7 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt8 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt9 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt10 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt11 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt12 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt13 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt14 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt15 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt16 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
 
 * current loop amplifier
 Nctp nctg en vref vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ passes the tail bias while enabled
 Nctd nctg enb vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ grounds the tail bias while disabled
 Ncs ncs nctg vss vss nmos_slvt l=42n nfin=40 delvtrand={vtmm*agauss(0,1,1)} $ 4 times nrn1, 80 uA tail
-Nc1 ncm nref ncs vss nmos_slvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc2 vbp vtd ncs vss nmos_slvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc3 ncm ncm vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
-Nc4 vbp ncm vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Nc1_1 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_2 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_3 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_4 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_5 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_6 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_7 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_8 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_1 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_2 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_3 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_4 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_5 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_6 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_7 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_8 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc3_1 ncm ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Nc3_2 ncm ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Nc3_3 ncm ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Nc3_4 ncm ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Nc4_1 vbp ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Nc4_2 vbp ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Nc4_3 vbp ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Nc4_4 vbp ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
 Nco vbp en vdd vdd pmos_lvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ turns every tail off while disabled
 * the series resistor puts a zero near crossover, without it the damping is 0.66 at ss
 Cbp vbp nzbp {4p*cscale}
@@ -74,21 +146,75 @@ Nboff nbs enb vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ log
 * swing loop amplifier
 Nstp nstg enb nrb vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ passes the tail bias while enabled
 Nstd nstg en vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ lifts the tail bias while disabled
-Nss nss nstg vdd vdd pmos_slvt l=42n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ 4 times nrp2, 80 uA tail
-Ns1 nsm vrep nss vdd pmos_slvt l=21n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom
-Ns2 vbn nvf nss vdd pmos_slvt l=21n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom
-Ns3 nsm nsm vss vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
-Ns4 vbn nsm vss vss nmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Nss nss nstg vdd vdd pmos_slvt l=42n nfin=128 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrp2, 320 uA tail, so the loop settles within a few ns with the diode share
+Ns1_1 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_2 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_3 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_4 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_5 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_6 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_7 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_8 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_9 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_10 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_11 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_12 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_13 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_14 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_15 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns1_16 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_1 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_2 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_3 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_4 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_5 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_6 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_7 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_8 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_9 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_10 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_11 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_12 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_13 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_14 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_15 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns2_16 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
+Ns3_1 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_2 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_3 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_4 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_5 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_6 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_7 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_8 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_9 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_10 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_11 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_12 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_13 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_14 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_15 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_16 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_1 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_2 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_3 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_4 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_5 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_6 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_7 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_8 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_9 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_10 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_11 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_12 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_13 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_14 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_15 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns4_16 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
 Nso vbn enb vss vss nmos_lvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ holds vbn low while disabled
-* the swing target is vref through a 1 us low-pass, because vref moves with vdd and its fast share was the
-* largest part of the ring's supply pushing at ss. bias_fast shorts the filter while the bias settles.
-Rvf vref nvf {2meg*rscale}
-Cvf nvf vss {0.5p*cscale}
-Nvfn vref bias_fast nvf vss nmos_slvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
-Nvfp vref fastb nvf vdd pmos_slvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
 * same zero for the swing loop
 Cbn vbn nzbn {2p*cscale}
-Rzbn nzbn vss {400*rscale}
+Rzbn nzbn vss {900*rscale}
 
 * wire load
 Cw_nfix nfix vss {cwire}
@@ -102,10 +228,6 @@ Cw_nsa nsa vss {cwire}
 Cw_enb enb vss {cwire}
 Cw_fastb fastb vss {cwire}
 Cw_nfg nfg vss {cwire}
-Cw_nqg nqg vss {cwire}
-Cw_nqf nqf vss {cwire}
-Cw_nqr nqr vss {cwire}
-Cw_nqm nqm vss {cwire}
 Cw_nfxs nfxs vss {cwire}
 Cw_nvis nvis vss {cwire}
 Cw_nref nref vss {cwire}
@@ -114,7 +236,6 @@ Cw_ncs ncs vss {cwire}
 Cw_ncm ncm vss {cwire}
 Cw_nstg nstg vss {cwire}
 Cw_nss nss vss {cwire}
-Cw_nvf nvf vss {cwire}
 Cw_nsm nsm vss {cwire}
 Cw_nzbp nzbp vss {cwire}
 Cw_nzbn nzbn vss {cwire}

@@ -166,3 +166,49 @@ test is planned and stands in ``signoff/pending``.
        sign against Q a quarter period ahead of I, and a period more than 2 % off raises.
      - pytest cases in ``tests/test_measure.py`` (twice the rate with rounding both ways, 2/3 and 3/2,
        a swapped pair, a 3 % period error).
+   * - RV7
+     - With 10 mV one sigma per device, single-instance reference, replica and amplifier devices moved
+       I_fix by -42 % to +4 % and the swing by tens of millivolts, so the ring missed its range or
+       stopped on many dies at every corner.
+     - high
+     - Every current and swing setting device is built from repeated instances. The swing target is a
+       diode copy of the replica, so the replica diode carries a fixed share of the tail current in
+       every band and corner. Pairs and loads were halved to keep the range with a healthy swing, and
+       Rfx rose to 480 ohm (design note "Ring range and start under mismatch").
+     - ``ring_mismatch`` bench over 20 seeds at every corner (rows iq_range_high_mismatch,
+       iq_range_low_mismatch, ring_mismatch_failed_seeds). Band 0 at ff is not met yet, with its
+       attempts under doc/attempts.
+   * - RV8
+     - The I_fix filter's precharge copy sat up to 95 mV off nfix under mismatch, so releasing
+       bias_fast moved I_fix by up to 41 %.
+     - high
+     - bias_fast shorts Rlp, so Clp charges from nfix itself. Clp is 0.5 pF and Rlp 8 MΩ, so the charge
+       fits the bias settle.
+     - ``ring_mismatch`` bench, ring tail current with bias_fast high and released over 20 seeds (row
+       bias_release_shift), and the ``startup`` bench (row startup_filter).
+   * - RV9
+     - The ring's noise was taken with a white term fitted below 100 MHz, and common-mode bias noise
+       was added as independent sources.
+     - medium
+     - Not done yet.
+     - Not built yet: the corrected budget and its check against a seeded transient.
+   * - RV10
+     - The settling run drove its oscillator straight from vctrl, without the bias-loop lags.
+     - medium
+     - The settling run's oscillator carries the two lags that the model fits, and its last 40
+       reference cycles give the static offset, so the static run is gone.
+     - ``settle`` bench at every corner (rows lock_typical, lock_corners, static_phase_error). The
+       whole-core runs of ``make loop-full`` are recorded in signoff/pending.
+   * - RV11
+     - Every bench derived its pump code from the Kvco it measured, which the product cannot do.
+     - medium
+     - One table of eight pump codes, the reset value of the ICP registers, in the logic's package
+       (``rtl/fp_pkg.sv``), read by every bench.
+     - ``model`` bench at every corner in modes 0, 1 and 2 (rows loop_bandwidth_mode0,
+       loop_bandwidth_mode1, loop_peaking_mode0, loop_peaking_mode1 beside the mode 2 rows).
+   * - RV12
+     - At ff with R and C at +20 % the ring's outputs sat near 0 V and i and q never toggled.
+     - high
+     - The rebuilt swing target of RV7 keeps the swing there.
+     - ``ring`` bench at ff with rscale and cscale 1.2 (rows ring_divide_ff_rc_high,
+       iq_range_low_ff_rc_high, iq_range_high_ff_rc_high, band_overlap_ff_rc_high).

@@ -9,12 +9,14 @@ from string import Template
 import numpy as np
 
 from fellowphase import measure as measurement
-from fellowphase import spice, tuning
+from fellowphase import registers, spice, tuning
 
 MODEL = spice.ROOT / "model"
 RING_HZ = 6.0e9
 REFERENCE_HZ = 250e6
 DIVIDE = 12
+# ring frequency and feedback divider of each mode
+MODES = {0: (4.0e9, 8), 1: (5.0e9, 10), 2: (RING_HZ, DIVIDE)}
 EDGE = 20e-12
 
 # the fitted curve wants three points of the band within this reach of the lock voltage
@@ -31,13 +33,14 @@ PUMP_FIRST_EDGE = 1e-9
 GUARD = dict(fine="2e-12", coarse="20e-12", tau="80e-12")
 
 BIAS_STEP_V = 0.01
-BIAS_STEP_TIME = 2.0e-9
-# the ring frequency takes up to 6 ns to follow a vctrl step at ss
-BIAS_STOP = 12.0e-9
+# band 0 at ss still grows from its kick for about 5 ns, and its frequency moves with the amplitude
+BIAS_STEP_TIME = 6.0e-9
+# the swing loop leaves a tail of several ns after a vctrl step, which the fit must see
+BIAS_STOP = 30.0e-9
 BIAS_GRID = 0.25e-12
-# the ring frequency first moves against a vctrl step at ss, which the fit gives as a slow share
-# above 1 with a negative fast part
-BIAS_SHARE_RANGE = (-0.05, 3.0)
+# the ring frequency first overshoots a vctrl step, because the swing target follows the tail current at
+# once and the swing loop follows it slowly, so the slow share is negative
+BIAS_SHARE_RANGE = (-1.5, 3.0)
 
 DIVIDER_RUN = 10.5e-9
 # a 3 ps step moves the fitted delay by 0.13 ps at ss and saves a third of the run
@@ -55,7 +58,7 @@ class LoopFit:
     vdd: float
     band: int
     vlock: float              # lock voltage from the ring runs (V)
-    model_vlock: float        # where the fitted curve gives 6 GHz (V)
+    model_vlock: float        # where the fitted curve gives ring_hz (V)
     f0: float                 # ring frequency at v0 (Hz)
     v0: float
     kvco: float               # ring gain at v0 (Hz/V)
@@ -140,7 +143,7 @@ def clock_pwl(edges, vdd):
 
 # block measurements
 
-def fit_oscillator(runner, band, vlock):
+def fit_oscillator(runner, band, vlock, ring_hz=RING_HZ):
     """Quadratic tuning fit of the band from the runner's points, adding one run if needed."""
     def in_band():
         return [(v, ghz) for b, v, ghz, _, _ in runner.points if b == band and abs(v - vlock) <= FIT_REACH]
@@ -154,7 +157,7 @@ def fit_oscillator(runner, band, vlock):
     for v, ghz in points:
         unique.setdefault(round(v, 5), (v, ghz))
     f0, kvco, kvco2 = tuning.fit_tuning(list(unique.values()), vlock)
-    model_vlock = tuning.model_lock_voltage(f0, kvco, kvco2, vlock, RING_HZ)
+    model_vlock = tuning.model_lock_voltage(f0, kvco, kvco2, vlock, ring_hz)
     if abs(model_vlock - vlock) > tuning.LOCK_TOLERANCE_V:
         raise spice.SimulationError(f"fitted lock voltage {model_vlock:.4f} V is more than 2 mV from the ring's {vlock:.4f} V")
     return f0, kvco, kvco2, model_vlock
@@ -301,7 +304,7 @@ def fit_two_poles(time, values, step_time, width):
     share = slow_part / gain
     if not BIAS_SHARE_RANGE[0] <= share <= BIAS_SHARE_RANGE[1]:
         raise spice.SimulationError(f"the bias step is not two first-order lags (slow share {share:.2f})")
-    return float(slow), float(fast), float(max(0.0, share))
+    return float(slow), float(fast), float(share)
 
 
 def bias_loop(folder, header, netlist, vdd, band, vctrl):
@@ -367,7 +370,7 @@ def measure(runner, folder, header, netlist, band=None, vlock=None, divider_dela
     if band is None or vlock is None:
         band, vlock = lock_from_runner(runner)
     f0, kvco, kvco2, model_vlock = fit_oscillator(runner, band, vlock)
-    code = tuning.pump_code(kvco)
+    code = registers.pump_code(band)
     vref = runner.vref
 
     icp_up, icp_dn = pump_currents(folder, header, netlist, vdd, code, vlock, vref)
@@ -381,6 +384,35 @@ def measure(runner, folder, header, netlist, band=None, vlock=None, divider_dela
                    icp_up=icp_up, icp_dn=icp_dn, reset_width=reset, pump_ripple=ripple,
                    r2=r2, c1=c1, c3=c3, bias_slow=slow, bias_fast=fast, bias_share=share,
                    divider_delay=divider_delay)
+
+
+def measure_mode(runner, folder, header, netlist, fit, mode):
+    """The loop of another mode at the same corner, for its linear transfer.
+
+    The band and lock voltage come from a band search at the mode's ring frequency with the
+    runner of the mode 2 fit, and the oscillator, the pump currents at the band's code and the
+    bias lags are measured there. The filter and the PFD reset are the corner's and are taken
+    from fit. The divider delay and the pump ripple are not measured at this mode and are NaN,
+    so the fit cannot drive a behavioural run.
+    """
+    ring_hz, divide = MODES[mode]
+    folder = Path(folder) / f"mode{mode}"
+    folder.mkdir(parents=True, exist_ok=True)
+    startup = folder.parent / ".spiceinit"
+    if startup.exists():
+        (folder / ".spiceinit").write_text(startup.read_text())
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+
+    band, vlock, _ = tuning.lock_point(runner, ring_hz / 1e9)
+    f0, kvco, kvco2, model_vlock = fit_oscillator(runner, band, vlock, ring_hz)
+    code = registers.pump_code(band)
+    vref = runner.vref
+    icp_up, icp_dn = pump_currents(folder, header, netlist, fit.vdd, code, vlock, vref)
+    slow, fast, share = bias_loop(folder, header, netlist, fit.vdd, band, vlock)
+    return dataclasses.replace(fit, band=band, vlock=vlock, model_vlock=model_vlock, f0=f0, v0=vlock, kvco=kvco,
+                               kvco2=kvco2, vref=vref, icp_code=code, icp_up=icp_up, icp_dn=icp_dn,
+                               pump_ripple=float("nan"), bias_slow=slow, bias_fast=fast, bias_share=share,
+                               divider_delay=float("nan"), divide=divide, ring_hz=ring_hz)
 
 
 # behavioural run
@@ -461,8 +493,8 @@ def run(fit, folder, name, vctrl_start, vc1_start, reference_edges, first_feedba
     stop = measurement._scalar("stop", stop)
     if edges[0] <= 0 or edges[-1] >= stop or first_feedback_edge <= 0:
         raise ValueError("reference and feedback edges must lie between time zero and stop")
-    if fit.divider_delay <= BRIDGE_DELAY or fit.reset_width <= 2 * LATCH_DELAY:
-        raise ValueError("divider delay or reset width too short for the model's gate delays")
+    if not fit.divider_delay > BRIDGE_DELAY or not fit.reset_width > 2 * LATCH_DELAY:
+        raise ValueError("divider delay or reset width missing or too short for the model's gate delays")
 
     shift, count = start_state(fit, vctrl_start, first_feedback_edge)
     half = 0.5 / fit.reference_hz

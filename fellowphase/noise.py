@@ -321,7 +321,7 @@ def ring_noise(fit, folder, header, netlist, max_step="2p"):
 
 def _held_node_noise(folder, header, netlist, ports, bits, vdd, vbp, vbn, levels, index):
     connections = {"vbp": "vbp", "vbn": "vbn", "band0": "band0", "band1": "band1", "band2": "band2",
-                   "vrep": "vrep", "vtd": "vtd", "vdd": "vdd", "vss": "0"}
+                   "vrep": "vrep", "vtg": "vtg", "vtd": "vtd", "vdd": "vdd", "vss": "0"}
     connections.update({node: f"{node}_held" for node in RING_NODES})
     holds = []
     for node in RING_NODES:
@@ -338,7 +338,7 @@ def _held_node_noise(folder, header, netlist, ports, bits, vdd, vbp, vbn, levels
     # with the outputs held the replica nodes have almost no DC path, and the operating point at ff
     # needs the shunt conductance to converge
     lines.append(".option rshunt=1e10")
-    lines += ["hsense sense 0 vop 1", "cw_vrep vrep 0 {cwire}", "cw_vtd vtd 0 {cwire}",
+    lines += ["hsense sense 0 vop 1", "cw_vrep vrep 0 {cwire}", "cw_vtg vtg 0 {cwire}", "cw_vtd vtd 0 {cwire}",
               "xring " + " ".join(connections[port] for port in ports) + " ring_probe",
               SOLVER, ".control", f"noise v(sense) vvbp {_frequencies_line()}", "setplot noise1",
               f"wrdata {name}.txt onoise_spectrum", f"echo {spice.DONE}", ".endc", ".end"]
@@ -358,9 +358,10 @@ def bias_noise(fit, folder, header, netlist):
     lines = ["bias and v-i noise", f".include {header}", f".include {netlist}", ".param vtmm=0",
              "vdd vdd 0 {vdd}", f"vctl vctrl 0 dc {fit.vlock:.5f} ac 1", "ven en 0 {vdd}", "vfast bias_fast 0 0"]
     lines += [f"vband{k} band{k} 0 {level:.4f}" for k, level in enumerate(bits)]
-    lines += ["xvi vctrl en bias_fast vrep vtd vbp vbn vref vdd 0 vi",
-              "xring vbp vbn band0 band1 band2 op on vrep vtd vdd 0 ring",
-              "cw_op op 0 {cwire}", "cw_on on 0 {cwire}", "cw_vrep vrep 0 {cwire}", "cw_vtd vtd 0 {cwire}",
+    lines += ["xvi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd 0 vi",
+              "xring vbp vbn band0 band1 band2 op on vrep vtg vtd vdd 0 ring",
+              "cw_op op 0 {cwire}", "cw_on on 0 {cwire}", "cw_vrep vrep 0 {cwire}", "cw_vtg vtg 0 {cwire}",
+              "cw_vtd vtd 0 {cwire}",
               "cw_vbp vbp 0 {cwire}", "cw_vbn vbn 0 {cwire}", "cw_vref vref 0 {cwire}",
               SOLVER, ".control", f"noise v(vbp) vctl {_frequencies_line()}", "setplot noise1",
               "wrdata bias_noise.txt inoise_spectrum", f"echo {spice.DONE}", ".endc", ".end"]

@@ -1,7 +1,8 @@
 ring point: band $band, vctrl $vctrl
+$seed
 .include $header
 .include $netlist
-.param vtmm=0
+.param vtmm=$vtmm
 vdd vdd 0 {vdd}
 vring vdd vdd_ring 0
 vbias vdd vdd_bias 0
@@ -27,8 +28,8 @@ vsel1 sel1src 0 {vdd}
 rsel1 sel1src sel1 1k
 
 * bias and ring
-Xvi vctrl en bias_fast vrep vtd vbp vbn vref vdd_bias 0 vi
-Xring vbp vbn band0 band1 band2 op on vrep vtd vdd_ring 0 ring
+Xvi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd_bias 0 vi
+Xring vbp vbn band0 band1 band2 op on vrep vtg vtd vdd_ring 0 ring
 
 * clock path
 Xd2c op on ck ckb vdd 0 d2c
@@ -47,6 +48,7 @@ Cw_op op 0 {cwire}
 Cw_on on 0 {cwire}
 Cw_vrep vrep 0 {cwire}
 Cw_vtd vtd 0 {cwire}
+Cw_vtg vtg 0 {cwire}
 Cw_vbp vbp 0 {cwire}
 Cw_vbn vbn 0 {cwire}
 Cw_vref vref 0 {cwire}

@@ -57,10 +57,12 @@ def workdir(bench):
 
 def _own_header(folder, corner, cwire):
     spec = CORNERS[corner]
+    # SIGNOFF_VDD, _TEMP, _RSCALE and _CSCALE cross the corner here as signoff's --at does
     text = (f"* {corner}\n"
             f".include {KIT}/models/ngspice/7nm_{spec['process']}.pm\n"
-            f".option seed=1\n.temp {spec['temp']}\n.param vdd={spec['vdd']}\n"
-            f".param rscale={spec['rscale']}\n.param cscale={spec['cscale']}\n.param cwire={cwire}\n")
+            f".option seed=1\n.temp {corner_param('temp'):g}\n.param vdd={corner_vdd():g}\n"
+            f".param rscale={corner_param('rscale'):g}\n.param cscale={corner_param('cscale'):g}\n"
+            f".param cwire={cwire}\n")
     path = folder / "header.spice"
     path.write_text(text)
     return path
@@ -124,8 +126,10 @@ def run(folder, name, deck, timeout=None):
     """Run one deck; its control block must echo DONE after the last analysis.
 
     Returns the log text. Raises SimulationError on any error line, a missing
-    completion marker or a non-zero exit.
+    completion marker or a non-zero exit, and before the run on a joined netlist
+    under mismatch (refuse_joined_mismatch).
     """
+    refuse_joined_mismatch(deck, folder, name)
     # wrdata prints six digits by default, which merges time points a few fs apart near a hard edge
     deck = deck.replace("\n.control\n", "\n.control\nset numdgt=12\n", 1)
     path = Path(folder) / f"{name}.sp"
@@ -188,6 +192,8 @@ def measures(text, names):
 
 
 _DEVICE = re.compile(r"^(N\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$", re.I)
+# first line of every joined netlist, read back by refuse_joined_mismatch
+JOINED_MARK = "* parallel devices joined by merge_parallel, valid at vtmm=0 only"
 
 
 def merge_parallel(text):
@@ -226,7 +232,7 @@ def merge_parallel(text):
             flush()
         out.append(line)
     flush()
-    return "\n".join(out) + "\n"
+    return JOINED_MARK + "\n" + "\n".join(out) + "\n"
 
 
 def merged_netlist(folder, netlist):
@@ -234,3 +240,74 @@ def merged_netlist(folder, netlist):
     merged = Path(folder) / "cells_merged.spice"
     merged.write_text(merge_parallel(Path(netlist).read_text()))
     return merged
+
+
+_INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+(.*)$", re.I)
+_VTMM = re.compile(r"\bvtmm\b", re.I)
+_VTMM_SET = re.compile(r"\bvtmm\s*=\s*([^\s,;]*)", re.I)
+_ZERO = re.compile(r"[-+]?(0+\.?0*|\.0+)(e[-+]?\d+)?[a-z]*", re.I)
+
+
+def _spice_text(path, seen):
+    """Lines of a file and of every file it includes, each file once."""
+    path = Path(path).resolve()
+    if path in seen:
+        return []
+    seen.add(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise SimulationError(f"cannot read {path} to check it for joined devices: {error}") from error
+    return _expand(text, path.parent, seen)
+
+
+def _expand(text, base, seen):
+    lines = text.splitlines()
+    for line in list(lines):
+        found = _INCLUDE.match(line)
+        if not found:
+            continue
+        words = found.group(1).split()
+        # a .lib line with one word opens a section and names no file
+        if line.lstrip().lower().startswith(".lib") and len(words) < 2:
+            continue
+        target = Path(words[0].strip("'\""))
+        lines += _spice_text(target if target.is_absolute() else base / target, seen)
+    return lines
+
+
+def _vtmm_problems(lines):
+    """Every setting of vtmm that is not a plain zero, and the number of plain zeros."""
+    problems, zeros = [], 0
+    for line in lines:
+        body = re.split(r"\s[$;]|//", line, maxsplit=1)[0]
+        if body.lstrip().startswith("*"):
+            continue
+        for match in _VTMM.finditer(body):
+            setting = _VTMM_SET.match(body, match.start())
+            if setting:
+                if _ZERO.fullmatch(setting.group(1)):
+                    zeros += 1
+                else:
+                    problems.append(line.strip())
+                continue
+            # a read inside an expression draws from vtmm and sets nothing
+            opened = body.count("{", 0, match.start()) - body.count("}", 0, match.start())
+            quoted = body.count("'", 0, match.start()) % 2
+            if opened <= 0 and not quoted:
+                problems.append(line.strip())
+    return problems, zeros
+
+
+def refuse_joined_mismatch(deck, folder, name="deck"):
+    """Raise SimulationError when a deck that holds a joined netlist, itself or through
+    .include, may draw mismatch. Joined devices carry one draw for several, so vtmm must
+    be set, and only ever to a plain zero."""
+    lines = _expand(deck, Path(folder).resolve(), set())
+    if not any(line.strip() == JOINED_MARK for line in lines):
+        return
+    problems, zeros = _vtmm_problems(lines)
+    if problems:
+        raise SimulationError(f"{name}: joined netlist with a vtmm that is not a plain zero: {problems[0]}")
+    if not zeros:
+        raise SimulationError(f"{name}: joined netlist and no vtmm setting to check")

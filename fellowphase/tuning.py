@@ -30,7 +30,8 @@ FIRST_SEARCH_NS = 2.5
 BAND_STEP = 1.15
 # longer steps stop on "timestep too small" at a band input (5 ps at tt, 3 ps at ff, with gear too),
 # and trap stops at ff even at 2 ps once the dividers carry their latch-copy dummies, so the deck uses gear
-LONGEST_STEP_PS = 2.0
+# and the rebuilt ring's faster edges stop ff runs at 2 ps too
+LONGEST_STEP_PS = {"ff": 1.5}.get(spice.corner_name(), 2.0)
 # a 50 ps ramp stopped ff runs on "timestep too small" as the divider latches resolved
 DIVIDER_RAMP_PS = 300
 IQ_TOLERANCE = 0.01
@@ -39,7 +40,6 @@ WINDOW_MID_V = 0.35
 WINDOW_V = (0.20, 0.50)
 LOCK_TOLERANCE_V = 0.002
 MAX_REFINEMENTS = 4
-NOMINAL_KVCO = 5.5e9
 
 LOAD = """* converter with its own loads
 Xd2c op on ck ckb vdd 0 d2c
@@ -52,14 +52,25 @@ Cckbl ckbl 0 1f
 """
 
 
+class RingFailure(spice.SimulationError):
+    """The ring ran to completion in ngspice but did not oscillate steadily in the window."""
+
+    def __init__(self, message, crossings):
+        super().__init__(message)
+        self.crossings = crossings
+
+
 class Runner:
     """One short transient of vi, ring, converter and dividers per band and control voltage."""
 
-    def __init__(self, bench, folder=None, header=None, netlist=None):
+    def __init__(self, bench, folder=None, header=None, netlist=None, seed=None, vtmm=0.0):
         if folder is None:
             folder, header, netlist = spice.prepare(bench, CELLS)
-            netlist = spice.merged_netlist(folder, netlist)
+            # joined devices share one draw, so a mismatch runner keeps every device
+            if not vtmm:
+                netlist = spice.merged_netlist(folder, netlist)
         self.folder, self.header, self.netlist = folder, header, netlist
+        self.seed, self.vtmm = seed, vtmm
         self.settle_ns = SETTLE_NS
         self.simulated_ns = 0.0
         self.count = 0
@@ -67,11 +78,11 @@ class Runner:
         self.search = []
         self.iq = {}
 
-    def estimate_ghz(self, band, vctrl):
+    def estimate_ghz(self, band, vctrl, headroom=1.5):
         """Ring frequency expected from the points already run, or None before there are any.
 
         It is taken from the nearest lower band at the same control voltage, raised by BAND_STEP
-        a band, and otherwise from the fastest point at or below the band, raised by half when
+        a band, and otherwise from the fastest point at or below the band, raised by headroom when
         the control voltage is higher. Both err on the fast side."""
         seen = self.points + self.search
         same = [(b, ghz) for b, v, ghz, _, _ in seen if b <= band and abs(v - vctrl) < 1e-9]
@@ -82,7 +93,7 @@ class Runner:
         if not below:
             return None
         b, v, ghz = max(below, key=lambda p: p[2])
-        return ghz * BAND_STEP ** (band - b) * (1.5 if vctrl > v + 1e-9 else 1.0)
+        return ghz * BAND_STEP ** (band - b) * (headroom if vctrl > v + 1e-9 else 1.0)
 
     def plan(self, band, vctrl, periods=MEASURE_PERIODS, first_ns=MEASURE_NS, first_step_ps=None):
         """Longest time step (ps) and measurement window (ns) for a point."""
@@ -92,7 +103,9 @@ class Runner:
                 first_step_ps = round(1e3 / (FIRST_GUESS_GHZ * POINTS_PER_CYCLE), 1)
             return first_step_ps, first_ns
         step = min(LONGEST_STEP_PS, max(1.0, round(1e3 / (guess * POINTS_PER_CYCLE), 1)))
-        return step, round(min(MEASURE_NS, max(SHORTEST_MEASURE_NS, periods / guess)), 2)
+        # the window is sized without the headroom, because a probe above a 4 GHz point saw too few periods
+        slowest = self.estimate_ghz(band, vctrl, headroom=1.0)
+        return step, round(min(MEASURE_NS, max(SHORTEST_MEASURE_NS, periods / slowest)), 2)
 
     def deck(self, band, vctrl, data, kick, max_step_ps=None, measure_ns=None, settle_ns=None):
         planned_step, planned_measure = self.plan(band, vctrl)
@@ -100,40 +113,57 @@ class Runner:
         measure_ns = planned_measure if measure_ns is None else measure_ns
         settle_ns = self.settle_ns if settle_ns is None else settle_ns
         stop = settle_ns + measure_ns
+        # ngspice keeps the first seed it reads, so the deck's own seed line sits above the header
+        seed = f".option seed={self.seed}" if self.seed is not None else ""
         fields = dict(header=self.header, netlist=self.netlist, band=band, vctrl=f"{vctrl:.5f}",
+                      seed=seed, vtmm=f"{self.vtmm:g}",
                       kick=kick, data=data, ramp=f"{DIVIDER_RAMP_PS}p", stop=f"{stop:.3f}n",
                       settle=f"{settle_ns}n", max_step=f"{max_step_ps}p", done=spice.DONE,
                       **{f"bit{k}": (band >> k) & 1 for k in range(3)})
         return Template(DECK.read_text()).substitute(fields)
 
-    def frequency(self, band, vctrl, search=False):
+    def frequency(self, band, vctrl, search=False, settle_ns=None, measure_ns=None, max_step_ps=None):
         """Ring frequency in GHz, ring and bias power in mW; the I and Q frequencies go to iq.
 
         A search point is settled and measured for less time and is kept in search, not in points.
+        settle_ns, measure_ns and max_step_ps replace the planned ones where given.
         """
-        name = f"b{band}_v{round(vctrl * 1e4):04d}" + ("_search" if search else "")
+        prefix = f"s{self.seed}_" if self.seed is not None else ""
+        name = f"{prefix}b{band}_v{round(vctrl * 1e4):04d}" + ("_search" if search else "")
         data = f"{name}.txt"
         if search:
-            settle_ns = SEARCH_SETTLE_NS
-            max_step_ps, measure_ns = self.plan(band, vctrl, SEARCH_PERIODS, FIRST_SEARCH_NS, LONGEST_STEP_PS)
+            planned_settle = SEARCH_SETTLE_NS
+            planned_step, planned_measure = self.plan(band, vctrl, SEARCH_PERIODS, FIRST_SEARCH_NS, LONGEST_STEP_PS)
         else:
-            settle_ns = self.settle_ns
-            max_step_ps, measure_ns = self.plan(band, vctrl)
-        for attempt, kick in enumerate(KICKS_V):
+            planned_settle = self.settle_ns
+            planned_step, planned_measure = self.plan(band, vctrl)
+        settle_ns = planned_settle if settle_ns is None else settle_ns
+        measure_ns = planned_measure if measure_ns is None else measure_ns
+        max_step_ps = planned_step if max_step_ps is None else max_step_ps
+        while True:
+            for attempt, kick in enumerate(KICKS_V):
+                try:
+                    deck = self.deck(band, vctrl, data, kick, max_step_ps, measure_ns, settle_ns)
+                    log = spice.run(self.folder, name, deck)
+                    break
+                except spice.SimulationError:
+                    # the balanced operating point sometimes fails to converge; another start level gets past it
+                    if attempt == len(KICKS_V) - 1:
+                        raise
+            self.simulated_ns += settle_ns + measure_ns
+            self.count += 1
+            values = spice.measures(log, ["iring", "ibias", "vbnavg", "vbpavg", "vrefavg"])
+            time, columns = spice.read_table(self.folder / data)
+            start = settle_ns * 1e-9
             try:
-                deck = self.deck(band, vctrl, data, kick, max_step_ps, measure_ns, settle_ns)
-                log = spice.run(self.folder, name, deck)
+                ghz = ring_frequency_ghz(time, columns[:, 0] - columns[:, 1], start)
                 break
-            except spice.SimulationError:
-                # the balanced operating point sometimes fails to converge; another start level gets past it
-                if attempt == len(KICKS_V) - 1:
+            except RingFailure as failure:
+                # a low band at ss still grows from its kick after the short search settle, so a search
+                # point that runs but has not settled is run once more with the settle of a lock point
+                if not search or failure.crossings < 2 or settle_ns >= LOCK_SETTLE_NS:
                     raise
-        self.simulated_ns += settle_ns + measure_ns
-        self.count += 1
-        values = spice.measures(log, ["iring", "ibias", "vbnavg", "vbpavg", "vrefavg"])
-        time, columns = spice.read_table(self.folder / data)
-        start = settle_ns * 1e-9
-        ghz = ring_frequency_ghz(time, columns[:, 0] - columns[:, 1], start)
+                settle_ns = LOCK_SETTLE_NS
         vdd = spice.corner_vdd()
         self.iq[(band, vctrl)] = tuple(clock_frequency_ghz(time, columns[:, k], vdd / 2, start) for k in (2, 3))
         self.bias = (values["vbpavg"], values["vbnavg"])
@@ -165,10 +195,10 @@ def ring_frequency_ghz(time, differential, start):
     keep = time >= start
     crossings = measure.crossings(time[keep], differential[keep], 0.0)
     if len(crossings) < 6:
-        raise spice.SimulationError(f"ring not oscillating ({len(crossings)} rising crossings)")
+        raise RingFailure(f"ring not oscillating ({len(crossings)} rising crossings)", len(crossings))
     periods = np.diff(crossings)
     if np.ptp(periods) > 0.05 * np.mean(periods):
-        raise spice.SimulationError("ring period not steady over the measurement window")
+        raise RingFailure("ring period not steady over the measurement window", len(crossings))
     return (len(periods) / (crossings[-1] - crossings[0])) * 1e-9
 
 
@@ -201,8 +231,9 @@ def find_band(runner, target_ghz, bands=8):
     """Band whose frequency at the window's middle is nearest target_ghz, by a search over the
     bands, which rise monotonically. The next band is the one that BAND_STEP a band predicts
     from the nearest band seen, inside the bracket of bands known to be slow and fast. Returns
-    the band and the mid-window search points seen."""
-    seen = {}
+    the band and the mid-window search points seen, which include those of earlier searches
+    with the same runner."""
+    seen = {b: ghz for b, v, ghz, _, _ in runner.search if abs(v - WINDOW_MID_V) < 1e-9}
 
     def mid(band):
         if band not in seen:
@@ -259,12 +290,6 @@ def local_kvco(points, vlock):
         raise spice.SimulationError("one control voltage cannot give a tuning slope")
     v_b, f_b = others[0]
     return (f_b - f_a) / (v_b - v_a)
-
-
-def pump_code(kvco):
-    """Pump code that holds Icp times Kvco (Hz/V) at its nominal value; code 5 is 7 units at 5.5 GHz/V."""
-    units = 7 * NOMINAL_KVCO / kvco
-    return int(min(15, max(0, round(units) - 2)))
 
 
 def fit_tuning(points, vlock):

@@ -161,6 +161,21 @@ def test_run_rejects_edges_outside_the_record(tmp_path):
         loopmodel.run(fit(), tmp_path, "bad", 0.39, 0.39, [5e-9, 1e-9], 1e-9, 9e-9)
 
 
+def test_run_rejects_a_fit_without_divider_delay(tmp_path):
+    with pytest.raises(ValueError):
+        loopmodel.run(fit(divider_delay=float("nan")), tmp_path, "bad", 0.39, 0.39, [1e-9, 5e-9], 1e-9, 9e-9)
+
+
+@pytest.mark.parametrize("mode", [0, 1, 2])
+def test_loop_gain_follows_the_total_ratio_of_the_mode(mode):
+    ring_hz, divide = loopmodel.MODES[mode]
+    assert 2 * divide * loopmodel.REFERENCE_HZ == pytest.approx(ring_hz)
+    base = fit()
+    other = fit(divide=divide, ring_hz=ring_hz, kvco=base.kvco * divide / base.divide)
+    frequency = np.geomspace(1e5, 1e8, 31)
+    assert np.allclose(loopmodel.open_loop(other, frequency), loopmodel.open_loop(base, frequency), rtol=1e-12)
+
+
 # waveform figures
 
 def test_first_harmonic_of_sine_and_square():

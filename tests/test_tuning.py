@@ -68,11 +68,6 @@ def test_local_slope_needs_two_voltages():
         tuning.local_kvco([(0.39, 6.0), (0.39, 6.0)], 0.39)
 
 
-@pytest.mark.parametrize("kvco, code", [(5.5e9, 5), (11.0e9, 2), (2.75e9, 12), (1.0e9, 15), (50e9, 0)])
-def test_pump_code_holds_the_loop_gain(kvco, code):
-    assert tuning.pump_code(kvco) == code
-
-
 class CurveRunner:
     """A ring whose settled frequency follows one quadratic per band, with search points read
     a set share fast, as short runs after a kick are."""
@@ -150,3 +145,20 @@ def test_search_points_guide_the_next_plan():
     runner = tuning.Runner("nobench", folder=Path("."), header=None, netlist=None)
     runner.search.append((5, 0.35, 6.0, 1.0, 1.0))
     assert runner.estimate_ghz(6, 0.35) == pytest.approx(6.0 * tuning.BAND_STEP)
+
+
+def test_probe_above_a_point_keeps_its_periods():
+    runner = tuning.Runner("nobench", folder=Path("."), header=None, netlist=None)
+    runner.search.append((2, 0.35, 4.0, 1.0, 1.0))
+    step, window = runner.plan(2, 0.39, tuning.SEARCH_PERIODS, tuning.FIRST_SEARCH_NS, tuning.LONGEST_STEP_PS)
+    assert window * 4.0 >= tuning.SEARCH_PERIODS
+    assert step <= 1e3 / (1.5 * 4.0 * tuning.POINTS_PER_CYCLE) + 0.05
+
+
+def test_a_second_search_reuses_the_first_ones_points():
+    runner = CurveRunner(3.0)
+    tuning.lock_point(runner, 6.0)
+    first = [(b, v) for b, v, search in runner.asked if search and v == tuning.WINDOW_MID_V]
+    tuning.lock_point(runner, 4.0)
+    again = [(b, v) for b, v, search in runner.asked if search and v == tuning.WINDOW_MID_V]
+    assert len(set(again)) == len(again) and set(first) <= set(again)

@@ -1,0 +1,216 @@
+import sys
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from fellowphase import clocks, spice, tuning  # noqa: E402
+
+SEEDS = list(range(101, 121))
+VTMM = 0.01
+TARGET_GHZ = 6.0
+LOW_V, HIGH_V = tuning.WINDOW_V
+RANGE_POINTS = (("high", 7, HIGH_V), ("low", 0, LOW_V))
+# band 0 at 0.20 V has the least excess gain, and its period still grows 15 % between 0.6 and 1.7 ns at ss
+SETTLE_NS = {7: tuning.SEARCH_SETTLE_NS, 0: tuning.LOCK_SETTLE_NS}
+# seven periods give the six ring crossings that a frequency needs, and the window is planned for a
+# seed 25 % slower than the nominal die, since band 0 runs about 30 % slow on some seeds at ff
+PERIODS = 7
+SLOW_SEED = 0.75
+# a ring with little excess gain grows from its kick for about 3 ns before its period holds (seed 103, band 0 at tt)
+RETRY_SETTLE_NS = 3.5
+# some seeds stop on "timestep too small" at band0 with 2 ps at ff and run with 1.5 ps
+SHORTER_STEPS_PS = (1.5, 1.0)
+NOMINAL_MEASURE_NS = 4.5
+NOMINAL_STEP_PS = 1.6
+
+# the operating points reuse the ring point deck, so they follow its instances and ports
+OPERATING_POINT = """.option rshunt=1e12
+.control
+alter vfast dc = $vdd
+op
+let tail_fast = i(vring)
+print tail_fast
+alter vfast dc = 0
+op
+let tail_released = i(vring)
+print tail_released
+echo $done
+.endc
+.end
+"""
+
+
+def plan(ghz):
+    """Longest step (ps) and window (ns) for seeds of a ring that runs at ghz on the nominal die."""
+    step = min(tuning.LONGEST_STEP_PS, max(1.0, round(1e3 / (1.1 * ghz * tuning.POINTS_PER_CYCLE), 1)))
+    return step, round(PERIODS / (SLOW_SEED * ghz), 2)
+
+
+def stepped_frequency(runner, band, vctrl, settle_ns, measure_ns, step):
+    """Ring frequency in GHz, with shorter steps after a stop on a time step too small."""
+    steps = [step] + [shorter for shorter in SHORTER_STEPS_PS if shorter < step]
+    for attempt, max_step_ps in enumerate(steps):
+        try:
+            return runner.frequency(band, vctrl, settle_ns=settle_ns, measure_ns=measure_ns,
+                                    max_step_ps=max_step_ps)[0]
+        except tuning.RingFailure:
+            raise
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
+                raise
+            print(f"seed {runner.seed}, band {band} at {vctrl:.2f} V: {error}; run again with "
+                  f"{steps[attempt + 1]} ps steps", file=sys.stderr)
+
+
+def range_point(runner, band, vctrl, expected_ghz):
+    """Ring and I/Q frequencies in GHz, or a reason why the point fails.
+
+    A ring that only ran slower than planned is run again over twice the window, and one whose
+    period had not settled or whose i and q ran at another ratio gets a longer settle. A stopped
+    ring and an i or q that never toggles fail at once."""
+    step, window = plan(expected_ghz)
+    settle_ns, measure_ns = SETTLE_NS[band], window
+    for attempt in range(2):
+        try:
+            ghz = stepped_frequency(runner, band, vctrl, settle_ns, measure_ns, step)
+        except tuning.RingFailure as error:
+            reason = str(error)
+            if error.crossings < 2 or attempt:
+                return None, None, None, reason
+            if error.crossings < 6:
+                measure_ns = 2 * window
+            else:
+                settle_ns = RETRY_SETTLE_NS
+        else:
+            i_ghz, q_ghz = runner.iq[(band, vctrl)]
+            if all(abs(clock - ghz / 2) <= tuning.IQ_TOLERANCE * ghz / 2 for clock in (i_ghz, q_ghz)):
+                return ghz, i_ghz, q_ghz, None
+            reason = f"i at {i_ghz:.4f} GHz, q at {q_ghz:.4f} GHz, ring at {ghz:.4f} GHz"
+            if not np.isfinite(i_ghz + q_ghz) or attempt:
+                return None, None, None, reason
+            settle_ns = RETRY_SETTLE_NS
+        print(f"seed {runner.seed}, band {band} at {vctrl:.2f} V: {reason}; run again with {settle_ns} ns "
+              f"settle and {measure_ns} ns window", file=sys.stderr)
+
+
+def tail_currents(runner, band, vctrl):
+    """Ring supply current in uA with bias_fast high, then released, both DC at band and vctrl."""
+    name = f"tail_s{runner.seed}" if runner.seed is not None else "tail_nominal"
+    text = runner.deck(band, vctrl, f"{name}.txt", tuning.KICKS_V[0], tuning.LONGEST_STEP_PS, 1.0, 1.0)
+    circuit = [line for line in text.split("\n.control\n")[0].splitlines()
+               if not line.lower().startswith((".ic", ".tran", ".save"))]
+    # the divider supply ramps from 0 V, so the dividers are unpowered at DC, as at the start of a ring point
+    control = Template(OPERATING_POINT).substitute(vdd=f"{spice.corner_vdd():g}", done=spice.DONE)
+    values = spice.measures(spice.run(runner.folder, name, "\n".join(circuit) + "\n" + control),
+                            ["tail_fast", "tail_released"])
+    fast, released = values["tail_fast"] * 1e6, values["tail_released"] * 1e6
+    if fast <= 0 or released <= 0:
+        raise spice.SimulationError(f"{name}: ring supply current {fast:.1f} / {released:.1f} uA is not positive")
+    return fast, released
+
+
+def shift_pct(fast, released):
+    return 100 * (released - fast) / fast
+
+
+def main():
+    start = clocks.cpu_seconds()
+    folder, header, netlist = spice.prepare("ring_mismatch", tuning.CELLS)
+    merged = spice.merged_netlist(folder, netlist)
+
+    # lock point and range points on the nominal die
+    nominal = tuning.Runner("ring_mismatch", folder, header, merged)
+    band, vlock, _ = tuning.lock_point(nominal, TARGET_GHZ)
+    lock_cpu = clocks.cpu_seconds() - start
+    expected, nominal_iq = {}, {}
+    for label, point_band, vctrl in RANGE_POINTS:
+        try:
+            ghz = nominal.frequency(point_band, vctrl, settle_ns=SETTLE_NS[point_band],
+                                    measure_ns=NOMINAL_MEASURE_NS, max_step_ps=NOMINAL_STEP_PS)[0]
+        except tuning.RingFailure as error:
+            # the seeds then get the nominal window, and their own failures are counted
+            print(f"nominal band {point_band} at {vctrl:.2f} V: {error}", file=sys.stderr)
+            expected[label] = PERIODS / NOMINAL_MEASURE_NS
+            continue
+        expected[label] = ghz
+        i_ghz, q_ghz = nominal.iq[(point_band, vctrl)]
+        if np.isfinite(i_ghz + q_ghz):
+            nominal_iq[label] = (i_ghz + q_ghz) / 2
+        print(f"nominal band {point_band} at {vctrl:.2f} V: ring {ghz:.4f} GHz, i {i_ghz:.4f}, q {q_ghz:.4f}",
+              file=sys.stderr)
+    fast, released = tail_currents(nominal, band, vlock)
+    nominal_shift = shift_pct(fast, released)
+    nominal_cpu = clocks.cpu_seconds() - start
+    print(f"lock point band {band}, vctrl {vlock:.4f} V; nominal tail {fast:.1f} uA fast, {released:.1f} uA "
+          f"released ({nominal_shift:+.3f} %); "
+          f"lock search {lock_cpu:.0f} CPU s, nominal {nominal_cpu:.0f} CPU s", file=sys.stderr)
+
+    # every seed on the unjoined netlist
+    results, failures, point_cpu = {}, {}, {label: [] for label, _, _ in RANGE_POINTS}
+    tail_cpu = []
+    for seed in SEEDS:
+        seed_start = clocks.cpu_seconds()
+        runner = tuning.Runner("ring_mismatch", folder, header, netlist, seed=seed, vtmm=VTMM)
+        row = {}
+        for label, point_band, vctrl in RANGE_POINTS:
+            point_start = clocks.cpu_seconds()
+            ghz, i_ghz, q_ghz, reason = range_point(runner, point_band, vctrl, expected[label])
+            point_cpu[label].append(clocks.cpu_seconds() - point_start)
+            row[label] = None if reason else (i_ghz + q_ghz) / 2
+            if reason:
+                failures.setdefault(seed, []).append(f"band {point_band} at {vctrl:.2f} V: {reason}")
+            else:
+                row[label + "_detail"] = f"ring {ghz:.4f}, i {i_ghz:.4f}, q {q_ghz:.4f}"
+        point_start = clocks.cpu_seconds()
+        row["tails"] = tail_currents(runner, band, vlock)
+        tail_cpu.append(clocks.cpu_seconds() - point_start)
+        row["shift"] = shift_pct(*row["tails"])
+        results[seed] = row
+
+        high = f"{row['high']:.4f} GHz ({row['high_detail']})" if row["high"] is not None else "failed"
+        low = f"{row['low']:.4f} GHz ({row['low_detail']})" if row["low"] is not None else "failed"
+        fast, released = row["tails"]
+        print(f"seed {seed}: band 7 at {HIGH_V:.2f} V {high}; band 0 at {LOW_V:.2f} V {low}; tail {fast:.1f} uA "
+              f"fast, {released:.1f} uA released, shift {row['shift']:+.3f} %; "
+              f"{clocks.cpu_seconds() - seed_start:.1f} CPU s "
+              f"({point_cpu['high'][-1]:.1f} + {point_cpu['low'][-1]:.1f} + {tail_cpu[-1]:.1f})", file=sys.stderr)
+        for message in failures.get(seed, []):
+            print(f"seed {seed} failed: {message}", file=sys.stderr)
+
+    # a seed line that never reached ngspice would repeat one die
+    tails = np.array([row["tails"] for row in results.values()])
+    if np.ptp(tails[:, 0]) == 0:
+        raise spice.SimulationError("every seed drew the same ring tail current")
+
+    highs = [row["high"] for row in results.values() if row["high"] is not None]
+    lows = [row["low"] for row in results.values() if row["low"] is not None]
+    shifts = np.array([row["shift"] for row in results.values()])
+    # a point that no seed ran leaves its figure out, so its row cannot pass
+    if highs:
+        print(f"iq_max_ghz_worst = {min(highs):.4f}")
+    if lows:
+        print(f"iq_min_ghz_worst = {max(lows):.4f}")
+    print(f"release_shift_pct_worst = {np.abs(shifts).max():.3f}")
+    print(f"failed_seeds = {len(failures)}")
+    print(f"seeds = {len(SEEDS)}")
+    for label, name in (("high", "iq_max_ghz_nominal"), ("low", "iq_min_ghz_nominal")):
+        if label in nominal_iq:
+            print(f"{name} = {nominal_iq[label]:.4f}")
+    print(f"release_shift_pct_nominal = {nominal_shift:.3f}")
+    print(f"release_shift_pct_sigma = {shifts.std(ddof=1):.3f}")
+    print(f"lock_band = {band}")
+    print(f"lock_vctrl_v = {vlock:.4f}")
+    print(f"cpu_s = {clocks.cpu_seconds() - start:.1f}")
+    print(f"CPU s: lock search {lock_cpu:.0f}, nominal points {nominal_cpu - lock_cpu:.0f}, band 7 points "
+          f"{sum(point_cpu['high']):.0f}, band 0 points {sum(point_cpu['low']):.0f}, operating points "
+          f"{sum(tail_cpu):.0f}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spice.SimulationError as error:
+        print(f"ring_mismatch bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

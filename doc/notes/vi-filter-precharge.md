@@ -17,3 +17,7 @@ The startup testbench (whole core, vctrl held at the 6 GHz point of each corner,
 | ff | 0, 0.362 V | 10.7 | 9.8 | 6.8 | -0.001 | 5.953 |
 
 The ring start is now set by the swing loop. While vbn is low the replica diode clamps vrep a few tens of millivolts above vref, so the swing amplifier runs on a small error and vbn rises at 8 to 30 mV/ns, and the balanced ring becomes unstable only once vbn is close to its final value.
+
+## Precharge from nfix under mismatch
+
+The copy of the nfix divider sat from -8 to +95 mV off nfix over seven seeds of 10 mV per device at tt, so releasing bias_fast moved I_fix by up to 41 %. The copy is gone. bias_fast now closes a two-fin transmission gate across Rlp, so Clp charges from nfix itself and holds exactly its voltage when the gate opens. To keep the charge within the bias settle, Clp fell from 2 pF to 0.5 pF and Rlp rose from 2 to 8 MΩ, which keeps the 4 µs time constant. nfix is fed only by the 20 µA reference mirror, so vref sags while Clp charges and the ring starts later than before (about 22 ns at tt against 15 ns). The startup testbench now runs longer so that it covers the charge.
