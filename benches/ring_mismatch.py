@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 from string import Template
@@ -20,22 +21,27 @@ PERIODS = 7
 SLOW_SEED = 0.75
 # a ring with little excess gain grows from its kick for about 3 ns before its period holds (seed 103, band 0 at tt)
 RETRY_SETTLE_NS = 3.5
-# some seeds stop on "timestep too small" at band0 with 2 ps at ff and run with 1.5 ps
+# a seed can stop on "timestep too small" at band0 where the nominal die runs, and passes with a shorter step
 SHORTER_STEPS_PS = (1.5, 1.0)
 NOMINAL_MEASURE_NS = 4.5
-NOMINAL_STEP_PS = 1.6
+NOMINAL_STEP_PS = min(tuning.LONGEST_STEP_PS, 1.6)
 
-# the operating points reuse the ring point deck, so they follow its instances and ports
-OPERATING_POINT = """.option rshunt=1e12
+# the operating points keep the sources, resistors and the vi and ring instances of the ring point deck,
+# so they follow its ports; the unpowered dividers of that deck make its DC matrix singular at ff
+BIAS_CELLS = ("vi", "ring")
+RELEASE_STEPS = 20
+# the released point finds no solution at ff without a shunt on every node; 1e12 ohm moves the I_fix
+# filter node by under 1 uV, and the larger shunts that some seeds need at ff move the released tail
+# current by about 0.02 % (1e11) and 0.25 % (1e10)
+SHUNTS_OHM = (1e12, 1e11, 1e10)
+# bias_fast is swept from high to low, and the seeds start from the nominal die's node voltages, because
+# some seeds at ff find no operating point from scratch
+OPERATING_POINT = """.option rshunt=$shunt
+$nodeset
 .control
-alter vfast dc = $vdd
-op
-let tail_fast = i(vring)
-print tail_fast
-alter vfast dc = 0
-op
-let tail_released = i(vring)
-print tail_released
+$dump
+dc vfast $vdd 0 -$step
+wrdata $data i(vring)
 echo $done
 .endc
 .end
@@ -95,20 +101,55 @@ def range_point(runner, band, vctrl, expected_ghz):
               f"settle and {measure_ns} ns window", file=sys.stderr)
 
 
-def tail_currents(runner, band, vctrl):
-    """Ring supply current in uA with bias_fast high, then released, both DC at band and vctrl."""
+def bias_line(line):
+    words = line.split()
+    if not words or words[0].startswith("*"):
+        return True
+    first = words[0][0].lower()
+    if first == ".":
+        return words[0].lower() not in (".ic", ".tran", ".save")
+    if first == "x":
+        return words[-1].lower() in BIAS_CELLS
+    return first in "vr"
+
+
+def tail_currents(runner, band, vctrl, start=None):
+    """Ring supply current in uA with bias_fast high and after it falls, DC at band and vctrl.
+
+    Without start the node voltages of the high point are returned too, and with them as start
+    they seed the sweep."""
     name = f"tail_s{runner.seed}" if runner.seed is not None else "tail_nominal"
     text = runner.deck(band, vctrl, f"{name}.txt", tuning.KICKS_V[0], tuning.LONGEST_STEP_PS, 1.0, 1.0)
-    circuit = [line for line in text.split("\n.control\n")[0].splitlines()
-               if not line.lower().startswith((".ic", ".tran", ".save"))]
-    # the divider supply ramps from 0 V, so the dividers are unpowered at DC, as at the start of a ring point
-    control = Template(OPERATING_POINT).substitute(vdd=f"{spice.corner_vdd():g}", done=spice.DONE)
-    values = spice.measures(spice.run(runner.folder, name, "\n".join(circuit) + "\n" + control),
-                            ["tail_fast", "tail_released"])
-    fast, released = values["tail_fast"] * 1e6, values["tail_released"] * 1e6
+    circuit = [line for line in text.split("\n.control\n")[0].splitlines() if bias_line(line)]
+    nodeset = "".join(f".nodeset v({node})={volts:.9g}\n" for node, volts in (start or {}).items())
+    dump = "" if start else f"alter vfast dc = {spice.corner_vdd():g}\nop\nprint all > {name}_nodes.txt"
+    vdd = spice.corner_vdd()
+    for shunt in SHUNTS_OHM:
+        control = Template(OPERATING_POINT).substitute(
+            shunt=f"{shunt:g}", vdd=f"{vdd:g}", step=f"{vdd / RELEASE_STEPS:g}", nodeset=nodeset, dump=dump,
+            data=f"{name}.txt", done=spice.DONE)
+        try:
+            spice.run(runner.folder, name, "\n".join(circuit) + "\n" + control)
+            break
+        except spice.SimulationError as error:
+            if shunt == SHUNTS_OHM[-1]:
+                raise
+            print(f"{name}: {error}; run again with rshunt={shunt / 10:g}", file=sys.stderr)
+
+    sweep = np.loadtxt(runner.folder / f"{name}.txt", ndmin=2)
+    if sweep.shape[0] != RELEASE_STEPS + 1 or abs(sweep[0, 0] - vdd) > 1e-6 or abs(sweep[-1, 0]) > 1e-6:
+        raise spice.SimulationError(f"{name}: bias_fast sweep incomplete ({sweep.shape[0]} points)")
+    fast, released = sweep[0, 1] * 1e6, sweep[-1, 1] * 1e6
     if fast <= 0 or released <= 0:
         raise spice.SimulationError(f"{name}: ring supply current {fast:.1f} / {released:.1f} uA is not positive")
-    return fast, released
+    if start:
+        return fast, released, None
+    # device-internal nodes carry a # and take no nodeset
+    listing = (runner.folder / f"{name}_nodes.txt").read_text()
+    nodes = {node: float(volts) for node, volts in re.findall(r"^([A-Za-z0-9_.]+) = ([-+0-9.eE]+)\s*$", listing, re.M)}
+    if not nodes:
+        raise spice.SimulationError(f"{name}: no node voltages in {name}_nodes.txt")
+    return fast, released, nodes
 
 
 def shift_pct(fast, released):
@@ -140,7 +181,7 @@ def main():
             nominal_iq[label] = (i_ghz + q_ghz) / 2
         print(f"nominal band {point_band} at {vctrl:.2f} V: ring {ghz:.4f} GHz, i {i_ghz:.4f}, q {q_ghz:.4f}",
               file=sys.stderr)
-    fast, released = tail_currents(nominal, band, vlock)
+    fast, released, nominal_nodes = tail_currents(nominal, band, vlock)
     nominal_shift = shift_pct(fast, released)
     nominal_cpu = clocks.cpu_seconds() - start
     print(f"lock point band {band}, vctrl {vlock:.4f} V; nominal tail {fast:.1f} uA fast, {released:.1f} uA "
@@ -164,7 +205,7 @@ def main():
             else:
                 row[label + "_detail"] = f"ring {ghz:.4f}, i {i_ghz:.4f}, q {q_ghz:.4f}"
         point_start = clocks.cpu_seconds()
-        row["tails"] = tail_currents(runner, band, vlock)
+        row["tails"] = tail_currents(runner, band, vlock, nominal_nodes)[:2]
         tail_cpu.append(clocks.cpu_seconds() - point_start)
         row["shift"] = shift_pct(*row["tails"])
         results[seed] = row

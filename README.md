@@ -1,6 +1,6 @@
 # FELLOWPHASE
 
-FELLOWPHASE is a quadrature core-clock generator for a many-core accelerator. An integer-N charge-pump PLL on the ASAP7 predictive FinFET PDK at 0.7 V ±5 % (-40 to 125 °C) takes a 250 MHz reference and delivers I and Q clocks at 2.0, 2.5 or 3.0 GHz, with 50 % duty, to a two-phase datapath. The oscillator is a three-stage differential ring of PMOS source-coupled pairs with symmetric loads, biased by a replica so that its swing and current hold against supply steps. It runs at twice the output frequency, and a master-slave divider by two gives I and Q.
+FELLOWPHASE is a quadrature core-clock generator for a many-core accelerator. An integer-N charge-pump PLL on the ASAP7 predictive FinFET PDK at 0.7 V ±5 % (-40 to 125 °C) takes a 250 MHz reference and delivers I and Q clocks at 2.0, 2.5 or 3.0 GHz, with 50 % duty, to a two-phase datapath. The oscillator is a three-stage differential ring of PMOS source-coupled pairs with symmetric loads, biased by a replica so that its swing and current hold against supply steps and device mismatch. It runs at twice the output frequency, and a master-slave divider by two gives I and Q.
 
 ```
  ref ─►┌─────┐ up/dn ┌──────────┐ vctrl ┌──────────────┐ vbp,vbn ┌─────────────┐ ck,ckb ┌─────┐ i,q ┌───────────┐
@@ -101,11 +101,11 @@ The band, lock voltage and pump code at 6 GHz are found by every bench that need
 
 ### The lock in two runs
 
-The whole transistor core costs about 12.6 CPU s per simulated ns, so the lock rows take the specification's two-run form. Every bench that needs the lock point finds it on the transistors at its own corner, each point a short run of vi, ring, d2c and the dividers as load (`fellowphase/tuning.py`). Short search points at vctrl 0.35 V choose the band that holds 6 GHz, the next band predicted from the ratio of about 1.15 between bands. Points settled for 2 ns then fix the lock voltage by secant steps until the ring is within 0.1 % of 6 GHz, because the ring's bias loops leave a tail of a few MHz for several ns after a kick at ss.
+The whole transistor core costs about 12.6 CPU s per simulated ns, so the lock rows take the specification's two-run form. Every bench that needs the lock point finds it on the transistors at its own corner, each point a short run of vi, ring, d2c and the dividers as load (`fellowphase/tuning.py`). Short search points at vctrl 0.35 V choose the band that holds 6 GHz, the next band predicted from the ratio of about 1.15 between bands. Points settled for 2 ns then fix the lock voltage by secant steps until the ring is within 0.1 % of 6 GHz. Every bench takes the pump code of the chosen band from one table, the reset value of the ICP registers in the logic's package (`rtl/fp_pkg.sv`, read by `fellowphase/registers.py`): codes 3, 3, 3, 3, 3, 3, 4 and 4 for bands 0 to 7. No bench derives a code from a measured Kvco.
 
-The settling run (`settle` bench) keeps the PFD, the pump and the loop filter as transistors. The ring with its V-I converter is a Verilog-A oscillator (`model/vco.va`, compiled by OpenVAF) with a quadratic fit of ring frequency against vctrl from the band's points, and the dividers are an XSPICE divider by 12 whose delay comes from a 10 ns run of div2iq and divn at 6 GHz with the core's loads. C1 and C3 start at the fitted lock voltage, the pump code is set from the measured Kvco, the PFD's flip-flops start reset, and the reference, driven through 200 Ω with 20 ps edges, advances by 250 ps after 20 ns. The run lasts 1 µs after the step. `settled_ns` is the time from the step after which every reference-to-feedback edge error stays within 50 ps for at least 40 reference cycles to the end of the run.
+The settling run (`settle` bench) keeps the PFD, the pump and the loop filter as transistors. The ring with its V-I converter is a Verilog-A oscillator (`model/vco.va`, compiled by OpenVAF) with a quadratic fit of ring frequency against vctrl from the band's points, driven from vctrl through the two bias-loop lags that the model fits (design note "Bias lags in the settling run"). The dividers are an XSPICE divider by 12 whose delay comes from a 10 ns run of div2iq and divn at 6 GHz with the core's loads. C1 and C3 start at the fitted lock voltage, the pump code comes from the table, the PFD's flip-flops start reset, and the reference, driven through 200 Ω with 20 ps edges, advances by 250 ps after 20 ns. The run lasts 1 µs after the step. `settled_ns` is the time from the step after which every reference-to-feedback edge error stays within 50 ps for at least 40 reference cycles to the end of the run.
 
-The static offset (`pfd_cp` bench, `benches/settle.py --static`) is the same closed loop started in lock with no step. It runs 200 ns, and the mean edge error of the last 12 reference cycles is the offset. The change from the 12 cycles before them is printed as its drift.
+The static offset (`static_error_ps`) is the magnitude of the mean edge error over the last 40 reference cycles of the same run, and the change from the 40 cycles before them is printed as its drift.
 
 The transistor run (`cycles` bench) starts the whole core from the operating point of bias, ring, converter, pump and filter at the lock voltage while the reference copies fb, so the pump stays quiet. A `uic` start leaves the kit devices' internal nodes at 0 V, so every node of that operating point is held through 1 S for the first 0.3 ns and then released. At the first fb edge after 6.5 ns the run places the reference on a 4 ns grid advanced by 250 ps and runs ten reference cycles. It counts the I cycles between feedback edges, reads the net pump charge of each cycle from the filter's capacitor voltages, and averages the supply power. The fitted model is started from the core's vctrl, C1 voltage and fb phase, and its change of edge error since the step is compared with the transistors'.
 
@@ -115,7 +115,7 @@ The transistor run (`cycles` bench) starts the whole core from the operating poi
 
 ### The fitted model
 
-The model bench fits the behavioural loop at the corner (`fellowphase/loopmodel.py`, described in `doc/blocks/model.md`): the oscillator from the band search, the pump's UP and DN currents at the chosen code, the PFD's reset width, the filter, and two lags for the bias loop fitted period by period to the ring frequency after a 10 mV vctrl step through vi, ring and d2c. Bandwidth and peaking come from the linear transfer of that loop at mode 2, which is checked against a behavioural run with a 250 ps step (row model_step_agreement). Random jitter is an estimate from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of the ring at 12 bias points of its cycle, of vi, of the pump and of R2, each shaped by the fitted loop, and a reference assumed at -150 dBc/Hz. It is never the jitter of a noiseless run.
+The model bench fits the behavioural loop at the corner (`fellowphase/loopmodel.py`, described in `doc/blocks/model.md`): the oscillator from the band search, the pump's UP and DN currents at the chosen code, the PFD's reset width, the filter, and two lags for the bias loop fitted period by period to the ring frequency after a 10 mV vctrl step through vi, ring and d2c. Bandwidth and peaking come from the linear transfer of that loop, which is checked against a behavioural run with a 250 ps step at mode 2 (row model_step_agreement). Modes 0 and 1 are fitted at the corner the same way, each with its own lock point, band, table code, pump current and bias lags, and give their own bandwidth and peaking rows. The swing target follows the tail current at once while the swing loop follows it within a few ns, so the ring frequency overshoots a vctrl step and the slow lag's share is negative at most corners. Random jitter is an estimate from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of the ring at 12 bias points of its cycle, of vi, of the pump and of R2, each shaped by the fitted loop, and a reference assumed at -150 dBc/Hz. It is never the jitter of a noiseless run.
 
 ![Phase noise at I by source, tt](doc/plots/phase_noise_tt.png)
 
@@ -150,10 +150,10 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the Python environment and the model, then runs the two runs of the lock rows at the typical corner: the settling run (`benches/settle.py`) and the ten transistor cycles (`benches/cycles.py`), about 45 CPU minutes together |
+| `make loop` | builds the Python environment and the model, then runs the two runs of the lock rows side by side at the typical corner, the settling run (`benches/settle.py`) and the ten transistor cycles (`benches/cycles.py`), and prints a line at each phase (lock search, fits, every 100 ns of the settling transient) |
 | `make test` | builds the Python environment and runs the measurement, tuning and model tests (pytest) |
 
-`make signoff` runs the whole sign-off. `make settle`, `make cycles`, `make pfd_cp` and `make ring` run one bench, and `make bench NAME=supply` runs any bench under `benches/`, at the corner given by `CORNER=tt|ss|ff`. `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes several CPU hours and is not part of sign-off.
+`make signoff` runs the whole sign-off. `make settle`, `make cycles` and `make ring` run one bench, and `make bench NAME=supply` runs any bench under `benches/`, at the corner given by `CORNER=tt|ss|ff`. `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes several CPU hours and is not part of sign-off.
 
 The project needs these tools on the machine, which `.ci/run` checks for: ngspice 45 with OSDI and XSPICE, OpenVAF, the ASAP7 PDK under `$PDK_ROOT/asap7`, and `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -163,7 +163,8 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and `fellowphase_core.sp`, which wires them |
 | `benches/` | block and loop benches (Python that writes and runs plain ngspice decks, with the longer decks as .cir files beside them) |
-| `fellowphase/` | deck assembly and ngspice runs (`spice.py`), waveform measurements (`measure.py`), the band search, lock voltage and oscillator fit (`tuning.py`, `ring_point.cir`), the whole-core deck and its operating point (`core.py`, `core_bias.cir`), clock sources and edge counts for the clock-path benches (`clocks.py`), the fitted loop model (`loopmodel.py`), the noise budget (`noise.py`), and the step guard (`step_guard.va`) |
+| `rtl/` | the logic's package with the reset values of the registers (`fp_pkg.sv`) |
+| `fellowphase/` | deck assembly and ngspice runs (`spice.py`, which refuses a joined netlist in a mismatch run), waveform measurements (`measure.py`), the register reset values (`registers.py`), progress lines of long runs (`progress.py`), the band search, lock voltage and oscillator fit (`tuning.py`, `ring_point.cir`), the whole-core deck and its operating point (`core.py`, `core_bias.cir`), clock sources and edge counts for the clock-path benches (`clocks.py`), the fitted loop model (`loopmodel.py`), the noise budget (`noise.py`), and the step guard (`step_guard.va`) |
 | `model/` | behavioural loop deck and its measurement decks: Verilog-A quadrature oscillator, XSPICE divider and PFD |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | block descriptions, the design review, design-failure notes, plots |
@@ -178,7 +179,7 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 | en | in | enables bias and ring, and releases the feedback divider from reset |
 | bias_fast | in | shorts the I_fix filter's resistor while the bias settles after en |
 | band[2:0] | in | ring band (tail legs 24, 27, 30, 34, 38, 43, 48, 54) |
-| icp[3:0] | in | pump current code, (code + 2) units of vref over the pump resistor |
+| icp[3:0] | in | pump current code, (code + 2) units of vref over the pump resistor, from the ICP register of the selected band |
 | div_sel[1:0] | in | 0: ÷8, 1: ÷10, 2 or 3: ÷12 |
 | pre, pre_sel[1:0] | in | pre holds vctrl at 0.20, 0.35 or 0.50 V (ratios of vdd) and turns the pump off |
 | pump_en | in | pump enable |
@@ -202,9 +203,9 @@ The three plots are generated files, written by `doc/plots/make_plots.py` from t
 
 ## Simulation notes
 
-The benches run ngspice with one thread and fixed seeds. Mismatch is `delvtrand` on every device, drawn from a Gaussian of `vtmm` (10 mV in the mismatch runs, 0 elsewhere). In runs without mismatch the benches join devices that share every terminal, model and length into one device with the summed fin count before they simulate. This is exact when `vtmm` is 0.
+The benches run ngspice with one thread and fixed seeds. Mismatch is `delvtrand` on every device, drawn from a Gaussian of `vtmm` (10 mV in the mismatch runs, 0 elsewhere). In runs without mismatch the benches join devices that share every terminal, model and length into one device with the summed fin count before they simulate. This is exact when `vtmm` is 0. A joined netlist carries a mark on its first line, and `spice.run` refuses any deck that holds one, itself or through an include, while it sets `vtmm` to anything but a plain zero.
 
-The PFD does not converge on some latch flips at larger time steps (design note "Settling run stops on a PFD latch flip"), so the decks that hold it place a Verilog-A guard on the reference and feedback edges (`fellowphase/step_guard.va`). The settling run steps 3 ps (2 ps at ff) for about 400 ps after every edge and up to 40 ps in between, and the standby run holds 3 ps for its first 2 ns and then allows 50 ps. Steps of 5 ps (3 ps at ff) with 100 ps between edges saved about a quarter of the settling run's iterations in development, but stopped the 1 µs run at tt on a time step too small at 57 ns in sign-off, so they were taken back (design note "Larger steps in the settling run"). The behavioural oscillator bounds the step at each upward crossing of its I output, so the feedback edges do not depend on the step. The band search, the power-up, cycles and supply runs use Gear integration, because the trapezoidal rule stops on a time step too small at ff once the core's dividers start.
+The PFD does not converge on some latch flips at larger time steps (design note "Settling run stops on a PFD latch flip"), so the decks that hold it place a Verilog-A guard on the reference and feedback edges (`fellowphase/step_guard.va`). The settling run steps 3 ps (2 ps at ff) for about 400 ps after every edge and up to 40 ps in between, and the standby run holds 3 ps for its first 2 ns and then allows 50 ps. Steps of 5 ps (3 ps at ff) with 100 ps between edges saved about a quarter of the settling run's iterations in development, but stopped the 1 µs run at tt on a time step too small at 57 ns in sign-off, so they were taken back (design note "Larger steps in the settling run"). The behavioural oscillator bounds the step at each upward crossing of its I output, so the feedback edges do not depend on the step. The band search, the power-up, cycles and supply runs use Gear integration, because the trapezoidal rule stops on a time step too small at ff once the core's dividers start. Ring points, the power-up run and the bias-loop steps hold 1.5 ps at ff, because the rebuilt ring's faster edges stopped them at 2 ps.
 
 ngspice's wrdata is set to twelve digits, and a time point written twice is dropped when a table is read.
 
