@@ -29,7 +29,7 @@ NOMINAL_STEP_PS = min(tuning.LONGEST_STEP_PS, 1.6)
 # the operating points keep the sources, resistors and the vi and ring instances of the ring point deck,
 # so they follow its ports; the unpowered dividers of that deck make its DC matrix singular at ff
 BIAS_CELLS = ("vi", "ring")
-RELEASE_STEPS = 20
+RELEASE_STEPS = 4
 # the released point finds no solution at ff without a shunt on every node; 1e12 ohm moves the I_fix
 # filter node by under 1 uV, and the larger shunts that some seeds need at ff move the released tail
 # current by about 0.02 % (1e11) and 0.25 % (1e10)

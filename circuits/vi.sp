@@ -179,38 +179,38 @@ Ns2_13 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 
 Ns2_14 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
 Ns2_15 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
 Ns2_16 vbn vtg nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
-Ns3_1 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_2 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_3 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_4 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_5 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_6 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_7 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_8 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_9 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_10 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_11 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_12 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_13 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_14 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_15 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns3_16 nsm nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_1 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_2 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_3 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_4 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_5 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_6 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_7 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_8 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_9 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_10 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_11 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_12 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_13 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_14 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_15 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
-Ns4_16 vbn nsm vss vss nmos_slvt l=42n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies
+Ns3_1 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_2 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_3 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_4 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_5 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_6 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_7 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_8 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_9 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_10 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_11 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_12 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_13 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_14 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_15 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3_16 nsm nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_1 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_2 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_3 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_4 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_5 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_6 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_7 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_8 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_9 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_10 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_11 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_12 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_13 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_14 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_15 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns4_16 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
 Nso vbn enb vss vss nmos_lvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ holds vbn low while disabled
 * same zero for the swing loop
 Cbn vbn nzbn {2p*cscale}

@@ -1,10 +1,11 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import spice  # noqa: E402
+from fellowphase import spice, tuning  # noqa: E402
 
 PAIR = """.subckt pair d g vss
 N1 d g vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)}
@@ -118,3 +119,17 @@ def test_instances_draw_their_own_offsets_and_a_seed_repeats(folder):
     assert other != (first, second)
     assert nominal[0] == nominal[1]
     assert abs(first - nominal[0]) > 1e-4 * nominal[0]
+
+
+def test_a_stopped_ring_is_told_apart_from_a_failed_run():
+    time = np.linspace(0, 5e-9, 2001)
+    with pytest.raises(tuning.RingFailure) as stopped:
+        tuning.ring_frequency_ghz(time, 1e-3 * np.ones_like(time), 1e-9)
+    assert stopped.value.crossings == 0
+    assert isinstance(stopped.value, spice.SimulationError)
+
+    slow = np.sin(2 * np.pi * 1e9 * time)
+    with pytest.raises(tuning.RingFailure) as few:
+        tuning.ring_frequency_ghz(time, slow, 1e-9)
+    assert 2 <= few.value.crossings < 6
+    assert tuning.ring_frequency_ghz(time, np.sin(2 * np.pi * 3e9 * time), 1e-9) == pytest.approx(3.0, rel=1e-3)
