@@ -12,7 +12,7 @@ BENCHES = Path(__file__).resolve().parent
 sys.path.insert(0, str(BENCHES.parent))
 from fellowphase import core, measure, spice  # noqa: E402
 
-# 6 GHz band and control voltage of each corner, from the ring bench
+# a band and control voltage near the 6 GHz point of each corner, where the ring runs at 5.6 to 5.7 GHz
 MODE2_POINT = {"tt": (5, 0.342), "ss": (6, 0.332), "ff": (3, 0.324)}
 ICP = 5
 # the I_fix filter charges from nfix through the shorted rlp, and the ring starts once vref has recovered

@@ -23,80 +23,100 @@ The design is pre-layout. Every figure below comes from the schematic (first-cut
 
 Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, R and C +20 %) and ff (0.735 V, -40 °C, R and C -20 %).
 
-Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit 996eb91 (schematic blocks, and the fitted model for the model rows), which ended SIGNOFF OPEN. Rows not met are listed in `signoff/pending`.
+Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit e8b6afc (schematic blocks, and the fitted model for the model rows). That run ended SIGNOFF FAIL only because its pending list did not yet name the three ring mismatch rows, which `signoff/pending` now lists, and every other failed row was already listed. Rows not met are listed in `signoff/pending`. The rows ending in _ff_rc_high run the ring bench at ff with R and C at +20 %.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| iq_range_low | ≤ 2.0 GHz | 0.9719 | 1.117 | 1.846 | ring | met |
-| iq_range_high | ≥ 3.0 GHz | 4.268 | 3.157 | 5.679 | ring | met |
-| band_overlap | ≥ 10 % | 21.25 | 16.91 | 20.73 | ring | met |
-| supply_pushing | ≤ 0.3 % | 0.122 | 0.2233 | 0.0668 | supply | met |
-| loop_bandwidth | 3 to 10 MHz | 6.193 | 6.965 | 5.054 | model | met |
-| loop_peaking | ≤ 2 dB | 0.669 | 1.024 | 0.977 | model | met |
-| random_jitter | ≤ 4 ps | 6.81 | 10.24 | 5.715 | model | not met at tt, ss, ff |
-| static_phase_error | ≤ 40 ps | 1.47 | 1.46 | 0.24 | pfd_cp | met |
-| duty_after_trim | ≤ 1.5 % | no value | no value | no value | duty | not met at tt, ss, ff |
-| iq_spacing | ≤ 3 deg | no value | no value | no value | iq | not met at tt, ss, ff |
-| lock_typical | ≤ 700 ns | 60 |  |  | settle | met |
-| lock_corners | ≤ 700 ns | 60 | 60 | 60 | settle | met |
-| lock_cycles_count | ≤ 0  | 0 | 0 | 0 | cycles | met |
-| lock_cycles_sign | ≤ 0  | 0 | 0 | 0 | cycles | met |
-| power | ≤ 20 mW | 5.229 |  |  | cycles | met |
-| model_agreement | ≤ 20 % | 4.54 | 17.24 | 1.14 | cycles | met |
-| reference_spur | ≤ -35 dBc | -108.5 | -112.5 | -100.7 | model | stretch, met |
-| ring_divide | ≤ 0  | 0 | 0 | 0 | ring | met |
-| cycles_start_in_lock | -5 to 5 ps | -0.14 | -0.12 | -0.17 | cycles | met |
-| cycles_ring_frequency | 5.97 to 6.03 GHz | 5.999 | 5.999 | 6.003 | cycles | met |
-| model_step_agreement | ≤ 20 % | 7.1 | 7.2 | 6.6 | model | met |
+| iq_range_low | ≤ 2 GHz | 1.398 | 1.41 | 1.689 | ring | met |
+| iq_range_high | ≥ 3 GHz | 3.923 | 3.551 | 4.824 | ring | met |
+| band_overlap | ≥ 10 % | 30.87 | 24.27 | 38.86 | ring | met |
+| supply_pushing | ≤ 0.3 % | 0.1277 | 0.1285 | 0.1248 | supply | met |
+| loop_bandwidth | 3 to 10 MHz | 6.666 | 5.482 | 6.51 | model | met |
+| loop_peaking | ≤ 2 dB | 0.561 | 0.518 | 0.779 | model | met |
+| random_jitter | ≤ 4 ps | 7.697 | 7.43 | 6.791 | model | pending |
+| static_phase_error | ≤ 40 ps | 2.26 | 3.56 | 1.63 | settle | met |
+| duty_after_trim | ≤ 1.5 % |  |  |  | duty | pending |
+| iq_spacing | ≤ 3 deg |  |  |  | iq | pending |
+| lock_typical | ≤ 700 ns | 52 |  |  | settle | met |
+| lock_corners | ≤ 700 ns | 52 | 64 | 48 | settle | met |
+| lock_cycles_count | ≤ 0 | 0 | 0 | 0 | cycles | met |
+| lock_cycles_sign | ≤ 0 | 0 | 0 | 0 | cycles | met |
+| power | ≤ 20 mW | 4.328 |  |  | cycles | met |
+| model_agreement | ≤ 20 % | 0.74 | 0.52 | 0.53 | cycles | met |
+| logic_bench | ≤ 0 |  |  |  | logic | pending |
+| logic_reset | ≤ 0 |  |  |  | logic | pending |
+| flow_setup_slack | ≥ 0 ns |  |  |  | flow | pending |
+| flow_hold_slack | ≥ 0 ns |  |  |  | flow | pending |
+| flow_violations | ≤ 0 |  |  |  | flow | pending |
+| reference_spur | ≤ -35 dBc | -91.4 | -99.1 | -89.5 | model | stretch, met |
+| cold_start | ≤ 5 us |  |  |  | model | stretch, not built |
+| ring_divide | ≤ 0 | 0 | 0 | 0 | ring | met |
+| ring_divide_ff_rc_high | ≤ 0 |  |  | 0 | ring | met |
+| iq_range_low_ff_rc_high | ≤ 2 GHz |  |  | 1.169 | ring | met |
+| iq_range_high_ff_rc_high | ≥ 3 GHz |  |  | 3.893 | ring | met |
+| band_overlap_ff_rc_high | ≥ 10 % |  |  | 52.46 | ring | met |
+| iq_range_high_mismatch | ≥ 3 GHz | 2.948 | 3.054 | 3.21 | ring_mismatch | pending |
+| iq_range_low_mismatch | ≤ 2 GHz | 1.968 | 1.48 | 2.577 | ring_mismatch | pending |
+| ring_mismatch_failed_seeds | ≤ 0 | 0 | 10 | 0 | ring_mismatch | pending |
+| bias_release_shift | ≤ 2 % | 0.043 | 0.06 | 0.038 | ring_mismatch | met |
+| cycles_start_in_lock | -5 to 5 ps | -0.13 | -0.11 | -0.15 | cycles | met |
+| cycles_ring_frequency | 5.97 to 6.03 GHz | 6.001 | 6 | 6.001 | cycles | met |
+| model_step_agreement | ≤ 20 % | 7.7 | 6.5 | 7.9 | model | met |
 | model_starts_in_lock | -1 to 1 ps | 0.05 | 0.05 | 0.05 | model | met |
+| loop_bandwidth_mode0 | 3 to 10 MHz | 6.89 | 5.926 | 8.373 | model | met |
+| loop_bandwidth_mode1 | 3 to 10 MHz | 5.874 | 5.335 | 7.196 | model | met |
+| loop_peaking_mode0 | ≤ 2 dB | 0.553 | 0.506 | 0.666 | model | met |
+| loop_peaking_mode1 | ≤ 2 dB | 0.607 | 0.527 | 0.732 | model | met |
 | pfd_reset_min | ≥ 40 ps | 56.02 | 74.72 | 43.96 | pfd | met |
 | pfd_reset_max | ≤ 80 ps | 57.43 | 77.35 | 45.02 | pfd | met |
-| pwin_both_sides | ≤ 0  | 0 | 0 | 0 | pfd | met |
+| pwin_both_sides | ≤ 0 | 0 | 0 | 0 | pfd | met |
 | pump_match | ≤ 5 % | 0.26 | 2.61 | 0.14 | cp | met |
 | pump_enable_charge | ≤ 50 fC | 0.0001 | 0.0048 | 0.0004 | cp | met |
 | pump_disable_charge | ≤ 50 fC | 0.0005 | 0.0006 | 0.0007 | cp | met |
 | pump_enable_pulsed_charge | ≤ 5 fC | 0.0226 | 0.0398 | 0.0002 | cp | met |
-| divider_recovery | ≤ 0  | 0 | 0 | 0 | divn | met |
+| divider_recovery | ≤ 0 | 0 | 0 | 0 | divn | met |
 | divider_fmax | ≥ 4.6 GHz | 12 | 12 | 12 | divn | met |
 | trim_range | ≥ 5 % | 6.552 | 7.205 | 6.229 | trim | met |
 | trim_step | ≤ 0.35 % | 0.235 | 0.2609 | 0.2163 | trim | met |
-| trim_monotonic | ≥ 1  | 1 | 1 | 1 | trim | met |
+| trim_monotonic | ≥ 1 | 1 | 1 | 1 | trim | met |
 | trim_iq_delay | ≤ 0.46 ps | 0.2445 | 0.3342 | 0.2008 | trim | met |
-| d2c_top | ≤ 0  | 0 | 0 | 0 | d2c | met |
-| div2iq_top | ≤ 0  | 0 | 0 | 0 | div2iq | met |
-| d2c_ring_divide | ≤ 0  | 0 | 0 | 0 | d2c | met |
-| div2iq_ring_divide | ≤ 0  | 0 | 0 | 0 | div2iq | met |
+| d2c_top | ≤ 0 | 0 | 0 | 0 | d2c | met |
+| div2iq_top | ≤ 0 | 0 | 0 | 0 | div2iq | met |
+| d2c_ring_divide | ≤ 0 | 0 | 0 | 0 | d2c | met |
+| div2iq_ring_divide | ≤ 0 | 0 | 0 | 0 | div2iq | met |
 | div2iq_latch_spacing | -0.3 to 0.3 deg | -0.1151 | -0.09538 | -0.1059 | div2iq | met |
 | div2iq_output_spacing | -0.3 to 0.3 deg | -0.1105 | -0.08384 | -0.1213 | div2iq | met |
-| dutydet_decisions | ≤ 0  | 0 | 0 | 0 | dutydet | met |
+| dutydet_decisions | ≤ 0 | 0 | 0 | 0 | dutydet | met |
 | dutydet_offset_chop0 | -3 to 3 % | 1.344 | 1.406 | 1.281 | dutydet | met |
 | dutydet_offset_chop1 | -3 to 3 % | -1.469 | -1.531 | -1.406 | dutydet | met |
 | dutydet_offset_mean | -0.3 to 0.3 % | 0.09375 | 0.0625 | 0.0625 | dutydet | met |
 | d2c_offset | ≤ 5 mV | 3.455 | 4.565 | 3.154 | d2c | met |
-| current_loop_bandwidth | ≥ 100 MHz | 213.7 | 148.2 | 812.1 | vi_step | met |
-| current_loop_damping | ≥ 0.7  | 0.814 | 0.737 | 0.903 | vi_step | met |
-| swing_loop_bandwidth | ≥ 100 MHz | 195.1 | 143 | 352.3 | vi_step | met |
-| swing_loop_damping | ≥ 0.7  | 0.815 | 0.73 | 0.893 | vi_step | met |
-| standby_current | ≤ 1200 uA | 507.1 | 383.2 | 636.3 | standby | met |
-| startup_bias | ≤ 256 ns | 20.59 | 34.36 | 12.54 | startup | met |
-| startup_filter | ≤ 256 ns | 19.72 | 24.09 | 12.84 | startup | met |
-| startup_ring | ≤ 256 ns | 14.57 | 33.31 | 8.83 | startup | met |
-| startup_clk_i | ≤ 256 ns | 11.27 | 20.41 | 8.3 | startup | met |
-| startup_clk_q | ≤ 256 ns | 11.18 | 20.32 | 8.22 | startup | met |
-| startup_clocks | ≥ 1  | 1 | 1 | 1 | startup | met |
+| current_loop_bandwidth | ≥ 100 MHz | 611.9 | 177 | 4106 | vi_step | met |
+| current_loop_damping | ≥ 0.7 | 0.864 | 0.776 | 0.888 | vi_step | met |
+| swing_loop_bandwidth | ≥ 100 MHz | 261.7 | 235.5 | 302.3 | vi_step | met |
+| swing_loop_damping | ≥ 0.7 | 0.814 | 0.801 | 0.836 | vi_step | met |
+| standby_current | ≤ 1200 uA | 517.4 | 381.5 | 637.3 | standby | met |
+| startup_bias | ≤ 256 ns | 37.96 | 46.89 | 24.69 | startup | met |
+| startup_filter | ≤ 256 ns | 31.42 | 43.05 | 15.63 | startup | met |
+| startup_ring | ≤ 256 ns | 34.53 | 38.1 | 23.48 | startup | met |
+| startup_clk_i | ≤ 256 ns | 10.33 | 23.95 | 7.43 | startup | met |
+| startup_clk_q | ≤ 256 ns | 10.23 | 23.85 | 7.73 | startup | met |
+| startup_clocks | ≥ 1 | 1 | 1 | 1 | startup | met |
 
-The band, lock voltage and pump code at 6 GHz are found by every bench that needs them. In the sign-off run the settle bench found:
+The band, lock voltage and pump code at 6 GHz are found by every bench that needs them. In the same sign-off run the settle bench found:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band for 6 GHz | 5 | 7 | 2 |
-| lock voltage | 0.3381 V | 0.4106 V | 0.3213 V |
-| Kvco at the lock voltage | 7.84 GHz/V | 4.49 GHz/V | 9.05 GHz/V |
-| pump code | 3 | 7 | 2 |
+| band for 6 GHz | 6 | 6 | 3 |
+| lock voltage | 0.3213 V | 0.3840 V | 0.3591 V |
+| Kvco at the lock voltage | 7.79 GHz/V | 5.81 GHz/V | 9.56 GHz/V |
+| pump code (from the table) | 4 | 4 | 3 |
+| bias lags, slow / fast / slow share | 4.30 ns / 82.5 ps / -0.22 | 1.28 ns / 82.5 ps / 0.31 | 1.84 ns / 48.5 ps / -0.36 |
 | I-to-feedback delay (div2iq and divn) | 22.1 ps | 29.1 ps | 17.2 ps |
-| ring and bias power at the lock voltage | 3.51 and 0.96 mW | 3.88 and 0.84 mW | 2.83 and 1.11 mW |
-| edge error before the step | 0.09 ps | 0.21 ps | -0.07 ps |
-| mean edge error over the last 20 cycles of the settling run | -2.56 ps | -2.40 ps | -2.82 ps |
+| ring and bias power at the lock voltage | 2.72 and 0.88 mW | 2.71 and 0.84 mW | 2.32 and 1.02 mW |
+| edge error before the step | 0.25 ps | 0.17 ps | 0.09 ps |
+| mean edge error over the last 40 cycles of the settling run | -2.26 ps | -3.56 ps | -1.63 ps |
+| change from the 40 cycles before them | 1.21 ps | 1.28 ps | 0.98 ps |
 | pwin high after settling | 0 | 0 | 0 |
 
 ### The lock in two runs
@@ -111,7 +131,7 @@ The transistor run (`cycles` bench) starts the whole core from the operating poi
 
 ![Lock transient at tt, settling run](doc/plots/lock_transient_tt.png)
 
-`make loop-full` is the whole transistor core closed for 1 µs at tt (`benches/loop.py`), started in lock from the operating point of bias, ring, converter, pump and filter as the cycles run is, with the reference a copy of fb until a 250 ps step. It writes its waveform at every 100 ns after the step, and `benches/loop.py --record` reports from what a stopped run left. It was run once at tt on the circuits of this commit, with the lock search of commit 64845ac and before the 0.3 ns bias hold was added to its start (schematic, Gear, 2 ps step, one thread, about 20 CPU s per simulated ns), and it was stopped at 535 ns after about 11,000 CPU s. Its record to 500 ns after the step was read with `--record`. The ring ran at 5.972 GHz at the step (band 5, code 3, 0.3381 V). The edge error rose from 268 ps to 290 ps at 12 ns while the loop took out that offset, then fell on the R2·C1 tail, and settled within 50 ps at 216 ns after the step (at least 40 cycles held), but it kept drifting through zero to -27.8 ps over the last 20 cycles of the record. vctrl never fell, so the drain of the earlier run is gone (design note "Pump enable dumps charge onto vctrl"). The core drew 5.25 mW over the last 200 ns of the record. The fitted model started from the same state does not agree over 400 ns: its error falls from 268 ps to 84 ps at 380 ns while the transistors' reaches -10 ps, an RMS difference of 68 ps, 33 % of the transistors' change. The run predates the bias hold of the cycles run, so its I_fix and swing-target filters started a few mV off after the `uic` start and relax over microseconds, which the model does not hold and which would also explain the drift. This is the likely cause but it is not proven, and a rerun with the hold (about six CPU hours) has not been made.
+`make loop-full` is the whole transistor core closed for 1 µs at the corner (`benches/loop.py`), started in lock from the operating point of bias, ring, converter, pump and filter as the cycles run is, with the reference a copy of fb until a 250 ps step. It writes its waveform at every 100 ns after the step, and `benches/loop.py --record` reports from what a stopped run left. It was run at tt and ss on the circuits of commit 3a4791b (schematic, Gear, 2 ps step, one thread, about 12 CPU s per simulated ns), which differ from the present ones only in the density of the swing amplifier's mirror loads, and both runs were stopped after their 400 ns checkpoint. Their records were read with `--record`, which fits the model on the present circuits. At tt the edge error settled within 50 ps 60 ns after the step and stood at -16.5 ps over the last 20 cycles, the core drew 4.12 mW over the last 200 ns, and the fitted model started from the same state agreed with the transistors within 4.54 % RMS (11.3 ps) over 400 ns. At ss the figures were 68 ns, -10.8 ps, 3.86 mW and 1.61 % (3.9 ps). No run has reached 1 µs.
 
 ### The fitted model
 
@@ -119,30 +139,45 @@ The model bench fits the behavioural loop at the corner (`fellowphase/loopmodel.
 
 ![Phase noise at I by source, tt](doc/plots/phase_noise_tt.png)
 
+### The ring under mismatch
+
+The `ring_mismatch` bench (`benches/ring_mismatch.py`) runs vi, ring, d2c, div2iq and divn with 10 mV one sigma of threshold offset on every device, on 20 fixed seeds (101 to 120) at every corner, and never joins parallel devices. For each seed it reads I and Q for band 7 at vctrl 0.50 V and band 0 at 0.20 V, each a few ns from the operating point with the ring kicked, and the ring's supply current at the corner's mode 2 lock point with bias_fast high and released (two operating points). A ring that does not run, or an i or q that does not run at half the ring, fails its seed. In the sign-off run above:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| band 7 at 0.50 V, I/Q, nominal die | 3.927 GHz | 3.554 GHz | 4.824 GHz |
+| band 7 at 0.50 V, I/Q, lowest seed | 2.948 GHz (112) | 3.054 GHz (112) | 3.210 GHz (112) |
+| band 0 at 0.20 V, I/Q, nominal die | 1.398 GHz | 1.407 GHz | 1.689 GHz |
+| band 0 at 0.20 V, I/Q, highest seed | 1.968 GHz (103) | 1.480 GHz (105) | 2.577 GHz (103) |
+| failed seeds | 0 | 10 | 0 |
+| largest change of tail current on release | 0.043 % | 0.060 % | 0.038 % |
+
+At ss band 0 stopped on eight seeds and did not divide or settle on two more. The spread comes from the ring's tail current, about ±15 % over the seeds at the lock point, and from the share of current between the loads' diode and vbn device (design note "Ring range and start under mismatch", attempts under doc/attempts). Every seed's figures are in the bench's log.
+
 ### CPU time
 
-Each bench run uses one thread. CPU seconds per corner in the sign-off run at commit 996eb91 (tt, ss, ff):
+Each bench run uses one thread. CPU seconds per corner in the sign-off run at commit e8b6afc (tt, ss, ff):
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| settle | 1,467 s | 1,378 s | 1,889 s |
-| cycles | 1,307 s | 1,214 s | 1,390 s |
-| pfd_cp | 458 s | 421 s | 552 s |
-| startup | 653 s | 951 s | 494 s |
-| supply | 611 s | 345 s | 518 s |
-| ring | 456 s | 471 s | 444 s |
-| model | 302 s | 269 s | 325 s |
-| divn | 343 s | 333 s | 349 s |
-| pfd | 170 s | 166 s | 166 s |
-| trim | 142 s | 144 s | 139 s |
-| div2iq | 151 s | 150 s | 140 s |
-| d2c | 136 s | 124 s | 148 s |
-| standby | 23 s | 23 s | 24 s |
-| dutydet | 65 s | 63 s | 67 s |
-| cp | 61 s | 60 s | 71 s |
-| vi_step | 33 s | 31 s | 34 s |
+| Bench | tt | ss | ff | ff, R and C +20 % |
+|---|---|---|---|---|
+| ring_mismatch | 1,450 s | 1,256 s | 1,970 s |  |
+| settle | 626 s | 640 s | 784 s |  |
+| cycles | 633 s | 600 s | 776 s |  |
+| startup | 438 s | 490 s | 403 s |  |
+| model | 318 s | 312 s | 362 s |  |
+| ring | 156 s | 152 s | 178 s | 233 s |
+| supply | 165 s | 128 s | 205 s |  |
+| divn | 131 s | 128 s | 124 s |  |
+| pfd | 72 s | 67 s | 68 s |  |
+| div2iq | 53 s | 50 s | 47 s |  |
+| trim | 52 s | 48 s | 48 s |  |
+| d2c | 44 s | 41 s | 49 s |  |
+| cp | 24 s | 23 s | 29 s |  |
+| dutydet | 22 s | 21 s | 22 s |  |
+| vi_step | 11 s | 10 s | 13 s |  |
+| standby | 9 s | 9 s | 9 s |  |
 
-The whole of that CI run took 3,435 s of wall time and about 322 CPU minutes on 8 cores, part of it while a second sign-off run shared the machine for about 10 minutes, over the aim of about 200 CPU minutes (listed in `signoff/pending`). The settling, cycles and static offset runs take about half of it.
+The spec checks of that run took 3,451 s of wall time and about 225 CPU minutes on 8 cores, part of it while two whole-core runs shared the machine, against the aim of 30 minutes and about 200 CPU minutes (listed in `signoff/pending`). The ring_mismatch bench at ff, about 33 CPU minutes on one thread, is the longest single job.
 
 ## Use
 
@@ -193,13 +228,15 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 ## Status
 
-Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. The ring's range now meets all three range rows, read at i and q. The pump's own enable edge moves no charge into vctrl in the pump testbench and UP matches DN over the whole window, and the whole-core loop run settles from lock without the drain that an unsettled pump bias gave it before (above); the trim cell's I/Q delay spread is within its share of the spacing budget, the clock chain divides correctly at the ring's own small swing, the I and Q loads are balanced, and the kick detector is gated by en.
+Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run, whose oscillator carries the fitted bias-loop lags, settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. Every bench takes its pump code from the one table of the register package, and the loop meets bandwidth and peaking in all three modes at every corner with it.
 
-One loop row of the specification is not met and stands in `signoff/pending`. The random jitter estimate is 5.7 to 10.2 ps against 4 ps. Three design attempts are recorded: a wider loop bandwidth with C3 of 1 pF, quieter replica amplifiers, and a quiet band decoder with a ring three times as wide. The third brings the estimate to 2.4 to 3.2 ps. It first made the ring start too late in the startup bench at ss, which a faster precharge of the swing target mended at ss, but the whole change has not been through every bench at every corner, so it is kept on the branch low-jitter-ring and is not in the design yet (design notes "Random jitter estimate above the limit" and "Ring starts late at ss after the noise changes"). The model now agrees with the ten transistor cycles at every corner, and the ring runs at 6 GHz at the step, after the lock voltage was read from settled ring points and the whole-core start was held at its operating point (design note "Whole-core start for the cycles run"). Over 400 ns of the whole-core loop run the model does not yet agree (above). The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
+The bias and ring were rebuilt so that their currents and swing hold under mismatch (design note "Ring range and start under mismatch"). Every current and swing setting device is built from repeated instances, the swing target is a diode copy of the replica so that the load's current share holds in every band and corner, and the I_fix filter is precharged from nfix itself, so releasing bias_fast moves the ring's tail current by about 0.02 % on every seed. The ring now keeps its range with passives at +20 % against fast devices, where the old one stopped dividing. The range under mismatch is not met yet: over the 20 seeds of the `ring_mismatch` bench the ring's tail current still spreads by about ±15 % and the load share moves with the seed, so the worst seeds miss the top at 6 GHz and the bottom at 4 GHz (rows iq_range_high_mismatch and iq_range_low_mismatch in `signoff/pending`, attempts under doc/attempts). The reference's PMOS mirror, in moderate inversion with one offset per copy, is the largest remaining source of the tail current's spread.
+
+The random jitter estimate is 6.8 to 7.7 ps against 4 ps, with the ring at about 94 % of it, and stands in `signoff/pending`. The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
-The three plots are generated files, written by `doc/plots/make_plots.py` from the ring, settle and model benches at tt in the sign-off run at commit 14f0eb2 (schematic blocks; the settling run with the fitted oscillator and divider; the phase noise an estimate of the fitted model). The tuning curves join the two ends of each band, at vctrl 0.20 and 0.50 V.
+The three plots are generated files, written by `doc/plots/make_plots.py` from the ring, settle and model benches at tt in the sign-off run at commit e8b6afc (schematic blocks; the settling run with the fitted oscillator and divider; the phase noise an estimate of the fitted model). The tuning curves join the two ends of each band, at vctrl 0.20 and 0.50 V.
 
 ## Simulation notes
 

@@ -14,12 +14,12 @@ Each decoupling capacitor now has a series resistor (300 ohm on vbp, 400 ohm on 
 
 With the swing target taken from a diode copy of the replica (design note "Ring range and start under mismatch"), the vbn device carries only about 31 % of the replica current, so the gain from vbn to vrep fell to about a third and the loop slowed. The vi_step testbench gave a damping of 0.694 at tt and 0.673 at ss with the 400 ohm zero, and 0.720 and 0.717 with 900 ohm. The low DC gain of the loop also left a slow tail: after a 10 mV vctrl step the ring frequency first overshot and then crept back with a time constant of several ns at tt and more than 30 ns in band 0 at ss, so the model's two-lag fit gave lags at the ends of its grid and a phase margin of 41° in mode 0 at ss.
 
-The amplifier now runs at four times its current (a 128-fin tail from the reference mirror, 320 µA, pairs of 16 copies of 16 fins and loads of 16 copies of 8 fins), which moves its output pole four times faster at the same DC gain. The vi_step testbench (schematic) then gives:
+The amplifier now runs at four times its current (a 128-fin tail from the reference mirror, 320 µA, pairs of 16 copies of 16 fins and mirror loads of 16 copies of 4 fins), which moves its output pole four times faster at the same DC gain. The mirror loads keep the current density of the first cut, because at half that density the drain voltages of the mirror shifted the loop's offset enough to collapse the ring's swing in band 0 at 0.20 V at ss (design note "Swing amplifier mirror density"). The vi_step testbench (schematic, development runs of the final circuit) gives:
 
 | Corner | Current loop | Swing loop |
 |---|---|---|
-| tt | 718 MHz, damping 0.87 | 254 MHz, damping 0.81 |
-| ss | | 232 MHz, damping 0.80 |
-| ff | | 296 MHz, damping 0.83 |
+| tt | 612 MHz, damping 0.86 | 262 MHz, damping 0.81 |
+| ss | 177 MHz, damping 0.78 | 236 MHz, damping 0.80 |
+| ff | 4106 MHz, damping 0.89 | 302 MHz, damping 0.84 |
 
 The model's slow lag then fits at 1.0 to 5.5 ns over the three modes and corners.
