@@ -230,7 +230,7 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run, whose oscillator carries the fitted bias-loop lags, settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. Every bench takes its pump code from the one table of the register package, and the loop meets bandwidth and peaking in all three modes at every corner with it.
 
-The bias and ring were rebuilt so that their currents and swing hold under mismatch (design note "Ring range and start under mismatch"). Every current and swing setting device is built from repeated instances, the swing target is a diode copy of the replica so that the load's current share holds in every band and corner, and the I_fix filter is precharged from nfix itself, so releasing bias_fast moves the ring's tail current by about 0.02 % on every seed. The ring now keeps its range with passives at +20 % against fast devices, where the old one stopped dividing. The range under mismatch is not met yet: over the 20 seeds of the `ring_mismatch` bench the ring's tail current still spreads by about ±15 % and the load share moves with the seed, so the worst seeds miss the top at 6 GHz and the bottom at 4 GHz (rows iq_range_high_mismatch and iq_range_low_mismatch in `signoff/pending`, attempts under doc/attempts). The reference's PMOS mirror, in moderate inversion with one offset per copy, is the largest remaining source of the tail current's spread.
+The bias and ring were rebuilt so that their currents and swing hold under mismatch (design note "Ring range and start under mismatch"). Every current and swing setting device is built from repeated instances, the swing target is a diode copy of the replica so that the load's current share holds in every band and corner, and the I_fix filter is precharged from nfix itself, so releasing bias_fast moves the ring's tail current by at most 0.06 % over the 20 seeds. The ring now keeps its range with passives at +20 % against fast devices, where the old one stopped dividing. The range under mismatch is not met yet: over the 20 seeds of the `ring_mismatch` bench the ring's tail current still spreads by about ±15 % and the load share moves with the seed, so the worst seeds miss the top at 6 GHz and the bottom at 4 GHz (rows iq_range_high_mismatch and iq_range_low_mismatch in `signoff/pending`, attempts under doc/attempts). The reference's PMOS mirror, in moderate inversion with one offset per copy, is the largest remaining source of the tail current's spread.
 
 The random jitter estimate is 6.8 to 7.7 ps against 4 ps, with the ring at about 94 % of it, and stands in `signoff/pending`. The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
 
