@@ -87,8 +87,8 @@ test is planned and stands in ``signoff/pending``.
      - The I_fix low-pass (below 100 kHz) reaches only 15 % of its final gate voltage in the 256 ns
        bias-settle phase, so every band count reads low and a good part ends in cal_fail.
      - high
-     - While ``bias_fast`` is high, a 32-times copy of the filter's source charges the filter
-       capacitor through transistor switches, and is off afterwards. A plain switch across the
+     - While ``bias_fast`` is high, a 32-times copy of the filter's source charged the filter
+       capacitor through transistor switches, and was off afterwards (replaced under RV8). A plain switch across the
        filter's resistor was tried first and pulled vref down to 0.20 V, because the capacitor then
        took most of the reference current.
      - ``startup`` bench: the whole core from a supply ramp (rows startup_bias, startup_filter,

@@ -34,11 +34,13 @@ The linear transfer of each mode gives `bw_mhz_mode0`, `peaking_db_mode0`, `bw_m
 
 ## Pump code table
 
-The pump code is set by band from a table of eight codes, `ICP_CODE` in `rtl/fp_pkg.sv`. It is the reset value of the ICP_LO register (bands 0 to 3) and the ICP_HI register (bands 4 to 7), and the register block imports it from that package. `fellowphase/registers.py` reads the same declaration for the benches. The settle, pfd_cp, cycles and model benches and `make loop-full` take the code of their band from it at every corner and in every mode.
+The pump code is set by band from a table of eight codes, `ICP_CODE` in `rtl/fp_pkg.sv`. It is the reset value of the ICP_LO register (bands 0 to 3) and the ICP_HI register (bands 4 to 7), and the register block imports it from that package. `fellowphase/registers.py` reads the same declaration for the benches. The settle, cycles and model benches and `make loop-full` take the code of their band from it at every corner and in every mode.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
 | Code | 2 | 2 | 2 | 2 | 3 | 3 | 4 | 7 |
+
+The table now reads 3, 3, 3, 3, 3, 3, 4 and 4 for bands 0 to 7. It was chosen again after the bias and ring rebuild from model bench runs at the three corners with the table below (development runs, schematic blocks). With code 2 in bands 0 to 3, mode 0 at ss (band 0, Kvco 3.43 GHz/V) and mode 1 at ss (band 3, 4.92 GHz/V) gave only 3.9 and 3.7 MHz, so those bands take code 3. No corner locks in band 7 in mode 2 any more, and band 6 at ss (5.5 GHz/V) needs code 4, so band 7 takes 4 as well. In the clean-clone sign-off run at commit e8b6afc the nine lock points then gave 5.3 to 8.4 MHz and at most 0.78 dB of peaking. The paragraph and tables below record the first choice, made on the circuits before the rebuild.
 
 The codes hold the loop gain near that of mode 2 with the codes that the sign-off run derived from the measured Kvco at each corner (3, 7 and 2 at tt, ss and ff), whose crossover is 3.69, 3.74 and 3.43 MHz. The data are one model bench run at each corner with all three modes (schematic blocks, trial table 2, 2, 2, 3, 4, 3, 6, 7), whose nine lock points fall in six bands (table below). For every lock point the linear transfer was evaluated at all 16 codes, with the measured pump current scaled by the current per code of the cp bench at that corner (`icp_ua_code0` to `icp_ua_code15`). Each band takes the code whose worst lock point has its crossover nearest 3.6 MHz on a log scale. Peaking then stays below 1.1 dB and the bandwidth within 5 to 7.6 MHz. Bands 1 and 3 had no lock point and take code 2, which holds the uses that a shift of one band could give them (mode 1 at ff in band 1, mode 0 or 1 at tt and mode 0 at ss in band 3). Code 2 is preferred to code 3 there because mode 0 at tt reaches 9.2 MHz at code 3 in band 2.
 
