@@ -177,7 +177,7 @@ Each bench run uses one thread. CPU seconds per corner in the sign-off run at co
 | vi_step | 11 s | 10 s | 13 s |  |
 | standby | 9 s | 9 s | 9 s |  |
 
-The spec checks of that run took 3,451 s of wall time and about 225 CPU minutes on 8 cores, part of it while two whole-core runs shared the machine, against the aim of 30 minutes and about 200 CPU minutes (listed in `signoff/pending`). The ring_mismatch bench at ff, about 33 CPU minutes on one thread, is the longest single job.
+The spec checks of that run took 3,451 s of wall time and about 225 CPU minutes on 8 cores, part of it while two whole-core runs shared the machine, against the aim of 30 minutes and about 200 CPU minutes (listed in `signoff/pending`). The ring_mismatch bench at ff, about 33 CPU minutes on one thread, is the longest single job. A second clean-clone run of `.ci/run` at commit 63dd2ca, alone on the machine, ended SIGNOFF OPEN after 2,547 s of wall time.
 
 ## Use
 
