@@ -24,6 +24,17 @@ OTHER_MODES = (0, 1)
 MODE_FIGURES = ("band", "vlock_v", "kvco_ghz_per_v", "icp_code", "icp_up_ua", "icp_dn_ua", "bias_slow_ns",
                 "bias_fast_ps", "bias_slow_share")
 BUDGET_GRID = np.geomspace(noise.BAND_LOW, noise.BAND_HIGH, 201)
+# device groups of the bias noise, by the instance names of circuits/ring.sp and circuits/vi.sp;
+# the first group whose test holds takes the device
+BIAS_GROUPS = (
+    ("decoder", lambda name: "xring" in name and ".ng" in name),
+    ("ring_replica", lambda name: "xring" in name),
+    ("current_amp", lambda name: ".nc" in name and ".nco" not in name and ".ncs" not in name),
+    ("swing_amp", lambda name: any(f".{p}" in name for p in ("ns1", "ns2", "ns3", "ns4", "nss", "rzbn", "cbn"))),
+    ("reference", lambda name: any(f".{p}" in name for p in ("nrp", "nrn", "rrb", "nrc", "nrt"))),
+    ("fixed_and_filter", lambda name: any(f".{p}" in name for p in ("nfx", "rfx", "rlp", "clp", "nq", "nvi", "rvi"))),
+    ("other", lambda name: True),
+)
 
 
 def step_response(fit, folder):
@@ -54,22 +65,25 @@ def step_response(fit, folder):
 
 
 def budget(fit, ring, bias, pump, temperature):
-    """Phase spectrum of every source at the I output on BUDGET_GRID, and its integral."""
-    ring_open = noise.ring_phase_spectrum(BUDGET_GRID, ring.positions, ring.sensitivity, ring.bias_positions,
-                                          ring.white, ring.flicker)
-    spectra = noise.output_spectra(fit, BUDGET_GRID, ring_open, noise.interpolate(*bias, BUDGET_GRID),
-                                   noise.interpolate(*pump, BUDGET_GRID), temperature)
+    """Phase spectrum of every source at the I output on BUDGET_GRID, its integral, and the
+    ring's open-loop phase spectra from its output nodes and from its bias."""
+    ring_open = noise.node_phase_spectrum(BUDGET_GRID, ring.positions, ring.sensitivity, ring.bias_positions,
+                                          ring.node_frequency, ring.node_density, ring.ring_hz)
+    bias_hz = noise.interpolate(*bias, BUDGET_GRID)
+    spectra = noise.output_spectra(fit, BUDGET_GRID, ring_open, bias_hz, noise.interpolate(*pump, BUDGET_GRID),
+                                   temperature)
     variances = {name: noise.integrated_phase(BUDGET_GRID, spectra[name]) for name in noise.SOURCES}
-    return ring_open, spectra, variances
+    return ring_open, noise.frequency_phase_spectrum(BUDGET_GRID, bias_hz), spectra, variances
 
 
-def write_spectra(path, ring_open, spectra):
+def write_spectra(path, ring_open, bias_open, spectra):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["frequency_hz", "ring_open_dbc_hz"] + [f"{name}_dbc_hz" for name in noise.SOURCES]
-                        + ["total_dbc_hz"])
+        writer.writerow(["frequency_hz", "ring_open_dbc_hz", "bias_open_dbc_hz"]
+                        + [f"{name}_dbc_hz" for name in noise.SOURCES] + ["total_dbc_hz"])
         total = sum(spectra[name] for name in noise.SOURCES)
-        columns = [BUDGET_GRID, noise.ssb_dbc(ring_open / 4)] + [noise.ssb_dbc(spectra[name]) for name in noise.SOURCES]
+        columns = [BUDGET_GRID, noise.ssb_dbc(ring_open / 4), noise.ssb_dbc(bias_open / 4)]
+        columns += [noise.ssb_dbc(spectra[name]) for name in noise.SOURCES]
         columns.append(noise.ssb_dbc(total))
         for row in zip(*columns):
             writer.writerow([f"{row[0]:.6e}"] + [f"{value:.3f}" for value in row[1:]])
@@ -82,8 +96,24 @@ def write_ring(folder, ring):
         writer.writerows(zip(ring.positions, ring.sensitivity))
     with open(folder / "ring_node_noise.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["cycle_position", "white_a2_per_hz", "flicker_a2"])
-        writer.writerows(zip(ring.bias_positions, ring.white, ring.flicker))
+        writer.writerow(["cycle_position"] + [f"a2_per_hz_at_{f:.4g}" for f in ring.node_frequency])
+        for position, row in zip(ring.bias_positions, ring.node_density):
+            writer.writerow([f"{position:.4f}"] + [f"{value:.5e}" for value in row])
+
+
+def bias_groups(fit, devices):
+    """Each group's share (%) of the bias noise at the I output over the budget band, by device name."""
+    weight = np.abs(1 / (1 + loopmodel.open_loop(fit, BUDGET_GRID))) ** 2
+    totals = {name: noise.integrated_phase(BUDGET_GRID, weight * noise.frequency_phase_spectrum(
+        BUDGET_GRID, noise.interpolate(frequency, column, BUDGET_GRID))) for name, (frequency, column) in devices.items()}
+    everything = sum(totals.values())
+    groups = {group: 0.0 for group, _ in BIAS_GROUPS}
+    for name, value in totals.items():
+        group = next(group for group, test in BIAS_GROUPS if test(name.lower()))
+        groups[group] += value
+    ranked = sorted(totals.items(), key=lambda item: -item[1])[:10]
+    return {group: 100 * value / everything for group, value in groups.items()}, \
+        [(name, 100 * value / everything) for name, value in ranked]
 
 
 def cpu_since(started):
@@ -101,7 +131,7 @@ def main():
     print(f"cpu after tuning {cpu_since(started):.1f} s", file=sys.stderr)
     fit = loopmodel.measure(runner, folder, header, merged, band, vlock)
     print(f"cpu after the fit {cpu_since(started):.1f} s", file=sys.stderr)
-    ring_mw = min((p for p in runner.points if p[0] == band), key=lambda p: abs(p[1] - vlock))[3]
+    _, _, _, ring_mw, bias_mw = min((p for p in runner.points if p[0] == band), key=lambda p: abs(p[1] - vlock))
 
     # small-signal loop and the behavioural step
     bandwidth, peaking = loopmodel.bandwidth_and_peaking(TRANSFER_GRID, loopmodel.closed_loop(fit, TRANSFER_GRID))
@@ -122,16 +152,22 @@ def main():
     ring = noise.ring_noise(fit, folder, header, merged)
     write_ring(folder, ring)
     print(f"cpu after the ring noise {cpu_since(started):.1f} s", file=sys.stderr)
-    bias = noise.bias_noise(fit, folder, header, merged)
+    sense_hz, vbp_hz_per_v, vbn_hz_per_v = noise.frequency_sensitivity(fit, folder, header, merged, ring.vbp,
+                                                                       ring.vbn)
+    bias_frequency, bias_hz, bias_devices = noise.bias_noise(fit, folder, header, merged, vbp_hz_per_v,
+                                                             vbn_hz_per_v)
+    groups, ranked = bias_groups(fit, {name: (bias_frequency, column) for name, column in bias_devices.items()})
     pump = noise.pump_noise(fit, folder, header, merged)
-    ring_open, spectra, variances = budget(fit, ring, bias, pump, spice.corner_param("temp"))
-    write_spectra(folder / "phase_noise.csv", ring_open, spectra)
+    ring_open, bias_open, spectra, variances = budget(fit, ring, (bias_frequency, bias_hz), pump,
+                                                      spice.corner_param("temp"))
+    write_spectra(folder / "phase_noise.csv", ring_open, bias_open, spectra)
     total = sum(variances.values())
     i_hz = 0.5 * fit.ring_hz
     jitter = np.sqrt(total) / (2 * np.pi * i_hz)
-    ring_alone = noise.rms_jitter(BUDGET_GRID, ring_open / 4, i_hz)
-    ring_white = noise.ring_phase_spectrum(BUDGET_GRID[:1], ring.positions, ring.sensitivity, ring.bias_positions,
-                                           ring.white, 0 * ring.flicker)[0]
+    oscillator = ring_open + bias_open
+    ring_alone = noise.rms_jitter(BUDGET_GRID, oscillator / 4, i_hz)
+    baseband, harmonics = noise.node_terms(BUDGET_GRID[:1], ring.positions, ring.sensitivity, ring.bias_positions,
+                                           ring.node_frequency, ring.node_density, ring.ring_hz)
     spur, ripple = noise.spur_dbc(fit)
     cpu = cpu_since(started)
 
@@ -146,14 +182,28 @@ def main():
     print(f"rj_ps = {jitter * 1e12:.3f}")
     for name in noise.SOURCES:
         print(f"rj_share_{name}_pct = {100 * variances[name] / total:.1f}")
+    for name in noise.SOURCES:
+        print(f"rj_{name}_ps = {np.sqrt(variances[name]) / (2 * np.pi * i_hz) * 1e12:.3f}")
+    for group, share in groups.items():
+        print(f"bias_share_{group}_pct = {share:.1f}")
     print(f"ring_open_loop_rj_ps = {ring_alone * 1e12:.3f}")
-    print(f"ring_pn_1mhz_dbc_hz = {noise.ssb_dbc(ring_open[0] / 4):.1f}")
-    figure_of_merit = (-noise.ssb_dbc(ring_open[0]) + 20 * np.log10(fit.ring_hz / BUDGET_GRID[0])
+    print(f"ring_pn_1mhz_dbc_hz = {noise.ssb_dbc(oscillator[0] / 4):.1f}")
+    print(f"ring_nodes_pn_1mhz_dbc_hz = {noise.ssb_dbc(ring_open[0] / 4):.1f}")
+    print(f"ring_bias_pn_1mhz_dbc_hz = {noise.ssb_dbc(bias_open[0] / 4):.1f}")
+    figure_of_merit = (-noise.ssb_dbc(oscillator[0]) + 20 * np.log10(fit.ring_hz / BUDGET_GRID[0])
                        - 10 * np.log10(ring_mw))
     print(f"ring_fom_db = {figure_of_merit:.1f}")
     print(f"ring_power_mw = {ring_mw:.3f}")
-    print(f"ring_flicker_share_1mhz_pct = {100 * (1 - ring_white / ring_open[0]):.1f}")
+    print(f"bias_power_mw = {bias_mw:.3f}")
+    print(f"ring_baseband_share_1mhz_pct = {100 * baseband[0] / (baseband[0] + np.sum(harmonics)):.1f}")
+    for n, term in enumerate(harmonics[:4], start=1):
+        print(f"ring_harmonic{n}_share_pct = {100 * term / (baseband[0] + np.sum(harmonics)):.1f}")
     print(f"isf_mean_per_rms = {np.mean(ring.sensitivity) / np.sqrt(np.mean(ring.sensitivity ** 2)):.3f}")
+    print(f"sense_ring_ghz = {sense_hz / 1e9:.4f}")
+    print(f"kvbp_ghz_per_v = {vbp_hz_per_v / 1e9:.3f}")
+    print(f"kvbn_ghz_per_v = {vbn_hz_per_v / 1e9:.3f}")
+    for name, share in ranked:
+        print(f"bias noise {share:5.1f} % {name}", file=sys.stderr)
     print(f"spur_dbc = {spur:.1f}")
     print(f"ripple_uv = {ripple * 1e6:.3f}")
     for name, value, _ in fit.table():
@@ -167,8 +217,10 @@ def main():
             if name in MODE_FIGURES:
                 print(f"{name}_mode{mode} = {value:.4g}")
     print(f"cpu_s = {cpu:.1f}")
-    print("rj_ps is an estimate from simulated impulse sensitivity and device noise (.noise at bias points), "
-          "shaped by the fitted loop, with an assumed reference of "
+    print("rj_ps is an estimate: the output nodes' device noise (.noise at held bias points) through the "
+          "impulse sensitivity at each harmonic, and the noise of vbp, vbn and the segment gates (.noise of the "
+          "bias) through the ring's measured frequency sensitivity, shaped by the fitted loop, with an assumed "
+          "reference of "
           f"{noise.REFERENCE_DBC_HZ:.0f} dBc/Hz; it is not the jitter of a noiseless transient", file=sys.stderr)
 
 

@@ -33,7 +33,20 @@ KICK_SETTLE = 1.5e-9
 BIAS_POINTS = 12
 RING_NODES = ("x1n", "x1p", "x2n", "x2p", "op", "on")
 TAIL_NODES = ("t1", "t2", "t3")
+# the segment gates that the band decoder drives, and the fins of one stage's tail that each one
+# and vbp itself drive (circuits/ring.sp)
+GATE_NODES = tuple(f"g{k}" for k in range(1, 8))
+ALWAYS_ON_FINS = 8 * 24
+SEGMENT_FINS = (24, 24, 32, 32, 40, 40, 48)
+# the held output nodes' noise is read from 1 MHz to past the tenth harmonic of a 6 GHz ring
+NODE_NOISE_LINE = "dec 5 1e6 1e11"
+# the frequency sensitivity is read from the ring alone with vbp and vbn a few mV either side
+SENSE_STEP_V = 0.004
+SENSE_SETTLE = 1.5e-9
+SENSE_PERIODS = 24
 
+# ring: the output nodes' own device noise through the impulse sensitivity; bias: vbp, vbn and the
+# segment gates, a common-mode modulation of all three stages through the ring's frequency sensitivity
 SOURCES = ("ring", "bias", "pump", "r2", "reference")
 
 # KLU gives wrong .noise results, so the noise decks ask for the sparse solver whatever the start-up file sets
@@ -159,55 +172,103 @@ def impulse_sensitivity(plain_crossings, kicked_crossings, times, charge):
 
 # spectra of the sources
 
-def white_and_flicker(frequency, spectrum):
-    """Least-squares W and F >= 0 of S(f) = W + F / f, each point weighted by its own size."""
-    frequency = measurement._series("frequency", frequency, minimum=2)
-    spectrum = measurement._series("spectrum", spectrum, minimum=2)
-    if np.any(spectrum <= 0) or np.any(frequency <= 0):
-        raise ValueError("noise spectra must be positive")
-    basis = np.column_stack([np.ones_like(frequency), 1 / frequency]) / spectrum[:, None]
-    target = np.ones_like(spectrum)
-    best = None
-    for columns in ((0, 1), (0,), (1,)):
-        coefficients, *_ = np.linalg.lstsq(basis[:, columns], target, rcond=None)
-        if np.any(coefficients < 0):
-            continue
-        full = np.zeros(2)
-        full[list(columns)] = coefficients
-        residual = float(np.sum((basis @ full - target) ** 2))
-        if best is None or residual < best[0]:
-            best = (residual, full)
-    if best is None:
-        raise ValueError("no non-negative white and flicker fit")
-    return float(best[1][0]), float(best[1][1])
+def _density_at(node_frequency, node_density, frequency):
+    """Node noise (A^2/Hz) at every bias point and each given frequency, as a power law between
+    the simulated frequencies: an array of bias points by frequencies."""
+    node_frequency = measurement._increasing("node_frequency", measurement._series("node_frequency", node_frequency,
+                                                                                  minimum=2))
+    node_density = np.asarray(node_density, dtype=float)
+    if node_density.ndim != 2 or node_density.shape[1] != node_frequency.size:
+        raise ValueError("node_density must hold one spectrum on node_frequency per bias point")
+    if np.any(~np.isfinite(node_density)) or np.any(node_density < 0):
+        raise ValueError("node noise must be finite and non-negative")
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    if frequency.min() < node_frequency[0] * (1 - 1e-9) or frequency.max() > node_frequency[-1] * (1 + 1e-9):
+        raise ValueError(f"node noise is simulated from {node_frequency[0]:g} to {node_frequency[-1]:g} Hz, "
+                         f"not over {frequency.min():g} to {frequency.max():g} Hz")
+    points = np.clip(frequency, node_frequency[0], node_frequency[-1])
+    return np.array([_power_law(node_frequency, row, points) for row in node_density])
 
 
-def ring_phase_spectrum(frequency, positions, sensitivity, bias_positions, white, flicker, nodes=len(RING_NODES)):
-    """Open-loop phase spectrum of the ring (rad^2/Hz of the ring's own phase).
+def node_terms(frequency, positions, sensitivity, bias_positions, node_frequency, node_density, ring_hz):
+    """Phase-rate density of one output node, split into its baseband and harmonic parts.
 
-    sensitivity (rad/C) is known at positions in the cycle, and the node's noise current
-    S(f) = white + flicker / f (A^2/Hz) at bias_positions. White noise enters through the
-    cycle mean of sensitivity^2 times white, flicker through the square of the cycle mean of
-    sensitivity times sqrt(flicker). Every node is taken to see the same functions shifted
-    in time and to be independent of the others.
+    A node's noise current i(t) moves the ring's phase at the rate h(x) i(t), where h is the
+    impulse sensitivity (rad/C) at the cycle position x. With h(x) sqrt(S(x, f)) written as a
+    Fourier series of coefficients c_n, the one-sided density of the phase rate at an offset
+    df far below the ring frequency f0 is |c_0(df)|^2 + 2 sum over n >= 1 of |c_n(n f0)|^2,
+    each harmonic's noise taken at that harmonic. The sensitivity's samples set how many
+    harmonics are resolved (half their number). Returns the baseband term at each frequency
+    and the harmonic terms in rad^2/s^2/Hz.
     """
-    positions = np.asarray(positions, dtype=float)
-    grid = (np.arange(256) + 0.5) / 256
+    positions = measurement._series("positions", positions, minimum=4)
+    sensitivity = measurement._series("sensitivity", sensitivity, minimum=4)
+    bias_positions = measurement._series("bias_positions", bias_positions, minimum=1)
+    if positions.size != sensitivity.size:
+        raise ValueError("positions and sensitivity differ in length")
+    ring_hz = measurement._scalar("ring_hz", ring_hz)
+    if ring_hz <= 0:
+        raise ValueError("ring_hz must be positive")
+    samples = positions.size
+    grid = (np.arange(samples) + 0.5) / samples
     h = np.interp(grid, positions, sensitivity, period=1.0)
-    w = np.interp(grid, bias_positions, white, period=1.0)
-    f = np.interp(grid, bias_positions, flicker, period=1.0)
-    white_term = np.mean(h * h * w)
-    flicker_term = np.mean(h * np.sqrt(f)) ** 2
+    harmonics = np.arange(1, samples // 2 + 1)
+
+    def weight(density):
+        # square root of the density at every bias point, carried round the cycle to the grid
+        return np.interp(grid, bias_positions, np.sqrt(density), period=1.0)
+
+    base = _density_at(node_frequency, node_density, frequency)
+    baseband = np.array([np.mean(h * weight(base[:, k])) ** 2 for k in range(base.shape[1])])
+    upper = _density_at(node_frequency, node_density, harmonics * ring_hz)
+    terms = []
+    for index, n in enumerate(harmonics):
+        coefficient = np.mean(h * weight(upper[:, index]) * np.exp(-2j * math.pi * n * grid))
+        # for an even sample count the last harmonic is its own mirror and counts once
+        terms.append((1 if 2 * n == samples else 2) * abs(coefficient) ** 2)
+    return baseband, np.array(terms)
+
+
+def node_phase_spectrum(frequency, positions, sensitivity, bias_positions, node_frequency, node_density, ring_hz,
+                        nodes=len(RING_NODES)):
+    """Open-loop phase spectrum of the ring (rad^2/Hz of its own phase) from its output nodes'
+    device noise, every node taken to see the same sensitivity and noise shifted in time and
+    to be independent of the others."""
+    baseband, terms = node_terms(frequency, positions, sensitivity, bias_positions, node_frequency, node_density,
+                                 ring_hz)
     frequency = np.asarray(frequency, dtype=float)
-    return nodes * (white_term + flicker_term / frequency) / (2 * math.pi * frequency) ** 2
+    return nodes * (baseband + np.sum(terms)) / (2 * math.pi * frequency) ** 2
 
 
-def output_spectra(fit, frequency, ring, bias_volts, pump_amps, temperature_c, reference_dbc=REFERENCE_DBC_HZ):
+def frequency_phase_spectrum(frequency, frequency_noise):
+    """Phase spectrum (rad^2/Hz) of an oscillator whose frequency carries the given noise (Hz^2/Hz)."""
+    frequency = np.asarray(frequency, dtype=float)
+    if np.any(frequency <= 0):
+        raise ValueError("offsets must be positive")
+    return np.asarray(frequency_noise, dtype=float) / frequency ** 2
+
+
+def gate_weights(band, vbp_hz_per_v):
+    """Frequency sensitivity (Hz/V) of vbp's own tail legs and of each segment gate.
+
+    The ring's measured sensitivity to vbp moves every tail leg that is on, and the tail
+    devices share their type, length, source and drain, so it splits by fins. A segment
+    whose gate the decoder holds at vdd is off and carries none.
+    """
+    if not 0 <= band <= len(SEGMENT_FINS):
+        raise ValueError(f"band {band} is outside 0 to {len(SEGMENT_FINS)}")
+    on = [fins if k < band else 0 for k, fins in enumerate(SEGMENT_FINS)]
+    total = ALWAYS_ON_FINS + sum(on)
+    return vbp_hz_per_v * ALWAYS_ON_FINS / total, [vbp_hz_per_v * fins / total for fins in on]
+
+
+def output_spectra(fit, frequency, ring, bias_hz, pump_amps, temperature_c, reference_dbc=REFERENCE_DBC_HZ):
     """Phase spectrum of each source at the I output (rad^2/Hz of I), closed loop.
 
-    ring is the ring's open-loop phase spectrum, bias_volts the bias and V-I noise referred
-    to vctrl (V^2/Hz) and pump_amps the pump's noise current into vctrl averaged over the
-    reference cycle (A^2/Hz), all on the frequency grid.
+    ring is the ring's open-loop phase spectrum from its output nodes, bias_hz the ring's
+    frequency noise (Hz^2/Hz) from vbp, vbn and the segment gates, and pump_amps the pump's
+    noise current into vctrl averaged over the reference cycle (A^2/Hz), all on the frequency
+    grid. The ring's phase reaches I halved, so its spectra are quartered.
     """
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
     loop = loopmodel.open_loop(fit, frequency)
@@ -220,7 +281,7 @@ def output_spectra(fit, frequency, ring, bias_volts, pump_amps, temperature_c, r
     transfer = np.abs(loop * error) ** 2
     return {
         "ring": ring / 4 * np.abs(error) ** 2,
-        "bias": bias_volts * np.abs(forward * error) ** 2,
+        "bias": frequency_phase_spectrum(frequency, bias_hz) / 4 * np.abs(error) ** 2,
         "pump": pump_amps * np.abs(loopmodel.filter_impedance(fit, s) * forward * error) ** 2,
         "r2": r2_volts * np.abs(forward * error) ** 2,
         "reference": reference * fit.divide ** 2 * transfer,
@@ -253,7 +314,7 @@ def read_noise(path):
 
 
 def probe_subcircuit(netlist_text, nodes=RING_NODES):
-    """The ring subcircuit renamed ring_probe with its internal stage nodes as extra ports."""
+    """The ring subcircuit renamed ring_probe with the given internal nodes as extra ports."""
     match = re.search(r"^\.subckt\s+ring\s+(.*?)$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
     if not match:
         raise spice.SimulationError("the netlist holds no ring subcircuit")
@@ -267,19 +328,24 @@ class RingNoise:
     positions: np.ndarray
     sensitivity: np.ndarray
     bias_positions: np.ndarray
-    white: np.ndarray
-    flicker: np.ndarray
+    node_frequency: np.ndarray
+    node_density: np.ndarray
     ring_hz: float
     vbp: float
     vbn: float
 
 
+def _band_bits(band):
+    vdd = spice.corner_vdd()
+    return [((band >> k) & 1) * vdd for k in range(3)]
+
+
 def ring_noise(fit, folder, header, netlist, max_step="2p"):
     """Impulse sensitivity of the output node from one kicked and one unkicked transient,
-    and its noise current at BIAS_POINTS bias points of the cycle."""
+    and its own devices' noise current at BIAS_POINTS bias points of the cycle."""
     folder = Path(folder)
     vdd = spice.corner_vdd()
-    bits = [((fit.band >> k) & 1) * vdd for k in range(3)]
+    bits = _band_bits(fit.band)
     times = kick_times(fit.ring_hz)
     stop = times[-1] + (KICK_SPACING_CYCLES + 1.5) / fit.ring_hz
     waves = {}
@@ -303,29 +369,30 @@ def ring_noise(fit, folder, header, netlist, max_step="2p"):
     ring_hz = 1 / (cycle[1] - cycle[0])
     settled = time > KICK_SETTLE
     vbp, vbn = float(np.mean(columns[settled, 2])), float(np.mean(columns[settled, 3]))
-    probe, ports = probe_subcircuit(Path(netlist).read_text())
+    probe, ports = probe_subcircuit(Path(netlist).read_text(), RING_NODES + GATE_NODES)
     (folder / "ring_probe.spice").write_text(probe)
     order = ["op", "on", "vbp", "vbn"] + [node for node in RING_NODES if node not in ("op", "on")] + list(TAIL_NODES)
     bias_positions = (np.arange(BIAS_POINTS) + 0.5) / BIAS_POINTS
-    white, flicker = [], []
+    gates = {gate: (vbp if k < fit.band else vdd) for k, gate in enumerate(GATE_NODES)}
+    density = []
     for index, position in enumerate(bias_positions):
         moment = cycle[0] + position * (cycle[1] - cycle[0])
         levels = {node: float(np.interp(moment, time, columns[:, order.index(node)]))
                   for node in RING_NODES + TAIL_NODES}
-        frequency, density = _held_node_noise(folder, header, netlist, ports, bits, vdd, vbp, vbn, levels, index)
-        w, f = white_and_flicker(frequency, density ** 2)
-        white.append(w)
-        flicker.append(f)
-    return RingNoise(positions, sensitivity, bias_positions, np.array(white), np.array(flicker), ring_hz, vbp, vbn)
+        frequency, values = _held_node_noise(folder, header, netlist, ports, bits, vdd, vbp, vbn, gates, levels,
+                                             index)
+        density.append(values ** 2)
+    return RingNoise(positions, sensitivity, bias_positions, frequency, np.array(density), ring_hz, vbp, vbn)
 
 
-def _held_node_noise(folder, header, netlist, ports, bits, vdd, vbp, vbn, levels, index):
+def _held_node_noise(folder, header, netlist, ports, bits, vdd, vbp, vbn, gates, levels, index):
+    """Noise current into op with every output node, vbp, vbn and the segment gates held, so
+    that only the stages' own devices are heard; the common-mode sources are taken apart."""
     connections = {"vbp": "vbp", "vbn": "vbn", "band0": "band0", "band1": "band1", "band2": "band2",
                    "vrep": "vrep", "vtg": "vtg", "vtd": "vtd", "vdd": "vdd", "vss": "0"}
-    connections.update({node: f"{node}_held" for node in RING_NODES})
-    holds = []
-    for node in RING_NODES:
-        holds.append(f"v{node} {node}_held 0 {levels[node]:.6f}")
+    connections.update({node: f"{node}_held" for node in RING_NODES + GATE_NODES})
+    holds = [f"v{node} {node}_held 0 {levels[node]:.6f}" for node in RING_NODES]
+    holds += [f"v{gate} {gate}_held 0 {level:.6f}" for gate, level in gates.items()]
     name = f"ring_noise_{index}"
     lines = [f"ring node noise at bias point {index}", f".include {header}", f".include {netlist}",
              ".include ring_probe.spice", ".param vtmm=0", "vdd vdd 0 {vdd}",
@@ -340,34 +407,108 @@ def _held_node_noise(folder, header, netlist, ports, bits, vdd, vbp, vbn, levels
     lines.append(".option rshunt=1e10")
     lines += ["hsense sense 0 vop 1", "cw_vrep vrep 0 {cwire}", "cw_vtg vtg 0 {cwire}", "cw_vtd vtd 0 {cwire}",
               "xring " + " ".join(connections[port] for port in ports) + " ring_probe",
-              SOLVER, ".control", f"noise v(sense) vvbp {_frequencies_line()}", "setplot noise1",
+              SOLVER, ".control", f"noise v(sense) vvbp {NODE_NOISE_LINE}", "setplot noise1",
               f"wrdata {name}.txt onoise_spectrum", f"echo {spice.DONE}", ".endc", ".end"]
     spice.run(folder, name, "\n".join(lines) + "\n")
     return read_noise(Path(folder) / f"{name}.txt")
 
 
-def bias_noise(fit, folder, header, netlist):
-    """Noise of the bias and V-I converter referred to vctrl (V^2/Hz), from vbp at the lock point.
+def frequency_sensitivity(fit, folder, header, netlist, vbp, vbn, step=SENSE_STEP_V, max_step="2p"):
+    """Ring frequency (Hz) at vbp and vbn, and its slopes (Hz/V) to each, from the ring alone
+    with both held by sources, by central differences. The segment gates follow vbp through
+    the decoder, so the vbp slope is that of every tail leg that is on."""
+    bits = _band_bits(fit.band)
+    stop = SENSE_SETTLE + (SENSE_PERIODS + 2) / fit.ring_hz
+    runs = {"base": (vbp, vbn), "vbp_up": (vbp + step, vbn), "vbp_down": (vbp - step, vbn),
+            "vbn_up": (vbp, vbn + step), "vbn_down": (vbp, vbn - step)}
+    ring_hz = {}
+    for name, (p_level, n_level) in runs.items():
+        deck = Template((MODEL / "sense.cir").read_text()).substitute(
+            header=header, netlist=netlist, band0=f"{bits[0]:.4f}", band1=f"{bits[1]:.4f}",
+            band2=f"{bits[2]:.4f}", vbp=f"{p_level:.6f}", vbn=f"{n_level:.6f}", stop=f"{stop:.5e}",
+            max_step=max_step, wave=f"sense_{name}.txt", done=spice.DONE)
+        spice.run(folder, f"sense_{name}", deck)
+        time, columns = spice.read_table(Path(folder) / f"sense_{name}.txt")
+        keep = time > SENSE_SETTLE
+        edges = measurement.crossings(time[keep], columns[keep, 0] - columns[keep, 1], 0.0)
+        if edges.size < SENSE_PERIODS // 2:
+            raise spice.SimulationError(f"the ring alone ran only {edges.size} periods in sense_{name}")
+        ring_hz[name] = (edges.size - 1) / (edges[-1] - edges[0])
+    return (ring_hz["base"], (ring_hz["vbp_up"] - ring_hz["vbp_down"]) / (2 * step),
+            (ring_hz["vbn_up"] - ring_hz["vbn_down"]) / (2 * step))
 
-    The ring sits at its DC balance point here, which leaves the replica and the bias
-    loops at their running operating point because the ring core touches them only through
-    gates.
+
+def weighted_sum(output, weights):
+    """A behavioural source whose voltage at output is the weighted sum of node voltages; in
+    .noise it adds the nodes' noise with its phase, so a source common to two nodes adds coherently."""
+    terms = [f"({weight:.6e})*v({node})" for node, weight in weights.items() if weight]
+    if not terms:
+        raise ValueError("a weighted sum needs at least one non-zero weight")
+    return f"b{output} {output} 0 v=" + " + ".join(terms)
+
+
+def read_contributions(path):
+    """Frequencies, total density and each device's density (V/sqrt(Hz)) from an ascii raw file
+    of a noise1 plot written with one summary per point."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line.split(":")[1] for line in lines if line.startswith("No. Variables:")))
+        points = int(next(line.split(":")[1] for line in lines if line.startswith("No. Points:")))
+        first = lines.index("Variables:") + 1
+        names = [lines[first + k].split()[1] for k in range(count)]
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise spice.SimulationError(f"{path} is not an ascii noise raw file") from error
+    numbers = " ".join(lines[values:]).split()
+    if len(numbers) != points * (count + 1):
+        raise spice.SimulationError(f"{path} holds {len(numbers)} numbers, not {points * (count + 1)}")
+    table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    data = dict(zip(names, table.T))
+    if "frequency" not in data or "onoise_spectrum" not in data:
+        raise spice.SimulationError(f"{path} lacks the frequency or the output noise")
+    devices = {name[len("onoise_"):]: column for name, column in data.items()
+               if name.startswith("onoise_") and name != "onoise_spectrum"
+               and not name.endswith(("_thermal", "_1overf", "_id", "_fn", "_rd", "_rs", "_rg"))}
+    return data["frequency"], data["onoise_spectrum"], devices
+
+
+def bias_noise(fit, folder, header, netlist, vbp_hz_per_v, vbn_hz_per_v):
+    """The ring's frequency noise (Hz^2/Hz) from vbp, vbn and the segment gates, and each
+    device's share of it.
+
+    vi and the ring run at the DC balance point with vctrl held by a source, which leaves
+    the replica and both bias loops at their running operating point because the ring core
+    touches them only through gates. A behavioural output sums vbp, vbn and each segment
+    gate weighted by its frequency sensitivity, so one .noise run adds every device's noise
+    coherently over the three stages and through both loops.
     """
-    vdd = spice.corner_vdd()
-    bits = [((fit.band >> k) & 1) * vdd for k in range(3)]
-    lines = ["bias and v-i noise", f".include {header}", f".include {netlist}", ".param vtmm=0",
+    bits = _band_bits(fit.band)
+    probe, ports = probe_subcircuit(Path(netlist).read_text(), GATE_NODES)
+    (Path(folder) / "ring_gates.spice").write_text(probe.replace("ring_probe", "ring_gates", 1))
+    always, segments = gate_weights(fit.band, vbp_hz_per_v)
+    connections = {"vbp": "vbp", "vbn": "vbn", "band0": "band0", "band1": "band1", "band2": "band2", "op": "op",
+                   "on": "on", "vrep": "vrep", "vtg": "vtg", "vtd": "vtd", "vdd": "vdd", "vss": "0"}
+    connections.update({gate: gate for gate in GATE_NODES})
+    # in GHz so that the operating point stays near a volt
+    weights = {"vbp": always / 1e9, "vbn": vbn_hz_per_v / 1e9}
+    weights.update({gate: weight / 1e9 for gate, weight in zip(GATE_NODES, segments)})
+    lines = ["ring frequency noise from vbp, vbn and the segment gates", f".include {header}",
+             f".include {netlist}", ".include ring_gates.spice", ".param vtmm=0",
              "vdd vdd 0 {vdd}", f"vctl vctrl 0 dc {fit.vlock:.5f} ac 1", "ven en 0 {vdd}", "vfast bias_fast 0 0"]
     lines += [f"vband{k} band{k} 0 {level:.4f}" for k, level in enumerate(bits)]
     lines += ["xvi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd 0 vi",
-              "xring vbp vbn band0 band1 band2 op on vrep vtg vtd vdd 0 ring",
+              "xring " + " ".join(connections[port] for port in ports) + " ring_gates",
+              weighted_sum("fm", weights),
               "cw_op op 0 {cwire}", "cw_on on 0 {cwire}", "cw_vrep vrep 0 {cwire}", "cw_vtg vtg 0 {cwire}",
               "cw_vtd vtd 0 {cwire}",
               "cw_vbp vbp 0 {cwire}", "cw_vbn vbn 0 {cwire}", "cw_vref vref 0 {cwire}",
-              SOLVER, ".control", f"noise v(vbp) vctl {_frequencies_line()}", "setplot noise1",
-              "wrdata bias_noise.txt inoise_spectrum", f"echo {spice.DONE}", ".endc", ".end"]
+              SOLVER, ".control", f"noise v(fm) vctl {_frequencies_line()} 1", "setplot noise1",
+              "set filetype=ascii", "write bias_noise.raw", f"echo {spice.DONE}", ".endc", ".end"]
     spice.run(folder, "bias_noise", "\n".join(lines) + "\n")
-    frequency, density = read_noise(Path(folder) / "bias_noise.txt")
-    return frequency, density ** 2
+    frequency, density, devices = read_contributions(Path(folder) / "bias_noise.raw")
+    if frequency.size < 2 or np.any(density <= 0):
+        raise spice.SimulationError("bias_noise.raw holds no usable noise spectrum")
+    return frequency, (1e9 * density) ** 2, {name: (1e9 * column) ** 2 for name, column in devices.items()}
 
 
 def pump_noise(fit, folder, header, netlist):

@@ -111,30 +111,117 @@ def test_isf_rejects_runs_that_drift_apart():
         noise.impulse_sensitivity(plain, kicked, times, 0.0)
 
 
-def test_white_and_flicker_split():
-    frequency = np.geomspace(1e6, 1e8, 9)
-    white, flicker = noise.white_and_flicker(frequency, 2e-22 + 3e-16 / frequency)
-    assert white == pytest.approx(2e-22, rel=1e-6)
-    assert flicker == pytest.approx(3e-16, rel=1e-6)
-    white, flicker = noise.white_and_flicker(frequency, np.full(9, 5e-22))
-    assert white == pytest.approx(5e-22, rel=1e-6) and flicker == pytest.approx(0.0, abs=1e-30)
-    with pytest.raises(ValueError):
-        noise.white_and_flicker(frequency, np.zeros(9))
+# the output nodes' noise through the impulse sensitivity, each harmonic at its own frequency
+
+POSITIONS = (np.arange(20) + 0.5) / 20
+BIAS = (np.arange(12) + 0.5) / 12
+NODE_GRID = np.array([1e6, 1e8, 1e9, 2e11])
 
 
-def test_ring_spectrum_white_and_flicker_terms():
+def densities(low, high, bias=12):
+    """Node noise that is low up to 100 MHz and high from 1 GHz, the same at every bias point."""
+    return np.tile([low, low, high, high], (bias, 1))
+
+
+def test_white_node_noise_gives_the_mean_square_sensitivity():
+    rng = np.random.default_rng(5)
+    sensitivity = 1e13 * rng.normal(size=20)
     frequency = np.array([1e6, 1e7])
-    positions = (np.arange(20) + 0.5) / 20
-    bias = (np.arange(12) + 0.5) / 12
-    flat = noise.ring_phase_spectrum(frequency, positions, np.full(20, 1e13), bias, np.full(12, 1e-21),
-                                     np.zeros(12), nodes=1)
-    assert flat == pytest.approx(1e26 * 1e-21 / (2 * math.pi * frequency) ** 2, rel=1e-9)
-    sine = 1e13 * np.sin(2 * np.pi * positions)
-    balanced = noise.ring_phase_spectrum(frequency, positions, sine, bias, np.zeros(12), np.full(12, 1e-16))
-    assert np.all(balanced < 1e-6 * flat)
-    six = noise.ring_phase_spectrum(frequency, positions, np.full(20, 1e13), bias, np.full(12, 1e-21),
-                                    np.zeros(12))
-    assert six == pytest.approx(6 * flat)
+    spectrum = noise.node_phase_spectrum(frequency, POSITIONS, sensitivity, BIAS, NODE_GRID,
+                                         densities(1e-21, 1e-21), 6e9, nodes=1)
+    expected = np.mean(sensitivity ** 2) * 1e-21 / (2 * math.pi * frequency) ** 2
+    assert spectrum == pytest.approx(expected, rel=1e-9)
+    six = noise.node_phase_spectrum(frequency, POSITIONS, sensitivity, BIAS, NODE_GRID, densities(1e-21, 1e-21), 6e9)
+    assert six == pytest.approx(6 * expected, rel=1e-9)
+
+
+def test_first_harmonic_sensitivity_hears_only_the_noise_at_the_ring_frequency():
+    amplitude = 1e13
+    sensitivity = amplitude * np.cos(2 * np.pi * POSITIONS)
+    baseband, terms = noise.node_terms(np.array([1e6]), POSITIONS, sensitivity, BIAS, NODE_GRID,
+                                       densities(1e-19, 3e-22), 6e9)
+    assert baseband[0] == pytest.approx(0.0, abs=1e-12 * amplitude ** 2 * 3e-22)
+    assert terms[0] == pytest.approx(amplitude ** 2 * 3e-22 / 2, rel=1e-9)
+    assert np.sum(terms[1:]) == pytest.approx(0.0, abs=1e-9 * terms[0])
+
+
+def test_constant_sensitivity_hears_the_baseband_with_its_flicker():
+    amplitude = 2e13
+    grid = np.geomspace(1e6, 2e11, 12)
+    flicker = np.tile(1e-16 / grid, (12, 1))
+    frequency = np.array([1e6, 4e6])
+    baseband, terms = noise.node_terms(frequency, POSITIONS, np.full(20, amplitude), BIAS, grid, flicker, 6e9)
+    assert baseband == pytest.approx(amplitude ** 2 * 1e-16 / frequency, rel=1e-9)
+    assert np.sum(terms) == pytest.approx(0.0, abs=1e-9 * baseband[-1])
+
+
+def test_node_noise_must_reach_the_harmonics():
+    with pytest.raises(ValueError):
+        noise.node_terms(np.array([1e6]), POSITIONS, np.ones(20), BIAS, np.array([1e6, 1e9]),
+                         np.full((12, 2), 1e-21), 6e9)
+    with pytest.raises(ValueError):
+        noise.node_terms(np.array([1e6]), POSITIONS, np.ones(20), BIAS, NODE_GRID, np.full((12, 3), 1e-21), 6e9)
+
+
+# common-mode sources through the frequency sensitivity
+
+def test_white_frequency_noise_falls_as_the_square_of_the_offset():
+    frequency = np.array([1e6, 1e7])
+    assert noise.frequency_phase_spectrum(frequency, np.full(2, 4e3)) == pytest.approx(4e3 / frequency ** 2)
+
+
+def test_gate_weights_split_the_vbp_sensitivity_by_fins():
+    always, segments = noise.gate_weights(0, 10e9)
+    assert always == pytest.approx(10e9) and not any(segments)
+    always, segments = noise.gate_weights(7, 10e9)
+    assert always + sum(segments) == pytest.approx(10e9)
+    always, segments = noise.gate_weights(3, 10e9)
+    assert always == pytest.approx(10e9 * 192 / 272)
+    assert segments[2] == pytest.approx(10e9 * 32 / 272) and segments[3] == 0
+    with pytest.raises(ValueError):
+        noise.gate_weights(8, 10e9)
+
+
+PAIR_DECK = """weighted pair of resistor noise voltages
+vin in 0 dc 0 ac 1
+rin in 0 1k
+r1 a 0 1k
+{second}
+{sum}
+.control
+noise v(fm) vin dec 2 1e6 1e8 1
+setplot noise1
+set filetype=ascii
+write pair.raw
+echo {done}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("second, gain", [("vab b a 0", 9.0), ("r2 b 0 1k", 5.0)])
+def test_coherent_pair_against_an_independent_pair(tmp_path, second, gain):
+    """fm = v(a) + 2 v(b): one resistor on both nodes adds as (1 + 2)^2, two resistors as 1 + 4."""
+    line = noise.weighted_sum("fm", {"a": 1.0, "b": 2.0})
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    noise.spice.run(tmp_path, "pair", PAIR_DECK.format(second=second, sum=line, done=noise.spice.DONE))
+    frequency, total, devices = noise.read_contributions(tmp_path / "pair.raw")
+    thermal = 4 * noise.BOLTZMANN * 300.15 * 1e3
+    assert frequency[0] == pytest.approx(1e6)
+    assert total ** 2 == pytest.approx(gain * thermal * np.ones_like(total), rel=1e-3)
+    assert sum(column ** 2 for column in devices.values()) == pytest.approx(total ** 2, rel=1e-6)
+
+
+def test_weighted_sum_needs_a_weight():
+    with pytest.raises(ValueError):
+        noise.weighted_sum("fm", {"a": 0.0})
+
+
+def test_garbled_raw_file_raises(tmp_path):
+    path = tmp_path / "garbled.raw"
+    path.write_text("Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n\t0\tfrequency\tfrequency\n")
+    with pytest.raises(noise.spice.SimulationError):
+        noise.read_contributions(path)
 
 
 # shaping by the loop
@@ -143,6 +230,9 @@ def test_sources_shaped_by_the_loop():
     grid = np.array([1e3, 1e9])
     ring = np.full(2, 1e-10)
     spectra = noise.output_spectra(fit(), grid, ring, np.zeros(2), np.zeros(2), 25.0)
+    assert spectra["bias"] == pytest.approx(np.zeros(2))
+    frequency_noise = noise.output_spectra(fit(), grid, np.zeros(2), ring * grid ** 2, np.zeros(2), 25.0)
+    assert frequency_noise["bias"] == pytest.approx(spectra["ring"], rel=1e-9)
     assert spectra["reference"][0] == pytest.approx(2e-15 * 144, rel=1e-3)
     assert spectra["reference"][1] < 1e-3 * spectra["reference"][0]
     assert spectra["ring"][1] == pytest.approx(ring[1] / 4, rel=1e-2)

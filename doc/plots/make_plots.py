@@ -73,13 +73,16 @@ def phase_noise(run_folder, output):
     if len(rows) < 10:
         raise ValueError(f"{run_folder} does not hold a finished model run")
     frequency = np.array([float(row["frequency_hz"]) for row in rows])
-    labels = {"ring": "ring", "bias": "bias and V-I", "pump": "pump", "r2": "R2", "reference": "reference (assumed)"}
+    labels = {"ring": "ring output nodes", "bias": "ring bias (vbp, vbn, gates)", "pump": "pump", "r2": "R2",
+              "reference": "reference (assumed)"}
     figure, axes = plt.subplots(figsize=(5.5, 3.8))
     for key, label in labels.items():
         axes.semilogx(frequency, [float(row[f"{key}_dbc_hz"]) for row in rows], label=label)
     axes.semilogx(frequency, [float(row["total_dbc_hz"]) for row in rows], color="black", linewidth=1.5, label="total")
     axes.semilogx(frequency, [float(row["ring_open_dbc_hz"]) for row in rows], color="grey", linestyle="--",
-                  linewidth=0.8, label="ring, open loop")
+                  linewidth=0.8, label="output nodes, open loop")
+    axes.semilogx(frequency, [float(row["bias_open_dbc_hz"]) for row in rows], color="grey", linestyle=":",
+                  linewidth=0.8, label="bias, open loop")
     axes.set_xlabel("offset from 3.0 GHz (Hz)")
     axes.set_ylabel("L(f) at I (dBc/Hz)")
     axes.set_ylim(bottom=-190)
