@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 CONFIG := signoff/fellowphase.toml
 
-.PHONY: all venv model test loop loop-full settle cycles ring bench signoff pending plots clean
+.PHONY: all venv model test loop loop-full settle cycles ring bench noise-check signoff pending plots clean
 
 all: venv model
 
@@ -50,6 +50,10 @@ loop-full: all
 
 ring: all
 	SIGNOFF_CORNER=$(CORNER) $(PY) benches/ring.py
+
+# seeded transient against the ring's noise estimate, at tt only, about 20 CPU minutes
+noise-check: all
+	SIGNOFF_CORNER=tt $(PY) benches/noise_check.py
 
 signoff: all
 	signoff run $(CONFIG)

@@ -4,6 +4,7 @@ Times are in seconds on the simulator's variable step. Input that cannot be
 measured raises ValueError rather than giving a zero or NaN.
 """
 import numpy as np
+from scipy import signal
 
 
 def _series(name, values, minimum=1):
@@ -236,3 +237,47 @@ def worst_max(values):
 def worst_min(values):
     """The smallest value."""
     return float(np.min(_series("values", values)))
+
+
+def phase_spectrum(edges, segment):
+    """Frequencies (Hz) and one-sided spectrum (rad^2/Hz) of an oscillator's phase, read once a
+    period at its rising crossings, and its mean frequency (Hz).
+
+    The phase error is taken against a straight line fitted to the crossing times, so a
+    constant frequency drops out. Its first difference goes through Welch's method (Hann
+    window, half-overlapping segments of segment periods) and the difference's own response
+    is divided out again. Without that step a 1/f^2 phase spectrum leaks through the window
+    into the lowest bins. One sample a period puts every image of the phase spectrum into
+    the band below half the oscillator frequency. The zero-frequency bin is left out.
+    """
+    edges = _edges("edges", edges)
+    if isinstance(segment, bool) or not isinstance(segment, (int, np.integer)) or segment < 8:
+        raise ValueError("segment must be an integer of at least 8 periods")
+    if edges.size - 2 < segment:
+        raise ValueError(f"{edges.size - 1} periods are too few for one segment of {segment}")
+
+    count = np.arange(edges.size, dtype=float)
+    offset = edges - edges[0]
+    period, start = np.polyfit(count, offset, 1)
+    if period <= 0:
+        raise ValueError("the crossings do not advance")
+    phase = -2 * np.pi * (offset - start - period * count) / period
+    frequency, density = signal.welch(np.diff(phase), fs=1 / period, window="hann", nperseg=segment,
+                                      noverlap=segment // 2, detrend="constant", scaling="density")
+    frequency, density = frequency[1:], density[1:]
+    return frequency, density / (2 * np.sin(np.pi * frequency * period)) ** 2, float(1 / period)
+
+
+def band_mean(frequency, spectrum, low, high):
+    """Mean of a spectrum over its bins from low (included) to high (excluded)."""
+    frequency = _increasing("frequency", _series("frequency", frequency))
+    spectrum = _series("spectrum", spectrum)
+    if spectrum.size != frequency.size:
+        raise ValueError(f"{frequency.size} frequencies but {spectrum.size} spectrum values")
+    low, high = _scalar("low", low), _scalar("high", high)
+    if not low < high:
+        raise ValueError(f"band {low:g} to {high:g} Hz is empty")
+    inside = (frequency >= low) & (frequency < high)
+    if not np.any(inside):
+        raise ValueError(f"no bin lies from {low:g} to {high:g} Hz")
+    return float(np.mean(spectrum[inside]))

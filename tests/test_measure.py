@@ -527,3 +527,83 @@ def test_worst_max_and_min_in_any_order(values):
 def test_worst_rejects_garbled_input(pick, values):
     with pytest.raises(ValueError):
         pick(values)
+
+
+# phase spectrum
+
+RING_PERIOD = 1 / 6e9
+
+
+def walk_edges(count, step_rad, jitter_s=0.0, seed=3):
+    """Crossings of a 6 GHz oscillator whose phase takes independent steps of step_rad rms each
+    period and whose crossings carry white timing jitter of jitter_s rms."""
+    rng = np.random.default_rng(seed)
+    phase = np.concatenate(([0.0], np.cumsum(rng.normal(0.0, step_rad, count - 1))))
+    return RING_PERIOD * np.arange(count) - phase * RING_PERIOD / (2 * math.pi) + rng.normal(0.0, jitter_s, count)
+
+
+def test_phase_spectrum_of_a_random_walk():
+    step = 0.01
+    frequency, density, rate = measure.phase_spectrum(walk_edges(2 ** 17, step), 1024)
+    # one-sided spectrum of a sampled random walk
+    expected = step ** 2 / (2 * rate * np.sin(math.pi * frequency / rate) ** 2)
+    for low, high in ((10e6, 30e6), (30e6, 100e6), (100e6, 300e6), (300e6, 1e9), (1e9, 3e9)):
+        ratio = measure.band_mean(frequency, density, low, high) / measure.band_mean(frequency, expected, low, high)
+        assert abs(10 * math.log10(ratio)) < 0.5
+
+
+def test_phase_spectrum_of_white_timing_jitter():
+    jitter = 50e-15
+    frequency, density, rate = measure.phase_spectrum(walk_edges(2 ** 16, 0.0, jitter), 512)
+    level = 2 * (2 * math.pi * 6e9 * jitter) ** 2 / rate
+    assert measure.band_mean(frequency, density, 20e6, 2.9e9) == pytest.approx(level, rel=0.05)
+
+
+def test_phase_spectrum_ignores_a_frequency_offset():
+    frequency, density, rate = measure.phase_spectrum(1.001 * RING_PERIOD * np.arange(4096), 256)
+    assert rate == pytest.approx(6e9 / 1.001, rel=1e-12)
+    assert np.max(density) < 1e-28
+    assert frequency[0] == pytest.approx(rate / 256, rel=1e-12)
+    assert frequency[-1] == pytest.approx(rate / 2, rel=1e-12)
+
+
+def test_phase_spectrum_rejects_a_record_shorter_than_a_segment():
+    with pytest.raises(ValueError):
+        measure.phase_spectrum(RING_PERIOD * np.arange(100), 128)
+
+
+@pytest.mark.parametrize("segment", [0, 4, 64.0, True, None])
+def test_phase_spectrum_rejects_a_bad_segment(segment):
+    with pytest.raises(ValueError):
+        measure.phase_spectrum(RING_PERIOD * np.arange(1000), segment)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9, 1e-9, 2e-9], [0.0, float("nan"), 1e-9], [[0.0, 1e-9]]])
+def test_phase_spectrum_rejects_garbled_edges(edges):
+    with pytest.raises(ValueError):
+        measure.phase_spectrum(edges, 8)
+
+
+# band mean
+
+def test_band_mean_includes_the_low_edge_only():
+    frequency = np.array([1.0, 2.0, 3.0, 4.0, 5.0])
+    spectrum = np.array([10.0, 20.0, 30.0, 40.0, 50.0])
+    assert measure.band_mean(frequency, spectrum, 2.0, 4.0) == 25.0
+    assert measure.band_mean(frequency, spectrum, 1.5, 10.0) == 35.0
+
+
+@pytest.mark.parametrize("low, high", [(2.5, 2.9), (3.0, 3.0), (4.0, 2.0), (6.0, 7.0)])
+def test_band_mean_rejects_an_empty_band(low, high):
+    with pytest.raises(ValueError):
+        measure.band_mean([1.0, 2.0, 3.0, 4.0, 5.0], [1.0, 1.0, 1.0, 1.0, 1.0], low, high)
+
+
+@pytest.mark.parametrize("frequency, spectrum", [
+    ([1.0, 2.0, 3.0], [1.0, 1.0]),
+    ([2.0, 1.0, 3.0], [1.0, 1.0, 1.0]),
+    ([1.0, 2.0, 3.0], [1.0, float("nan"), 1.0]),
+])
+def test_band_mean_rejects_garbled_input(frequency, spectrum):
+    with pytest.raises(ValueError):
+        measure.band_mean(frequency, spectrum, 1.0, 3.0)
