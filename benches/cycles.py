@@ -1,5 +1,6 @@
 """Ten reference cycles of the whole transistor core in lock after a 250 ps reference step."""
 import csv
+import re
 import resource
 import sys
 import time as clock
@@ -42,24 +43,111 @@ CHARGE_FLOOR = 0.1e-15
 # the model starts after the last quiet pump pulse before the step
 MODEL_START = 1e-9
 PROGRESS_EVERY = 5e-9
+# the blocks' own supplies must add up to the core's supply current within this share
+BLOCK_SUM_TOLERANCE = 0.01
+CORE_SUBCKT = "fellowphase_core"
+_INSTANCE = re.compile(r"x(\w+)((?:[ \t]+\w+)+)[ \t]*", re.I)
+WAVE = ["ref", "fb", "i", "vctrl", "mid", "idd"]
 
 
-def cycles_deck(header, netlist, band, code, vdd, initial):
-    """The core from its bias point at the lock voltage, the reference a copy of fb until the step."""
+def metered_core(text):
+    """The core netlist with the supply port of every block on a net of its own (vdd_pfd for xpfd),
+    fed from vdd by a 0 V source of the same name, and the metered blocks in netlist order.
+
+    The supply is the port just before vss. An instance line that does not fit that form raises
+    ValueError, because a supply left on vdd would go missing from the block sum.
+    """
+    lines, blocks = [], []
+    inside = found = after_instance = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        first = words[0].lower() if words else ""
+        if inside and first.startswith("+") and after_instance:
+            raise ValueError(f"line {number}: continued instance line, cannot place its supply port")
+        after_instance = False
+        if first == ".subckt" and len(words) > 1 and words[1].lower() == CORE_SUBCKT:
+            inside = found = True
+        elif first.startswith(".ends"):
+            inside = False
+        if not (inside and first.startswith("x")):
+            lines.append(line)
+            continue
+
+        after_instance = True
+        match = _INSTANCE.fullmatch(line)
+        if not match:
+            raise ValueError(f"line {number}: cannot parse instance line {line.strip()!r}")
+        *ports, cell = match.group(2).split()
+        name = match.group(1).lower()
+        supplies = [k for k, port in enumerate(ports) if port.lower() == "vdd"]
+        if len(ports) < 2 or ports[-1].lower() != "vss":
+            raise ValueError(f"line {number}: instance x{name} does not end its ports with vss")
+        if supplies and supplies != [len(ports) - 2]:
+            raise ValueError(f"line {number}: instance x{name} has vdd other than just before vss")
+        if not supplies:
+            lines.append(line)
+            continue
+
+        net = f"vdd_{name}"
+        if name in blocks:
+            raise ValueError(f"line {number}: instance x{name} appears twice")
+        if re.search(rf"(?<![\w.]){net}(?![\w.])", text, re.I):
+            raise ValueError(f"line {number}: net {net} already exists in the core")
+        supply = list(re.finditer(r"\S+", line))[-3]
+        lines.append(line[:supply.start()] + net + line[supply.end():])
+        lines.append(f"{net} {net} vdd 0")
+        blocks.append(name)
+
+    if not found or inside:
+        raise ValueError(f"no complete .subckt {CORE_SUBCKT} in the core netlist")
+    if not blocks:
+        raise ValueError("no block of the core has a vdd port")
+    return "\n".join(lines) + "\n", blocks
+
+
+def block_sum(total, blocks):
+    """Sum of the blocks' average powers, which must match the core's own within BLOCK_SUM_TOLERANCE."""
+    if not blocks:
+        raise spice.SimulationError("no block powers to add up")
+    added = float(sum(blocks.values()))
+    if not np.isfinite(total) or not np.isfinite(added) or total <= 0:
+        raise spice.SimulationError(f"core power {total} mW and block sum {added} mW cannot be compared")
+    if abs(added - total) > BLOCK_SUM_TOLERANCE * total:
+        raise spice.SimulationError(f"the blocks draw {added:.4f} mW and the core {total:.4f} mW, "
+                                    "a supply path is missing from the block sum")
+    return added
+
+
+def cycles_deck(folder, header, netlist, band, code, vdd, initial):
+    """The core from its bias point at the lock voltage, the reference a copy of fb until the step,
+    and the metered blocks."""
     # the run stops itself once the tenth cycle is complete, so stop is only a bound
     stop = WARMUP + (CYCLES + 2) * PERIOD
     fields = core.started_fields(header, netlist, band, code, vdd, initial, STEP, SWITCH_DELAY, WARMUP, HOLD,
                                  MAX_STEP, stop)
     fields["end"] = f"{EDGE / 2 + (CYCLES - 1) * PERIOD + AFTER_EDGE + 20e-12:.5e}"
-    return Template((HERE / "cycles.cir").read_text()).substitute(fields)
+
+    # block supplies
+    text, blocks = metered_core(Path(fields["core_netlist"]).read_text())
+    metered = folder / "fellowphase_core_metered.sp"
+    metered.write_text(text)
+    fields["core_netlist"] = metered
+    fields["block_currents"] = " ".join(f"i(v.xcore.vdd_{name})" for name in blocks)
+    # uic would start the new supply nets at 0 V with every node that has no value, and the
+    # devices' capacitances to them would then start wrongly charged
+    fields["initial"] += "\n" + core.initial_conditions({f"xcore.vdd_{name}": vdd for name in blocks})
+    return Template((HERE / "cycles.cir").read_text()).substitute(fields), blocks
 
 
-def core_run(folder, deck):
+def core_run(folder, deck, blocks):
     with progress.transient("cycles", folder / "cycles.log", "core run", PROGRESS_EVERY):
         log = spice.run(folder, "cycles", deck)
     marks = spice.measures(log, ["last_fb", "switch_at", "grid_at"])
     time, columns = spice.read_table(folder / "cycles_wave.txt")
-    wave = {key: columns[:, k] for k, key in enumerate(["ref", "fb", "i", "vctrl", "mid", "idd"])}
+    keys = WAVE + [f"idd_{name}" for name in blocks]
+    if columns.shape[1] != len(keys):
+        raise spice.SimulationError(f"cycles_wave.txt has {columns.shape[1]} vectors, expected {len(keys)}")
+    wave = {key: columns[:, k] for k, key in enumerate(keys)}
     return time, wave, marks
 
 
@@ -80,7 +168,7 @@ def wrong_signs(charge, errors):
     return (np.abs(charge) <= CHARGE_FLOOR) | (np.sign(charge) != np.sign(errors))
 
 
-def cycle_figures(time, wave, marks, vdd, c1, c3):
+def cycle_figures(time, wave, marks, vdd, c1, c3, blocks):
     """Edge errors, I counts, pump charge and power over the ten cycles after the step."""
     level = vdd / 2
     ref = measure.crossings(time, wave["ref"], level)
@@ -115,13 +203,17 @@ def cycle_figures(time, wave, marks, vdd, c1, c3):
     right = ~wrong_signs(charge, errors)
 
     power = measure.average_power_mw(time, wave["idd"], vdd, bounds[0], bounds[-1])
+    block_power = {name: measure.average_power_mw(time, wave[f"idd_{name}"], vdd, bounds[0], bounds[-1])
+                   for name in blocks}
+    blocks_total = block_sum(power, block_power)
     # ring frequency at the step, from the I edges before the first grid edge moves the pump
     settled = i_edges[(i_edges > marks["last_fb"] - 1e-9) & (i_edges < first)]
     if settled.size < 8:
         raise spice.SimulationError(f"{settled.size} I edges around the last warm-up fb edge, the bench needs 8")
     i_period = (settled[-1] - settled[0]) / (settled.size - 1)
     return dict(ref=ref_times, fb=fb_after, errors=errors, counts=counts, charge=charge, right=right,
-                power=power, warm_errors=warm_errors, ring_hz=2 / i_period, i_period=i_period)
+                power=power, block_power=block_power, blocks_total=blocks_total, warm_errors=warm_errors,
+                ring_hz=2 / i_period, i_period=i_period)
 
 
 def model_errors(fit, folder, time, wave, marks, figures):
@@ -192,8 +284,9 @@ def main():
     progress.say("cycles", "operating point of the core")
     initial = core.bias_point(folder, header, merged, band, code, vlock, vdd, KICK)
     progress.say("cycles", "core run")
-    time, wave, marks = core_run(folder, cycles_deck(header, merged, band, code, vdd, initial))
-    figures = cycle_figures(time, wave, marks, vdd, fit.c1, fit.c3)
+    deck, blocks = cycles_deck(folder, header, merged, band, code, vdd, initial)
+    time, wave, marks = core_run(folder, deck, blocks)
+    figures = cycle_figures(time, wave, marks, vdd, fit.c1, fit.c3, blocks)
 
     # fitted model from the same state
     progress.say("cycles", "model run")
@@ -208,6 +301,9 @@ def main():
     print(f"count_errors = {count_errors}")
     print(f"sign_errors = {sign_errors}")
     print(f"power_mw = {figures['power']:.3f}")
+    for name, power in figures["block_power"].items():
+        print(f"power_{name}_mw = {power:.4g}")
+    print(f"power_blocks_mw = {figures['blocks_total']:.3f}")
     print(f"agreement_pct = {agreement:.2f}")
     print(f"band = {band}")
     print(f"icp_code = {code}")

@@ -40,7 +40,9 @@ rslow lag_in slow $slow_r
 cslow slow 0 $lag_c
 rfast lag_in fast $fast_r
 cfast fast 0 $lag_c
-btune vtune 0 v = $share * v(slow) + $rest * v(fast)
+rhold lag_in hold $hold_r
+chold hold 0 $lag_c
+btune vtune 0 v = $gain * ($share * v(slow) + $rest * v(fast)) + $hold_share * v(hold)
 
 * fitted oscillator from vtune, the v-i converter included
 noscillator vtune outi outq phase fitted_vco

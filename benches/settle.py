@@ -102,7 +102,7 @@ def fitted_loop(folder, header, netlist, vdd):
     # the same two lags as the model, fitted from a vctrl step through vi, ring and d2c
     started = cpu_seconds()
     progress.say("settle", f"bias lag fit in band {band} at {vlock:.4f} V")
-    slow, fast, share = loopmodel.bias_loop(folder, header, netlist, vdd, band, vlock)
+    slow, fast, share, gain = loopmodel.bias_loop(folder, header, netlist, vdd, band, vlock)
     lag_cpu = cpu_seconds() - started
 
     started = cpu_seconds()
@@ -113,7 +113,8 @@ def fitted_loop(folder, header, netlist, vdd):
     divider_cpu = cpu_seconds() - started
     return dict(band=band, vlock=vlock, vstart=vstart, f0=f0, kvco=kvco, kvco2=kvco2, vref=runner.vref,
                 ring_mw=ring_mw, bias_mw=bias_mw, div2_delay=div2_delay, divider_delay=divider_delay,
-                bias_slow=slow, bias_fast=fast, bias_share=share, lag_cpu=lag_cpu, divider_cpu=divider_cpu,
+                bias_slow=slow, bias_fast=fast, bias_share=share, bias_gain=gain / kvco, bias_hold=loopmodel.load_hold(),
+                lag_cpu=lag_cpu, divider_cpu=divider_cpu,
                 code=registers.pump_code(band), search_cpu=search_cpu)
 
 
@@ -132,7 +133,9 @@ def closed_run(folder, header, netlist, vdd, fit, step, stop):
                   f0=f"{fit['f0']:.6e}", v0=f"{fit['vlock']:.6f}", kvco=f"{fit['kvco']:.6e}",
                   kvco2=f"{fit['kvco2']:.6e}", slow_r=f"{fit['bias_slow'] / LAG_CAPACITANCE:.5e}",
                   fast_r=f"{fit['bias_fast'] / LAG_CAPACITANCE:.5e}", lag_c=f"{LAG_CAPACITANCE:.1e}",
-                  share=f"{fit['bias_share']:.5f}", rest=f"{1 - fit['bias_share']:.5f}",
+                  share=f"{fit['bias_share']:.5f}", rest=f"{1 - fit['bias_share']:.5f}", gain=f"{fit['bias_gain']:.5f}",
+                  hold_r=f"{max(fit['bias_hold'], 1e-12) / LAG_CAPACITANCE:.5e}",
+                  hold_share=f"{1 - fit['bias_gain']:.5f}",
                   divide=DIVIDE, high_cycles=DIVIDE // 2, first_count=DIVIDE + 1 - FIRST_EDGE_COUNT,
                   divider_delay=f"{fit['divider_delay']:.4e}", bridge_delay=f"{BRIDGE_DELAY:.1e}",
                   vdd_level=f"{vdd:.4f}", edge=f"{EDGE:.3e}", vstart=f"{fit['vstart']:.6f}",
@@ -170,6 +173,7 @@ def print_fit(fit):
     print(f"bias_slow_ns = {fit['bias_slow'] * 1e9:.3f}")
     print(f"bias_fast_ps = {fit['bias_fast'] * 1e12:.1f}")
     print(f"bias_slow_share = {fit['bias_share']:.3f}")
+    print(f"bias_gain = {fit['bias_gain']:.3f}")
     print(f"lock_search_cpu_s = {fit['search_cpu']:.1f}")
     print(f"lag_fit_cpu_s = {fit['lag_cpu']:.1f}")
     print(f"divider_fit_cpu_s = {fit['divider_cpu']:.1f}")

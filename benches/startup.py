@@ -15,8 +15,8 @@ from fellowphase import core, measure, spice  # noqa: E402
 # a band and control voltage near the 6 GHz point of each corner, where the ring runs at 5.6 to 5.7 GHz
 MODE2_POINT = {"tt": (5, 0.342), "ss": (6, 0.332), "ff": (3, 0.324)}
 ICP = 5
-# the I_fix filter charges from nfix through the shorted rlp, and the ring starts once vref has recovered
-STOP_NS = {"tt": 45.0, "ss": 60.0, "ff": 32.0}
+# the swing loop charges cbl through the shorted rbl, and the ring starts once vbn nears its final level
+STOP_NS = {"tt": 80.0, "ss": 105.0, "ff": 60.0}
 # every larger step limit tried ended in a time step too small at node en
 # the rebuilt ring's edges stop ff runs with 2 ps
 MAX_STEP = {"ff": 1.5e-12}.get(spice.corner_name(), 2e-12)
@@ -32,6 +32,7 @@ NODES = {
     "on": "xcore.on",
     "vbp": "xcore.vbp",
     "vbn": "xcore.vbn",
+    "vbl": "xcore.vbl",
     "vref": "xcore.vref",
     "nfg": "xcore.xvi.nfg",
     "nfix": "xcore.xvi.nfix",
@@ -138,7 +139,7 @@ def main():
     window = 3 * final_period
     settle = {}
     finals = {}
-    for name in ("vbp", "vbn", "vref"):
+    for name in ("vbp", "vbn", "vbl", "vref"):
         grid, average = cycle_average(time, wave[name], window)
         settle[name] = settle_time(grid, average, BIAS_TOLERANCE_V)
         finals[name] = average[-1]
@@ -159,9 +160,10 @@ def main():
     print(f"clk_i_start_ns = {clock_starts['clk_i'] * 1e9:.2f}")
     print(f"clk_q_start_ns = {clock_starts['clk_q'] * 1e9:.2f}")
     print("clocks_running = 1")
-    print(f"bias_settle_ns = {max(settle['vbp'], settle['vbn']) * 1e9:.2f}")
+    print(f"bias_settle_ns = {max(settle['vbp'], settle['vbn'], settle['vbl']) * 1e9:.2f}")
     print(f"vbp_settle_ns = {settle['vbp'] * 1e9:.2f}")
     print(f"vbn_settle_ns = {settle['vbn'] * 1e9:.2f}")
+    print(f"vbl_settle_ns = {settle['vbl'] * 1e9:.2f}")
     print(f"ring_ghz = {1e-9 / final_period:.4f}")
     print(f"ring_swing_v = {swing:.4f}")
     print(f"vbp_v = {finals['vbp']:.4f}")

@@ -14,8 +14,8 @@ vctl ctlsrc 0 $vctrl
 rctl ctlsrc vctrl 1k
 
 * bias and ring
-Xvi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd 0 vi
-Xring vbp vbn band0 band1 band2 op on vrep vtg vtd vdd 0 ring
+Xvi vctrl en bias_fast vrep vtg vtd vbp vbn vbl vref vdd 0 vi
+Xring vbp vbn vbl band0 band1 band2 op on vrep vtg vtd vdd 0 ring
 
 * clock path as the ring's load
 Xd2c op on ck ckb vdd 0 d2c

@@ -55,8 +55,8 @@ rctl ctlsrc vctrl 1k
 vinj injsrc 0 pwl(0 0 {SWING_STEP_NS}n 0 {SWING_STEP_NS + edge}n {{vdd}})
 rinj injsrc vrep {INJECT_OHMS}
 
-Xvi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd 0 vi
-Xring vbp vbn band0 band1 band2 op on vrep vtg vtd vdd 0 ring
+Xvi vctrl en bias_fast vrep vtg vtd vbp vbn vbl vref vdd 0 vi
+Xring vbp vbn vbl band0 band1 band2 op on vrep vtg vtd vdd 0 ring
 Cw_op op 0 {{cwire}}
 Cw_on on 0 {{cwire}}
 Cw_vrep vrep 0 {{cwire}}

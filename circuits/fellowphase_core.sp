@@ -9,8 +9,8 @@ xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref v
 xlpf vctrl vss lpf
 
 * bias and ring
-xvi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd vss vi
-xring vbp vbn band0 band1 band2 op on vrep vtg vtd vdd vss ring
+xvi vctrl en bias_fast vrep vtg vtd vbp vbn vbl vref vdd vss vi
+xring vbp vbn vbl band0 band1 band2 op on vrep vtg vtd vdd vss ring
 
 * clock path
 xd2c op on ck ckb vdd vss d2c
@@ -39,6 +39,7 @@ Cw_vtd vtd vss {cwire}
 Cw_vtg vtg vss {cwire}
 Cw_vbp vbp vss {cwire}
 Cw_vbn vbn vss {cwire}
+Cw_vbl vbl vss {cwire}
 Cw_op op vss {cwire}
 Cw_on on vss {cwire}
 Cw_ck ck vss {cwire}

@@ -1,4 +1,4 @@
-.subckt vi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd vss
+.subckt vi vctrl en bias_fast vrep vtg vtd vbp vbn vbl vref vdd vss
 
 * reference current and vref
 * every device that sets the current or vref is repeated, because the offset of one instance does not shrink with its fins
@@ -55,25 +55,25 @@ Nfp fastb bias_fast vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)}
 Nfn fastb bias_fast vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
 
 * fixed current
-Rlp nfix nfg {8meg*rscale} $ 4 us with clp, below 100 kHz
+Rlp nfix nfg {32meg*rscale} $ 16 us with clp, below 10 kHz, so its own noise on I_fix stays small
 Clp nfg vss {0.5p*cscale} $ small, so nfix charges it through the shorted rlp within the bias settle
-Nfx1 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx2 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx3 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx4 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx5 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx6 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx7 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx8 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx9 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx10 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx11 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx12 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx13 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx14 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx15 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Nfx16 nref nfg nfxs vss nmos_slvt l=42n nfin=35 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
-Rfx nfxs vss {480*rscale} $ I_fix low enough for band 0 to reach 4 GHz at ff on every die, and about 60 % of tuning in every band
+Nfx1 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx2 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx3 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx4 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx5 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx6 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx7 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx8 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx9 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx10 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx11 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx12 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx13 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx14 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx15 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Nfx16 nref nfg nfxs vss nmos_slvt l=42n nfin=140 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, at about a third of the density of nrn1 since rfx was raised
+Rfx nfxs vss {120*rscale} $ I_fix low enough for band 0 to reach 4 GHz at ff on every die, and about 60 % of tuning in every band
 
 * filter precharge
 * bias_fast shorts rlp, so clp charges from nfix itself and holds no offset when it opens
@@ -81,72 +81,74 @@ Nqn nfix bias_fast nfg vss nmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)}
 Nqp nfix fastb nfg vdd pmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ wide enough that nfix settles clp within about 6 ns, its charge on release moves nfg under 1 mV
 
 * control follower
-Nvi nref vctrl nvis vss nmos_slvt l=21n nfin=96 delvtrand={vtmm*agauss(0,1,1)} $ 0.3 V gate drop at the top of the window
-Rvi nvis vss {450*rscale}
+Nvi nref vctrl nvis vss nmos_slvt l=21n nfin=384 delvtrand={vtmm*agauss(0,1,1)} $ 0.3 V gate drop at the top of the window
+Rvi nvis vss {112.5*rscale}
 
 * reference tail, 32 legs
-Nrt1 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt2 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt3 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt4 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt5 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt6 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt7 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt8 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt9 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt10 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt11 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt12 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt13 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt14 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt15 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
-Nrt16 nref vbp vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ 2 legs of the ring tail unit
+Nrt1 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt2 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt3 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt4 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt5 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt6 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt7 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt8 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt9 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt10 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt11 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt12 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt13 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt14 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt15 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
+Nrt16 nref vbp vdd vdd pmos_slvt l=42n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ 16 copies, four times the first cut so the noise of the reference current is a quarter
 
 * current loop amplifier
 Nctp nctg en vref vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ passes the tail bias while enabled
 Nctd nctg enb vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ grounds the tail bias while disabled
-Ncs ncs nctg vss vss nmos_slvt l=42n nfin=40 delvtrand={vtmm*agauss(0,1,1)} $ 4 times nrn1, 80 uA tail
-Nc1_1 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc1_2 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc1_3 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc1_4 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc1_5 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc1_6 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc1_7 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc1_8 ncm nref ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc2_1 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc2_2 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc2_3 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc2_4 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc2_5 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc2_6 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc2_7 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc2_8 vbp vtd ncs vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
-Nc3_1 ncm ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
-Nc3_2 ncm ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
-Nc3_3 ncm ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
-Nc3_4 ncm ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
-Nc4_1 vbp ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
-Nc4_2 vbp ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
-Nc4_3 vbp ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
-Nc4_4 vbp ncm vdd vdd pmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 40 uA
+Ncs ncs nctg vss vss nmos_slvt l=42n nfin=160 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrn1, 320 uA tail, four times the first cut so its noise on vbp is a quarter
+Nc1_1 ncm nref ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_2 ncm nref ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_3 ncm nref ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_4 ncm nref ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_5 ncm nref ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_6 ncm nref ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_7 ncm nref ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc1_8 ncm nref ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_1 vbp vtd ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_2 vbp vtd ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_3 vbp vtd ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_4 vbp vtd ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_5 vbp vtd ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_6 vbp vtd ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_7 vbp vtd ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc2_8 vbp vtd ncs vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion for gm
+Nc3_1 ncm ncm vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA
+Nc3_2 ncm ncm vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA
+Nc3_3 ncm ncm vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA
+Nc3_4 ncm ncm vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA
+Nc4_1 vbp ncm vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA
+Nc4_2 vbp ncm vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA
+Nc4_3 vbp ncm vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA
+Nc4_4 vbp ncm vdd vdd pmos_slvt l=42n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA
 Nco vbp en vdd vdd pmos_lvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ turns every tail off while disabled
 * the series resistor puts a zero near crossover, without it the damping is 0.66 at ss
-Cbp vbp nzbp {4p*cscale}
-Rzbp nzbp vdd {300*rscale}
+Cbp vbp nzbp {16p*cscale}
+Rzbp nzbp vdd {75*rscale}
 
 * tail start-up
 * the supply ramp lifts vbp through its decap and the amplifier's nmos pair is dead with both inputs near 0 V, so pull vbp down until the reference tail conducts
 Nbu1 nbt enb vdd vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA, off while disabled
 Nbu2 nbs vss nbt vdd pmos_rvt l=42n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ weak pull-up, a few uA
 Nbdn nbs nref vss vss nmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ trips at 0.13 to 0.20 V on nref, well below its 0.25 V level
-Nbkick vbp nbs vss vss nmos_rvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ about 0.5 mA, rvt so the released detector leaves it fully off
+Nbkick vbp nbs vss vss nmos_rvt l=21n nfin=64 delvtrand={vtmm*agauss(0,1,1)} $ about 2 mA for the larger cbp, rvt so the released detector leaves it fully off
 Nboff nbs enb vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only, holds the kick off while disabled
 
 * swing loop amplifier
 Nstp nstg enb nrb vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ passes the tail bias while enabled
 Nstd nstg en vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ lifts the tail bias while disabled
 Nss nss nstg vdd vdd pmos_slvt l=42n nfin=128 delvtrand={vtmm*agauss(0,1,1)} $ 16 times nrp2, 320 uA tail, so the loop settles within a few ns with the diode share
+Nssb nss nstg nssw vdd pmos_slvt l=42n nfin=1920 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times nss more while the bias settles, so the swing loop settles cbl within the settle
+Nssw nssw fastb vdd vdd pmos_lvt l=21n nfin=256 delvtrand={vtmm*agauss(0,1,1)} $ on only while bias_fast is high
 Ns1_1 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
 Ns1_2 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
 Ns1_3 nsm vrep nss vdd pmos_slvt l=21n nfin=16 delvtrand={vtmm*agauss(0,1,1)} $ weak inversion keeps the common source low, so the tail has headroom, 16 copies
@@ -211,12 +213,58 @@ Ns4_13 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ m
 Ns4_14 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
 Ns4_15 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
 Ns4_16 vbn nsm vss vss nmos_slvt l=42n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ mirror load, 160 uA, 16 copies at the density of the first cut, whose drain voltages set the swing loop's offset
+Ns3b_1 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_2 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_3 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_4 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_5 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_6 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_7 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_8 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_9 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_10 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_11 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_12 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_13 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_14 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_15 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns3b_16 nsm nsm nsb3 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_1 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_2 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_3 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_4 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_5 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_6 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_7 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_8 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_9 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_10 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_11 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_12 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_13 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_14 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_15 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Ns4b_16 vbn nsm nsb4 vss nmos_slvt l=42n nfin=60 delvtrand={vtmm*agauss(0,1,1)} $ fifteen times the mirror in 16 copies while the bias settles, so the boosted amplifier stays balanced
+Nsb3 nsb3 bias_fast vss vss nmos_lvt l=21n nfin=128 delvtrand={vtmm*agauss(0,1,1)} $ on only while bias_fast is high
+Nsb4 nsb4 bias_fast vss vss nmos_lvt l=21n nfin=128 delvtrand={vtmm*agauss(0,1,1)} $ on only while bias_fast is high
 Nso vbn enb vss vss nmos_lvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ holds vbn low while disabled
 * same zero for the swing loop
 Cbn vbn nzbn {2p*cscale}
 Rzbn nzbn vss {900*rscale}
 
+* load bias hold
+* the ring's frequency moves about 120 GHz/V with its load bias, so the swing loop's own noise is kept
+* off the loads by a 16 us filter, far below the pll bandwidth; bias_fast shorts it while the bias settles
+Rbl vbn vbl {320k*rscale} $ corner near 10 kHz with cbl, so its own noise falls off well below 1 MHz
+Cbl vbl vss {50p*cscale} $ large, so the noise of rbl above the corner stays under a picosecond of jitter
+Nbln vbn bias_fast vbl vss nmos_slvt l=21n nfin=256 delvtrand={vtmm*agauss(0,1,1)} $ under 100 ohm, so cbl follows vbn within a few ns while the bias settles
+Nblp vbn fastb vbl vdd pmos_slvt l=21n nfin=256 delvtrand={vtmm*agauss(0,1,1)} $ under 100 ohm, so cbl follows vbn within a few ns while the bias settles
+
 * wire load
+Cw_vbl vbl vss {cwire}
+Cw_nssw nssw vss {cwire}
+Cw_nsb3 nsb3 vss {cwire}
+Cw_nsb4 nsb4 vss {cwire}
 Cw_nfix nfix vss {cwire}
 Cw_nbs nbs vss {cwire}
 Cw_nbt nbt vss {cwire}

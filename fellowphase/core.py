@@ -120,7 +120,7 @@ echo {spice.DONE}
 CORE_NETS = {"vctrl", "en", "pump_en", "bias_fast", "pre", "pre_sel0", "pre_sel1", "band0", "band1", "band2",
              "icp0", "icp1", "icp2", "icp3"}
 BIAS_DECK = Path(__file__).resolve().parent / "core_bias.cir"
-BIAS_NODES = ("vctrl", "xcore.xlpf.mid", "xcore.xvi.nfg", "xcore.vbp", "xcore.vbn", "xcore.xcp.idle")
+BIAS_NODES = ("vctrl", "xcore.xlpf.mid", "xcore.xvi.nfg", "xcore.vbp", "xcore.vbn", "xcore.vbl", "xcore.xcp.idle")
 
 
 def bias_point(folder, header, netlist, band, code, vlock, vdd, kick=0.2):

@@ -43,8 +43,8 @@ vdnb dnb 0 {vdd}
 * bias, ring, converter, pump and filter, wired and named as in the core
 xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp
 xlpf vctrl 0 lpf
-xvi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd 0 vi
-xring vbp vbn band0 band1 band2 op on vrep vtg vtd vdd 0 ring
+xvi vctrl en bias_fast vrep vtg vtd vbp vbn vbl vref vdd 0 vi
+xring vbp vbn vbl band0 band1 band2 op on vrep vtg vtd vdd 0 ring
 xd2c op on ck ckb vdd 0 d2c
 cw_vctrl vctrl 0 {cwire}
 cw_vref vref 0 {cwire}
@@ -53,6 +53,7 @@ cw_vtd vtd 0 {cwire}
 cw_vtg vtg 0 {cwire}
 cw_vbp vbp 0 {cwire}
 cw_vbn vbn 0 {cwire}
+cw_vbl vbl 0 {cwire}
 cw_op op 0 {cwire}
 cw_on on 0 {cwire}
 cw_ck ck 0 {cwire}

@@ -41,6 +41,8 @@ BIAS_GRID = 0.25e-12
 # the ring frequency first overshoots a vctrl step, because the swing target follows the tail current at
 # once and the swing loop follows it slowly, so the slow share is negative
 BIAS_SHARE_RANGE = (-1.5, 3.0)
+# rbl and cbl in circuits/vi.sp
+LOAD_HOLD = 320e3 * 50e-12
 
 DIVIDER_RUN = 10.5e-9
 # a 3 ps step moves the fitted delay by 0.13 ps at ss and saves a third of the run
@@ -76,6 +78,8 @@ class LoopFit:
     bias_fast: float          # fast time constant (s)
     bias_share: float         # share of the slow one in the settled change
     divider_delay: float      # I edge to feedback edge of the transistor divider (s)
+    bias_gain: float = 1.0    # frequency change within the bias step run against the static Kvco
+    bias_hold: float = 0.0    # time constant of the ring's load-bias hold (s), which takes the rest
     reference_hz: float = REFERENCE_HZ
     divide: int = DIVIDE
     ring_hz: float = RING_HZ
@@ -106,7 +110,8 @@ class LoopFit:
             ("reset_ps", self.reset_width * 1e12, "ps"), ("r2_kohm", self.r2 / 1e3, "kohm"),
             ("c1_pf", self.c1 * 1e12, "pF"), ("c3_pf", self.c3 * 1e12, "pF"),
             ("bias_slow_ns", self.bias_slow * 1e9, "ns"), ("bias_fast_ps", self.bias_fast * 1e12, "ps"),
-            ("bias_slow_share", self.bias_share, ""),
+            ("bias_slow_share", self.bias_share, ""), ("bias_gain", self.bias_gain, ""),
+            ("bias_hold_us", self.bias_hold * 1e6, "us"),
             ("divider_delay_ps", self.divider_delay * 1e12, "ps"),
         ]
 
@@ -270,7 +275,8 @@ def fit_two_poles(time, values, step_time, width):
     (1 - share) / (1 + s fast), by least squares over a grid of the two time constants.
 
     values may carry ripple, so the record and every basis function are averaged over
-    width before they are compared. Returns slow and fast (s) and share.
+    width before they are compared. Returns slow and fast (s), share, and the settled change
+    of values.
     """
     time, values = measurement._waveform(time, values)
     window = max(1, int(round(width / BIAS_GRID)))
@@ -304,15 +310,21 @@ def fit_two_poles(time, values, step_time, width):
     share = slow_part / gain
     if not BIAS_SHARE_RANGE[0] <= share <= BIAS_SHARE_RANGE[1]:
         raise spice.SimulationError(f"the bias step is not two first-order lags (slow share {share:.2f})")
-    return float(slow), float(fast), float(share)
+    return float(slow), float(fast), float(share), float(gain)
+
+
+def load_hold():
+    """Time constant of the ring's load-bias hold in vi (rbl with cbl) at the corner."""
+    return LOAD_HOLD * spice.corner_param("rscale") * spice.corner_param("cscale")
 
 
 def bias_loop(folder, header, netlist, vdd, band, vctrl):
     """Two lags from vctrl to the ring frequency, from the ring's period by period after a small
     vctrl step, as the vi_step bench applies it.
 
-    vbp alone moves about half way within 60 ps, but the swing loop takes the ring's frequency
-    with it over several ns, so the lags are read from the frequency."""
+    vbp alone moves about half way within 60 ps and the current loop follows within a few ns,
+    so the lags are read from the frequency. The ring's load bias is held far longer than the
+    run, so the run's settled change, returned in Hz/V, is the gain above the hold's corner."""
     bits = _bits(band, vdd, 3)
     deck = _deck("bias_step.cir", header=header, netlist=netlist,
                  band0=f"{bits[0]:.4f}", band1=f"{bits[1]:.4f}", band2=f"{bits[2]:.4f}",
@@ -327,7 +339,8 @@ def bias_loop(folder, header, netlist, vdd, band, vctrl):
     centres = 0.5 * (crossings[1:] + crossings[:-1])
     ghz = 1e-9 / np.diff(crossings)
     period = np.mean(np.diff(crossings)[centres < BIAS_STEP_TIME])
-    return fit_two_poles(centres, ghz, BIAS_STEP_TIME, period)
+    slow, fast, share, gain = fit_two_poles(centres, ghz, BIAS_STEP_TIME, period)
+    return slow, fast, share, gain * 1e9 / BIAS_STEP_V
 
 
 def divider_delay_of(folder, header, netlist, vdd):
@@ -376,14 +389,14 @@ def measure(runner, folder, header, netlist, band=None, vlock=None, divider_dela
     icp_up, icp_dn = pump_currents(folder, header, netlist, vdd, code, vlock, vref)
     r2, c1, c3 = filter_values(folder, header, netlist)
     reset, ripple = pump_in_lock(folder, header, netlist, vdd, code, vlock, vref)
-    slow, fast, share = bias_loop(folder, header, netlist, vdd, band, vlock)
+    slow, fast, share, gain = bias_loop(folder, header, netlist, vdd, band, vlock)
     if divider_delay is None:
         divider_delay = divider_delay_of(folder, header, netlist, vdd)
     return LoopFit(corner=spice.corner_name(), vdd=vdd, band=band, vlock=vlock, model_vlock=model_vlock,
                    f0=f0, v0=vlock, kvco=kvco, kvco2=kvco2, vref=vref, icp_code=code,
                    icp_up=icp_up, icp_dn=icp_dn, reset_width=reset, pump_ripple=ripple,
                    r2=r2, c1=c1, c3=c3, bias_slow=slow, bias_fast=fast, bias_share=share,
-                   divider_delay=divider_delay)
+                   divider_delay=divider_delay, bias_gain=gain / kvco, bias_hold=load_hold())
 
 
 def measure_mode(runner, folder, header, netlist, fit, mode):
@@ -408,10 +421,11 @@ def measure_mode(runner, folder, header, netlist, fit, mode):
     code = registers.pump_code(band)
     vref = runner.vref
     icp_up, icp_dn = pump_currents(folder, header, netlist, fit.vdd, code, vlock, vref)
-    slow, fast, share = bias_loop(folder, header, netlist, fit.vdd, band, vlock)
+    slow, fast, share, gain = bias_loop(folder, header, netlist, fit.vdd, band, vlock)
     return dataclasses.replace(fit, band=band, vlock=vlock, model_vlock=model_vlock, f0=f0, v0=vlock, kvco=kvco,
                                kvco2=kvco2, vref=vref, icp_code=code, icp_up=icp_up, icp_dn=icp_dn,
                                pump_ripple=float("nan"), bias_slow=slow, bias_fast=fast, bias_share=share,
+                               bias_gain=gain / kvco,
                                divider_delay=float("nan"), divide=divide, ring_hz=ring_hz)
 
 
@@ -513,7 +527,9 @@ def run(fit, folder, name, vctrl_start, vc1_start, reference_edges, first_feedba
         pump_edge=f"{PUMP_EDGE:.1e}", icp_up=f"{fit.icp_up:.5e}", icp_dn=f"{fit.icp_dn:.5e}",
         r2=f"{fit.r2:.5e}", c1=f"{fit.c1:.5e}", c3=f"{fit.c3:.5e}",
         slow_r=f"{fit.bias_slow / pole_c:.5e}", fast_r=f"{fit.bias_fast / pole_c:.5e}", pole_c=f"{pole_c:.1e}",
-        share=f"{fit.bias_share:.5f}", rest=f"{1 - fit.bias_share:.5f}", vctrl_start=f"{vctrl_start:.6f}", vc1_start=f"{vc1_start:.6f}",
+        share=f"{fit.bias_share:.5f}", rest=f"{1 - fit.bias_share:.5f}", gain=f"{fit.bias_gain:.5f}",
+        hold_r=f"{max(fit.bias_hold, 1e-12) / pole_c:.5e}", hold_share=f"{1 - fit.bias_gain:.5f}",
+        vctrl_start=f"{vctrl_start:.6f}", vc1_start=f"{vc1_start:.6f}",
         phase_start=START_PHASE, oscillator=spice.oscillator_library(), output_step="1e-10",
         stop=f"{stop + shift:.6e}", max_step=f"{max_step:.2e}", edges_file=f"{name}_edges.txt",
         wave_file=f"{name}_wave.txt", done=spice.DONE)
@@ -538,7 +554,8 @@ def filter_impedance(fit, s):
 
 
 def bias_transfer(fit, s):
-    return fit.bias_share / (1 + s * fit.bias_slow) + (1 - fit.bias_share) / (1 + s * fit.bias_fast)
+    lags = fit.bias_share / (1 + s * fit.bias_slow) + (1 - fit.bias_share) / (1 + s * fit.bias_fast)
+    return fit.bias_gain * lags + (1 - fit.bias_gain) / (1 + s * fit.bias_hold)
 
 
 def open_loop(fit, frequency, sampling=True):

@@ -36,8 +36,8 @@ TAIL_NODES = ("t1", "t2", "t3")
 # the segment gates that the band decoder drives, and the fins of one stage's tail that each one
 # and vbp itself drive (circuits/ring.sp)
 GATE_NODES = tuple(f"g{k}" for k in range(1, 8))
-ALWAYS_ON_FINS = 8 * 24
-SEGMENT_FINS = (24, 24, 32, 32, 40, 40, 48)
+ALWAYS_ON_FINS = 8 * 72
+SEGMENT_FINS = (72, 72, 96, 96, 120, 120, 144)
 # the held output nodes' noise is read from 1 MHz to past the tenth harmonic of a 6 GHz ring
 NODE_NOISE_LINE = "dec 5 1e6 1e11"
 # the frequency sensitivity is read from the ring alone with vbp and vbn a few mV either side
@@ -388,7 +388,7 @@ def ring_noise(fit, folder, header, netlist, max_step="2p"):
 def _held_node_noise(folder, header, netlist, ports, bits, vdd, vbp, vbn, gates, levels, index):
     """Noise current into op with every output node, vbp, vbn and the segment gates held, so
     that only the stages' own devices are heard; the common-mode sources are taken apart."""
-    connections = {"vbp": "vbp", "vbn": "vbn", "band0": "band0", "band1": "band1", "band2": "band2",
+    connections = {"vbp": "vbp", "vbn": "vbn", "vbl": "vbn", "band0": "band0", "band1": "band1", "band2": "band2",
                    "vrep": "vrep", "vtg": "vtg", "vtd": "vtd", "vdd": "vdd", "vss": "0"}
     connections.update({node: f"{node}_held" for node in RING_NODES + GATE_NODES})
     holds = [f"v{node} {node}_held 0 {levels[node]:.6f}" for node in RING_NODES]
@@ -486,22 +486,22 @@ def bias_noise(fit, folder, header, netlist, vbp_hz_per_v, vbn_hz_per_v):
     probe, ports = probe_subcircuit(Path(netlist).read_text(), GATE_NODES)
     (Path(folder) / "ring_gates.spice").write_text(probe.replace("ring_probe", "ring_gates", 1))
     always, segments = gate_weights(fit.band, vbp_hz_per_v)
-    connections = {"vbp": "vbp", "vbn": "vbn", "band0": "band0", "band1": "band1", "band2": "band2", "op": "op",
-                   "on": "on", "vrep": "vrep", "vtg": "vtg", "vtd": "vtd", "vdd": "vdd", "vss": "0"}
+    connections = {"vbp": "vbp", "vbn": "vbn", "vbl": "vbl", "band0": "band0", "band1": "band1", "band2": "band2",
+                   "op": "op", "on": "on", "vrep": "vrep", "vtg": "vtg", "vtd": "vtd", "vdd": "vdd", "vss": "0"}
     connections.update({gate: gate for gate in GATE_NODES})
     # in GHz so that the operating point stays near a volt
-    weights = {"vbp": always / 1e9, "vbn": vbn_hz_per_v / 1e9}
+    weights = {"vbp": always / 1e9, "vbl": vbn_hz_per_v / 1e9}
     weights.update({gate: weight / 1e9 for gate, weight in zip(GATE_NODES, segments)})
     lines = ["ring frequency noise from vbp, vbn and the segment gates", f".include {header}",
              f".include {netlist}", ".include ring_gates.spice", ".param vtmm=0",
              "vdd vdd 0 {vdd}", f"vctl vctrl 0 dc {fit.vlock:.5f} ac 1", "ven en 0 {vdd}", "vfast bias_fast 0 0"]
     lines += [f"vband{k} band{k} 0 {level:.4f}" for k, level in enumerate(bits)]
-    lines += ["xvi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd 0 vi",
+    lines += ["xvi vctrl en bias_fast vrep vtg vtd vbp vbn vbl vref vdd 0 vi",
               "xring " + " ".join(connections[port] for port in ports) + " ring_gates",
               weighted_sum("fm", weights),
               "cw_op op 0 {cwire}", "cw_on on 0 {cwire}", "cw_vrep vrep 0 {cwire}", "cw_vtg vtg 0 {cwire}",
               "cw_vtd vtd 0 {cwire}",
-              "cw_vbp vbp 0 {cwire}", "cw_vbn vbn 0 {cwire}", "cw_vref vref 0 {cwire}",
+              "cw_vbp vbp 0 {cwire}", "cw_vbn vbn 0 {cwire}", "cw_vbl vbl 0 {cwire}", "cw_vref vref 0 {cwire}",
               SOLVER, ".control", f"noise v(fm) vctl {_frequencies_line()} 1", "setplot noise1",
               "set filetype=ascii", "write bias_noise.raw", f"echo {spice.DONE}", ".endc", ".end"]
     spice.run(folder, "bias_noise", "\n".join(lines) + "\n")

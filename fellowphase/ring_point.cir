@@ -28,8 +28,8 @@ vsel1 sel1src 0 {vdd}
 rsel1 sel1src sel1 1k
 
 * bias and ring
-Xvi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd_bias 0 vi
-Xring vbp vbn band0 band1 band2 op on vrep vtg vtd vdd_ring 0 ring
+Xvi vctrl en bias_fast vrep vtg vtd vbp vbn vbl vref vdd_bias 0 vi
+Xring vbp vbn vbl band0 band1 band2 op on vrep vtg vtd vdd_ring 0 ring
 
 * clock path
 Xd2c op on ck ckb vdd 0 d2c

@@ -22,8 +22,8 @@ rctl ctlsrc vctrl 1k
 ikick 0 op pwl($kicks)
 
 * device under test with the converter as load
-xvi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd 0 vi
-xring vbp vbn band0 band1 band2 op on vrep vtg vtd vdd 0 ring
+xvi vctrl en bias_fast vrep vtg vtd vbp vbn vbl vref vdd 0 vi
+xring vbp vbn vbl band0 band1 band2 op on vrep vtg vtd vdd 0 ring
 xd2c op on ck ckb vdd 0 d2c
 nckp ckl ck vdd vdd pmos_lvt l=21n nfin=4
 nckn ckl ck 0 0 nmos_lvt l=21n nfin=2

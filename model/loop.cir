@@ -36,17 +36,19 @@ c3 vctrl 0 $c3
 r2 vctrl vc1 $r2
 c1 vc1 0 $c1
 
-* bias loop, two lags fitted to the vi step
+* bias loop, two lags fitted to the vi step and the load-bias hold
 epole pole_in 0 vctrl 0 1
 rslow pole_in slow $slow_r
 cslow slow 0 $pole_c
 rfast pole_in fast $fast_r
 cfast fast 0 $pole_c
-btune vtune 0 v = $share * v(slow) + $rest * v(fast)
+rhold pole_in hold $hold_r
+chold hold 0 $pole_c
+btune vtune 0 v = $gain * ($share * v(slow) + $rest * v(fast)) + $hold_share * v(hold)
 
 * the phase integrator has no operating point, so the run starts from uic
 .ic v(vctrl)=$vctrl_start v(vc1)=$vc1_start v(vtune)=$vctrl_start v(pole_in)=$vctrl_start
-+ v(slow)=$vctrl_start v(fast)=$vctrl_start v(phase)=$phase_start
++ v(slow)=$vctrl_start v(fast)=$vctrl_start v(hold)=$vctrl_start v(phase)=$phase_start
 .options interp
 .save v(vctrl) v(vc1) v(vtune)
 

@@ -12,12 +12,13 @@ rband1 bandsrc1 band1 300
 vband2 bandsrc2 0 $band2
 rband2 bandsrc2 band2 300
 
-* the bias held where the running loop put it, or a few mV either side
+* the bias held where the running loop put it, or a few mV either side, the load bias with vbn
 vvbp vbp 0 $vbp
 vvbn vbn 0 $vbn
+vvbl vbl vbn 0
 
 * device under test with the converter as load; the replica and swing target drive only their wire loads
-xring vbp vbn band0 band1 band2 op on vrep vtg vtd vdd 0 ring
+xring vbp vbn vbl band0 band1 band2 op on vrep vtg vtd vdd 0 ring
 xd2c op on ck ckb vdd 0 d2c
 nckp ckl ck vdd vdd pmos_lvt l=21n nfin=4
 nckn ckl ck 0 0 nmos_lvt l=21n nfin=2

@@ -59,3 +59,88 @@ def test_clock_edges_are_counted_per_window():
     clock = np.arange(1, 40) * 1e-9
     counts = cycles.count_between(clock, np.array([0.5e-9, 12.5e-9]), np.array([12.5e-9, 23.5e-9]))
     assert list(counts) == [12, 11]
+
+
+CORE = """.subckt fellowphase_core ref fb ck vdd vss
++ vctrl
+* phase detector
+xpfd ref fb up dn vdd vss pfd
+xlpf vctrl vss lpf
+Cw_up up vss {cwire}
+XDivN ck fb vdd vss divn
+.ends
+"""
+
+METERED = """.subckt fellowphase_core ref fb ck vdd vss
++ vctrl
+* phase detector
+xpfd ref fb up dn vdd_pfd vss pfd
+vdd_pfd vdd_pfd vdd 0
+xlpf vctrl vss lpf
+Cw_up up vss {cwire}
+XDivN ck fb vdd_divn vss divn
+vdd_divn vdd_divn vdd 0
+.ends
+"""
+
+
+def test_each_block_gets_its_own_supply():
+    text, blocks = cycles.metered_core(CORE)
+    assert text == METERED
+    assert blocks == ["pfd", "divn"]
+
+
+def test_lines_outside_the_core_are_kept():
+    other = ".subckt pfd a b vdd vss\nx1 a b vdd vss inv\n.ends\n"
+    text, blocks = cycles.metered_core(other + CORE)
+    assert text == other + METERED
+    assert blocks == ["pfd", "divn"]
+
+
+@pytest.mark.parametrize("line", [
+    "xpfd ref fb up dn vdd vss pfd m=2",
+    "xpfd ref fb up vdd dn vss pfd",
+    "xpfd ref fb up dn vss vdd pfd",
+    "xpfd vdd fb up dn vdd vss pfd",
+    "xpfd ref fb up dn vdd vss pfd $ detector",
+    "  xpfd ref fb up dn vdd vss pfd",
+    "xpfd pfd",
+    "xdivn ck fb vdd vss divn",
+    "xpfd ref fb up dn vdd_divn vss pfd",
+])
+def test_garbled_instances_raise(line):
+    with pytest.raises(ValueError):
+        cycles.metered_core(CORE.replace("xpfd ref fb up dn vdd vss pfd", line))
+
+
+def test_a_continued_instance_raises():
+    with pytest.raises(ValueError):
+        cycles.metered_core(CORE.replace("xlpf vctrl vss lpf", "xlpf vctrl\n+ vss lpf"))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    CORE.replace("fellowphase_core", "other_core"),
+    CORE.replace(".ends\n", ""),
+    ".subckt fellowphase_core a vss\nxlpf a vss lpf\n.ends\n",
+])
+def test_a_core_without_blocks_raises(text):
+    with pytest.raises(ValueError):
+        cycles.metered_core(text)
+
+
+def test_blocks_within_one_percent_pass():
+    assert cycles.block_sum(1.0, {"pfd": 0.3, "ring": 0.695}) == pytest.approx(0.995)
+
+
+@pytest.mark.parametrize("total, blocks", [
+    (1.0, {"pfd": 0.3, "ring": 0.68}),
+    (1.0, {"pfd": 0.3, "ring": 0.72}),
+    (1.0, {}),
+    (0.0, {"pfd": 0.0}),
+    (float("nan"), {"pfd": 1.0}),
+    (1.0, {"pfd": float("nan")}),
+])
+def test_blocks_that_miss_the_total_fail(total, blocks):
+    with pytest.raises(cycles.spice.SimulationError):
+        cycles.block_sum(total, blocks)

@@ -119,6 +119,14 @@ def test_bias_transfer_sums_two_lags():
     assert loopmodel.bias_transfer(loop, s) == pytest.approx(expected)
 
 
+def test_load_hold_takes_the_rest_of_the_static_gain():
+    loop = fit(bias_slow=2e-9, bias_fast=40e-12, bias_share=0.4, bias_gain=1.25, bias_hold=16e-6)
+    assert loopmodel.bias_transfer(loop, 2j * math.pi * 1.0) == pytest.approx(1.0, abs=1e-3)
+    assert loopmodel.bias_transfer(loop, 2j * math.pi * 1e6) == pytest.approx(1.25, rel=0.01)
+    expected = 1.25 - 0.25 / (1 + 2j * math.pi * 1e4 * 16e-6)
+    assert loopmodel.bias_transfer(loop, 2j * math.pi * 1e4) == pytest.approx(expected, rel=1e-3)
+
+
 def test_step_error_starts_at_the_step_and_decays():
     times = np.array([0.0, 1e-6, 3e-6])
     errors = loopmodel.step_error(fit(), times, 250e-12)
@@ -206,7 +214,7 @@ def test_two_pole_fit_recovers_the_bias_step():
     offset = np.maximum(time - step_time, 0)
     response = 0.4 * (1 - np.exp(-offset / 2e-9)) + 0.6 * (1 - np.exp(-offset / 40e-12))
     values = 0.344 - 1e-3 * np.where(time >= step_time, response, 0) + 2e-4 * np.sin(2 * np.pi * 6e9 * time)
-    slow, fast, share = loopmodel.fit_two_poles(time, values, step_time, 1 / 6e9)
+    slow, fast, share, _ = loopmodel.fit_two_poles(time, values, step_time, 1 / 6e9)
     assert slow == pytest.approx(2e-9, rel=0.12)
     assert fast == pytest.approx(40e-12, rel=0.3)
     assert share == pytest.approx(0.4, abs=0.05)
@@ -218,7 +226,8 @@ def test_two_pole_fit_follows_a_frequency_that_first_moves_back():
     offset = np.maximum(centres - step_time, 0)
     response = 1.5 * (1 - np.exp(-offset / 5e-9)) - 0.5 * (1 - np.exp(-offset / 1e-9))
     ghz = 6.0 + 0.045 * np.where(centres >= step_time, response, 0)
-    slow, fast, share = loopmodel.fit_two_poles(centres, ghz, step_time, 1 / 6e9)
+    slow, fast, share, gain = loopmodel.fit_two_poles(centres, ghz, step_time, 1 / 6e9)
+    assert gain == pytest.approx(0.045, rel=0.02)
     assert slow == pytest.approx(5e-9, rel=0.1)
     assert fast == pytest.approx(1e-9, rel=0.2)
     assert share == pytest.approx(1.5, abs=0.1)

@@ -176,8 +176,8 @@ def test_gate_weights_split_the_vbp_sensitivity_by_fins():
     always, segments = noise.gate_weights(7, 10e9)
     assert always + sum(segments) == pytest.approx(10e9)
     always, segments = noise.gate_weights(3, 10e9)
-    assert always == pytest.approx(10e9 * 192 / 272)
-    assert segments[2] == pytest.approx(10e9 * 32 / 272) and segments[3] == 0
+    assert always == pytest.approx(10e9 * 576 / 816)
+    assert segments[2] == pytest.approx(10e9 * 96 / 816) and segments[3] == 0
     with pytest.raises(ValueError):
         noise.gate_weights(8, 10e9)
 
