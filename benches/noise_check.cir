@@ -23,8 +23,8 @@ rctl ctlsrc vctrl 1k
 $sources
 
 * device under test with the converter as load
-xvi vctrl en bias_fast vrep vtg vtd vbp vbn vref vdd 0 vi
-xring vbp vbn band0 band1 band2 op on vrep vtg vtd vdd 0 x1n x1p x2n x2p g1 g2 g3 g4 g5 g6 g7 ring_probe
+xvi vctrl en bias_fast vrep vtg vtd vbp vbn vbl vref vdd 0 vi
+xring vbp vbn vbl band0 band1 band2 op on vrep vtg vtd vdd 0 x1n x1p x2n x2p g1 g2 g3 g4 g5 g6 g7 ring_probe
 xd2c op on ck ckb vdd 0 d2c
 nckp ckl ck vdd vdd pmos_lvt l=21n nfin=4
 nckn ckl ck 0 0 nmos_lvt l=21n nfin=2
@@ -44,6 +44,7 @@ cw_vtd vtd 0 {cwire}
 cw_vtg vtg 0 {cwire}
 cw_vbp vbp 0 {cwire}
 cw_vbn vbn 0 {cwire}
+cw_vbl vbl 0 {cwire}
 cw_vref vref 0 {cwire}
 
 $start

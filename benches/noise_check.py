@@ -15,13 +15,14 @@ from fellowphase import loopmodel, measure, noise, spice, tuning  # noqa: E402
 # the tuning runner's own deck drives the dividers, so they are in the netlist too
 CELLS = tuning.CELLS
 DECK = Path(__file__).with_name("noise_check.cir")
-PROBE_PORTS = ["vbp", "vbn", "band0", "band1", "band2", "op", "on", "vrep", "vtg", "vtd", "vdd", "vss",
+PROBE_PORTS = ["vbp", "vbn", "vbl", "band0", "band1", "band2", "op", "on", "vrep", "vtg", "vtd", "vdd", "vss",
                "x1n", "x1p", "x2n", "x2p", "g1", "g2", "g3", "g4", "g5", "g6", "g7"]
 
 # seeded sources, linear between samples like trnoise
 SEED = 1
 STAGE_NODES = ("x1n", "x1p", "x2n", "x2p", "op", "on")
-BIAS_NODES = ("vbp", "vbn")
+# vbl, the held load bias, carries the load half of the common-mode noise
+BIAS_NODES = ("vbp", "vbl")
 NODE_STEP = 4e-12
 BIAS_STEP = 500e-12
 # the bias sources together match the estimate's own bias noise at SIZING_HZ, and that part is
@@ -158,7 +159,7 @@ def main():
     probe = folder / "noise_check_ring.spice"
     probe.write_text(probe_text)
     always, segments = noise.gate_weights(fit.band, vbp_hz_per_v)
-    weights = {"vbp": always / 1e9, "vbn": vbn_hz_per_v / 1e9}
+    weights = {"vbp": always / 1e9, "vbl": vbn_hz_per_v / 1e9}
     weights.update({gate: weight / 1e9 for gate, weight in zip(noise.GATE_NODES, segments)})
     deviation = noise.weighted_sum("fm", weights)
 
