@@ -22,7 +22,7 @@ HOLD_CYCLES = 40
 TRANSFER_GRID = np.geomspace(1e4, 1e9, 2001)
 OTHER_MODES = (0, 1)
 MODE_FIGURES = ("band", "vlock_v", "kvco_ghz_per_v", "icp_code", "icp_up_ua", "icp_dn_ua", "bias_slow_ns",
-                "bias_fast_ps", "bias_slow_share")
+                "bias_fast_ps", "bias_slow_share", "bias_gain")
 BUDGET_GRID = np.geomspace(noise.BAND_LOW, noise.BAND_HIGH, 201)
 # device groups of the bias noise, by the instance names of circuits/ring.sp and circuits/vi.sp;
 # the first group whose test holds takes the device

@@ -4,7 +4,9 @@ Design review
 Before design work the plan was checked against concrete cases (headroom, range, stability and
 start-up at the worst corner, the logic's sequences, the run time of the longest simulation), and only
 faults that a case could show were kept (R1 to R10). A second reading of the plan added five cases
-(S1 to S5), and a review of the first closed loop six more (RV1 to RV6). The table keeps each
+(S1 to S5), a review of the first closed loop six more (RV1 to RV6), a review of the corners and
+the model six more (RV7 to RV12), and a review of the load-bias hold, made from the requirements, the
+plan and the change alone, three more (RV13 to RV15). The table keeps each
 failing case, its severity, the fix, and the test or run that covers it. "Not built yet" means the
 test is planned and stands in ``signoff/pending``.
 
@@ -190,8 +192,14 @@ test is planned and stands in ``signoff/pending``.
      - The ring's noise was taken with a white term fitted below 100 MHz, and common-mode bias noise
        was added as independent sources.
      - medium
-     - Not done yet.
-     - Not built yet: the corrected budget and its check against a seeded transient.
+     - The output nodes' noise enters at each harmonic of the ring, and vbp, vbn and the segment
+       gates through the ring's measured frequency sensitivity, summed in one ``.noise`` run. The
+       corrected budget found the swing loop's noise on the loads at 80 to 95 % of the jitter, so the
+       loads take a held copy of vbn, and the ring, the decoder and the reference were made quieter
+       (design note "Ring bias noise through the swing loop", record "Random jitter attempts").
+     - ``model`` bench at every corner (row random_jitter, with the budget by source), pytest cases
+       in ``tests/test_noise.py``, and ``make noise-check``, recorded in the design note
+       "Seeded-transient check of the ring noise estimate".
    * - RV10
      - The settling run drove its oscillator straight from vctrl, without the bias-loop lags.
      - medium
@@ -212,3 +220,33 @@ test is planned and stands in ``signoff/pending``.
      - The rebuilt swing target of RV7 keeps the swing there.
      - ``ring`` bench at ff with rscale and cscale 1.2 (rows ring_divide_ff_rc_high,
        iq_range_low_ff_rc_high, iq_range_high_ff_rc_high, band_overlap_ff_rc_high).
+   * - RV13
+     - The load-bias hold keeps the boosted swing amplifier's vbn when bias_fast falls. The boost's
+       own offset and mismatch leave vbl 1.3 mV (tt) to 4.8 mV (ss) off the settled level on the
+       nominal die and up to 16.7 mV over 20 seeds, so the ring drifts by 2.8 % (tt), 5.3 % (ss) and
+       up to 28 % (ff, seed 115) over the 10 to 23 µs of the hold, after band search and lock.
+     - high
+     - Not done yet. The release needs two steps: the boost turns off while Rbl is still bypassed,
+       and the bypass opens once the plain loop has settled vbn with Cbl (about 40 reference cycles
+       at ss). This needs a control for the bypass apart from bias_fast, driven by the sequencer.
+     - Not built yet: a release row of the ``ring_mismatch`` bench that compares, per seed, the ring
+       frequency just after release with Cbl holding against the settled frequency.
+   * - RV14
+     - After release every band change runs with vbl held at the old band's level. At tt, 0.35 V,
+       a switch from band 3 reads band 7 30 % high and band 0 28 % low for the next microseconds, so
+       the band search picks band 4 where band 5 holds 6 GHz.
+     - high
+     - Not done yet. The sequencer keeps Rbl bypassed through the band search and its confirming
+       count, and bypasses it again for every band change, mode write and relock, with the boost
+       off while it counts.
+     - Not built yet: logic bench cases of the band search and relock closed around a model that
+       carries vbl.
+   * - RV15
+     - The model's hold is a lag on vctrl alone, started settled, with no band input and no offset
+       at release, so the cold start and the logic bench would show a clean lock where the
+       transistors drift. It is faithful for small vctrl steps (0.1 degree of phase at crossover).
+     - medium
+     - Not done yet. vbl becomes its own state in the model, with its target from the band and
+       vctrl, the hold's lag, the bypass as an input and the release offset as its start.
+     - Not built yet: the cold-start row run until the hold has settled, with its largest vctrl and
+       edge error.

@@ -23,50 +23,50 @@ The design is pre-layout. Every figure below comes from the schematic (first-cut
 
 Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, R and C +20 %) and ff (0.735 V, -40 °C, R and C -20 %).
 
-Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit e8b6afc (schematic blocks, and the fitted model for the model rows). That run ended SIGNOFF FAIL only because its pending list did not yet name the three ring mismatch rows, which `signoff/pending` now lists, and every other failed row was already listed. Rows not met are listed in `signoff/pending`. The rows ending in _ff_rc_high run the ring bench at ff with R and C at +20 %.
+Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit cd11132 (schematic blocks, and the fitted model for the model rows), which ended SIGNOFF OPEN with every failed row on the pending list. Rows not met are listed in `signoff/pending`. The rows ending in _ff_rc_high run the ring bench at ff with R and C at +20 %.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
-| iq_range_low | ≤ 2 GHz | 1.398 | 1.41 | 1.689 | ring | met |
-| iq_range_high | ≥ 3 GHz | 3.923 | 3.551 | 4.824 | ring | met |
-| band_overlap | ≥ 10 % | 30.87 | 24.27 | 38.86 | ring | met |
-| supply_pushing | ≤ 0.3 % | 0.1277 | 0.1285 | 0.1248 | supply | met |
-| loop_bandwidth | 3 to 10 MHz | 6.666 | 5.482 | 6.51 | model | met |
-| loop_peaking | ≤ 2 dB | 0.561 | 0.518 | 0.779 | model | met |
-| random_jitter | ≤ 4 ps | 7.697 | 7.43 | 6.791 | model | pending |
-| static_phase_error | ≤ 40 ps | 2.26 | 3.56 | 1.63 | settle | met |
+| iq_range_low | ≤ 2 GHz | 1.395 | 1.412 | 1.684 | ring | met |
+| iq_range_high | ≥ 3 GHz | 3.915 | 3.556 | 4.82 | ring | met |
+| band_overlap | ≥ 10 % | 31.25 | 24.16 | 39.26 | ring | met |
+| supply_pushing | ≤ 0.3 % | 0.162 | 0.1227 | 0.1589 | supply | met |
+| loop_bandwidth | 3 to 10 MHz | 8.849 | 5.712 | 8.065 | model | met |
+| loop_peaking | ≤ 2 dB | 0.726 | 0.759 | 1.083 | model | met |
+| random_jitter | ≤ 4 ps | 2.634 | 3.088 | 2.947 | model | met |
+| static_phase_error | ≤ 40 ps | 0.93 | 2.6 | 1.14 | settle | met |
 | duty_after_trim | ≤ 1.5 % |  |  |  | duty | pending |
 | iq_spacing | ≤ 3 deg |  |  |  | iq | pending |
-| lock_typical | ≤ 700 ns | 52 |  |  | settle | met |
-| lock_corners | ≤ 700 ns | 52 | 64 | 48 | settle | met |
+| lock_typical | ≤ 700 ns | 32 |  |  | settle | met |
+| lock_corners | ≤ 700 ns | 32 | 44 | 32 | settle | met |
 | lock_cycles_count | ≤ 0 | 0 | 0 | 0 | cycles | met |
 | lock_cycles_sign | ≤ 0 | 0 | 0 | 0 | cycles | met |
-| power | ≤ 20 mW | 4.328 |  |  | cycles | met |
-| model_agreement | ≤ 20 % | 0.74 | 0.52 | 0.53 | cycles | met |
+| power | ≤ 20 mW | 10.76 |  |  | cycles | met |
+| model_agreement | ≤ 20 % | 0.31 | 0.62 | 0.6 | cycles | met |
 | logic_bench | ≤ 0 |  |  |  | logic | pending |
 | logic_reset | ≤ 0 |  |  |  | logic | pending |
 | flow_setup_slack | ≥ 0 ns |  |  |  | flow | pending |
 | flow_hold_slack | ≥ 0 ns |  |  |  | flow | pending |
 | flow_violations | ≤ 0 |  |  |  | flow | pending |
-| reference_spur | ≤ -35 dBc | -91.4 | -99.1 | -89.5 | model | stretch, met |
-| cold_start | ≤ 5 us |  |  |  | model | stretch, not built |
+| reference_spur | ≤ -35 dBc | -80 | -89.7 | -76.9 | model | stretch, met |
+| cold_start | ≤ 5 us |  |  |  | model | stretch, met |
 | ring_divide | ≤ 0 | 0 | 0 | 0 | ring | met |
 | ring_divide_ff_rc_high | ≤ 0 |  |  | 0 | ring | met |
-| iq_range_low_ff_rc_high | ≤ 2 GHz |  |  | 1.169 | ring | met |
-| iq_range_high_ff_rc_high | ≥ 3 GHz |  |  | 3.893 | ring | met |
-| band_overlap_ff_rc_high | ≥ 10 % |  |  | 52.46 | ring | met |
-| iq_range_high_mismatch | ≥ 3 GHz | 2.948 | 3.054 | 3.21 | ring_mismatch | pending |
-| iq_range_low_mismatch | ≤ 2 GHz | 1.968 | 1.48 | 2.577 | ring_mismatch | pending |
-| ring_mismatch_failed_seeds | ≤ 0 | 0 | 10 | 0 | ring_mismatch | pending |
-| bias_release_shift | ≤ 2 % | 0.043 | 0.06 | 0.038 | ring_mismatch | met |
-| cycles_start_in_lock | -5 to 5 ps | -0.13 | -0.11 | -0.15 | cycles | met |
-| cycles_ring_frequency | 5.97 to 6.03 GHz | 6.001 | 6 | 6.001 | cycles | met |
-| model_step_agreement | ≤ 20 % | 7.7 | 6.5 | 7.9 | model | met |
-| model_starts_in_lock | -1 to 1 ps | 0.05 | 0.05 | 0.05 | model | met |
-| loop_bandwidth_mode0 | 3 to 10 MHz | 6.89 | 5.926 | 8.373 | model | met |
-| loop_bandwidth_mode1 | 3 to 10 MHz | 5.874 | 5.335 | 7.196 | model | met |
-| loop_peaking_mode0 | ≤ 2 dB | 0.553 | 0.506 | 0.666 | model | met |
-| loop_peaking_mode1 | ≤ 2 dB | 0.607 | 0.527 | 0.732 | model | met |
+| iq_range_low_ff_rc_high | ≤ 2 GHz |  |  | 1.161 | ring | met |
+| iq_range_high_ff_rc_high | ≥ 3 GHz |  |  | 3.886 | ring | met |
+| band_overlap_ff_rc_high | ≥ 10 % |  |  | 53.33 | ring | met |
+| iq_range_high_mismatch | ≥ 3 GHz | 2.602 | 2.799 | 2.732 | ring_mismatch | pending |
+| iq_range_low_mismatch | ≤ 2 GHz | 2.351 | 1.482 | 2.91 | ring_mismatch | pending |
+| ring_mismatch_failed_seeds | ≤ 0 | 1 | 8 | 3 | ring_mismatch | pending |
+| bias_release_shift | ≤ 2 % | 0.368 | 0.444 | 0.71 | ring_mismatch | met |
+| cycles_start_in_lock | -5 to 5 ps | -0.13 | -0.12 | -0.16 | cycles | met |
+| cycles_ring_frequency | 5.97 to 6.03 GHz | 6 | 6 | 6.001 | cycles | met |
+| model_step_agreement | ≤ 20 % | 10.7 | 7.5 | 10.1 | model | met |
+| model_starts_in_lock | -1 to 1 ps | 0.05 | -0.05 | 0.05 | model | met |
+| loop_bandwidth_mode0 | 3 to 10 MHz | 6.852 | 5.073 | 7.623 | model | met |
+| loop_bandwidth_mode1 | 3 to 10 MHz | 6.733 | 6.472 | 7.692 | model | met |
+| loop_peaking_mode0 | ≤ 2 dB | 0.863 | 0.836 | 1.129 | model | met |
+| loop_peaking_mode1 | ≤ 2 dB | 0.868 | 0.708 | 1.12 | model | met |
 | pfd_reset_min | ≥ 40 ps | 56.02 | 74.72 | 43.96 | pfd | met |
 | pfd_reset_max | ≤ 80 ps | 57.43 | 77.35 | 45.02 | pfd | met |
 | pwin_both_sides | ≤ 0 | 0 | 0 | 0 | pfd | met |
@@ -91,16 +91,16 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | dutydet_offset_chop1 | -3 to 3 % | -1.469 | -1.531 | -1.406 | dutydet | met |
 | dutydet_offset_mean | -0.3 to 0.3 % | 0.09375 | 0.0625 | 0.0625 | dutydet | met |
 | d2c_offset | ≤ 5 mV | 3.455 | 4.565 | 3.154 | d2c | met |
-| current_loop_bandwidth | ≥ 100 MHz | 611.9 | 177 | 4106 | vi_step | met |
-| current_loop_damping | ≥ 0.7 | 0.864 | 0.776 | 0.888 | vi_step | met |
-| swing_loop_bandwidth | ≥ 100 MHz | 261.7 | 235.5 | 302.3 | vi_step | met |
-| swing_loop_damping | ≥ 0.7 | 0.814 | 0.801 | 0.836 | vi_step | met |
-| standby_current | ≤ 1200 uA | 517.4 | 381.5 | 637.3 | standby | met |
-| startup_bias | ≤ 256 ns | 37.96 | 46.89 | 24.69 | startup | met |
-| startup_filter | ≤ 256 ns | 31.42 | 43.05 | 15.63 | startup | met |
-| startup_ring | ≤ 256 ns | 34.53 | 38.1 | 23.48 | startup | met |
-| startup_clk_i | ≤ 256 ns | 10.33 | 23.95 | 7.43 | startup | met |
-| startup_clk_q | ≤ 256 ns | 10.23 | 23.85 | 7.73 | startup | met |
+| current_loop_bandwidth | ≥ 100 MHz | 521.4 | 173.9 | 3723 | vi_step | met |
+| current_loop_damping | ≥ 0.7 | 0.865 | 0.772 | 1 | vi_step | met |
+| swing_loop_bandwidth | ≥ 100 MHz | 253.9 | 229 | 295.5 | vi_step | met |
+| swing_loop_damping | ≥ 0.7 | 0.815 | 0.797 | 0.841 | vi_step | met |
+| standby_current | ≤ 1200 uA | 510.6 | 405.3 | 630.1 | standby | met |
+| startup_bias | ≤ 256 ns | 58.86 | 89.96 | 35.12 | startup | met |
+| startup_filter | ≤ 256 ns | 33.47 | 46.5 | 15.71 | startup | met |
+| startup_ring | ≤ 256 ns | 61.66 | 89.47 | 37.89 | startup | met |
+| startup_clk_i | ≤ 256 ns | 31.09 | 62.02 | 22.3 | startup | met |
+| startup_clk_q | ≤ 256 ns | 31.02 | 61.94 | 22.23 | startup | met |
 | startup_clocks | ≥ 1 | 1 | 1 | 1 | startup | met |
 
 The band, lock voltage and pump code at 6 GHz are found by every bench that needs them. In the same sign-off run the settle bench found:
@@ -108,22 +108,55 @@ The band, lock voltage and pump code at 6 GHz are found by every bench that need
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band for 6 GHz | 6 | 6 | 3 |
-| lock voltage | 0.3213 V | 0.3840 V | 0.3591 V |
-| Kvco at the lock voltage | 7.79 GHz/V | 5.81 GHz/V | 9.56 GHz/V |
-| pump code (from the table) | 4 | 4 | 3 |
-| bias lags, slow / fast / slow share | 4.30 ns / 82.5 ps / -0.22 | 1.28 ns / 82.5 ps / 0.31 | 1.84 ns / 48.5 ps / -0.36 |
+| lock voltage | 0.3239 V | 0.3826 V | 0.3599 V |
+| static Kvco at the lock voltage | 7.85 GHz/V | 5.81 GHz/V | 9.59 GHz/V |
+| bias gain over the loop bandwidth, against the static Kvco | 2.28 | 1.91 | 2.39 |
+| pump code (from the table) | 9 | 9 | 6 |
+| bias lags, slow / fast / slow share | 1.44 ns / 82.5 ps / 0.17 | 2.99 ns / 98.5 ps / 0.43 | 0.70 ns / 69.1 ps / 0.13 |
 | I-to-feedback delay (div2iq and divn) | 22.1 ps | 29.1 ps | 17.2 ps |
-| ring and bias power at the lock voltage | 2.72 and 0.88 mW | 2.71 and 0.84 mW | 2.32 and 1.02 mW |
-| edge error before the step | 0.25 ps | 0.17 ps | 0.09 ps |
-| mean edge error over the last 40 cycles of the settling run | -2.26 ps | -3.56 ps | -1.63 ps |
-| change from the 40 cycles before them | 1.21 ps | 1.28 ps | 0.98 ps |
+| ring and vi power at the lock voltage | 7.35 and 2.62 mW | 7.33 and 2.54 mW | 6.25 and 3.11 mW |
+| edge error before the step | -11.5 ps | -11.6 ps | -10.7 ps |
+| mean edge error over the last 40 cycles of the settling run | 0.93 ps | -2.60 ps | 1.14 ps |
+| change from the 40 cycles before them | 1.88 ps | 2.84 ps | 0.26 ps |
 | pwin high after settling | 0 | 0 | 0 |
+
+The edge error before the step is the settling run's own start from the preset lock voltage, which with the 0.66 MHz zero of R2 and C1 has not died away by the step at 20 ns.
+
+The cycles bench gives the power of every block of the whole transistor core over its ten cycles in lock (mW):
+
+| Block | tt | ss | ff |
+|---|---|---|---|
+| ring (three stages, replica, swing target) | 7.373 | 7.355 | 6.267 |
+| vi (reference, current and swing loops, load-bias hold) | 2.628 | 2.544 | 3.116 |
+| trim, I and Q | 0.208, 0.209 | 0.174, 0.174 | 0.271, 0.272 |
+| cp | 0.137 | 0.114 | 0.142 |
+| d2c | 0.120 | 0.091 | 0.175 |
+| output buffers, I and Q | 0.027, 0.027 | 0.022, 0.022 | 0.035, 0.035 |
+| div2iq | 0.018 | 0.015 | 0.022 |
+| divn and its held copy | 0.007, 0.003 | 0.006, 0.002 | 0.009, 0.003 |
+| pfd | 0.005 | 0.005 | 0.006 |
+| duty detectors | below 0.001 | below 0.001 | below 0.001 |
+| whole core | 10.762 | 10.526 | 10.353 |
+
+The noise budget of the model bench by source, as jitter at I from 1 to 100 MHz (ps):
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| ring output nodes | 1.833 | 2.317 | 2.105 |
+| ring bias (vbp, vbl, segment gates) | 1.535 | 1.758 | 1.732 |
+| R2 | 1.000 | 0.941 | 1.049 |
+| pump | 0.459 | 0.434 | 0.378 |
+| reference (assumed) | 0.093 | 0.073 | 0.092 |
+| total (rj_ps) | 2.634 | 3.088 | 2.947 |
+| ring phase noise at 1 MHz, open loop, at I | -81.9 dBc/Hz | -83.2 dBc/Hz | -79.0 dBc/Hz |
+| ring figure of merit | 142.8 dB | 144.1 dB | 140.6 dB |
+| ring frequency sensitivity to vbp, to its load bias | -112.0, -117.1 GHz/V | -53.0, -60.0 GHz/V | -165.1, -184.3 GHz/V |
 
 ### The lock in two runs
 
-The whole transistor core costs about 12.6 CPU s per simulated ns, so the lock rows take the specification's two-run form. Every bench that needs the lock point finds it on the transistors at its own corner, each point a short run of vi, ring, d2c and the dividers as load (`fellowphase/tuning.py`). Short search points at vctrl 0.35 V choose the band that holds 6 GHz, the next band predicted from the ratio of about 1.15 between bands. Points settled for 2 ns then fix the lock voltage by secant steps until the ring is within 0.1 % of 6 GHz. Every bench takes the pump code of the chosen band from one table, the reset value of the ICP registers in the logic's package (`rtl/fp_pkg.sv`, read by `fellowphase/registers.py`): codes 3, 3, 3, 3, 3, 3, 4 and 4 for bands 0 to 7. No bench derives a code from a measured Kvco.
+The whole transistor core costs about 12.6 CPU s per simulated ns, so the lock rows take the specification's two-run form. Every bench that needs the lock point finds it on the transistors at its own corner, each point a short run of vi, ring, d2c and the dividers as load (`fellowphase/tuning.py`). Short search points at vctrl 0.35 V choose the band that holds 6 GHz, the next band predicted from the ratio of about 1.15 between bands. Points settled for 2 ns then fix the lock voltage by secant steps until the ring is within 0.1 % of 6 GHz. Every bench takes the pump code of the chosen band from one table, the reset value of the ICP registers in the logic's package (`rtl/fp_pkg.sv`, read by `fellowphase/registers.py`): codes 4, 5, 5, 6, 8, 8, 9 and 9 for bands 0 to 7, each giving two more units of pump current than its value. No bench derives a code from a measured Kvco.
 
-The settling run (`settle` bench) keeps the PFD, the pump and the loop filter as transistors. The ring with its V-I converter is a Verilog-A oscillator (`model/vco.va`, compiled by OpenVAF) with a quadratic fit of ring frequency against vctrl from the band's points, driven from vctrl through the two bias-loop lags that the model fits (design note "Bias lags in the settling run"). The dividers are an XSPICE divider by 12 whose delay comes from a 10 ns run of div2iq and divn at 6 GHz with the core's loads. C1 and C3 start at the fitted lock voltage, the pump code comes from the table, the PFD's flip-flops start reset, and the reference, driven through 200 Ω with 20 ps edges, advances by 250 ps after 20 ns. The run lasts 1 µs after the step. `settled_ns` is the time from the step after which every reference-to-feedback edge error stays within 50 ps for at least 40 reference cycles to the end of the run.
+The settling run (`settle` bench) keeps the PFD, the pump and the loop filter as transistors. The ring with its V-I converter is a Verilog-A oscillator (`model/vco.va`, compiled by OpenVAF) with a quadratic fit of ring frequency against vctrl from the band's points, driven from vctrl through the bias path that the model fits, two lags and the load-bias hold (design note "Bias lags in the settling run"). The dividers are an XSPICE divider by 12 whose delay comes from a 10 ns run of div2iq and divn at 6 GHz with the core's loads. C1 and C3 start at the fitted lock voltage, the pump code comes from the table, the PFD's flip-flops start reset, and the reference, driven through 200 Ω with 20 ps edges, advances by 250 ps after 20 ns. The run lasts 1 µs after the step. `settled_ns` is the time from the step after which every reference-to-feedback edge error stays within 50 ps for at least 40 reference cycles to the end of the run.
 
 The static offset (`static_error_ps`) is the magnitude of the mean edge error over the last 40 reference cycles of the same run, and the change from the 40 cycles before them is printed as its drift.
 
@@ -131,11 +164,15 @@ The transistor run (`cycles` bench) starts the whole core from the operating poi
 
 ![Lock transient at tt, settling run](doc/plots/lock_transient_tt.png)
 
-`make loop-full` is the whole transistor core closed for 1 µs at the corner (`benches/loop.py`), started in lock from the operating point of bias, ring, converter, pump and filter as the cycles run is, with the reference a copy of fb until a 250 ps step. It writes its waveform at every 100 ns after the step, and `benches/loop.py --record` reports from what a stopped run left. It was run at tt and ss on the circuits of commit 3a4791b (schematic, Gear, 2 ps step, one thread, about 12 CPU s per simulated ns), which differ from the present ones only in the density of the swing amplifier's mirror loads, and both runs were stopped after their 400 ns checkpoint. Their records were read with `--record`, which fits the model on the present circuits. At tt the edge error settled within 50 ps 60 ns after the step and stood at -16.5 ps over the last 20 cycles, the core drew 4.12 mW over the last 200 ns, and the fitted model started from the same state agreed with the transistors within 4.54 % RMS (11.3 ps) over 400 ns. At ss the figures were 68 ns, -10.8 ps, 3.86 mW and 1.61 % (3.9 ps). No run has reached 1 µs.
+`make loop-full` is the whole transistor core closed for 1 µs at the corner (`benches/loop.py`), started in lock from the operating point of bias, ring, converter, pump and filter as the cycles run is, with the reference a copy of fb until a 250 ps step. It writes its waveform at every 100 ns after the step, and `benches/loop.py --record` reports from what a stopped run left. It was run at tt and ss on the circuits of commit 3a4791b (schematic, Gear, 2 ps step, one thread, about 12 CPU s per simulated ns), and both runs were stopped after their 400 ns checkpoint. At tt the edge error settled within 50 ps 60 ns after the step and the core drew 4.12 mW, and at ss 68 ns and 3.86 mW. Those circuits predate the load-bias hold, the wider ring, the quieter decoder and reference, and the present pump table, R2 and C1, so the records no longer describe the design, and no run has been made on the present circuits. No run has reached 1 µs.
 
 ### The fitted model
 
-The model bench fits the behavioural loop at the corner (`fellowphase/loopmodel.py`, described in `doc/blocks/model.md`): the oscillator from the band search, the pump's UP and DN currents at the chosen code, the PFD's reset width, the filter, and two lags for the bias loop fitted period by period to the ring frequency after a 10 mV vctrl step through vi, ring and d2c. Bandwidth and peaking come from the linear transfer of that loop, which is checked against a behavioural run with a 250 ps step at mode 2 (row model_step_agreement). Modes 0 and 1 are fitted at the corner the same way, each with its own lock point, band, table code, pump current and bias lags, and give their own bandwidth and peaking rows. The swing target follows the tail current at once while the swing loop follows it within a few ns, so the ring frequency overshoots a vctrl step and the slow lag's share is negative at most corners. Random jitter is an estimate from simulated sensitivities and device noise: the ring's impulse sensitivity from 20 charge kicks in one transient, `.noise` of the ring at 12 bias points of its cycle, of vi, of the pump and of R2, each shaped by the fitted loop, and a reference assumed at -150 dBc/Hz. It is never the jitter of a noiseless run.
+The model bench fits the behavioural loop at the corner (`fellowphase/loopmodel.py`, described in `doc/blocks/model.md`): the oscillator from the band search, the pump's UP and DN currents at the chosen code, the PFD's reset width, the filter, and the bias path from vctrl to the ring frequency. Bandwidth and peaking come from the linear transfer of that loop, which is checked against a behavioural run with a 250 ps step at mode 2 (row model_step_agreement). Modes 0 and 1 are fitted at the corner the same way, each with its own lock point, band, table code, pump current and bias lags, and give their own bandwidth and peaking rows.
+
+The ring's loads take their bias from vbl, a copy of the swing loop's vbn that vi holds through 320 kΩ and 50 pF, so the noise of the replica, the swing target and the swing amplifier stays off the ring above about 10 kHz (design note "Ring bias noise through the swing loop"). Over the loop's bandwidth the ring therefore follows vctrl through vbp alone, with 1.9 to 2.4 times its static Kvco. The model fits two lags to the ring frequency over 30 ns after a 10 mV vctrl step through vi, ring and d2c, takes their settled change against the static Kvco as the bias gain, and passes the rest of the static gain through the hold's 16 µs lag.
+
+Random jitter is an estimate from simulated sensitivities and device noise, shaped by the fitted loop, with a reference assumed at -150 dBc/Hz. The ring's output nodes contribute through their impulse sensitivity from 20 charge kicks, with `.noise` at 12 bias points of the cycle taken at each harmonic of the ring. vbp, vbl and the segment gates contribute through the ring's measured frequency sensitivity to each, summed with their phase in one `.noise` run of vi and the ring. The pump and R2 complete the budget. It is never the jitter of a noiseless run. `make noise-check` injects seeded white currents into a transient of vi and the ring at tt and compares the measured phase spectrum with the budget's prediction for the same currents (design note "Seeded-transient check of the ring noise estimate").
 
 ![Phase noise at I by source, tt](doc/plots/phase_noise_tt.png)
 
@@ -145,39 +182,39 @@ The `ring_mismatch` bench (`benches/ring_mismatch.py`) runs vi, ring, d2c, div2i
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band 7 at 0.50 V, I/Q, nominal die | 3.927 GHz | 3.554 GHz | 4.824 GHz |
-| band 7 at 0.50 V, I/Q, lowest seed | 2.948 GHz (112) | 3.054 GHz (112) | 3.210 GHz (112) |
-| band 0 at 0.20 V, I/Q, nominal die | 1.398 GHz | 1.407 GHz | 1.689 GHz |
-| band 0 at 0.20 V, I/Q, highest seed | 1.968 GHz (103) | 1.480 GHz (105) | 2.577 GHz (103) |
-| failed seeds | 0 | 10 | 0 |
-| largest change of tail current on release | 0.043 % | 0.060 % | 0.038 % |
+| band 7 at 0.50 V, I/Q, nominal die | 3.919 GHz | 3.559 GHz | 4.820 GHz |
+| band 7 at 0.50 V, I/Q, lowest seed | 2.602 GHz | 2.799 GHz | 2.732 GHz |
+| band 0 at 0.20 V, I/Q, nominal die | 1.395 GHz | 1.409 GHz | 1.684 GHz |
+| band 0 at 0.20 V, I/Q, highest seed | 2.351 GHz | 1.482 GHz | 2.910 GHz |
+| failed seeds | 1 | 8 | 3 |
+| largest change of tail current on release | 0.368 % | 0.444 % | 0.710 % |
 
-At ss band 0 stopped on eight seeds and did not divide or settle on two more. The spread comes from the ring's tail current, about ±15 % over the seeds at the lock point, and from the share of current between the loads' diode and vbn device (design note "Ring range and start under mismatch", attempts under doc/attempts). Every seed's figures are in the bench's log.
+At ss band 0 stopped on eight seeds. The spread comes from the ring's tail current, which spreads over the seeds by -20 to +7 % at tt, -10 to +5 % at ss and -27 to +10 % at ff at the lock point, and from the share of current between the loads' diode and vbn device (design note "Ring range and start under mismatch", attempts under doc/attempts). The range under mismatch is worse than in the run at commit e8b6afc (lowest band 7 2.948 GHz, highest band 0 2.577 GHz, 10 failed seeds), and the cause has not been traced. Each seed draws other offsets since the count of devices changed, and the release shift now carries the offset of the boosted swing amplifier (design review RV13). Every seed's figures are in the bench's log.
 
 ### CPU time
 
-Each bench run uses one thread. CPU seconds per corner in the sign-off run at commit e8b6afc (tt, ss, ff):
+Each bench run uses one thread. CPU seconds per corner in the sign-off run at commit cd11132 (tt, ss, ff):
 
 | Bench | tt | ss | ff | ff, R and C +20 % |
 |---|---|---|---|---|
-| ring_mismatch | 1,450 s | 1,256 s | 1,970 s |  |
-| settle | 626 s | 640 s | 784 s |  |
-| cycles | 633 s | 600 s | 776 s |  |
-| startup | 438 s | 490 s | 403 s |  |
-| model | 318 s | 312 s | 362 s |  |
-| ring | 156 s | 152 s | 178 s | 233 s |
-| supply | 165 s | 128 s | 205 s |  |
-| divn | 131 s | 128 s | 124 s |  |
-| pfd | 72 s | 67 s | 68 s |  |
-| div2iq | 53 s | 50 s | 47 s |  |
-| trim | 52 s | 48 s | 48 s |  |
-| d2c | 44 s | 41 s | 49 s |  |
-| cp | 24 s | 23 s | 29 s |  |
-| dutydet | 22 s | 21 s | 22 s |  |
-| vi_step | 11 s | 10 s | 13 s |  |
+| ring_mismatch | 1,166 s | 1,054 s | 1,788 s |  |
+| startup | 513 s | 596 s | 521 s |  |
+| settle | 489 s | 490 s | 628 s |  |
+| cycles | 481 s | 469 s | 622 s |  |
+| model | 337 s | 329 s | 323 s |  |
+| ring | 176 s | 169 s | 197 s | 165 s |
+| supply | 188 s | 141 s | 279 s |  |
+| divn | 111 s | 106 s | 106 s |  |
+| pfd | 61 s | 62 s | 68 s |  |
+| div2iq | 46 s | 44 s | 42 s |  |
+| trim | 43 s | 42 s | 41 s |  |
+| d2c | 41 s | 37 s | 47 s |  |
+| cp | 27 s | 25 s | 26 s |  |
+| dutydet | 22 s | 20 s | 22 s |  |
+| vi_step | 11 s | 10 s | 14 s |  |
 | standby | 9 s | 9 s | 9 s |  |
 
-The spec checks of that run took 3,451 s of wall time and about 225 CPU minutes on 8 cores, part of it while two whole-core runs shared the machine, against the aim of 30 minutes and about 200 CPU minutes (listed in `signoff/pending`). The ring_mismatch bench at ff, about 33 CPU minutes on one thread, is the longest single job. A second clean-clone run of `.ci/run` at commit 63dd2ca, alone on the machine, ended SIGNOFF OPEN after 2,547 s of wall time.
+The whole of `.ci/run` took 2,736 s of wall time and the benches about 204 CPU minutes on 8 cores, against the aim of 30 minutes and about 200 CPU minutes (listed in `signoff/pending`). The ring_mismatch bench at ff, about 30 CPU minutes on one thread, is the longest single job. The startup bench runs 80, 105 and 60 ns at tt, ss and ff since the swing loop charges the load-bias hold while the bias settles, 75 to 120 CPU s a corner more than before.
 
 ## Use
 
@@ -188,7 +225,7 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 | `make loop` | builds the Python environment and the model, then runs the two runs of the lock rows side by side at the typical corner, the settling run (`benches/settle.py`) and the ten transistor cycles (`benches/cycles.py`), and prints a line at each phase (lock search, fits, every 100 ns of the settling transient) |
 | `make test` | builds the Python environment and runs the measurement, tuning and model tests (pytest) |
 
-`make signoff` runs the whole sign-off. `make settle`, `make cycles` and `make ring` run one bench, and `make bench NAME=supply` runs any bench under `benches/`, at the corner given by `CORNER=tt|ss|ff`. `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes several CPU hours and is not part of sign-off.
+`make signoff` runs the whole sign-off. `make noise-check` runs the seeded-transient check of the noise estimate at tt, which is recorded and not part of sign-off. `make settle`, `make cycles` and `make ring` run one bench, and `make bench NAME=supply` runs any bench under `benches/`, at the corner given by `CORNER=tt|ss|ff`. `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes several CPU hours and is not part of sign-off.
 
 The project needs these tools on the machine, which `.ci/run` checks for: ngspice 45 with OSDI and XSPICE, OpenVAF, the ASAP7 PDK under `$PDK_ROOT/asap7`, and `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -212,7 +249,7 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 | vdd, vss | supply | 0.7 V ±5 % |
 | ref | in | 250 MHz reference |
 | en | in | enables bias and ring, and releases the feedback divider from reset |
-| bias_fast | in | shorts the I_fix filter's resistor while the bias settles after en |
+| bias_fast | in | while the bias settles after en: shorts the I_fix filter's resistor and the load-bias hold's resistor, and runs the swing amplifier at sixteen times its current |
 | band[2:0] | in | ring band (tail legs 24, 27, 30, 34, 38, 43, 48, 54) |
 | icp[3:0] | in | pump current code, (code + 2) units of vref over the pump resistor, from the ICP register of the selected band |
 | div_sel[1:0] | in | 0: ÷8, 1: ÷10, 2 or 3: ÷12 |
@@ -228,15 +265,17 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 
 ## Status
 
-Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run, whose oscillator carries the fitted bias-loop lags, settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. Every bench takes its pump code from the one table of the register package, and the loop meets bandwidth and peaking in all three modes at every corner with it.
+Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run, whose oscillator carries the fitted bias path, settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. Every bench takes its pump code from the one table of the register package, and the loop meets bandwidth and peaking in all three modes at every corner with it.
 
-The bias and ring were rebuilt so that their currents and swing hold under mismatch (design note "Ring range and start under mismatch"). Every current and swing setting device is built from repeated instances, the swing target is a diode copy of the replica so that the load's current share holds in every band and corner, and the I_fix filter is precharged from nfix itself, so releasing bias_fast moves the ring's tail current by at most 0.06 % over the 20 seeds. The ring now keeps its range with passives at +20 % against fast devices, where the old one stopped dividing. The range under mismatch is not met yet: over the 20 seeds of the `ring_mismatch` bench the ring's tail current still spreads by about ±15 % and the load share moves with the seed, so the worst seeds miss the top at 6 GHz and the bottom at 4 GHz (rows iq_range_high_mismatch and iq_range_low_mismatch in `signoff/pending`, attempts under doc/attempts). The reference's PMOS mirror, in moderate inversion with one offset per copy, is the largest remaining source of the tail current's spread.
+Random jitter is met at every corner on the corrected estimate, 2.63, 3.09 and 2.95 ps at tt, ss and ff against 4 ps. The corrected budget first showed 13.8 to 19.8 ps on the previous circuits, nearly all of it the swing loop's noise on the ring's loads, and the seeded-transient check agreed with the budget within 0.9 dB in every band, with that noise leading up to 500 MHz. The loads now sit on a held copy of vbn, and the ring at three times its fins, a quieter band decoder, a quieter reference and a new pump table, R2 and C1 did the rest (design notes "Ring bias noise through the swing loop" and "Pump table on the fast ring gain", record "Random jitter attempts"). The core draws 10.8 mW at tt, of which the ring takes 7.4 mW.
 
-The random jitter estimate is 6.8 to 7.7 ps against 4 ps, with the ring at about 94 % of it, and stands in `signoff/pending`. The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of about 200 CPU minutes.
+The hold brings two faults that the sequencer must handle, and they stand in `signoff/pending` (design review RV13 and RV14, design note "Load-bias hold at release and on band changes"). When bias_fast falls the hold keeps the level that the boosted swing amplifier set, so the ring drifts by a few percent on the nominal die and by up to 28 % on the worst seeds over the 10 to 23 µs of the hold, and after release every band change is counted on the old band's load bias. The fix is a release in two steps with its own bypass control and a sequencer that bypasses the hold for every band change. The model carries the hold as a lag on vctrl only (RV15).
+
+The range under mismatch is not met: over the 20 seeds of the `ring_mismatch` bench the ring's tail current spreads by up to -27 % and the load share moves with the seed, so the worst seeds miss the top at 6 GHz and the bottom at 4 GHz, and band 0 stops on eight seeds at ss (attempts under doc/attempts). These figures are worse than before the hold and the wider ring, and the cause has not been traced. The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of 30 minutes.
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
-The three plots are generated files, written by `doc/plots/make_plots.py` from the ring, settle and model benches at tt in the sign-off run at commit e8b6afc (schematic blocks; the settling run with the fitted oscillator and divider; the phase noise an estimate of the fitted model). The tuning curves join the two ends of each band, at vctrl 0.20 and 0.50 V.
+The three plots are generated files, written by `doc/plots/make_plots.py` from the ring, settle and model benches at tt in the sign-off run at commit cd11132 (schematic blocks; the settling run with the fitted oscillator and divider; the phase noise an estimate of the fitted model). The tuning curves join the two ends of each band, at vctrl 0.20 and 0.50 V.
 
 ## Simulation notes
 

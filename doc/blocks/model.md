@@ -10,11 +10,11 @@ The model is the loop in mode 2 (6 GHz ring, 3.0 GHz I and Q, feedback divider 1
 | PFD | two `d_dff` and a `d_and`, 2 ps a gate | the AND delay makes the UP and DN pulses as wide as the reset pulse of the transistor PFD |
 | pump | `dac_bridge` (1 ps edges) into two controlled current sources | UP and DN currents from an operating point of cp at the band's code with `vctrl` at the lock voltage |
 | filter | R2, C1, C3 | instance values of the lpf cell at the corner (`@r.xlpf.r2[resistance]` and so on) |
-| bias loop | two first-order lags in parallel from `vctrl` to `vtune` | a 10 mV `vctrl` step through vi, ring and d2c, with the ring frequency fitted period by period |
+| bias loop | two first-order lags in parallel from `vctrl` to `vtune`, scaled by the bias gain, and the load-bias hold's lag for the rest of the static gain | a 10 mV `vctrl` step through vi, ring and d2c, with the ring frequency fitted period by period, and Rbl·Cbl of vi at the corner |
 
 The pump code is the band's entry in the pump code table (below). The reset width and the pump's ripple come from one run of the transistor PFD, pump and filter with the reference and feedback driven by the same edges for two reference cycles.
 
-The bias step is not a second-order response. `vbp` moves at once, but the swing loop moves `vbn` after it, and the ring frequency first dips and then follows with lags of about 1 to 5 ns (design note "Bias lags read from the ring frequency"). The fit keeps two lags and reads them from the ring frequency, taken period by period over 10 ns after the step. The dip appears as a negative fast part, so the slow share may reach 3. At tt, ss and ff the lags are 2.35 ns and 0.24 ns with a slow share of 1.18, 4.86 ns and 0.98 ns with 1.51, and 1.00 ns and 0.29 ns with 1.16 (development runs of the cycles bench, schematic).
+The bias step is not a second-order response. `vbp` moves at once and the current loop settles it within a few ns, while the ring's loads sit on `vbl`, the copy of `vbn` that vi holds through Rbl and Cbl for 16 µs (design note "Ring bias noise through the swing loop"). Over the 30 ns of the step run the ring therefore follows `vbp` alone, and reaches 1.9 to 2.4 times the change that the static Kvco gives, because the swing loop's correction no longer reaches the loads. The fit keeps two lags for the run, read from the ring frequency period by period, and their settled change over the static Kvco as the bias gain. The rest of the static gain, one minus the bias gain, comes through a third lag of Rbl·Cbl (16 µs at tt, scaled by the corner's rscale and cscale). The deck builds the three lags from `vctrl` with RC sections and sums them in `btune`.
 
 ## Linear transfer
 
@@ -22,41 +22,25 @@ The open loop at the PFD is
 
 L(s) = (Icp / 2π) · Z(s) · H_bias(s) · (2π Kvco / s) / N · exp(-s T_ref / 2)
 
-with N the total ratio of the mode (16, 20 or 24), Icp the mean of the UP and DN currents, Z the filter impedance, H_bias the two lags and Kvco the slope of the fitted curve at its own lock voltage. The exponential stands for the PFD's sampling. `bw_mhz` is the half-power frequency of L / (1 + L), the transfer from reference phase to output phase normalised to its low-frequency value, and `peaking_db` is its maximum. The crossover and phase margin are printed beside them.
+with N the total ratio of the mode (16, 20 or 24), Icp the mean of the UP and DN currents, Z the filter impedance, H_bias the two lags times the bias gain plus the hold's lag, and Kvco the slope of the fitted curve at its own lock voltage. The exponential stands for the PFD's sampling. `bw_mhz` is the half-power frequency of L / (1 + L), the transfer from reference phase to output phase normalised to its low-frequency value, and `peaking_db` is its maximum. The crossover and phase margin are printed beside them.
 
 A behavioural run from lock with a 250 ps reference advance is compared with the step response of 1 / (1 + L) at the reference edges over 75 cycles (300 ns). `step_agreement_pct` is the RMS difference over the RMS of the linear response. The two differ mainly in the first ten cycles, where the pump's charge arrives at the edge in the deck but is spread over half a period in the linear transfer.
 
 ## Modes 0 and 1
 
-With the runner of the mode 2 fit, `tuning.lock_point` finds the band and lock voltage for the 4.0 GHz ring of mode 0 and the 5.0 GHz ring of mode 1. Its band search reuses the window-middle points that the runner has already run. At each lock point `loopmodel.measure_mode` fits the tuning curve as for mode 2, reads the UP and DN currents at the band's code from an operating point of cp, and fits the two bias lags from a 10 mV step. The currents are measured rather than scaled from one code, because the DAC runs up to 11 % above its ideal units at low codes (design note "Pump current DAC"). The lags are measured again because they follow the ring's tail current, which changes with band and lock voltage (at ss the slow lag is 4.9 ns in band 7 and 6.2 ns in band 4). The filter and the PFD reset are those of the corner. The divider delay and the pump ripple are not measured at these modes, so their fits cannot drive a behavioural run, and the noise budget and the spur stay at mode 2.
+With the runner of the mode 2 fit, `tuning.lock_point` finds the band and lock voltage for the 4.0 GHz ring of mode 0 and the 5.0 GHz ring of mode 1. Its band search reuses the window-middle points that the runner has already run. At each lock point `loopmodel.measure_mode` fits the tuning curve as for mode 2, reads the UP and DN currents at the band's code from an operating point of cp, and fits the two bias lags from a 10 mV step. The currents are measured rather than scaled from one code, because the DAC runs up to 11 % above its ideal units at low codes (design note "Pump current DAC"). The lags and the bias gain are measured again because they follow the ring's tail current, which changes with band and lock voltage. The filter and the PFD reset are those of the corner. The divider delay and the pump ripple are not measured at these modes, so their fits cannot drive a behavioural run, and the noise budget and the spur stay at mode 2.
 
 The linear transfer of each mode gives `bw_mhz_mode0`, `peaking_db_mode0`, `bw_mhz_mode1` and `peaking_db_mode1`. The crossover, phase margin, band, lock voltage, Kvco, code, UP and DN currents and bias lags of each mode are printed under the mode 2 names with `_mode0` or `_mode1` appended.
 
 ## Pump code table
 
-The pump code is set by band from a table of eight codes, `ICP_CODE` in `rtl/fp_pkg.sv`. It is the reset value of the ICP_LO register (bands 0 to 3) and the ICP_HI register (bands 4 to 7), and the register block imports it from that package. `fellowphase/registers.py` reads the same declaration for the benches. The settle, cycles and model benches and `make loop-full` take the code of their band from it at every corner and in every mode.
+The pump code is set by band from a table of eight codes, `ICP_CODE` in `rtl/fp_pkg.sv`. It is the reset value of the ICP_LO register (bands 0 to 3) and the ICP_HI register (bands 4 to 7), and the register block imports it from that package. `fellowphase/registers.py` reads the same declaration for the benches. The settle, cycles and model benches and `make loop-full` take the code of their band from it at every corner and in every mode. The pump carries two fixed units besides the code, so code c gives c + 2 units.
 
 | Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| Code | 2 | 2 | 2 | 2 | 3 | 3 | 4 | 7 |
+| Code | 4 | 5 | 5 | 6 | 8 | 8 | 9 | 9 |
 
-The table now reads 3, 3, 3, 3, 3, 3, 4 and 4 for bands 0 to 7. It was chosen again after the bias and ring rebuild from model bench runs at the three corners with the table below (development runs, schematic blocks). With code 2 in bands 0 to 3, mode 0 at ss (band 0, Kvco 3.43 GHz/V) and mode 1 at ss (band 3, 4.92 GHz/V) gave only 3.9 and 3.7 MHz, so those bands take code 3. No corner locks in band 7 in mode 2 any more, and band 6 at ss (5.5 GHz/V) needs code 4, so band 7 takes 4 as well. In the clean-clone sign-off run at commit e8b6afc the nine lock points then gave 5.3 to 8.4 MHz and at most 0.78 dB of peaking. The paragraph and tables below record the first choice, made on the circuits before the rebuild.
-
-The codes hold the loop gain near that of mode 2 with the codes that the sign-off run derived from the measured Kvco at each corner (3, 7 and 2 at tt, ss and ff), whose crossover is 3.69, 3.74 and 3.43 MHz. The data are one model bench run at each corner with all three modes (schematic blocks, trial table 2, 2, 2, 3, 4, 3, 6, 7), whose nine lock points fall in six bands (table below). For every lock point the linear transfer was evaluated at all 16 codes, with the measured pump current scaled by the current per code of the cp bench at that corner (`icp_ua_code0` to `icp_ua_code15`). Each band takes the code whose worst lock point has its crossover nearest 3.6 MHz on a log scale. Peaking then stays below 1.1 dB and the bandwidth within 5 to 7.6 MHz. Bands 1 and 3 had no lock point and take code 2, which holds the uses that a shift of one band could give them (mode 1 at ff in band 1, mode 0 or 1 at tt and mode 0 at ss in band 3). Code 2 is preferred to code 3 there because mode 0 at tt reaches 9.2 MHz at code 3 in band 2.
-
-| Corner | Mode | Band | Kvco (GHz/V) | Trial code | Code |
-|---|---|---|---|---|---|
-| tt | 0 | 2 | 7.38 | 2 | 2 |
-| tt | 1 | 4 | 7.84 | 4 | 3 |
-| tt | 2 | 5 | 7.84 | 3 | 3 |
-| ss | 0 | 4 | 4.80 | 4 | 3 |
-| ss | 1 | 6 | 5.33 | 6 | 4 |
-| ss | 2 | 7 | 4.49 | 7 | 7 |
-| ff | 0 | 0 | 7.83 | 2 | 2 |
-| ff | 1 | 0 | 8.56 | 2 | 2 |
-| ff | 2 | 2 | 9.05 | 2 | 2 |
-
-The bias and ring blocks move the Kvco of each band and the band that each corner picks, so the table must be chosen again whenever they change. The three model bench runs print everything that the choice needs, and the cp bench gives the current per code.
+The codes were chosen from the bandwidth per pump unit that model bench runs at the three corners gave in each of the nine lock points (development runs, schematic blocks, R2 1 kΩ). Each band takes the largest unit count that keeps its fastest corner near 9 MHz at most, so the bandwidth in mode 2, which sets the jitter, stays as high as the table allows. Band 6 serves mode 2 at both tt and ss, and tt has 1.6 times the gain of ss there, so mode 2 at ss runs near 5.7 MHz. The bias and ring blocks move the gain of each band and the band that each corner picks, so the table must be chosen again whenever they change (design note "Pump table on the fast ring gain").
 
 ## Noise budget
 
@@ -64,19 +48,23 @@ The bias and ring blocks move the Kvco of each band and the band that each corne
 
 | Source | Spectrum | Path to the output |
 |---|---|---|
-| ring | impulse sensitivity of `op` from 20 triangular kicks of 0.5 fC, 2.05 ring cycles apart, against an unkicked run, and noise current into `op` from `.noise` at 12 bias points of the cycle with all six stage outputs held at their transient values and `vbp`, `vbn` ideal | open-loop ring phase noise, divided by 4 for I, times \|1 / (1 + L)\|² |
-| bias and V-I | `.noise` of vi with the ring at the lock voltage, output `vbp`, referred to `vctrl` (this includes I_fix with its filter, the follower and R_vi, and the current loop) | H_bias · 2π Kvco / (2s), times \|1 / (1 + L)\|² |
-| pump | `.noise` of cp with UP on and with DN on, `vctrl` held, each weighted by the reset width over the reference period | Z(s) and the same forward path |
-| R2 | 4kT·R2 at the corner temperature, divided onto `vctrl` by C1 and C3 | as the bias source |
+| ring | impulse sensitivity h of `op` from 20 triangular kicks of 0.5 fC, 2.05 ring cycles apart, against an unkicked run, and noise current into `op` from `.noise` from 1 MHz to 100 GHz at 12 bias points of the cycle, with the six stage outputs held at their transient values and `vbp`, `vbl` and the segment gates held by sources | open-loop ring phase noise, divided by 4 for I, times \|1 / (1 + L)\|² |
+| bias | `.noise` of vi and the ring at its DC balance point, `vctrl` held, of one behavioural output that sums `vbp`, `vbl` and the segment gates, each weighted by its frequency sensitivity | frequency noise over f², divided by 4, times \|1 / (1 + L)\|² |
+| pump | `.noise` of cp with UP on and with DN on, `vctrl` held, each weighted by the reset width over the reference period | Z(s), H_bias · 2π Kvco / (2s), times \|1 / (1 + L)\|² |
+| R2 | 4kT·R2 at the corner temperature, divided onto `vctrl` by C1 and C3 | H_bias · 2π Kvco / (2s), times \|1 / (1 + L)\|² |
 | reference | assumed -150 dBc/Hz from 1 to 100 MHz, the floor of a clean 250 MHz crystal oscillator | times 12², times \|L / (1 + L)\|² |
 
-The ring's noise current at each bias point is split into a white part W and a flicker part F/f. White noise enters through the cycle mean of h²·W and flicker through the square of the cycle mean of h·√F, where h is the measured sensitivity in rad/C. The six stage outputs are taken to have the same functions shifted in time and to be independent, which ignores the correlation that a tail's noise has between the two outputs of its stage. Two things are not in the budget: the swing loop's own noise on `vbn`, and the noise of d2c, the dividers, the PFD and the output buffers.
+Each output node's noise current S(x, f) at cycle position x reaches the phase at the rate h(x)·i(t). With c_n the Fourier coefficients of h(x)·√S(x, f), the phase rate has the density |c_0(f)|² + 2·Σ|c_n(n·f0)|² at an offset f, each harmonic taken at its own frequency and the baseband term carrying the flicker noise. The 20 kicks resolve ten harmonics. The six stage outputs are taken to have the same functions shifted in time and to be independent.
 
-The bench writes the spectra by source (`phase_noise.csv`), the impulse sensitivity (`isf.csv`) and the node noise at the bias points (`ring_node_noise.csv`) into its run folder.
+The bias, the segment gates and the load bias move all three stages together. The ring alone, with `vbp` and `vbn` held by sources 4 mV either side of their running values, gives its frequency sensitivity to each (`kvbp_ghz_per_v`, `kvbn_ghz_per_v`). The sensitivity to `vbp` is split over the tail legs that are on by their fins, because they share type, length, source and drain, so each segment gate carries its own share. One `.noise` run of the weighted sum then adds every device of vi, the replica, the swing target and the decoder with its phase, through both bias loops and the load-bias hold. The bench prints the share of each device group (`bias_share_*_pct`) and the ten largest devices on stderr. The noise of d2c, the dividers, the PFD and the output buffers is not in the budget.
+
+`make noise-check` tests both paths against a transient with seeded white currents injected into the six stage outputs, `vbp` and `vbl`, and compares the ring's measured phase spectrum with the one that the budget's own inputs predict for those currents (design note "Seeded-transient check of the ring noise estimate").
+
+The bench writes the spectra by source (`phase_noise.csv`), the impulse sensitivity (`isf.csv`) and the node noise at the bias points (`ring_node_noise.csv`) into its run folder, and prints each source's jitter (`rj_ring_ps`, `rj_bias_ps` and so on), the ring's power and figure of merit and the bias power at the lock point.
 
 ![Phase noise at I by source, tt](../plots/phase_noise_tt.png)
 
-The plot comes from the model bench at tt (development run, schematic blocks, fitted loop) and is written by `doc/plots/make_plots.py`.
+The plot comes from the model bench at tt and is written by `doc/plots/make_plots.py`.
 
 ## Reference spur
 
@@ -84,46 +72,36 @@ The plot comes from the model bench at tt (development run, schematic blocks, fi
 
 ## Results
 
-tt and ss come from one development run of the model bench at each corner (schematic blocks, fitted model), and ff from the run before it, made before the last change to the vi block. All three predate the lag fit on the ring frequency, which at ss moved the bandwidth to 6.96 MHz, the peaking to 1.02 dB and the jitter estimate to 10.24 ps in a development run. The README gives the figures of the sign-off run at commit 14f0eb2, where the band search deck uses Gear integration and the held ring noise deck a shunt conductance, both for convergence at ff.
+The figures come from the model bench in the clean-clone sign-off run at commit cd11132 (schematic blocks, fitted model, linear transfer). The README gives the noise budget by source.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| band, pump code | 5, 3 | 7, 6 | 2, 2 |
-| Kvco at the lock voltage (GHz/V) | 7.87 | 4.52 | 9.06 |
-| UP, DN current (µA) | 25.02, 25.00 | 34.76, 34.53 | 24.42, 24.41 |
 | reset width (ps) | 56.9 | 76.1 | 44.8 |
-| bias lags: slow (ns), its share, fast (ps) | 1.63, 0.38, 41 | 3.81, 0.59, 58 | 0.89, 0.19, 29 |
-| bw_mhz | 5.84 | 5.82 | 4.92 |
-| peaking_db | 0.64 | 0.54 | 0.96 |
-| crossover (MHz), phase margin (deg) | 3.71, 66.1 | 3.43, 60.9 | 3.44, 69.5 |
-| step_agreement_pct | 6.9 | 6.3 | 6.5 |
-| settling of the behavioural run (ns) | 60 | 64 | 60 |
-| rj_ps | 6.64 | 9.85 | 5.62 |
-| share of ring, bias and V-I, pump, R2, reference (%) | 69.1, 28.6, 0.4, 1.9, 0.0 | 83.9, 15.4, 0.2, 0.5, 0.0 | 76.9, 20.3, 0.4, 2.4, 0.0 |
-| ring phase noise at 1 MHz, at I (dBc/Hz) | -79.8 | -76.2 | -80.7 |
-| ring figure of merit (dB) | 143.8 | 139.9 | 145.7 |
-| spur_dbc | -99.8 | -102.9 | -95.9 |
-| CPU time of the bench (s) | 242 | 269 | 257 |
+| bias lags: slow (ns), its share, fast (ps) | 1.44, 0.17, 82 | 2.99, 0.43, 98 | 0.70, 0.13, 69 |
+| bias gain, load-bias hold (µs) | 2.28, 16.0 | 1.91, 23.0 | 2.39, 10.2 |
+| step_agreement_pct | 10.7 | 7.5 | 10.1 |
+| settling of the behavioural run (ns) | 36 | 52 | 36 |
+| rj_ps | 2.634 | 3.088 | 2.947 |
+| spur_dbc | -80.0 | -89.7 | -76.9 |
+| CPU time of the bench (s) | 337 | 329 | 323 |
 
-The ring's figure of merit is -L(1 MHz) + 20·log10(6 GHz / 1 MHz) - 10·log10(P / 1 mW) for the open-loop ring at its own frequency and supply power. The loop rows are met at every corner. `rj_ps` misses the specification's 4 ps at every corner (design note "Random jitter estimate above the limit").
+The ring's figure of merit is -L(1 MHz) + 20·log10(6 GHz / 1 MHz) - 10·log10(P / 1 mW) for the open-loop ring at its own frequency and supply power, with the bias noise included.
 
 ### Every mode
 
-The loop in each mode with the pump code table comes from one model bench run at each corner (`signoff sim signoff/fellowphase.toml model --corner C`, schematic blocks, fitted model, linear transfer).
-
 | Corner | Mode | Band | Lock voltage (V) | Kvco (GHz/V) | Code | UP, DN (µA) | Bandwidth (MHz) | Peaking (dB) | Crossover (MHz) | Phase margin (deg) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 2 | 0.3683 | 7.38 | 2 | 20.35, 20.33 | 7.31 | 0.62 | 4.19 | 60.9 |
-| tt | 1 | 4 | 0.3092 | 7.84 | 3 | 24.82, 24.80 | 7.59 | 0.61 | 4.33 | 60.5 |
-| tt | 2 | 5 | 0.3381 | 7.85 | 3 | 25.03, 25.01 | 6.19 | 0.67 | 3.69 | 63.4 |
-| ss | 0 | 4 | 0.3336 | 4.80 | 3 | 22.07, 21.86 | 6.43 | 0.93 | 3.44 | 53.8 |
-| ss | 1 | 6 | 0.3242 | 5.33 | 4 | 26.10, 25.89 | 6.73 | 0.99 | 3.61 | 53.3 |
-| ss | 2 | 7 | 0.4106 | 4.47 | 7 | 38.71, 38.49 | 6.94 | 1.01 | 3.72 | 53.1 |
-| ff | 0 | 0 | 0.2450 | 7.83 | 2 | 23.78, 23.77 | 6.71 | 0.83 | 4.29 | 66.5 |
-| ff | 1 | 0 | 0.3616 | 8.60 | 2 | 24.71, 24.69 | 5.99 | 0.89 | 3.93 | 67.4 |
-| ff | 2 | 2 | 0.3213 | 9.06 | 2 | 24.42, 24.41 | 5.05 | 0.98 | 3.43 | 68.4 |
+| tt | 0 | 1 | 0.3473 | 6.32 | 5 | 34.30, 34.28 | 6.85 | 0.86 | 4.86 | 71.1 |
+| tt | 1 | 3 | 0.3742 | 6.85 | 6 | 39.20, 39.18 | 6.73 | 0.87 | 4.82 | 71.3 |
+| tt | 2 | 6 | 0.3239 | 7.85 | 9 | 52.16, 52.15 | 8.85 | 0.73 | 6.05 | 70.2 |
+| ss | 0 | 1 | 0.3788 | 4.93 | 5 | 30.50, 30.27 | 5.07 | 0.84 | 3.54 | 70.4 |
+| ss | 1 | 4 | 0.3549 | 5.64 | 8 | 41.94, 41.73 | 6.47 | 0.71 | 4.37 | 69.6 |
+| ss | 2 | 6 | 0.3826 | 5.81 | 9 | 45.94, 45.75 | 5.71 | 0.76 | 3.97 | 70.6 |
+| ff | 0 | 0 | 0.2882 | 8.11 | 4 | 35.36, 35.35 | 7.62 | 1.13 | 5.47 | 70.1 |
+| ff | 1 | 1 | 0.3550 | 8.72 | 5 | 41.87, 41.86 | 7.69 | 1.12 | 5.52 | 70.2 |
+| ff | 2 | 3 | 0.3599 | 9.59 | 6 | 47.67, 47.65 | 8.07 | 1.08 | 5.77 | 70.2 |
 
-Mode 2 keeps the codes of the sign-off run, and its figures at tt and ff are those of that run. At ss the bandwidth moved from 6.965 to 6.940 MHz because the slope probe of the band search is now measured over more periods (design note "Slope probe measured too few periods at 4 GHz"). Mode 0 at ff locks in band 0 only 45 mV above the low end of the pump's window. The bench took 226, 212 and 238 CPU s at tt, ss and ff, of which modes 0 and 1 took 116, 126 and 114 s.
+Kvco is the static slope of the fitted curve. Over the loop bandwidth the ring moves by the bias gain times that. Mode 0 at ff locks in band 0 88 mV above the low end of the pump's window.
 
 ## Running the model from another bench
 

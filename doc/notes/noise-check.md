@@ -52,3 +52,18 @@ The check does not test the device noise that the estimate reads from `.noise`, 
 ## Cost
 
 The run took 1192 CPU s on one thread: 37 s for the lock point, 40 s for the estimate's inputs, 727 s for the seeded run and 387 s for the floor run. The same floor run took 279 s in the earlier run, so CPU figures on this machine vary by up to a third between runs. The seeded run needed about 1.1 CPU s per simulated ns at a 2 ps step. A short development run of the same deck at a 1 ps step needed 2.6 CPU s per ns.
+
+## Result on the held load bias
+
+`make noise-check` at tt on commit cd11132 (schematic), after the ring's loads moved to the held bias `vbl`, the ring to three times its fins and the reference and decoder to quieter devices. The bias sources go into `vbp` and `vbl`. Band 6 locks at 0.32388 V, the ring alone gives -112.0 GHz/V to `vbp` and -117.1 GHz/V to its load bias, and the mean node density at the ring frequency is 6.39e-22 A²/Hz, three times that of the first run because the ring carries three times the current. The bias noise that sizes the bias sources is now 8.84e3 Hz²/Hz at 10 MHz, 89 times below the first run, so the stage part leads every band by 14 dB or more and this run tests it alone.
+
+| Band (MHz) | Measured | Predicted | Stage part | Bias part | Floor | Difference (dB) |
+|---|---|---|---|---|---|---|
+| 10 to 20 | -90.63 | -93.07 | -93.24 | -107.32 | -181.22 | +2.44 |
+| 20 to 50 | -100.29 | -100.47 | -100.58 | -116.29 | -203.75 | +0.18 |
+| 50 to 100 | -107.71 | -107.44 | -107.53 | -123.97 | -204.36 | -0.28 |
+| 100 to 200 | -112.97 | -113.52 | -113.61 | -130.74 | -206.42 | +0.55 |
+| 200 to 500 | -120.34 | -120.40 | -120.47 | -138.66 | -187.11 | +0.07 |
+| 500 to 1000 | -127.73 | -127.24 | -127.27 | -148.50 | -197.90 | -0.49 |
+
+Every band agrees within 3 dB, the lowest band by 2.44 dB against a scatter of about 1.5 dB there, and the floor is at least 66.8 dB below. The run took 1104 CPU s.
