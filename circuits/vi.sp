@@ -254,13 +254,26 @@ Rzbn nzbn vss {900*rscale}
 
 * load bias hold
 * the ring's frequency moves about 120 GHz/V with its load bias, so the swing loop's own noise is kept
-* off the loads by a 16 us filter, far below the pll bandwidth; bias_fast shorts it while the bias settles
+* off the loads by a 16 us filter, far below the pll bandwidth. the gate shorts it while bias_fast is high
+* and for about 300 ns after, so the swing loop settles vbn and cbl without its boost before the hold
+* takes over
 Rbl vbn vbl {320k*rscale} $ corner near 10 kHz with cbl, so its own noise falls off well below 1 MHz
 Cbl vbl vss {50p*cscale} $ large, so the noise of rbl above the corner stays under a picosecond of jitter
-Nbln vbn bias_fast vbl vss nmos_slvt l=21n nfin=256 delvtrand={vtmm*agauss(0,1,1)} $ under 100 ohm, so cbl follows vbn within a few ns while the bias settles
-Nblp vbn fastb vbl vdd pmos_slvt l=21n nfin=256 delvtrand={vtmm*agauss(0,1,1)} $ under 100 ohm, so cbl follows vbn within a few ns while the bias settles
+Nbln vbn hold_by vbl vss nmos_slvt l=21n nfin=256 delvtrand={vtmm*agauss(0,1,1)} $ under 100 ohm, so cbl follows vbn within a few ns while the bias settles
+Nblp vbn hold_byb vbl vdd pmos_slvt l=21n nfin=256 delvtrand={vtmm*agauss(0,1,1)} $ under 100 ohm, so cbl follows vbn within a few ns while the bias settles
+
+* hold release delay
+Ntdp ntm fastb vdd vdd pmos_lvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ charges the delay node at once while bias_fast is high
+Rtd ntm vss {860k*rscale} $ about 300 ns with ctd to the inverter's threshold once bias_fast falls
+Ctd ntm vss {0.5p*cscale}
+Ntip hold_byb ntm vdd vdd pmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
+Ntin hold_byb ntm vss vss nmos_lvt l=21n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ logic only
+Ntbp hold_by hold_byb vdd vdd pmos_lvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ drives the wide bypass gate
+Ntbn hold_by hold_byb vss vss nmos_lvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ drives the wide bypass gate
 
 * wire load
+Cw_hold_by hold_by vss {cwire}
+Cw_hold_byb hold_byb vss {cwire}
 Cw_vbl vbl vss {cwire}
 Cw_nssw nssw vss {cwire}
 Cw_nsb3 nsb3 vss {cwire}

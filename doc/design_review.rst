@@ -226,11 +226,12 @@ test is planned and stands in ``signoff/pending``.
        nominal die and up to 16.7 mV over 20 seeds, so the ring drifts by 2.8 % (tt), 5.3 % (ss) and
        up to 28 % (ff, seed 115) over the 10 to 23 µs of the hold, after band search and lock.
      - high
-     - Not done yet. The release needs two steps: the boost turns off while Rbl is still bypassed,
-       and the bypass opens once the plain loop has settled vbn with Cbl (about 40 reference cycles
-       at ss). This needs a control for the bypass apart from bias_fast, driven by the sequencer.
-     - Not built yet: a release row of the ``ring_mismatch`` bench that compares, per seed, the ring
-       frequency just after release with Cbl holding against the settled frequency.
+     - The release takes two steps: the boost turns off with bias_fast, and a delay node in vi keeps
+       Rbl bypassed for 315, 458 and 205 ns more at tt, ss and ff, so the plain loop settles vbn
+       with Cbl attached. vbl then opens within 0.11 mV of vbn and the ring moves by at most 0.33 %.
+     - Transients of the release at every corner, recorded in the design note "Load-bias hold at
+       release and on band changes". Not built yet: a release row of the ``ring_mismatch`` bench
+       that compares, per seed, the ring frequency just after release against the settled one.
    * - RV14
      - After release every band change runs with vbl held at the old band's level. At tt, 0.35 V,
        a switch from band 3 reads band 7 30 % high and band 0 28 % low for the next microseconds, so

@@ -249,7 +249,7 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 | vdd, vss | supply | 0.7 V ±5 % |
 | ref | in | 250 MHz reference |
 | en | in | enables bias and ring, and releases the feedback divider from reset |
-| bias_fast | in | while the bias settles after en: shorts the I_fix filter's resistor and the load-bias hold's resistor, and runs the swing amplifier at sixteen times its current |
+| bias_fast | in | while the bias settles after en or a band changes: shorts the I_fix filter's resistor and the load-bias hold's resistor (the latter for about 300 ns more after it falls), and runs the swing amplifier at sixteen times its current |
 | band[2:0] | in | ring band (tail legs 24, 27, 30, 34, 38, 43, 48, 54) |
 | icp[3:0] | in | pump current code, (code + 2) units of vref over the pump resistor, from the ICP register of the selected band |
 | div_sel[1:0] | in | 0: ÷8, 1: ÷10, 2 or 3: ÷12 |
@@ -269,7 +269,7 @@ Every analog block exists with its own bench, and every row in the table above w
 
 Random jitter is met at every corner on the corrected estimate, 2.63, 3.09 and 2.95 ps at tt, ss and ff against 4 ps. The corrected budget first showed 13.8 to 19.8 ps on the previous circuits, nearly all of it the swing loop's noise on the ring's loads, and the seeded-transient check agreed with the budget within 0.9 dB in every band, with that noise leading up to 500 MHz. The loads now sit on a held copy of vbn, and the ring at three times its fins, a quieter band decoder, a quieter reference and a new pump table, R2 and C1 did the rest (design notes "Ring bias noise through the swing loop" and "Pump table on the fast ring gain", record "Random jitter attempts"). The core draws 10.8 mW at tt, of which the ring takes 7.4 mW.
 
-The hold brings two faults that the sequencer must handle, and they stand in `signoff/pending` (design review RV13 and RV14, design note "Load-bias hold at release and on band changes"). When bias_fast falls the hold keeps the level that the boosted swing amplifier set, so the ring drifts by a few percent on the nominal die and by up to 28 % on the worst seeds over the 10 to 23 µs of the hold, and after release every band change is counted on the old band's load bias. The fix is a release in two steps with its own bypass control and a sequencer that bypasses the hold for every band change. The model carries the hold as a lag on vctrl only (RV15).
+A review of the hold found two faults at the sequencer's events (design review RV13 and RV14, design note "Load-bias hold at release and on band changes"). When bias_fast fell, the hold kept the level that the boosted swing amplifier had set, so the ring drifted by a few percent on the nominal die and by up to 28 % on the worst seeds over the hold's 10 to 23 µs. A delay node in vi now keeps the hold bypassed for 205 to 458 ns after bias_fast falls, so the plain loop settles first and the ring moves by at most 0.33 % across the release on the nominal die. After release a band change still meets the old band's load bias, so the sequencer must raise bias_fast for every band change. That rule, a per-seed check of the release and vbl as its own state in the model (RV15) stand in `signoff/pending`.
 
 The range under mismatch is not met: over the 20 seeds of the `ring_mismatch` bench the ring's tail current spreads by up to -27 % and the load share moves with the seed, so the worst seeds miss the top at 6 GHz and the bottom at 4 GHz, and band 0 stops on eight seeds at ss (attempts under doc/attempts). These figures are worse than before the hold and the wider ring, and the cause has not been traced. The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of 30 minutes.
 

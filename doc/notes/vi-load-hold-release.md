@@ -15,6 +15,16 @@ The boosted amplifier has its own systematic offset and its own mismatch, so it 
 
 The bias_release_shift row compares DC tail currents with bias_fast high and low, where vbl equals vbn in both, so it cannot see either case.
 
-## Fix, not yet in the design
+## Fix
 
-The release takes two steps: the boost turns off while Rbl is still bypassed, and the bypass opens once the plain loop has settled vbn and Cbl, about 40 reference cycles at ss. A copy of vi with the two controls apart, run at ss, left vbl 0.05 mV from vbn when the bypass opened. This needs a bypass control apart from bias_fast, driven by the sequencer, which also keeps the bypass closed through the band search and its confirming count, and closes it again for every band change, mode write and relock. The model must carry vbl as its own state with the bypass as an input. Both belong with the logic, and stand in `signoff/pending` until then (design review RV13 to RV15).
+The bypass gate no longer follows bias_fast itself. A delay node in vi (Ntdp, Rtd 860 kΩ, Ctd 0.5 pF) is pulled to vdd while bias_fast is high and falls through Rtd once it is low, and an inverter pair on it drives the gate. The boost turns off with bias_fast, the plain swing loop settles vbn with Cbl still attached, and the bypass opens about 300 ns later. Transients of vi, ring and d2c at the mode 2 lock point (development runs, schematic, nominal die, release 20 ns after a start from the boosted operating point) gave:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| bypass opens after bias_fast falls | 315 ns | 458 ns | 205 ns |
+| vbn, boosted and then plain | 234.06, 235.60 mV | 225.64, 230.99 mV | 229.59, 229.57 mV |
+| vbl against vbn just before the bypass opens | 0.000 mV | 0.001 mV | 0.000 mV |
+| vbl against vbn after it opens (its own charge) | -0.062 mV | -0.042 mV | -0.106 mV |
+| ring before and after it opens | 6.0521, 6.0597 GHz | 6.0178, 6.0206 GHz | 6.0435, 6.0635 GHz |
+
+The ring now keeps its frequency within 0.35 % across the release at every corner, where it used to drift by 2.8 % at tt and 5.3 % at ss. The per-seed check of the release in the ring_mismatch bench is not built yet. Band changes after release still need the sequencer to raise bias_fast, which closes the bypass again for the count and the 200 to 460 ns after it, and the model must carry vbl as its own state. Both belong with the logic and stand in `signoff/pending` (design review RV14 and RV15).
