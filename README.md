@@ -23,7 +23,7 @@ The design is pre-layout. Every figure below comes from the schematic (first-cut
 
 Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, R and C +20 %) and ff (0.735 V, -40 °C, R and C -20 %).
 
-Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit cd11132 (schematic blocks, and the fitted model for the model rows), which ended SIGNOFF OPEN with every failed row on the pending list. Rows not met are listed in `signoff/pending`. The rows ending in _ff_rc_high run the ring bench at ff with R and C at +20 %.
+Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit 61fcc9a (schematic blocks, and the fitted model for the model rows), which ended SIGNOFF OPEN with every failed row on the pending list. Rows not met are listed in `signoff/pending`. The rows ending in _ff_rc_high run the ring bench at ff with R and C at +20 %.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | loop_bandwidth | 3 to 10 MHz | 8.849 | 5.712 | 8.065 | model | met |
 | loop_peaking | ≤ 2 dB | 0.726 | 0.759 | 1.083 | model | met |
 | random_jitter | ≤ 4 ps | 2.634 | 3.088 | 2.947 | model | met |
-| static_phase_error | ≤ 40 ps | 0.93 | 2.6 | 1.14 | settle | met |
+| static_phase_error | ≤ 40 ps | 0.93 | 2.59 | 1.15 | settle | met |
 | duty_after_trim | ≤ 1.5 % |  |  |  | duty | pending |
 | iq_spacing | ≤ 3 deg |  |  |  | iq | pending |
 | lock_typical | ≤ 700 ns | 32 |  |  | settle | met |
@@ -42,7 +42,7 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | lock_cycles_count | ≤ 0 | 0 | 0 | 0 | cycles | met |
 | lock_cycles_sign | ≤ 0 | 0 | 0 | 0 | cycles | met |
 | power | ≤ 20 mW | 10.76 |  |  | cycles | met |
-| model_agreement | ≤ 20 % | 0.31 | 0.62 | 0.6 | cycles | met |
+| model_agreement | ≤ 20 % | 0.29 | 0.63 | 0.61 | cycles | met |
 | logic_bench | ≤ 0 |  |  |  | logic | pending |
 | logic_reset | ≤ 0 |  |  |  | logic | pending |
 | flow_setup_slack | ≥ 0 ns |  |  |  | flow | pending |
@@ -55,16 +55,16 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | iq_range_low_ff_rc_high | ≤ 2 GHz |  |  | 1.161 | ring | met |
 | iq_range_high_ff_rc_high | ≥ 3 GHz |  |  | 3.886 | ring | met |
 | band_overlap_ff_rc_high | ≥ 10 % |  |  | 53.33 | ring | met |
-| iq_range_high_mismatch | ≥ 3 GHz | 2.602 | 2.799 | 2.732 | ring_mismatch | pending |
-| iq_range_low_mismatch | ≤ 2 GHz | 2.351 | 1.482 | 2.91 | ring_mismatch | pending |
-| ring_mismatch_failed_seeds | ≤ 0 | 1 | 8 | 3 | ring_mismatch | pending |
-| bias_release_shift | ≤ 2 % | 0.368 | 0.444 | 0.71 | ring_mismatch | met |
+| iq_range_high_mismatch | ≥ 3 GHz | 2.964 | 2.988 | 3.319 | ring_mismatch | pending |
+| iq_range_low_mismatch | ≤ 2 GHz | 2.041 | 1.463 | 2.8 | ring_mismatch | pending |
+| ring_mismatch_failed_seeds | ≤ 0 | 2 | 8 | 3 | ring_mismatch | pending |
+| bias_release_shift | ≤ 2 % | 0.407 | 0.539 | 0.595 | ring_mismatch | met |
 | cycles_start_in_lock | -5 to 5 ps | -0.13 | -0.12 | -0.16 | cycles | met |
 | cycles_ring_frequency | 5.97 to 6.03 GHz | 6 | 6 | 6.001 | cycles | met |
 | model_step_agreement | ≤ 20 % | 10.7 | 7.5 | 10.1 | model | met |
-| model_starts_in_lock | -1 to 1 ps | 0.05 | -0.05 | 0.05 | model | met |
+| model_starts_in_lock | -1 to 1 ps | 0.05 | -0.06 | 0.05 | model | met |
 | loop_bandwidth_mode0 | 3 to 10 MHz | 6.852 | 5.073 | 7.623 | model | met |
-| loop_bandwidth_mode1 | 3 to 10 MHz | 6.733 | 6.472 | 7.692 | model | met |
+| loop_bandwidth_mode1 | 3 to 10 MHz | 6.733 | 6.473 | 7.692 | model | met |
 | loop_peaking_mode0 | ≤ 2 dB | 0.863 | 0.836 | 1.129 | model | met |
 | loop_peaking_mode1 | ≤ 2 dB | 0.868 | 0.708 | 1.12 | model | met |
 | pfd_reset_min | ≥ 40 ps | 56.02 | 74.72 | 43.96 | pfd | met |
@@ -96,11 +96,11 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | swing_loop_bandwidth | ≥ 100 MHz | 253.9 | 229 | 295.5 | vi_step | met |
 | swing_loop_damping | ≥ 0.7 | 0.815 | 0.797 | 0.841 | vi_step | met |
 | standby_current | ≤ 1200 uA | 510.6 | 405.3 | 630.1 | standby | met |
-| startup_bias | ≤ 256 ns | 58.86 | 89.96 | 35.12 | startup | met |
-| startup_filter | ≤ 256 ns | 33.47 | 46.5 | 15.71 | startup | met |
-| startup_ring | ≤ 256 ns | 61.66 | 89.47 | 37.89 | startup | met |
-| startup_clk_i | ≤ 256 ns | 31.09 | 62.02 | 22.3 | startup | met |
-| startup_clk_q | ≤ 256 ns | 31.02 | 61.94 | 22.23 | startup | met |
+| startup_bias | ≤ 256 ns | 59.44 | 91.05 | 35.4 | startup | met |
+| startup_filter | ≤ 256 ns | 33.48 | 46.54 | 15.7 | startup | met |
+| startup_ring | ≤ 256 ns | 62.28 | 90.53 | 38.24 | startup | met |
+| startup_clk_i | ≤ 256 ns | 32.3 | 63.58 | 22.67 | startup | met |
+| startup_clk_q | ≤ 256 ns | 32.23 | 63.8 | 22.61 | startup | met |
 | startup_clocks | ≥ 1 | 1 | 1 | 1 | startup | met |
 
 The band, lock voltage and pump code at 6 GHz are found by every bench that needs them. In the same sign-off run the settle bench found:
@@ -109,15 +109,15 @@ The band, lock voltage and pump code at 6 GHz are found by every bench that need
 |---|---|---|---|
 | band for 6 GHz | 6 | 6 | 3 |
 | lock voltage | 0.3239 V | 0.3826 V | 0.3599 V |
-| static Kvco at the lock voltage | 7.85 GHz/V | 5.81 GHz/V | 9.59 GHz/V |
-| bias gain over the loop bandwidth, against the static Kvco | 2.28 | 1.91 | 2.39 |
+| static Kvco at the lock voltage | 7.83 GHz/V | 5.81 GHz/V | 9.61 GHz/V |
+| bias gain over the loop bandwidth, against the static Kvco | 2.29 | 1.91 | 2.39 |
 | pump code (from the table) | 9 | 9 | 6 |
 | bias lags, slow / fast / slow share | 1.44 ns / 82.5 ps / 0.17 | 2.99 ns / 98.5 ps / 0.43 | 0.70 ns / 69.1 ps / 0.13 |
 | I-to-feedback delay (div2iq and divn) | 22.1 ps | 29.1 ps | 17.2 ps |
 | ring and vi power at the lock voltage | 7.35 and 2.62 mW | 7.33 and 2.54 mW | 6.25 and 3.11 mW |
 | edge error before the step | -11.5 ps | -11.6 ps | -10.7 ps |
-| mean edge error over the last 40 cycles of the settling run | 0.93 ps | -2.60 ps | 1.14 ps |
-| change from the 40 cycles before them | 1.88 ps | 2.84 ps | 0.26 ps |
+| mean edge error over the last 40 cycles of the settling run | 0.93 ps | -2.59 ps | 1.15 ps |
+| change from the 40 cycles before them | 1.88 ps | 2.84 ps | 0.27 ps |
 | pwin high after settling | 0 | 0 | 0 |
 
 The edge error before the step is the settling run's own start from the preset lock voltage, which with the 0.66 MHz zero of R2 and C1 has not died away by the step at 20 ns.
@@ -142,7 +142,7 @@ The noise budget of the model bench by source, as jitter at I from 1 to 100 MHz 
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| ring output nodes | 1.833 | 2.317 | 2.105 |
+| ring output nodes | 1.834 | 2.317 | 2.105 |
 | ring bias (vbp, vbl, segment gates) | 1.535 | 1.758 | 1.732 |
 | R2 | 1.000 | 0.941 | 1.049 |
 | pump | 0.459 | 0.434 | 0.378 |
@@ -183,17 +183,17 @@ The `ring_mismatch` bench (`benches/ring_mismatch.py`) runs vi, ring, d2c, div2i
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | band 7 at 0.50 V, I/Q, nominal die | 3.919 GHz | 3.559 GHz | 4.820 GHz |
-| band 7 at 0.50 V, I/Q, lowest seed | 2.602 GHz | 2.799 GHz | 2.732 GHz |
+| band 7 at 0.50 V, I/Q, lowest seed | 2.964 GHz | 2.988 GHz | 3.319 GHz |
 | band 0 at 0.20 V, I/Q, nominal die | 1.395 GHz | 1.409 GHz | 1.684 GHz |
-| band 0 at 0.20 V, I/Q, highest seed | 2.351 GHz | 1.482 GHz | 2.910 GHz |
-| failed seeds | 1 | 8 | 3 |
-| largest change of tail current on release | 0.368 % | 0.444 % | 0.710 % |
+| band 0 at 0.20 V, I/Q, highest seed | 2.041 GHz | 1.463 GHz | 2.800 GHz |
+| failed seeds | 2 | 8 | 3 |
+| largest change of tail current on release | 0.407 % | 0.539 % | 0.595 % |
 
-At ss band 0 stopped on eight seeds. The spread comes from the ring's tail current, which spreads over the seeds by -20 to +7 % at tt, -10 to +5 % at ss and -27 to +10 % at ff at the lock point, and from the share of current between the loads' diode and vbn device (design note "Ring range and start under mismatch", attempts under doc/attempts). The range under mismatch is worse than in the run at commit e8b6afc (lowest band 7 2.948 GHz, highest band 0 2.577 GHz, 10 failed seeds), and the cause has not been traced. Each seed draws other offsets since the count of devices changed, and the release shift now carries the offset of the boosted swing amplifier (design review RV13). Every seed's figures are in the bench's log.
+At ss band 0 stopped on eight seeds. The spread comes from the ring's tail current, which spreads over the seeds by -20 to +7 % at tt, -11 to +5 % at ss and -28 to +10 % at ff at the lock point, and from the share of current between the loads' diode and vbn device (design note "Ring range and start under mismatch", attempts under doc/attempts). Each seed draws other offsets whenever the count of devices changes. The run at cd11132, whose vi had seven devices fewer, gave 2.602, 2.799 and 2.732 GHz for the lowest band 7, 2.351, 1.482 and 2.910 GHz for the highest band 0 and 1, 8 and 3 failed seeds, and the run at e8b6afc gave 2.948, 3.054 and 3.210, 1.968, 1.480 and 2.577, and 0, 10 and 0, so twenty seeds move these figures by several tenths of a GHz between designs. The release shift now carries the offset of the boosted swing amplifier. Every seed's figures are in the bench's log.
 
 ### CPU time
 
-Each bench run uses one thread. CPU seconds per corner in the sign-off run at commit cd11132 (tt, ss, ff):
+Each bench run uses one thread. CPU seconds per corner in the sign-off run at commit cd11132 (tt, ss, ff), which shared the machine with development runs for part of its time:
 
 | Bench | tt | ss | ff | ff, R and C +20 % |
 |---|---|---|---|---|
@@ -214,7 +214,7 @@ Each bench run uses one thread. CPU seconds per corner in the sign-off run at co
 | vi_step | 11 s | 10 s | 14 s |  |
 | standby | 9 s | 9 s | 9 s |  |
 
-The whole of `.ci/run` took 2,736 s of wall time and the benches about 204 CPU minutes on 8 cores, against the aim of 30 minutes and about 200 CPU minutes (listed in `signoff/pending`). The ring_mismatch bench at ff, about 30 CPU minutes on one thread, is the longest single job. The startup bench runs 80, 105 and 60 ns at tt, ss and ff since the swing loop charges the load-bias hold while the bias settles, 75 to 120 CPU s a corner more than before.
+The whole of `.ci/run` took 2,736 s of wall time and the benches about 204 CPU minutes on 8 cores there. The run at 61fcc9a shared the machine with another sign-off run for 40 minutes and took 3,298 s and about 256 CPU minutes. Both are over the aim of 30 minutes and about 200 CPU minutes (listed in `signoff/pending`). The ring_mismatch bench at ff, about 30 CPU minutes on one thread, is the longest single job. The startup bench runs 80, 105 and 60 ns at tt, ss and ff since the swing loop charges the load-bias hold while the bias settles, 75 to 120 CPU s a corner more than before.
 
 ## Use
 
@@ -271,11 +271,11 @@ Random jitter is met at every corner on the corrected estimate, 2.63, 3.09 and 2
 
 A review of the hold found two faults at the sequencer's events (design review RV13 and RV14, design note "Load-bias hold at release and on band changes"). When bias_fast fell, the hold kept the level that the boosted swing amplifier had set, so the ring drifted by a few percent on the nominal die and by up to 28 % on the worst seeds over the hold's 10 to 23 µs. A delay node in vi now keeps the hold bypassed for 205 to 458 ns after bias_fast falls, so the plain loop settles first and the ring moves by at most 0.33 % across the release on the nominal die. After release a band change still meets the old band's load bias, so the sequencer must raise bias_fast for every band change. That rule, a per-seed check of the release and vbl as its own state in the model (RV15) stand in `signoff/pending`.
 
-The range under mismatch is not met: over the 20 seeds of the `ring_mismatch` bench the ring's tail current spreads by up to -27 % and the load share moves with the seed, so the worst seeds miss the top at 6 GHz and the bottom at 4 GHz, and band 0 stops on eight seeds at ss (attempts under doc/attempts). These figures are worse than before the hold and the wider ring, and the cause has not been traced. The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of 30 minutes.
+The range under mismatch is not met: over the 20 seeds of the `ring_mismatch` bench the ring's tail current spreads by up to -28 % and the load share moves with the seed, so the worst seeds miss the top at 6 GHz and the bottom at 4 GHz, and band 0 stops on eight seeds at ss (attempts under doc/attempts). Twenty seeds move these figures by several tenths of a GHz between designs, because each seed draws other offsets whenever the device count changes. The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of 30 minutes.
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
-The three plots are generated files, written by `doc/plots/make_plots.py` from the ring, settle and model benches at tt in the sign-off run at commit cd11132 (schematic blocks; the settling run with the fitted oscillator and divider; the phase noise an estimate of the fitted model). The tuning curves join the two ends of each band, at vctrl 0.20 and 0.50 V.
+The three plots are generated files, written by `doc/plots/make_plots.py` from the ring, settle and model benches at tt in the sign-off run at commit cd11132, whose circuits differ from the present ones only in the hold's release delay (schematic blocks; the settling run with the fitted oscillator and divider; the phase noise an estimate of the fitted model). The tuning curves join the two ends of each band, at vctrl 0.20 and 0.50 V.
 
 ## Simulation notes
 

@@ -15,6 +15,6 @@ The ring's frequency moves by 110 to 185 GHz/V with its load bias, fifteen to tw
 
 ## Fix
 
-The ring's loads now take their bias from vbl, a copy of vbn held by Rbl (320 kΩ) and Cbl (50 pF) in vi, with a corner near 10 kHz. The swing loop itself is unchanged and the replica still sees vbn, so the loop keeps its crossover and damping (vi_step at tt: 259.5 MHz and 0.816). Above the corner the loop's own noise is removed from the loads, and what is left of the hold is the thermal noise of Rbl, which falls as the square of the offset. A wide transmission gate shorts Rbl while bias_fast is high, so Cbl follows vbn during the bias settle (design note "Load-bias hold at start-up").
+The ring's loads now take their bias from vbl, a copy of vbn held by Rbl (320 kΩ) and Cbl (50 pF) in vi, with a corner near 10 kHz. The swing loop itself is unchanged and the replica still sees vbn, so the loop keeps its crossover and damping (vi_step at tt: 259.5 MHz and 0.816). Above the corner the loop's own noise is removed from the loads, and what is left of the hold is the thermal noise of Rbl, which falls as the square of the offset. A wide transmission gate shorts Rbl while bias_fast is high and for about 300 ns after it falls, so Cbl follows vbn during the bias settle and the hold takes over only once the swing loop has settled without its boost (design notes "Load-bias hold at start-up" and "Load-bias hold at release and on band changes").
 
 With the hold, the ring's frequency change over the 30 ns of the bias step is 1.9 to 2.4 times the static Kvco, because vbl no longer follows the swing loop's correction. The model takes this as the bias gain, with the rest of the static gain behind the hold's 16 µs lag. The loop gain at crossover rose by the same factor, so the pump table, R2 and C1 were re-chosen (design note "Pump table on the fast ring gain"). The band decoder's pass devices, the reference current and the current loop amplifier were the next largest sources once the hold was in, and were made quieter in turn. The steps and their figures are in the record "Random jitter attempts".
