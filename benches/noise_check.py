@@ -158,10 +158,7 @@ def main():
         raise spice.SimulationError(f"the ring's ports are {' '.join(ports)}, the deck expects {' '.join(PROBE_PORTS)}")
     probe = folder / "noise_check_ring.spice"
     probe.write_text(probe_text)
-    always, segments = noise.gate_weights(fit.band, vbp_hz_per_v)
-    weights = {"vbp": always / 1e9, "vbl": vbn_hz_per_v / 1e9}
-    weights.update({gate: weight / 1e9 for gate, weight in zip(noise.GATE_NODES, segments)})
-    deviation = noise.weighted_sum("fm", weights)
+    deviation = noise.weighted_sum("fm", noise.frequency_weights(fit.band, vbp_hz_per_v, vbn_hz_per_v))
 
     # injected densities, one-sided A^2/Hz at low frequency
     node_density = float(np.mean([noise.interpolate(ring.node_frequency, row, np.array([ring.ring_hz]))[0]

@@ -262,6 +262,31 @@ def gate_weights(band, vbp_hz_per_v):
     return vbp_hz_per_v * ALWAYS_ON_FINS / total, [vbp_hz_per_v * fins / total for fins in on]
 
 
+def frequency_weights(band, vbp_hz_per_v, load_hz_per_v):
+    """Weights in GHz/V of vbp, the load bias vbl and each segment gate in the ring's frequency,
+    for weighted_sum. GHz keep the behavioural output's operating point near a volt."""
+    always, segments = gate_weights(band, vbp_hz_per_v)
+    weights = {"vbp": always / 1e9, "vbl": load_hz_per_v / 1e9}
+    weights.update({gate: weight / 1e9 for gate, weight in zip(GATE_NODES, segments)})
+    return weights
+
+
+def tail_fins(netlist_text):
+    """Fins of stage 1's tail on vbp and on each segment gate, read from the ring subcircuit."""
+    match = re.search(r"^\.subckt\s+ring\s.*?$(.*?)^\.ends", netlist_text, re.M | re.S | re.I)
+    if not match:
+        raise spice.SimulationError("the netlist holds no ring subcircuit")
+    fins = dict.fromkeys(("vbp",) + GATE_NODES, 0)
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower().startswith("n") and words[1] == "t1" and words[2] in fins:
+            found = re.search(r"\bnfin=(\d+)", line)
+            if not found:
+                raise spice.SimulationError(f"tail device without a fin count: {line.strip()}")
+            fins[words[2]] += int(found.group(1))
+    return fins["vbp"], tuple(fins[gate] for gate in GATE_NODES)
+
+
 def output_spectra(fit, frequency, ring, bias_hz, pump_amps, temperature_c, reference_dbc=REFERENCE_DBC_HZ):
     """Phase spectrum of each source at the I output (rad^2/Hz of I), closed loop.
 
@@ -335,17 +360,12 @@ class RingNoise:
     vbn: float
 
 
-def _band_bits(band):
-    vdd = spice.corner_vdd()
-    return [((band >> k) & 1) * vdd for k in range(3)]
-
-
 def ring_noise(fit, folder, header, netlist, max_step="2p"):
     """Impulse sensitivity of the output node from one kicked and one unkicked transient,
     and its own devices' noise current at BIAS_POINTS bias points of the cycle."""
     folder = Path(folder)
     vdd = spice.corner_vdd()
-    bits = _band_bits(fit.band)
+    bits = loopmodel._bits(fit.band, spice.corner_vdd(), 3)
     times = kick_times(fit.ring_hz)
     stop = times[-1] + (KICK_SPACING_CYCLES + 1.5) / fit.ring_hz
     waves = {}
@@ -417,7 +437,7 @@ def frequency_sensitivity(fit, folder, header, netlist, vbp, vbn, step=SENSE_STE
     """Ring frequency (Hz) at vbp and vbn, and its slopes (Hz/V) to each, from the ring alone
     with both held by sources, by central differences. The segment gates follow vbp through
     the decoder, so the vbp slope is that of every tail leg that is on."""
-    bits = _band_bits(fit.band)
+    bits = loopmodel._bits(fit.band, spice.corner_vdd(), 3)
     stop = SENSE_SETTLE + (SENSE_PERIODS + 2) / fit.ring_hz
     runs = {"base": (vbp, vbn), "vbp_up": (vbp + step, vbn), "vbp_down": (vbp - step, vbn),
             "vbn_up": (vbp, vbn + step), "vbn_down": (vbp, vbn - step)}
@@ -482,16 +502,18 @@ def bias_noise(fit, folder, header, netlist, vbp_hz_per_v, vbn_hz_per_v):
     gate weighted by its frequency sensitivity, so one .noise run adds every device's noise
     coherently over the three stages and through both loops.
     """
-    bits = _band_bits(fit.band)
-    probe, ports = probe_subcircuit(Path(netlist).read_text(), GATE_NODES)
+    bits = loopmodel._bits(fit.band, spice.corner_vdd(), 3)
+    text = Path(netlist).read_text()
+    fins = tail_fins(text)
+    if fins != (ALWAYS_ON_FINS, SEGMENT_FINS):
+        raise spice.SimulationError(f"the ring's tail fins {fins} are not the ({ALWAYS_ON_FINS}, {SEGMENT_FINS}) "
+                                    "that gate_weights splits by")
+    probe, ports = probe_subcircuit(text, GATE_NODES)
     (Path(folder) / "ring_gates.spice").write_text(probe.replace("ring_probe", "ring_gates", 1))
-    always, segments = gate_weights(fit.band, vbp_hz_per_v)
     connections = {"vbp": "vbp", "vbn": "vbn", "vbl": "vbl", "band0": "band0", "band1": "band1", "band2": "band2",
                    "op": "op", "on": "on", "vrep": "vrep", "vtg": "vtg", "vtd": "vtd", "vdd": "vdd", "vss": "0"}
     connections.update({gate: gate for gate in GATE_NODES})
-    # in GHz so that the operating point stays near a volt
-    weights = {"vbp": always / 1e9, "vbl": vbn_hz_per_v / 1e9}
-    weights.update({gate: weight / 1e9 for gate, weight in zip(GATE_NODES, segments)})
+    weights = frequency_weights(fit.band, vbp_hz_per_v, vbn_hz_per_v)
     lines = ["ring frequency noise from vbp, vbn and the segment gates", f".include {header}",
              f".include {netlist}", ".include ring_gates.spice", ".param vtmm=0",
              "vdd vdd 0 {vdd}", f"vctl vctrl 0 dc {fit.vlock:.5f} ac 1", "ven en 0 {vdd}", "vfast bias_fast 0 0"]

@@ -182,6 +182,30 @@ def test_gate_weights_split_the_vbp_sensitivity_by_fins():
         noise.gate_weights(8, 10e9)
 
 
+def test_frequency_weights_in_ghz_per_volt():
+    weights = noise.frequency_weights(3, 10e9, -4e9)
+    always, segments = noise.gate_weights(3, 10e9)
+    assert weights["vbp"] == pytest.approx(always / 1e9) and weights["vbl"] == pytest.approx(-4.0)
+    assert [weights[gate] for gate in noise.GATE_NODES] == pytest.approx([weight / 1e9 for weight in segments])
+
+
+def test_tail_fins_read_from_the_ring():
+    text = (".subckt ring vbp vbn vbl op on vdd vss\n"
+            "N1 t1 vbp vdd vdd pmos l=42n nfin=72\nN2 t1 vbp vdd vdd pmos l=42n nfin=72\n"
+            "N3 t1 g2 vdd vdd pmos l=42n nfin=24\nN4 t2 vbp vdd vdd pmos l=42n nfin=72\n"
+            "N5 x1n on t1 vdd pmos l=42n nfin=1750\n.ends\n")
+    assert noise.tail_fins(text) == (144, (0, 24, 0, 0, 0, 0, 0))
+    with pytest.raises(noise.spice.SimulationError):
+        noise.tail_fins(text.replace("nfin=24", "w=1u"))
+    with pytest.raises(noise.spice.SimulationError):
+        noise.tail_fins(".subckt vi a b\n.ends\n")
+
+
+def test_tail_fins_of_the_ring_are_those_that_the_weights_split_by():
+    text = (noise.spice.ROOT / "circuits" / "ring.sp").read_text()
+    assert noise.tail_fins(text) == (noise.ALWAYS_ON_FINS, noise.SEGMENT_FINS)
+
+
 PAIR_DECK = """weighted pair of resistor noise voltages
 vin in 0 dc 0 ac 1
 rin in 0 1k
