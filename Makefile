@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 CONFIG := signoff/fellowphase.toml
 
-.PHONY: all venv model test loop loop-full settle cycles ring bench noise-check signoff pending plots clean
+.PHONY: all venv model test loop loop-full settle cycles ring bench noise-check coldstart-long logic signoff pending plots clean
 
 all: venv model
 
@@ -54,6 +54,18 @@ ring: all
 # seeded transient against the ring's noise estimate, at tt only, about 20 CPU minutes
 noise-check: all
 	SIGNOFF_CORNER=tt $(PY) benches/noise_check.py
+
+# cold start with the logic on the fitted model until the load-bias hold has settled, about five CPU minutes
+coldstart-long: all
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/coldstart_long.py
+
+# Verilator self-checking bench and the Icarus reset test of the logic
+logic: all
+	$(PY) benches/logic.py
+
+# the closed trim loop on transistors over the duty bench's 20 seeds, or over SEEDS=401,402 and so on
+duty-loop: all
+	SIGNOFF_CORNER=$(CORNER) DUTY_SEEDS=$(SEEDS) $(PY) benches/duty_loop.py
 
 signoff: all
 	signoff run $(CONFIG)

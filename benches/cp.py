@@ -57,13 +57,13 @@ def pump_inputs(vdd, code, up, dn, pump_en=1, pre=0, pre_sel=0, waves=None):
     return "".join(driven(name, name, waves.get(name, level * vdd)) for name, level in levels.items())
 
 
-PUMP = "Xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp\n"
+PUMP = "Xcp up upb dn dnb vctrl vc1 icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp\n"
 
 
 def sweep_current(folder, header, netlist, vdd, code, up, dn, pump_en=1):
     """Current into the pump from the vctrl source across the window (positive = UP)."""
     tag = f"sweep_c{code}_u{up}_d{dn}_e{pump_en}"
-    body = pump_inputs(vdd, code, up, dn, pump_en) + PUMP + "vhold vctrl 0 0.35\n"
+    body = pump_inputs(vdd, code, up, dn, pump_en) + PUMP + "Xlpf vctrl vc1 0 lpf\nvhold vctrl 0 0.35\n"
     control = (f"dc vhold {VCTRL_LOW} {VCTRL_HIGH} 0.01\n"
                f"wrdata {tag}.txt i(vhold) i(vdd)")
     spice.run(folder, tag, deck_for(header, netlist, vdd, body, control))
@@ -78,7 +78,7 @@ def mismatch_draw(folder, header, netlist, vdd, seed):
     currents = []
     for up, dn in ((1, 0), (0, 1)):
         tag = f"mismatch_seed{seed}_up{up}"
-        body = pump_inputs(vdd, NOMINAL_CODE, up, dn) + PUMP + "vhold vctrl 0 0.35\n"
+        body = pump_inputs(vdd, NOMINAL_CODE, up, dn) + PUMP + "Xlpf vctrl vc1 0 lpf\nvhold vctrl 0 0.35\n"
         deck = deck_for(header, netlist, vdd, body, f"op\nwrdata {tag}.txt i(vhold)", seed, MISMATCH_SIGMA)
         spice.run(folder, tag, deck)
         _, columns = spice.read_table(folder / f"{tag}.txt")
@@ -101,8 +101,8 @@ def enable_charges(folder, header, netlist, vdd):
     body = pump_inputs(vdd, NOMINAL_CODE, 0, 0, waves=waves)
 
     # zero-volt source in series to integrate the pump current
-    body += (PUMP.replace(" vctrl ", " pump_out ") + "vsense pump_out vctrl 0\nXlpf vctrl 0 lpf\n"
-             + ".ic v(xlpf.mid)=0.35 v(vctrl)=0.35\n"
+    body += (PUMP.replace(" vctrl ", " pump_out ") + "vsense pump_out vctrl 0\nXlpf vctrl vc1 0 lpf\n"
+             + ".ic v(vc1)=0.35 v(vctrl)=0.35\n"
              + f".tran 10p {third + ENABLE_WINDOW} 0 50p\n")
     control = "run\nwrdata enable.txt i(vsense)"
     spice.run(folder, "enable", deck_for(header, netlist, vdd, body, control))
@@ -159,16 +159,16 @@ def main():
     for tap in PRESET_TAPS:
         tag = f"preset{tap}"
         body = (pump_inputs(vdd, 15, 1, 0, 1, 1, tap) + PUMP
-                + "Xlpf vctrl 0 lpf\n")
+                + "Xlpf vctrl vc1 0 lpf\n")
         control = f"op\nwrdata {tag}.txt v(vctrl)"
         spice.run(folder, tag, deck_for(header, merged, vdd, body, control))
         _, columns = spice.read_table(folder / f"{tag}.txt")
         presets[tap] = columns[0, 0]
 
     tag = "preset_settle"
-    body = (pump_inputs(vdd, 5, 0, 0, 1, 1, 1) + PUMP + "Xlpf vctrl 0 lpf\n"
-            + ".ic v(xlpf.mid)=0 v(vctrl)=0\n.tran 2n 8u 0 2n\n")
-    control = f"run\nwrdata {tag}.txt v(xlpf.mid)"
+    body = (pump_inputs(vdd, 5, 0, 0, 1, 1, 1) + PUMP + "Xlpf vctrl vc1 0 lpf\n"
+            + ".ic v(vc1)=0 v(vctrl)=0\n.tran 2n 8u 0 2n\n")
+    control = f"run\nwrdata {tag}.txt v(vc1)"
     spice.run(folder, tag, deck_for(header, merged, vdd, body, control))
     time_axis, columns = spice.read_table(folder / f"{tag}.txt")
     outside = np.nonzero(np.abs(columns[:, 0] - presets[1]) > SETTLE_TOLERANCE)[0]

@@ -23,7 +23,7 @@ $holds
 .ic v(xcore.xdetq.a1p)=$half v(xcore.xdetq.a2p)=$half v(xcore.xdetq.a1n)=$half v(xcore.xdetq.a2n)=$half
 
 .tran 1p $stop 0 $max_step uic
-.save v(ref) v(fb) v(xcore.i) v(vctrl) v(xcore.xlpf.mid) i(vdd) $block_currents
+.save v(ref) v(fb) v(xcore.i) v(vctrl) v(xcore.vc1) i(vdd) $block_currents
 .control
 stop when time > $hold
 run
@@ -48,7 +48,7 @@ resume
 echo last_fb = $$&last_fb
 echo switch_at = $$&switch_at
 echo grid_at = $$&grid_at
-wrdata cycles_wave.txt v(ref) v(fb) v(xcore.i) v(vctrl) v(xcore.xlpf.mid) i(vdd) $block_currents
+wrdata cycles_wave.txt v(ref) v(fb) v(xcore.i) v(vctrl) v(xcore.vc1) i(vdd) $block_currents
 rusage all
 echo $done
 .endc

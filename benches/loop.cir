@@ -19,7 +19,7 @@ $holds
 .ic v(xcore.xdetq.a1p)=$half v(xcore.xdetq.a2p)=$half v(xcore.xdetq.a1n)=$half v(xcore.xdetq.a2n)=$half
 
 .tran 1p $stop 0 $max_step uic
-.save v(ref) v(fb) v(xcore.i) v(vctrl) v(xcore.xlpf.mid) v(pwin) i(vdd)
+.save v(ref) v(fb) v(xcore.i) v(vctrl) v(xcore.vc1) v(pwin) i(vdd)
 .control
 stop when time > $hold
 run

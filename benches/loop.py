@@ -28,7 +28,7 @@ SWITCH_DELAY = 3e-9
 CHECKPOINTS = (100e-9, 200e-9, 300e-9, 400e-9, 500e-9, 600e-9, 700e-9, 800e-9, 900e-9, RUN)
 COMPARED = 400e-9
 SIGNALS = ("ref", "fb", "i", "vctrl", "mid", "pwin", "idd")
-SAVED = "v(ref) v(fb) v(xcore.i) v(vctrl) v(xcore.xlpf.mid) v(pwin) i(vdd)"
+SAVED = "v(ref) v(fb) v(xcore.i) v(vctrl) v(xcore.vc1) v(pwin) i(vdd)"
 CHECKPOINT_LINE = re.compile(r"^checkpoint = (\d+)\s*$", re.M)
 
 

@@ -1,4 +1,5 @@
-"""Fitted behavioural loop at the corner: bandwidth and peaking in every mode, jitter budget and reference spur."""
+"""Fitted behavioural loop at the corner: bandwidth and peaking in every mode, jitter budget, reference spur
+and the cold start with the logic."""
 import csv
 import resource
 import sys
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import loopmodel, measure, noise, spice, tuning  # noqa: E402
+from fellowphase import logicloop, loopmodel, measure, noise, spice, tuning  # noqa: E402
 
 CELLS = ["pfd", "cp", "lpf", "vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "dutydet",
          "BUFx12f_ASAP7_75t_R"]
@@ -116,6 +117,32 @@ def bias_groups(fit, devices):
         [(name, 100 * value / everything) for name, value in ranked]
 
 
+def cold_start_figures(closed, cold, cpu):
+    """The cold start's lines; coldstart_us is left out, and the reason given, when it never got ready."""
+    for name, value in closed.table():
+        print(f"closed loop {name} {value:.4g}", file=sys.stderr)
+    if cold["ready"] is None:
+        print(f"cold start: no ready within {logicloop.COLD_STOP * 1e6:.1f} us of reset release "
+              f"(cal_fail {cold['cal_fail']})", file=sys.stderr)
+    else:
+        print(f"coldstart_us = {cold['ready'] * 1e6:.3f}")
+    if cold["lock"] is not None:
+        print(f"coldstart_lock_us = {cold['lock'] * 1e6:.3f}")
+    print(f"coldstart_band = {cold['band']}")
+    if cold["tap"] is not None:
+        print(f"coldstart_tap = {cold['tap']}")
+    print(f"coldstart_vctrl_end_v = {cold['vctrl']:.4f}")
+    print(f"coldstart_vctrl_settled_v = {cold['settled']:.4f}")
+    if cold["excursion"] is not None:
+        print(f"coldstart_vctrl_excursion_mv = {cold['excursion'] * 1e3:.1f}")
+        print(f"coldstart_vctrl_max_v = {cold['high']:.4f}")
+        print(f"coldstart_vctrl_min_v = {cold['low']:.4f}")
+    if cold["edge_error"] is not None:
+        print(f"coldstart_edge_error_ps = {cold['edge_error'] * 1e12:.1f}")
+    print(f"coldstart_bad_lock_claims = {cold['bad_claims']}")
+    print(f"coldstart_cpu_s = {cpu:.1f}")
+
+
 def cpu_since(started):
     return clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
@@ -169,6 +196,15 @@ def main():
     baseband, harmonics = noise.node_terms(BUDGET_GRID[:1], ring.positions, ring.sensitivity, ring.bias_positions,
                                            ring.node_frequency, ring.node_density, ring.ring_hz)
     spur, ripple = noise.spur_dbc(fit)
+    print(f"cpu after the noise budget {cpu_since(started):.1f} s", file=sys.stderr)
+
+    # cold start with the logic
+    before = cpu_since(started)
+    closed = logicloop.measure_closed(runner, folder, header, merged, fit, vbn_hz_per_v, sense_hz)
+    library = logicloop.build_logic(folder)
+    cold, cold_run = logicloop.cold_start(closed, folder, library)
+    logicloop.write_cold_start(cold_run, folder / "coldstart.csv")
+    cold_cpu = cpu_since(started) - before
     cpu = cpu_since(started)
 
     print(f"bw_mhz = {bandwidth / 1e6:.3f}")
@@ -216,6 +252,7 @@ def main():
         for name, value, _ in other.table():
             if name in MODE_FIGURES:
                 print(f"{name}_mode{mode} = {value:.4g}")
+    cold_start_figures(closed, cold, cold_cpu)
     print(f"cpu_s = {cpu:.1f}")
     print("rj_ps is an estimate: the output nodes' device noise (.noise at held bias points) through the "
           "impulse sensitivity at each harmonic, and the noise of vbp, vbn and the segment gates (.noise of the "

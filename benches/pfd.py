@@ -95,7 +95,7 @@ Rvref vref_src vref 10k
 vhigh high 0 {{vdd}}
 Rhigh high logic_high 300
 Rlow 0 logic_low 300
-Xcp up upb dn dnb vctrl logic_high logic_low logic_high logic_low logic_high logic_low logic_low logic_low vref vdd 0 cp
+Xcp up upb dn dnb vctrl vctrl logic_high logic_low logic_high logic_low logic_high logic_low logic_low logic_low vref vdd 0 cp
 Cw_up up 0 {{cwire}}
 Cw_upb upb 0 {{cwire}}
 Cw_dn dn 0 {{cwire}}

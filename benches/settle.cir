@@ -30,8 +30,8 @@ rvref s_vref vref 10k
 
 * blocks on transistors
 xpfd ref fb up upb dn dnb pwin vdd 0 pfd
-xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp
-xlpf vctrl 0 lpf
+xcp up upb dn dnb vctrl vc1 icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp
+xlpf vctrl vc1 0 lpf
 cpwin pwin 0 1f
 
 * bias loop lags of the fitted oscillator, sensing vctrl without loading it
@@ -74,13 +74,13 @@ cw_vref vref 0 {cwire}
 
 * the flip-flops start reset, as after the sequencer's preset, so the pump holds vctrl until the first edges
 .ic v(xpfd.qu)=0 v(xpfd.qub)=$vdd_level v(xpfd.qd)=0 v(xpfd.qdb)=$vdd_level
-.ic v(vctrl)=$vstart v(xlpf.mid)=$vstart v(phase)=$phase_start
+.ic v(vctrl)=$vstart v(vc1)=$vstart v(phase)=$phase_start
 .option method=trap rshunt=1e10
 .tran $print_step $stop 0 $coarse
-.save v(ref) v(fb) v(vctrl) v(xlpf.mid) v(pwin)
+.save v(ref) v(fb) v(vctrl) v(vc1) v(pwin)
 .control
 run
-wrdata settle_wave.txt v(ref) v(fb) v(vctrl) v(xlpf.mid) v(pwin)
+wrdata settle_wave.txt v(ref) v(fb) v(vctrl) v(vc1) v(pwin)
 rusage all
 echo $done
 .endc

@@ -14,7 +14,7 @@ $circuit
 * vctrl held at the 6 GHz point of the corner
 vhold vhold 0 $vctrl
 rhold vhold vctrl 10
-.ic v(vctrl)=$vctrl v(xcore.xlpf.mid)=$vctrl
+.ic v(vctrl)=$vctrl v(xcore.vc1)=$vctrl
 
 .tran 1p $stop 0 $step uic
 .save $vectors

@@ -1,4 +1,4 @@
-.subckt cp up upb dn dnb vctrl icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd vss
+.subckt cp up upb dn dnb vctrl vc1 icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd vss
 * amplifier bias
 Rbias vdd nb {100k*rscale} $ about 4 uA for the amplifier tails
 Nnb1 nb nb vss vss nmos_lvt l=42n nfin=2 delvtrand={vtmm*agauss(0,1,1)} $ diode for about 4 uA
@@ -176,23 +176,24 @@ Nip17 sel2b sel2 vdd vdd pmos_slvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $
 Nin17 sel2b sel2 vss vss nmos_slvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ min size, logic
 
 * preset ladder
-Rlad3 vdd tap2 {2k*rscale} $ tap2 at 0.714 vdd
-Rlad2 tap2 tap1 {1.5k*rscale} $ tap1 at 0.5 vdd
-Rlad1 tap1 tap0 {1.5k*rscale} $ tap0 at 0.286 vdd
-Rlad0 tap0 lfoot {1.84k*rscale} $ 2k less the foot switch
-Nfoot lfoot pre vss vss nmos_slvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ about 160 ohm, taken out of rlad0
+Rlad3 vdd tap2 {250*rscale} $ tap2 at 0.714 vdd, about 220 ohm seen from each tap so c1 presets in a few hundred ns
+Rlad2 tap2 tap1 {187.5*rscale} $ tap1 at 0.5 vdd
+Rlad1 tap1 tap0 {187.5*rscale} $ tap0 at 0.286 vdd
+Rlad0 tap0 lfoot {210*rscale} $ 250 less the foot switch
+Nfoot lfoot pre vss vss nmos_slvt l=21n nfin=128 delvtrand={vtmm*agauss(0,1,1)} $ about 40 ohm, taken out of rlad0
 
-* preset switches
-Nt0n pnode sel0 tap0 vss nmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ 8 fins, switch well under r2
-Nt0p pnode sel0b tap0 vdd pmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ 8 fins, switch well under r2
-Nt1n pnode sel1 tap1 vss nmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ 8 fins, switch well under r2
-Nt1p pnode sel1b tap1 vdd pmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ 8 fins, switch well under r2
-Nt2n pnode sel2 tap2 vss nmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ 8 fins, switch well under r2
-Nt2p pnode sel2b tap2 vdd pmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ 8 fins, switch well under r2
-Ntcn vctrl pre pnode vss nmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ 8 fins, switch well under r2
-Ntcp vctrl preb pnode vdd pmos_slvt l=21n nfin=8 delvtrand={vtmm*agauss(0,1,1)} $ 8 fins, switch well under r2
-Ntgn idle preb pnode vss nmos_slvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ min size, only holds off leakage
-Ntgp idle pre pnode vdd pmos_slvt l=21n nfin=1 delvtrand={vtmm*agauss(0,1,1)} $ min size, only holds off leakage
+* preset switches straight onto c1, so that r2 is not in the charging path and vctrl follows through it
+Nt0n pnode sel0 tap0 vss nmos_slvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ well under the ladder's own 220 ohm
+Nt0p pnode sel0b tap0 vdd pmos_slvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ well under the ladder's own 220 ohm
+Nt1n pnode sel1 tap1 vss nmos_slvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ well under the ladder's own 220 ohm
+Nt1p pnode sel1b tap1 vdd pmos_slvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ well under the ladder's own 220 ohm
+Nt2n pnode sel2 tap2 vss nmos_slvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ well under the ladder's own 220 ohm
+Nt2p pnode sel2b tap2 vdd pmos_slvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ well under the ladder's own 220 ohm
+Ntmn vc1 pre pnode vss nmos_lvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ lvt, because slvt leaks into idle at the window ends at ss
+Ntmp vc1 preb pnode vdd pmos_lvt l=21n nfin=32 delvtrand={vtmm*agauss(0,1,1)} $ lvt, because slvt leaks into idle at the window ends at ss
+* while off, pnode sits at idle, so the gate on vc1 sees almost no voltage and cannot leak into the filter
+Ntgn idle preb pnode vss nmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ outweighs the leakage of the three tap gates
+Ntgp idle pre pnode vdd pmos_slvt l=21n nfin=4 delvtrand={vtmm*agauss(0,1,1)} $ outweighs the leakage of the three tap gates
 
 * wire load
 Cw_nb nb vss {cwire}

@@ -5,8 +5,8 @@
 
 * phase detector and pump
 xpfd ref fb up upb dn dnb pwin vdd vss pfd
-xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd vss cp
-xlpf vctrl vss lpf
+xcp up upb dn dnb vctrl vc1 icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd vss cp
+xlpf vctrl vc1 vss lpf
 
 * bias and ring
 xvi vctrl en bias_fast vrep vtg vtd vbp vbn vbl vref vdd vss vi

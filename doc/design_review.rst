@@ -26,25 +26,34 @@ test is planned and stands in ``signoff/pending``.
      - The settling run finds the corner's band and lock voltage on the transistor ring to within
        2 mV and starts C1 and C3 there. The pump has three preset taps, and the start-up budget
        allows 3·R2·C1.
-     - ``settle`` bench at every corner (rows lock_typical and lock_corners, run in CI). The
-       transistor cycles run and the model's cold start are not built yet.
+     - ``settle`` and ``cycles`` benches at every corner (rows lock_typical, lock_corners and the
+       cycles rows), and the model's cold start with the logic at every corner (row cold_start).
+       The preset charges C1 directly, and the bias phase lasts until C1 has reached the mid tap
+       (design note "Pump preset taps and settling").
    * - R2
      - A chopped one-bit comparator with 14 mV of offset stalls the duty counter about 2 % from 50 %.
      - high
      - The duty loop converges once in each chop phase and averages the two codes. The step halves
        at each reversal, and a time-out ends in duty_fail.
-     - Not built yet: duty bench over 20 seeds, logic cases with a large offset and a saturated trim.
+     - ``logic`` bench: plain cases duty_converge, duty_offset_over_step, duty_trip_near_top,
+       duty_trim_at_limit and duty_timeout, and closed-loop cases duty_large_offset and trim_limit.
+       The ``duty`` bench over 20 seeds (row duty_after_trim).
    * - R3
      - A count-only lock detector declares lock on a loop that slips by 0.5 %.
      - high
      - The PFD gives ``pwin`` each reference cycle. Lock needs 64 in-window cycles and an exact count.
-     - ``settle`` bench counts ``pwin`` high after settling (transistor PFD). Logic cases for
-       slipping loops are not built yet.
+     - ``settle`` bench counts ``pwin`` high after settling (transistor PFD). ``logic`` bench:
+       plain cases no_lock_slip_0p5pct, no_lock_slip_1pct, loss_on_8_pwin, hold_on_7_pwin and
+       lock_timeout, and closed-loop cases slip_0p5pct, slip_1p0pct and relock.
    * - R4
      - Three counts cannot choose among eight bands, and band 0 or 7 is chosen without a count.
      - medium
      - A confirming count of the chosen band, and one more at the window edge for band 0 or 7.
-     - Not built yet: logic cases at both ends and between bands, model cold start.
+     - ``logic`` bench: plain cases search_band0, search_band0_edge, search_band7,
+       search_nearest_above, search_nearest_below, search_above_band7 and search_below_band0, and
+       closed-loop cases target_band0, target_band7, target_between_bands, target_above_range,
+       target_below_range and the cold starts in modes 0, 1 and 2. The model's cold start at every
+       corner.
    * - R5
      - Five trim bits cannot give both ±5 % range at ff and a 0.4 % step at ss.
      - medium
@@ -55,9 +64,8 @@ test is planned and stands in ``signoff/pending``.
        giving 6 to 7 ps of jitter.
      - high
      - A 32-leg reference tail, I_fix low-passed below 100 kHz, 2 mW for bias.
-     - Built in ``vi``. The model bench's noise budget puts the bias and V-I share of the random
-       jitter at 15 to 29 %, and the row is not met (design note "Random jitter estimate above the
-       limit").
+     - Built in ``vi``. The model bench's noise budget by source at every corner (row
+       random_jitter, met).
    * - R7
      - Resistor spread breaks band overlap at ss or the range at ff when the currents do not all
        scale with one resistor.
@@ -84,7 +92,7 @@ test is planned and stands in ``signoff/pending``.
      - Bias loops at 50 MHz and half a reference period of sampling delay push peaking over 2 dB.
      - medium
      - Bias loops at 100 MHz or more, C3 of 4 pF, loop gain held within 0.8 to 1.25 of nominal.
-     - Not built yet: the model at every corner (loop_bandwidth, loop_peaking).
+     - ``model`` bench at every corner (rows loop_bandwidth and loop_peaking).
    * - S1
      - The I_fix low-pass (below 100 kHz) reaches only 15 % of its final gate voltage in the 256 ns
        bias-settle phase, so every band count reads low and a good part ends in cal_fail.
@@ -94,7 +102,9 @@ test is planned and stands in ``signoff/pending``.
        filter's resistor was tried first and pulled vref down to 0.20 V, because the capacitor then
        took most of the reference current.
      - ``startup`` bench: the whole core from a supply ramp (rows startup_bias, startup_filter,
-       startup_ring). The filter in the model is not built yet.
+       startup_ring). The sequencer holds ``bias_fast`` for 288 reference cycles, three times the
+       slowest bias settling of that bench and long enough for the preset (``logic`` bench case
+       bias_fast_steps).
    * - S2
      - A ``pwin`` that samples only ``up`` cannot see an early feedback clock, so lock is declared
        with about 1 ns of error.
@@ -121,8 +131,9 @@ test is planned and stands in ``signoff/pending``.
      - medium
      - The band search chooses the band whose mid-tap frequency is nearest the target, and the drift
        of vctrl over temperature gets a budget.
-     - Not built yet: band search and a bench of a band chosen at one temperature extreme run at
-       the other.
+     - ``logic`` bench cases search_nearest_above, search_nearest_below and target_between_bands.
+       ``band_drift`` bench at every corner (row band_drift): the band chosen at -40 °C and run at
+       125 °C and the reverse.
    * - RV1
      - Each trim output's rising edge came from a current-starved stage about 88 ps long, so two cells
        at mid code differed by about 10 ps one sigma (11° at 3 GHz).
@@ -237,17 +248,23 @@ test is planned and stands in ``signoff/pending``.
        a switch from band 3 reads band 7 30 % high and band 0 28 % low for the next microseconds, so
        the band search picks band 4 where band 5 holds 6 GHz.
      - high
-     - Not done yet. The sequencer keeps Rbl bypassed through the band search and its confirming
-       count, and bypasses it again for every band change, mode write and relock, with the boost
-       off while it counts.
-     - Not built yet: logic bench cases of the band search and relock closed around a model that
-       carries vbl.
+     - The sequencer raises ``bias_fast`` for 16 reference cycles at every band or tap change of
+       the search, before the loop closes, and at every relock and mode write, then waits 16 cycles
+       with the boost off before it counts. Rbl stays bypassed through each count.
+     - ``logic`` bench: plain case bias_fast_steps, and the closed-loop case band_change_bias_fast,
+       where the model's held vbl reads band 7 40.6 % high and band 0 25.4 % low without the boost
+       and within 0.02 % with it (development run at tt), beside the cold starts, mode write and
+       relock cases.
    * - RV15
      - The model's hold is a lag on vctrl alone, started settled, with no band input and no offset
        at release, so the cold start and the logic bench would show a clean lock where the
        transistors drift. It is faithful for small vctrl steps (0.1 degree of phase at crossover).
      - medium
-     - Not done yet. vbl becomes its own state in the model, with its target from the band and
-       vctrl, the hold's lag, the bypass as an input and the release offset as its start.
-     - Not built yet: the cold-start row run until the hold has settled, with its largest vctrl and
-       edge error.
+     - vbl is its own state in the closed-loop model. Its target follows the band and vctrl, it
+       tracks through the bypass while ``bias_fast`` is high and for the release delay after, and
+       through Rbl·Cbl after that, and the ring hears it through the measured load-bias
+       sensitivity.
+     - The model's cold start at every corner (row cold_start), and ``make coldstart-long``, the
+       same cold start run on for 70 µs until the hold has settled, recorded in the README: lock held
+       at every corner with no loss, vctrl moved by 16.4, 3.0 and 2.6 mV after ready at tt, ss and
+       ff, and the largest edge error after the first lock claim was 50, 85 and 9 ps.

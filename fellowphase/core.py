@@ -104,7 +104,7 @@ rref refs ref 200
 {circuit(band, icp, vdd, SUPPLY_RAMP, pump_on_at, bias_fast)}
 {hold}
 
-.ic v(vctrl)={vlock} v(xcore.xlpf.mid)={vlock}
+.ic v(vctrl)={vlock} v(xcore.vc1)={vlock}
 .tran 1p {stop:.6e} 0 {max_step:.3e} uic
 .save v(ref) v(fb) v(clk_i) v(vctrl) v(pwin) i(vdd)
 .control
@@ -120,7 +120,7 @@ echo {spice.DONE}
 CORE_NETS = {"vctrl", "en", "pump_en", "bias_fast", "pre", "pre_sel0", "pre_sel1", "band0", "band1", "band2",
              "icp0", "icp1", "icp2", "icp3"}
 BIAS_DECK = Path(__file__).resolve().parent / "core_bias.cir"
-BIAS_NODES = ("vctrl", "xcore.xlpf.mid", "xcore.xvi.nfg", "xcore.vbp", "xcore.vbn", "xcore.vbl", "xcore.xcp.idle")
+BIAS_NODES = ("vctrl", "xcore.vc1", "xcore.xvi.nfg", "xcore.vbp", "xcore.vbn", "xcore.vbl", "xcore.xcp.idle")
 
 
 def bias_point(folder, header, netlist, band, code, vlock, vdd, kick=0.2):

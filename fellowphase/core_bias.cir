@@ -41,8 +41,8 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 
 * bias, ring, converter, pump and filter, wired and named as in the core
-xcp up upb dn dnb vctrl icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp
-xlpf vctrl 0 lpf
+xcp up upb dn dnb vctrl vc1 icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp
+xlpf vctrl vc1 0 lpf
 xvi vctrl en bias_fast vrep vtg vtd vbp vbn vbl vref vdd 0 vi
 xring vbp vbn vbl band0 band1 band2 op on vrep vtg vtd vdd 0 ring
 xd2c op on ck ckb vdd 0 d2c

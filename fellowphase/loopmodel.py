@@ -43,6 +43,25 @@ BIAS_GRID = 0.25e-12
 BIAS_SHARE_RANGE = (-1.5, 3.0)
 # rbl and cbl in circuits/vi.sp
 LOAD_HOLD = 320e3 * 50e-12
+CBL = 50e-12
+# the bypass gate's design value, under 100 ohm
+BYPASS_R = 100.0
+# release transients of vi, ring and d2c at each corner, nominal die (design note "Load-bias hold at
+# release and on band changes"): bypass delay after bias_fast falls, vbn boosted less plain, vbl less vbn
+# once the bypass opens
+RELEASE = {"tt": (315e-9, -1.54e-3, -0.062e-3), "ss": (458e-9, -5.35e-3, -0.042e-3),
+           "ff": (205e-9, 0.02e-3, -0.106e-3)}
+
+# ladder fractions of vdd at the three taps, circuits/cp.sp
+PRESET_FRACTIONS = (2 / 7, 1 / 2, 5 / 7)
+PRESET_PROBE_V = 0.02
+
+TRIM_MID = 32
+TRIM_WARMUP = 3
+TRIM_SETTLE = 2
+TRIM_CYCLES = 4
+# 5 fF and the switching charge of a BUFx12f_ASAP7_75t_R input
+TRIM_LOAD = "7.3f"
 
 DIVIDER_RUN = 10.5e-9
 # a 3 ps step moves the fitted delay by 0.13 ps at ss and saves a third of the run
@@ -186,8 +205,9 @@ def pump_currents(folder, header, netlist, vdd, code, vctrl, vref):
         lines += [f"vicp{k} s_icp{k} 0 {level:.4f}", f"ricp{k} s_icp{k} icp{k} 1k"]
     for name, level in (("pump_en", vdd), ("pre", 0), ("pre_sel0", 0), ("pre_sel1", 0), ("on", vdd), ("off", 0)):
         lines += [f"v{name} s_{name} 0 {level:.4f}", f"r{name} s_{name} {name} 1k"]
-    lines += ["xup on off off on hold_up icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp",
-              "xdn off on on off hold_dn icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp",
+    # C1's node sits at vctrl, so the off preset gate on it carries nothing
+    lines += ["xup on off off on hold_up hold_up icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp",
+              "xdn off on on off hold_dn hold_dn icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp",
               f"vup hold_up 0 {vctrl:.5f}", f"vdn hold_dn 0 {vctrl:.5f}",
               ".control", "op", "print i(vup) i(vdn)", f"echo {spice.DONE}", ".endc", ".end"]
     log = spice.run(folder, "loopmodel_pump_dc", "\n".join(lines) + "\n")
@@ -202,7 +222,7 @@ def filter_values(folder, header, netlist):
     """R2, C1 and C3 of the lpf cell as the corner scales them."""
     deck = "\n".join([
         "loop filter values", f".include {header}", f".include {netlist}", ".param vtmm=0",
-        "xlpf vctrl 0 lpf", "vhold vctrl 0 0.35", ".control", "op",
+        "xlpf vctrl vc1 0 lpf", "vhold vctrl 0 0.35", ".control", "op",
         "print @r.xlpf.r2[resistance] @c.xlpf.c1[capacitance] @c.xlpf.c3[capacitance]",
         f"echo {spice.DONE}", ".endc", ".end"]) + "\n"
     log = spice.run(folder, "loopmodel_filter", deck)
@@ -316,6 +336,124 @@ def fit_two_poles(time, values, step_time, width):
 def load_hold():
     """Time constant of the ring's load-bias hold in vi (rbl with cbl) at the corner."""
     return LOAD_HOLD * spice.corner_param("rscale") * spice.corner_param("cscale")
+
+
+def load_release():
+    """Bypass delay after bias_fast falls (s), vbn with the boost against without it (V), and vbl
+    against vbn once the bypass opens (V), at the corner.
+
+    The delay is Rtd with Ctd in vi, so it scales with rscale and cscale from the corner the
+    release transients were run at."""
+    delay, boost, opening = RELEASE[spice.corner_name()]
+    nominal = spice.CORNERS[spice.corner_name()]
+    scale = spice.corner_param("rscale") * spice.corner_param("cscale") / (nominal["rscale"] * nominal["cscale"])
+    return delay * scale, boost, opening
+
+
+def bypass_lag():
+    """Time constant of cbl through the closed bypass gate (s)."""
+    return BYPASS_R * CBL * spice.corner_param("cscale")
+
+
+def point_level(runner, band, vctrl, name, search=False):
+    """A measured average (vbnavg, vbpavg, vrefavg) from the log of one of the runner's ring points."""
+    prefix = f"s{runner.seed}_" if runner.seed is not None else ""
+    stem = f"{prefix}b{band}_v{round(vctrl * 1e4):04d}" + ("_search" if search else "")
+    log = Path(runner.folder) / f"{stem}.log"
+    if not log.exists():
+        raise spice.SimulationError(f"no ring run {stem} in {runner.folder}")
+    return spice.measures(log.read_text(errors="replace"), [name])[name]
+
+
+def band_table(runner):
+    """Ring frequency (Hz) and vbn (V) of every band at the window middle.
+
+    Search points are cheap, and those the lock search already ran are reused. vbn is the
+    average over the point's own measurement window, where vbl equals it."""
+    frequency, vbn = [], []
+    for band in range(registers.BANDS):
+        seen = [p for p in runner.search if p[0] == band and abs(p[1] - tuning.WINDOW_MID_V) < 1e-9]
+        ghz = seen[-1][2] if seen else runner.frequency(band, tuning.WINDOW_MID_V, search=True)[0]
+        frequency.append(ghz * 1e9)
+        vbn.append(point_level(runner, band, tuning.WINDOW_MID_V, "vbnavg", search=True))
+    frequency = np.array(frequency)
+    if np.any(np.diff(frequency) <= 0):
+        raise spice.SimulationError("the bands do not rise in frequency at the window middle")
+    return frequency, np.array(vbn)
+
+
+def preset_taps(folder, header, netlist, vdd, vref):
+    """Each preset tap as vctrl and C1's node see it while pre is high: the voltage (V) where both draw
+    nothing, and the conductances (S) from vctrl and vc1 into the pump, as a 2 x 2 matrix a tap, from
+    one operating point of cp with both nodes held at the tap and PRESET_PROBE_V from it in turn."""
+    lines = ["preset taps", f".include {header}", f".include {netlist}", ".param vtmm=0", "vdd vdd 0 {vdd}",
+             f"vvref s_vref 0 {vref:.5f}", "rvref s_vref vref 10k"]
+    for name, level in (("on", vdd), ("off", 0)):
+        lines += [f"v{name} s_{name} 0 {level:.4f}", f"r{name} s_{name} {name} 1k"]
+    probes = {}
+    for tap, fraction in enumerate(PRESET_FRACTIONS):
+        sel0, sel1 = ("on" if tap & 1 else "off"), ("on" if tap & 2 else "off")
+        nominal = fraction * vdd
+        for side, (moved_v, moved_c) in enumerate(((0, 0), (1, 0), (0, 1))):
+            name = f"t{tap}p{side}"
+            levels = (nominal + moved_v * PRESET_PROBE_V, nominal + moved_c * PRESET_PROBE_V)
+            lines += [f"x{name} off on off on {name}v {name}c off off off off off on {sel0} {sel1} vref vdd 0 cp",
+                      f"v{name}v {name}v 0 {levels[0]:.5f}", f"v{name}c {name}c 0 {levels[1]:.5f}"]
+            probes[tap, side] = name
+    lines += [".control", "op", "print " + " ".join(f"i(v{name}v) i(v{name}c)" for name in probes.values()),
+              f"echo {spice.DONE}", ".endc", ".end"]
+    log = spice.run(folder, "loopmodel_preset", "\n".join(lines) + "\n")
+    names = [rf"i\(v{name}{node}\)" for name in probes.values() for node in "vc"]
+    currents = spice.measures(log, names)
+    voltages, conductances = [], []
+    for tap, fraction in enumerate(PRESET_FRACTIONS):
+        # current drawn out of each node into the pump, against the source's own sign
+        drawn = [np.array([-currents[rf"i\(v{probes[tap, side]}{node}\)"] for node in "vc"]) for side in range(3)]
+        matrix = np.column_stack([(drawn[1] - drawn[0]) / PRESET_PROBE_V, (drawn[2] - drawn[0]) / PRESET_PROBE_V])
+        if not (matrix.sum() > 1e-5 and np.all(np.diag(matrix) > -1e-9) and np.all(np.diag(matrix) < 1.0)):
+            raise spice.SimulationError(f"preset tap {tap} has conductances {np.diag(matrix)} S")
+        voltages.append(fraction * vdd - drawn[0].sum() / matrix.sum())
+        conductances.append(matrix)
+    return np.array(voltages), np.array(conductances)
+
+
+def trim_response(folder, header, netlist, vdd):
+    """Duty step per code (fraction) and duty at code 32 against the input (fraction) of the trim
+    cell at 3 GHz with the output buffer as load, from codes 0, 32 and 63 in one short run."""
+    period = 1 / (0.5 * RING_HZ)
+    codes = (TRIM_MID, 0, 63)
+    starts, windows, start = [], [], 0.0
+    for index, code in enumerate(codes):
+        wait = (TRIM_WARMUP if index == 0 else TRIM_SETTLE) * period
+        starts.append(start)
+        windows.append((start + wait, start + wait + TRIM_CYCLES * period))
+        start = windows[-1][1]
+    start += 0.25 * period
+    lines = ["trim response", f".include {header}", f".include {netlist}", ".param vtmm=0", "vdd vdd 0 {vdd}",
+             f"vclk src 0 pulse(0 {{vdd}} 0 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
+             "ndrvp inb src vdd vdd pmos_lvt l=21n nfin=8", "ndrvn inb src 0 0 nmos_lvt l=21n nfin=8",
+             "nrep in inb vdd vdd pmos_lvt l=21n nfin=8", "nren in inb 0 0 nmos_lvt l=21n nfin=8",
+             "cw_in in 0 {cwire}", "cw_inb inb 0 {cwire}"]
+    for bit in range(6):
+        points = [f"0 {((codes[0] >> bit) & 1) * vdd:.4f}"]
+        for moment, code in zip(starts[1:], codes[1:]):
+            points += [f"{moment - 20e-12:.6e} {points[-1].split()[1]}", f"{moment:.6e} {((code >> bit) & 1) * vdd:.4f}"]
+        lines += [f"vcode{bit} code{bit}_src 0 pwl({' '.join(points)})", f"rcode{bit} code{bit}_src code{bit} 300"]
+    lines += ["xtrim in code0 code1 code2 code3 code4 code5 out vdd 0 trim", "cw_out out 0 {cwire}",
+              "xbuf out clk clkb vdd 0 outbuf", f"cclk clk 0 {TRIM_LOAD}", f"cclkb clkb 0 {TRIM_LOAD}",
+              ".option method=trap", f".tran 0.5p {start:.6e} 0 1p", ".control", "run",
+              "wrdata loopmodel_trim.txt v(in) v(out)", f"echo {spice.DONE}", ".endc", ".end"]
+    spice.run(folder, "loopmodel_trim", "\n".join(lines) + "\n")
+    time, columns = spice.read_table(Path(folder) / "loopmodel_trim.txt")
+    if time[-1] < 0.999 * start:
+        raise spice.SimulationError("the trim run ended early")
+    duty = {code: measurement.duty_pct(time, columns[:, 1], vdd / 2, *window) / 100
+            for code, window in zip(codes, windows)}
+    duty_in = measurement.duty_pct(time, columns[:, 0], vdd / 2, windows[0][0], windows[-1][1]) / 100
+    step = (duty[63] - duty[0]) / 63
+    if step <= 0:
+        raise spice.SimulationError("the trim cell's duty does not rise with its code")
+    return step, duty[TRIM_MID] - duty_in
 
 
 def bias_loop(folder, header, netlist, vdd, band, vctrl):
@@ -486,7 +624,7 @@ def run(fit, folder, name, vctrl_start, vc1_start, reference_edges, first_feedba
       fit                  LoopFit from measure() (or built by hand)
       folder, name         run folder and the file stem of the deck, log and outputs
       vctrl_start          vctrl at time zero (V), also taken as the bias loop's settled input
-      vc1_start            voltage of C1's node (the lpf cell's mid) at time zero (V)
+      vc1_start            voltage of C1's node (vc1) at time zero (V)
       reference_edges      rising edges of the reference at the PFD input, increasing, all after
                            time zero and before stop
       first_feedback_edge  the first rising feedback edge after time zero, at the PFD input; it

@@ -548,7 +548,7 @@ def pump_noise(fit, folder, header, netlist):
         levels = dict(up=up, upb=1 - up, dn=dn, dnb=1 - dn, pump_en=1, pre=0, pre_sel0=0, pre_sel1=0)
         levels.update({f"icp{k}": (fit.icp_code >> k) & 1 for k in range(4)})
         lines += [f"v{node} {node} 0 {level * vdd:.4f}" for node, level in levels.items()]
-        lines += ["xcp up upb dn dnb held icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp",
+        lines += ["xcp up upb dn dnb held held icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp",
                   f"vhold held 0 dc {fit.vlock:.5f} ac 1", "hsense sense 0 vhold 1",
                   SOLVER, ".control", f"noise v(sense) vhold {_frequencies_line()}", "setplot noise1",
                   f"wrdata pump_noise_{name}.txt onoise_spectrum", f"echo {spice.DONE}", ".endc", ".end"]

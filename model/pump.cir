@@ -32,9 +32,9 @@ rvref s_vref vref 10k
 
 * blocks on transistors, the filter current read through vsense
 xpfd ref fb up upb dn dnb pwin vdd 0 pfd
-xcp up upb dn dnb pump_out icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp
+xcp up upb dn dnb pump_out vc1 icp0 icp1 icp2 icp3 pump_en pre pre_sel0 pre_sel1 vref vdd 0 cp
 vsense pump_out vctrl 0
-xlpf vctrl 0 lpf
+xlpf vctrl vc1 0 lpf
 cpwin pwin 0 1f
 
 * time-step guard on the clock edges
@@ -52,7 +52,7 @@ cw_vctrl vctrl 0 {cwire}
 cw_vref vref 0 {cwire}
 
 .ic v(xpfd.qu)=0 v(xpfd.qub)=$vdd_level v(xpfd.qd)=0 v(xpfd.qdb)=$vdd_level
-.ic v(vctrl)=$vstart v(xlpf.mid)=$vstart
+.ic v(vctrl)=$vstart v(vc1)=$vstart
 .option method=trap rshunt=1e10
 .tran 1p $stop 0 $coarse
 .save v(up) v(dn) i(vsense) v(vctrl)

@@ -65,7 +65,7 @@ CORE = """.subckt fellowphase_core ref fb ck vdd vss
 + vctrl
 * phase detector
 xpfd ref fb up dn vdd vss pfd
-xlpf vctrl vss lpf
+xlpf vctrl vc1 vss lpf
 Cw_up up vss {cwire}
 XDivN ck fb vdd vss divn
 .ends
@@ -76,7 +76,7 @@ METERED = """.subckt fellowphase_core ref fb ck vdd vss
 * phase detector
 xpfd ref fb up dn vdd_pfd vss pfd
 vdd_pfd vdd_pfd vdd 0
-xlpf vctrl vss lpf
+xlpf vctrl vc1 vss lpf
 Cw_up up vss {cwire}
 XDivN ck fb vdd_divn vss divn
 vdd_divn vdd_divn vdd 0
@@ -115,14 +115,14 @@ def test_garbled_instances_raise(line):
 
 def test_a_continued_instance_raises():
     with pytest.raises(ValueError):
-        cycles.metered_core(CORE.replace("xlpf vctrl vss lpf", "xlpf vctrl\n+ vss lpf"))
+        cycles.metered_core(CORE.replace("xlpf vctrl vc1 vss lpf", "xlpf vctrl vc1\n+ vss lpf"))
 
 
 @pytest.mark.parametrize("text", [
     "",
     CORE.replace("fellowphase_core", "other_core"),
     CORE.replace(".ends\n", ""),
-    ".subckt fellowphase_core a vss\nxlpf a vss lpf\n.ends\n",
+    ".subckt fellowphase_core a vss\nxlpf a b vss lpf\n.ends\n",
 ])
 def test_a_core_without_blocks_raises(text):
     with pytest.raises(ValueError):

@@ -191,6 +191,12 @@ The `ring_mismatch` bench (`benches/ring_mismatch.py`) runs vi, ring, d2c, div2i
 
 At ss band 0 stopped on eight seeds. The spread comes from the ring's tail current, which spreads over the seeds by -20 to +7 % at tt, -11 to +5 % at ss and -28 to +10 % at ff at the lock point, and from the share of current between the loads' diode and vbn device (design note "Ring range and start under mismatch", attempts under doc/attempts). Each seed draws other offsets whenever the count of devices changes. The run at cd11132, whose vi had seven devices fewer, gave 2.602, 2.799 and 2.732 GHz for the lowest band 7, 2.351, 1.482 and 2.910 GHz for the highest band 0 and 1, 8 and 3 failed seeds, and the run at e8b6afc gave 2.948, 3.054 and 3.210, 1.968, 1.480 and 2.577, and 0, 10 and 0, so twenty seeds move these figures by several tenths of a GHz between designs. The release shift now carries the offset of the boosted swing amplifier. Every seed's figures are in the bench's log.
 
+### I/Q spacing and duty under mismatch
+
+The `iq` bench (`benches/iq.py`) drives the core's clock path from vi and the ring at the corner's mode 2 lock point of the nominal die, with the trim cells at code 32, the output buffers and each output's BUFx12f_ASAP7_75t_R input, 5 fF and duty detector, over 20 fixed seeds (101 to 120) of 10 mV one sigma per device, nothing joined. It prints the worst |spacing − 90°| of clk_q against clk_i, the mean and one-sigma spread, every seed's figure and each stage's share. In development runs the worst seed gave 17.7° at tt, 19.8° at ss and 30.4° at ff, one sigma 7.3, 7.7 and 11.2°, against 3°. Q and I come from the two edges of ck, so their spacing is the duty of ck. The ring's op − on offset under mismatch gives 6.8 to 9.6° one sigma and d2c 2.0 to 3.0°, while div2iq, the trim cells and the buffers stay within their budgets (record "Attempts on iq_spacing", doc/blocks/div2iq.md). A duty corrector on ck is needed, and the row stands in `signoff/pending`.
+
+DUTY_PARAGRAPH
+
 ### CPU time
 
 Each bench run uses one thread. CPU seconds per corner in the sign-off run at commit cd11132 (tt, ss, ff), which shared the machine with development runs for part of its time:
@@ -225,9 +231,9 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 | `make loop` | builds the Python environment and the model, then runs the two runs of the lock rows side by side at the typical corner, the settling run (`benches/settle.py`) and the ten transistor cycles (`benches/cycles.py`), and prints a line at each phase (lock search, fits, every 100 ns of the settling transient) |
 | `make test` | builds the Python environment and runs the measurement, tuning and model tests (pytest) |
 
-`make signoff` runs the whole sign-off. `make noise-check` runs the seeded-transient check of the noise estimate at tt, which is recorded and not part of sign-off. `make settle`, `make cycles` and `make ring` run one bench, and `make bench NAME=supply` runs any bench under `benches/`, at the corner given by `CORNER=tt|ss|ff`. `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes several CPU hours and is not part of sign-off.
+`make signoff` runs the whole sign-off. `make noise-check` runs the seeded-transient check of the noise estimate at tt, which is recorded and not part of sign-off. `make settle`, `make cycles` and `make ring` run one bench, and `make bench NAME=supply` runs any bench under `benches/`, at the corner given by `CORNER=tt|ss|ff`. `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes several CPU hours and is not part of sign-off. `make logic` runs the logic's Verilator bench, its Icarus reset test and its closed-loop cases on the model. `make coldstart-long CORNER=ss` runs the model's cold start with the logic for 70 µs (about four CPU minutes), and `make duty-loop` runs the closed trim loop on transistors; neither is part of sign-off.
 
-The project needs these tools on the machine, which `.ci/run` checks for: ngspice 45 with OSDI and XSPICE, OpenVAF, the ASAP7 PDK under `$PDK_ROOT/asap7`, and `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
+The project needs these tools on the machine, which `.ci/run` checks for: ngspice 45 with OSDI, XSPICE and its Verilator bridge (vlnggen), OpenVAF, Verilator, Icarus Verilog, a C++ compiler, the ASAP7 PDK under `$PDK_ROOT/asap7`, and `signoff`. `signoff` is the project's sign-off tool. It runs the benches at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -235,7 +241,7 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and `fellowphase_core.sp`, which wires them |
 | `benches/` | block and loop benches (Python that writes and runs plain ngspice decks, with the longer decks as .cir files beside them) |
-| `rtl/` | the logic's package with the reset values of the registers (`fp_pkg.sv`) |
+| `rtl/` | the logic (SystemVerilog): the package with the timing and the reset values of the registers (`fp_pkg.sv`), the blocks and the top `fp_ctrl`, and `fp_cosim`, its two-vector form for d_cosim |
 | `fellowphase/` | deck assembly and ngspice runs (`spice.py`, which refuses a joined netlist in a mismatch run), waveform measurements (`measure.py`), the register reset values (`registers.py`), progress lines of long runs (`progress.py`), the band search, lock voltage and oscillator fit (`tuning.py`, `ring_point.cir`), the whole-core deck and its operating point (`core.py`, `core_bias.cir`), clock sources and edge counts for the clock-path benches (`clocks.py`), the fitted loop model (`loopmodel.py`), the noise budget (`noise.py`), and the step guard (`step_guard.va`) |
 | `model/` | behavioural loop deck and its measurement decks: Verilog-A quadrature oscillator, XSPICE divider and PFD |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -263,6 +269,85 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 | dcmp_i, dcmp_q | out | duty comparator decisions (high when the output's duty is above 50 %) |
 | vctrl | out | control voltage, for observation |
 
+## Logic
+
+The logic under `rtl/` is synthesisable SystemVerilog. It runs on the reference clock, except a 4-bit Gray counter clocked by fb, which is sampled on the falling edge of the reference through a two-flop synchroniser. Its top, `fp_ctrl`, drives every control port of the core and reads fb, pwin, dcmp_i and dcmp_q. The core's controls leave it through one register stage, so no decode glitch reaches the analog blocks. Yosys synthesises it to about 1,850 generic cells with 329 flip-flops and no latches.
+
+| Module | Function |
+|---|---|
+| `fp_ctrl` | top: reset synchroniser, the blocks below and the register stage on the core's controls |
+| `fp_regs` | register block and bus, sticky lost and wr_err, restart on a write to CTRL |
+| `fp_seq` | sequencer: bias, band search, wait for lock with a time-out, duty trim, ready, fail, relock |
+| `fp_band` | band search at the mid tap, the confirming count of the neighbouring band, the count at the window edge for band 0 or 7, and the preset tap |
+| `fp_lock` | lock and loss of lock from pwin and the feedback count |
+| `fp_duty` | the two duty loops, cmp_clk and chop |
+| `fp_fbcount` | Gray counter on fb and its synchroniser |
+| `fp_cosim` | the top with one input and one output vector, for ngspice's d_cosim |
+
+Besides the core's control ports, `fp_ctrl` has these ports.
+
+| Port | Dir | Function |
+|---|---|---|
+| clk | in | the 250 MHz reference |
+| rst_n | in | asynchronous reset, active low, released through two flip-flops |
+| bus_en, bus_we | in | register access strobe (one cycle) and write enable |
+| bus_addr[3:0], bus_wdata[15:0] | in | register address and write data |
+| bus_rdata[15:0] | out | read data, valid the cycle after the strobe |
+| bus_err | out | high for one cycle after an access to an unknown address or a write with a field out of range |
+| locked, lost, cal_fail, duty_fail, ready, state[3:0] | out | status, as in STATUS |
+
+### Registers
+
+| Address | Register | Fields | Reset |
+|---|---|---|---|
+| 0x0 | CTRL | [1:0] mode, [2] start, [3] band_ovr_en, [6:4] band_ovr, [7] trim_ovr_en, [8] relock_en | 0x0106 (mode 2, start, relock_en) |
+| 0x1 | STATUS | [3:0] state, [4] locked, [5] lost (write 1 to clear), [6] cal_fail, [7] duty_fail, [10:8] band, [11] wr_err (write 1 to clear) | 0x0400 (band 4, every stored bit 0) |
+| 0x2 | ICP_LO | pump code of band 0 in [3:0] to band 3 in [15:12] | 0x6554 |
+| 0x3 | ICP_HI | pump code of band 4 in [3:0] to band 7 in [15:12] | 0x9988 |
+| 0x4 | TRIM | [5:0] trim_i, [11:6] trim_q: start or override codes on write, live codes on read | 0x0820 (32, 32) |
+| 0x5 | COUNT | [7:0] the last feedback count of the band search | 0 |
+
+A write to an unknown address (0x6 to 0xF) or to CTRL with mode 3 changes nothing, raises bus_err and sets wr_err. Reads of unknown addresses return 0. A write to CTRL that is accepted restarts the sequence when start is 1 and stops the core when it is 0. Because start resets to 1, the sequence runs by itself after reset in mode 2. The reset values of ICP_LO and ICP_HI are the one pump table of the package (`rtl/fp_pkg.sv`), which every bench also reads.
+
+### Start-up sequence
+
+| State | Code | Outputs | Length |
+|---|---|---|---|
+| IDLE | 0 | en low, pump off, preset off | until start |
+| BIAS | 1 | en, bias_fast, preset at the mid tap | 288 cycles (1.15 µs) |
+| SEARCH | 2 | preset at the mid tap, one step a count: bias_fast for 16 cycles, 16 cycles without it, fb counted over 64 | 97 cycles a count, at most four counts |
+| EDGE | 3 | band 0 at the 0.20 V tap or band 7 at the 0.50 V tap, counted once more after 224 cycles on the new tap | 305 cycles, only for band 0 or 7 |
+| WAIT_LOCK | 4 | loop closed from the chosen tap, duty loops running | until locked, 1024 cycles at most |
+| TRIM | 5 | locked, duty loops still running | until both loops are done |
+| READY | 6 | locked and trimmed | |
+| FAIL | 7 | cal_fail, preset at the mid tap, pump off | until a write to CTRL |
+
+The bias phase lasts until the preset has charged C1 from 0 V to the mid tap (1.05 µs at ss) and covers the bias settling of the startup bench (at most 91 ns) three times over. The search is binary over bands 4, then 2 or 6, then the odd band between. The band whose count at the mid tap is nearest 64 wins, between the highest band counted at or below 64 and the one above it, and whichever of the two has no count yet gets one. The chosen band's count also picks the tap from which the loop closes. When the winner is band 0 or 7 and its count lies beyond the target, a count at the window edge decides whether the target is in reach, and cal_fail is set when it is not. Every band or tap change raises bias_fast, so the load-bias hold is bypassed whenever the ring's band moves.
+
+Lock is claimed after 64 cycles in a row with pwin low and an exact count of 64 over the last 64 cycles. Any other count, or 8 pwin-high cycles in one window, clears locked and sets lost. With relock_en the sequence then starts again from BIAS. The two duty loops share cmp_clk and chop. Each takes a decision every 32 cycles, and its code moves by a step of 8 that halves at each reversal. Each loop converges once with chop low and once with chop high, and the trim code is the rounded mean of the two, which cancels the comparator's offset. A code that reaches 0 or 63 and is asked to go further, or more than 64 decisions in a phase, sets duty_fail.
+
+The model's cold start in mode 2, from reset release with C1 at 0 V to a locked and trimmed clock:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| ready after reset release (coldstart_us) | 4.006 µs | 4.902 µs | 4.390 µs |
+| band chosen | 5 | 7 | 3 |
+| vctrl at ready, after 70 µs, static lock voltage | 0.366, 0.382, 0.385 V | 0.308, 0.311, 0.312 V | 0.363, 0.360, 0.360 V |
+| largest edge error after the first lock claim | 50 ps | 85 ps | 9 ps |
+| loss of lock over 70 µs | none | none | none |
+
+These come from `make coldstart-long` at each corner (development runs of the fitted model with the logic through d_cosim, on the circuits and logic of this commit), which runs the cold start on for 70 µs until the load-bias hold has settled. The vctrl at ready still carries the hold's lag, and the hold moves it by up to 16 mV afterwards without a loss of lock. The model bench prints the same cold start, to 7 µs, as the row cold_start.
+
+### Drift of vctrl over temperature
+
+The pump needs 50 mV inside its window (0.20 to 0.50 V), so lock must stay between 0.25 and 0.45 V. The search chooses the nearest band, which puts the lock voltage within about half a band step (6 %) of the mid tap, about ±60 mV. The temperature moves it by at most 19 mV in the runs below, so even the worst of both leaves about 20 mV to the 0.25 to 0.45 V range. After lock the die can cross the whole temperature range. The `band_drift` bench chooses the band at -40 °C and at 125 °C at each corner's process, supply and passives, and finds the lock voltage of that band at the other temperature.
+
+| Figure (`band_drift` bench, development runs, schematic) | tt | ss | ff |
+|---|---|---|---|
+| band chosen at -40 °C, lock voltage at -40 °C and at 125 °C | 5: 0.348, 0.340 V | 7: 0.327, 0.310 V | 3: 0.360, 0.379 V |
+| band chosen at 125 °C, lock voltage at 125 °C and at -40 °C | 5: 0.340, 0.348 V | 6: 0.383, 0.384 V | 3: 0.379, 0.360 V |
+| margin to the window's ends (margin_mv, row band_drift ≥ 50 mV) | 140.4 mV | 109.5 mV | 121.4 mV |
+
 ## Status
 
 Every analog block exists with its own bench, and every row in the table above was run at tt, ss and ff in the sign-off run named there. The lock rows are met in their two runs: the settling run, whose oscillator carries the fitted bias path, settles a 250 ps step at every corner, and in ten cycles of the whole transistor core the feedback count and the sign of the pump charge are right in every cycle. Every bench takes its pump code from the one table of the register package, and the loop meets bandwidth and peaking in all three modes at every corner with it.
@@ -286,3 +371,5 @@ The PFD does not converge on some latch flips at larger time steps (design note 
 ngspice's wrdata is set to twelve digits, and a time point written twice is dropped when a table is read.
 
 The ngspice header written by `fellowphase/spice.py` for runs outside the sign-off tool, and the one that tool writes, both set `.option seed`. ngspice keeps the first seed it reads, so a bench that loops over seeds puts its own seed line above the header's include.
+
+The closed loop with the logic runs the RTL in ngspice through d_cosim, built by ngspice's own `vlnggen` script with Verilator. In ngspice 45 that script's shim reads the bits of a port wider than 32 through a 32-bit shift, so bits 31 and up of the logic's 55-bit output vector read wrong. The build copies the shim into its own run folder, with 64-bit shifts, where `vlnggen` finds it first (`fellowphase/logicloop.py`). It also names the library after the first `.v` file that it is given, so the build passes an empty one. Icarus 13 takes no array parameters, so the reset test compiles a copy of the package in which the pump table is one flat vector.

@@ -8,9 +8,10 @@ The enable acts on the source gates only. While the pump runs, 16-fin transmissi
 |---|---|---|
 | up, upb, dn, dnb | in | steering from the PFD |
 | vctrl | in/out | control voltage at the loop filter |
+| vc1 | in/out | C1's node of the loop filter, charged directly by the preset |
 | icp0 to icp3 | in | pump current code, icp0 the least significant bit |
 | pump_en | in | low turns both sources off at their gates, the bias keeps running |
-| pre | in | high turns the pump off and connects `vctrl` to a ladder tap |
+| pre | in | high turns the pump off and connects `vc1` and `vctrl` to a ladder tap |
 | pre_sel0, pre_sel1 | in | tap select (0: 0.20, 1: 0.35, 2 and 3: 0.50 V at 0.70 V) |
 | vref | in | 0.25 V reference from the bias block, drives only a gate |
 | vdd, vss | supply | |
@@ -28,9 +29,9 @@ From the pump testbench (schematic). The currents are taken with `vctrl` held by
 | updn_mismatch_sigma_pct (10 seeds, 10 mV) | 17.0 | 13.0 | 20.5 |
 | off_current_na (pump_en low) | 6.8 | 78.9 | 0.6 |
 | power_uw_code5 (both sources idle) | 96.8 | 81.8 | 126.8 |
-| preset_settle_ns (0 V to tap1 within 5 mV) | 4193 | 6329 | 2629 |
+| preset_settle_ns (0 V to tap1 within 5 mV, direct preset of C1) | 651 | 1053 | 384 |
 | enable_charge_fc (pump_en rising, no pulses) | -0.0001 | 0.0048 | -0.0004 |
 | disable_charge_fc (pump_en falling, no pulses) | -0.0005 | 0.0006 | -0.0007 |
 | enable_pulsed_charge_fc (rising, ten 60 ps pulse pairs) | -0.023 | -0.040 | 0.000 |
 
-The threshold offsets of the sources exceed the static phase error budget, as described in the note on source mismatch.
+The preset figures come from development runs of the pump testbench after C1 got its own preset gate (design note "Pump preset taps and settling"), and the worst mismatch at ss with that gate is 2.80 %. The threshold offsets of the sources exceed the static phase error budget, as described in the note on source mismatch.

@@ -32,3 +32,29 @@ From development runs of benches/div2iq.py at each corner (schematic, no mismatc
 | ff | -0.106 | -0.121 | 48.59 | 12.53 | 0 | 1 | 0 | 128 |
 
 The spacing rows must stay within ±0.3°, the systematic share of the I/Q budget. A point counts as a divide error when i or q is more than 1 % away from half the ring frequency or does not toggle.
+
+## I/Q spacing under mismatch
+
+The iq testbench (`benches/iq.py`) measures the untrimmed I/Q spacing of the clock path as the core wires it, with a threshold offset of 10 mV one sigma on every device and nothing joined, over 20 fixed seeds (101 to 120) at each corner. vi and the ring drive d2c, div2iq, the feedback divider on i and its held copy on q, the trim cells at code 32 and the output buffers, and each output carries a BUFx12f_ASAP7_75t_R input, 5 fF and its duty detector with the comparator idle. The kit cells carry no offsets. The band and control voltage are the corner's mode 2 lock point of the nominal die, found once on the joined netlist, and every seed runs at that point, so each ring runs at its own frequency. The ring is started from its own operating point by a 10 ps pull of 2 mA on op.
+
+The spacing is taken between the rising edges of clk_q and clk_i in degrees of the measured I period, positive when Q leads by more than 90°. The first two clk_i edges and every edge before 1 ns are skipped, at least three are measured, and a seed's figure is its worst edge. The same edges are measured at the zero crossings of op - on, at ck and ckb, at i and q and at the trim outputs, so the bench also gives each stage's share. A record that is too short is run again to the length that holds the missing edges. One that is not steady within 0.5°, or whose clocks are not at half the ring within 1 %, is run again with 1.6 times the settle and length. A seed whose ring stops, whose clocks do not toggle, or that stays unsteady counts in failed_seeds and has no figure.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| error_deg (seed) | 17.68 (117) | 19.83 (117) | 30.39 (117) |
+| mean | -0.67° | +0.54° | -1.59° |
+| one sigma | 7.25° | 7.67° | 11.19° |
+| failed_seeds | 0 | 1 (118) | 0 |
+| ring share, one sigma | 6.81° | 7.29° | 9.60° |
+| d2c share, one sigma | 2.01° | 2.78° | 3.04° |
+| div2iq share, one sigma | 0.57° | 0.88° | 0.58° |
+| trim share, one sigma | 0.28° | 0.39° | 0.22° |
+| outbuf share, one sigma | 0.20° | 0.32° | 0.13° |
+| nominal die | -0.18° | -0.10° | -0.12° |
+| ring frequency of the seeds that ran | 4.21 to 8.91 GHz | 4.94 to 6.84 GHz | 2.89 to 9.90 GHz |
+| lock point | band 6, 0.3239 V | band 6, 0.3826 V | band 3, 0.3599 V |
+| CPU time | 699 s | 699 s | 1,203 s |
+
+These are development runs of `make bench NAME=iq` on the schematic. The row (at most 3°) is missed at every corner. The spread comes from the ring, whose differential output op - on has a duty error under mismatch. ck rises at its rising crossing and ckb at its falling one, so each percent of duty error there moves the spacing by 1.8°. Development runs at tt with offsets on one device group at a time put most of it in the ring's input pairs (two 5250-fin instances a side) of stages 1 and 2, about twice the share of the loads on vbl (eight instances a side), and little in the diode loads. On seed 110 the pairs gave -10.7° of the ring's -11.7°, and those of stage 3 alone -0.6°. d2c is the second term, shared about equally between its input pairs and its mirrors, with its tails and inverters under 0.2°. At ss, seed 118 runs its ring at 7.6 GHz with 40 mV of swing at op, and its spacing drifts from -24.7° to -22.3° over the measured edges.
+
+Each seed costs about 32 CPU s at tt and ss and about 44 at ff (2.27 ns at a 2 ps step, 1.5 ps at ff, for about 1,800 devices), and the lock search and the nominal die about 50 s. A ring that runs more than 20 % slower than the nominal die needs a second, longer run, which happened on four seeds at ff, where the seeds spread from 0.48 to 1.65 times the nominal frequency.

@@ -15,7 +15,7 @@ The detector tells the duty loop whether the duty of an output clock is above or
 
 Each side is 18 kΩ into 1 pF, then 180 kΩ into 100 fF (all scaled by `rscale` and `cscale`). The second section has ten times the impedance of the first, so it hardly loads it. The differential average moves by 2·vdd per unit of duty, which is 14 mV per 1 % of duty at 0.70 V and 13.3 mV at 0.665 V.
 
-The design assumes one decision every 64 reference cycles (256 ns). The table gives the time for a 10 % duty step to settle within 0.05 % of duty, and the ripple at the comparator input with a 2 GHz clock, which is the worst case because the ripple falls with frequency.
+The logic takes one decision every 32 reference cycles (128 ns). The table gives the time for a 10 % duty step to settle within 0.05 % of duty, and the ripple at the comparator input with a 2 GHz clock, which is the worst case because the ripple falls with frequency. The slower pole sets the tail, so a step of one or two codes (0.25 to 0.5 % of duty) settles within 0.05 % in about 85 to 110 ns at ss. Those are the steps that decide the final code, and the larger steps at the start of each phase only add reversals.
 
 | Corner | Poles | Settling of a 10 % step to 0.05 % | Error at 256 ns | Ripple at 2 GHz |
 |---|---|---|---|---|

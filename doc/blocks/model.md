@@ -1,6 +1,6 @@
 # Behavioural loop model
 
-The model is the loop in mode 2 (6 GHz ring, 3.0 GHz I and Q, feedback divider 12 from I) as a behavioural ngspice deck (`model/loop.cir`). Its parameters are fitted at the corner from short transistor runs of the blocks, made through the corner header and the cell netlist, and kept in a `LoopFit` (`fellowphase/loopmodel.py`). The model bench (`benches/model.py`) fits it, reads the loop bandwidth and peaking from its linear transfer, checks that transfer against a behavioural step, and builds the random jitter budget and the reference spur on it. The cycles bench runs the same deck beside ten cycles of the whole transistor core. The bench also fits the loops of modes 0 and 1 at the corner, for their linear transfer alone.
+The model is the loop in mode 2 (6 GHz ring, 3.0 GHz I and Q, feedback divider 12 from I) as a behavioural ngspice deck (`model/loop.cir`). Its parameters are fitted at the corner from short transistor runs of the blocks, made through the corner header and the cell netlist, and kept in a `LoopFit` (`fellowphase/loopmodel.py`). The model bench (`benches/model.py`) fits it, reads the loop bandwidth and peaking from its linear transfer, checks that transfer against a behavioural step, and builds the random jitter budget and the reference spur on it. The cycles bench runs the same deck beside ten cycles of the whole transistor core. The bench also fits the loops of modes 0 and 1 at the corner, for their linear transfer alone, and runs the cold start of the whole loop with the logic (`model/logic_loop.cir`, described under "Closed loop with the logic").
 
 | Block | Model | Fitted from |
 |---|---|---|
@@ -103,6 +103,125 @@ The ring's figure of merit is -L(1 MHz) + 20·log10(6 GHz / 1 MHz) - 10·log10(P
 
 Kvco is the static slope of the fitted curve. Over the loop bandwidth the ring moves by the bias gain times that. Mode 0 at ff locks in band 0 88 mV above the low end of the pump's window.
 
+## Closed loop with the logic
+
+The logic closes its loops around the fitted model in `model/logic_loop.cir`. The RTL under `rtl/` runs inside the deck as a `d_cosim` instance, from a shared library that Verilator builds through ngspice's `vlnggen` script. Because `vlnggen` reorders ports, the wrapper `fp_cosim` has one input vector of 28 bits and one output vector of 55, and the deck lists the bits of both most significant first. `fellowphase/logicloop.py` builds the library into the run folder, fills the deck from the mode 2 `LoopFit` and a few more block runs at the corner, runs a case, and reads back the logic's outputs, the reference and feedback edges and the analog waves. The model bench runs the cold start at every corner, and the logic bench runs the cases below at tt through `logicloop.run_cases`.
+
+Every run starts at power-up, with vctrl and C1 discharged and reset low. Reset is released on a falling clock edge at 20 ns.
+
+| Part | Model | Values from |
+|---|---|---|
+| reference | `d_source` of exact edges, which also clocks the logic | |
+| reset and bus | `d_source` of the case, each access strobed for one cycle from a falling clock edge | the case |
+| logic | `d_cosim`, 10 ps from an input change to its outputs | `rtl/` |
+| ring | the Verilog-A phase integrator driven by a frequency node, held at rest while `en` is low | |
+| band table | F_mid[band] · f_fit(v) / f_fit(0.35 V) | a search point of every band at 0.35 V, reusing those of the lock search, and the fitted mode 2 band as f_fit |
+| load bias | `vbl` as its own state (below) | the vbn averages of the same search points, the ring's sensitivity to its load bias, Rbl and Cbl, and the release transients |
+| bias lags | the two fitted lags from vctrl | the mode 2 fit |
+| dividers | `d_fdiv` by 8, 10 and 12 on the I bridge, one passed by `div_sel` through two gates | the fitted I-to-feedback delay less the bridge and the gates |
+| PFD | as in `model/loop.cir` | |
+| pwin | UP sampled on the reference delayed by the window and one reset width, DN delayed by the window sampled on the reference, and the OR of the two | a window of 160, 200 and 130 ps at tt, ss and ff, the estimates of the design note "Lock window flag set at 100 ps" |
+| pump | UP and DN at code + 2 units from the logic's `icp`, on while `pump_en` is high and `pre` low | the fitted currents over the fitted code + 2 |
+| preset | while `pre` is high, the tap that `pre_sel` picks draws vctrl and C1's node through a 2 × 2 conductance | one operating point of cp with both nodes at each tap and 20 mV from it in turn |
+| filter | R2, C1, C3 | the corner's lpf |
+| duty | 50 % + untrimmed error + step · (code − 32) for I and Q | codes 0, 32 and 63 of the trim cell at 3 GHz with the output buffer as load, in one run of 7 ns (3.7 CPU s at tt) |
+| duty detector | the two RC sections of dutydet scaled by rscale and cscale, and a comparator with an offset in each chop phase that latches its decision in its own sense on the rising edge of `cmp_clk`, so `dcmp` inverts with `chop` until the next decision | the dutydet bench's offsets (+1.344 % and −1.469 % at tt, +1.406 % and −1.531 % at ss, +1.281 % and −1.406 % at ff), or the case's |
+| clamp | the ring held a fraction below the mode's target for a time, from a delay after the first lock | the case |
+
+The ring frequency depends on vctrl through the lags only, so `en` starts and stops the ring at once. The logic holds BIAS for 1.15 µs, so the bias start-up (at most 91 ns at ss in the startup bench) is left out. Every XSPICE gate and bridge has a delay of 1 to 10 ps. The time step is at most 50 ps, because the oscillator and the pump's edges place their own points. A cold start with a 10 ps step locked and became ready at the same edges and ended 0.3 ps away in static phase error, for 3.6 times the CPU time.
+
+| Fitted for the closed loop | tt | ss | ff |
+|---|---|---|---|
+| band 0 and band 7 at 0.35 V (GHz) | 3.632, 6.708 | 3.514, 6.249 | 4.511, 8.089 |
+| vbn of band 0 and band 7 (mV) | 209.2, 242.9 | 193.6, 234.7 | 217.8, 245.1 |
+| relative sensitivity to the load bias (1/V) | −19.5 | −10.0 | −30.7 |
+| preset taps (V) | 0.1997, 0.3498, 0.4999 | 0.1930, 0.3346, 0.4762 | 0.2088, 0.3666, 0.5245 |
+| resistance from the taps to C1 (Ω) | 565, 655, 716 | 751, 901, 1014 | 426, 465, 507 |
+| trim step, duty at code 32 (%) | 0.214, −0.09 | 0.232, +0.63 | 0.204, −0.49 |
+
+The present cp reaches vctrl only through R2 while `pre` is high, so the fitted conductance from vctrl is below 0.2 nS at every tap.
+
+Note that `vlnggen` reads the bits of an output port through an int shift, so bit 31 and up of the 55-bit `out_vec` came out wrong (bit 31 followed the bits above it, and bits 32 to 54 read bits 0 to 22). The build therefore puts a copy of ngspice's shim with 64-bit shifts in its working folder, where `vlnggen` looks first. `vlnggen` also names the library after the first `.v` file it is given, so the build adds an empty one.
+
+### Load-bias hold
+
+The ring runs at f = F_band(v) · (1 + g · (vbl − vbn_t)), where v is vctrl through the fitted lags, g the ring's relative sensitivity to its load bias (kvbn over the ring frequency it was measured at), and vbn_t the level that the swing loop sets for the band at v. The target is vbn_t = vbn_mid[band] + k · ln(F_band(v) / F_mid[band]) with k = (1 − bias gain) / g. With vbl held, the ring then moves by the bias gain times its static gain, as the fitted lags require, and once vbl has settled it follows the static curve. At tt this gives vbn a slope of 0.086 V per volt of vctrl along band 6, where the ring runs measured 0.087 V/V between 0.323 and 0.344 V.
+
+vbl follows vbn_t through the bypass while `bias_fast` is high and for the release delay after it falls, and through Rbl·Cbl (16 µs at tt) after that. The bypass is a 5 ns lag, the gate's 100 Ω with Cbl. The release delays are 315, 458 and 205 ns at tt, ss and ff, scaled by rscale·cscale from the corner they come from. While `bias_fast` is high the target carries the boosted amplifier's offset (−1.54, −5.35 and +0.02 mV), and as the bypass opens vbl takes a step of its own charge (−0.062, −0.042 and −0.106 mV), which decays with the hold. These are the release transients of the design note "Load-bias hold at release and on band changes".
+
+The hold keeps vctrl moving long after ready. A loop that closes with vbl at the tap's level locks where the ring with vbl held meets the target, and vctrl then follows vbl to the band's settled lock voltage over several hold time constants. While it moves, the pump carries the current that charges C1, which holds an edge error in proportion to the distance left. At the end of the tt cold start, 2.4 mV from the settled voltage, that error is 0.8 ps.
+
+A band change with vbl held (design review RV14) is checked on the model alone. A source in place of the logic holds vctrl at the mid tap and switches band 3 to 7, back to 3 with `bias_fast`, and then to 0. The feedback clock is counted over 64 cycles from 128 ns after each measured change, as fp_band counts it.
+
+| Band change at tt, mid tap | Ring against the settled band, model | Transistors (RV14) |
+|---|---|---|
+| 3 to 7, `bias_fast` low | +40.6 % | +30 % |
+| 7 to 0, vbl still near band 3's level, `bias_fast` low | −25.4 % | −28 % (from band 3) |
+| either, `bias_fast` high for 16 cycles | −0.02 % and 0.00 % | |
+
+The model's linear sensitivity gives a larger error than the transistors for the step to band 7 and a similar one for band 0.
+
+### Cold start
+
+`coldstart_us` is the time from reset release to ready (locked and both duty loops done) in mode 2, with the comparator offsets of the dutydet bench. The run lasts 7 µs. The excursion is the largest distance of vctrl from the band's settled lock voltage once the loop has closed, and the edge error the largest from the first lock to the end of the run. The figures come from development runs of the model bench (`make bench NAME=model`) on the present circuits and logic.
+
+| Figure (model bench) | tt | ss | ff |
+|---|---|---|---|
+| coldstart_us | 3.750 | 3.942 | 3.366 |
+| lock after reset release (µs) | 3.230 | 3.338 | 2.678 |
+| band, tap the loop closed from | 6, mid | 7, mid | 3, mid |
+| vctrl at ready, settled lock voltage (V) | 0.3214, 0.3238 | 0.3116, 0.3116 | 0.3628, 0.3598 |
+| vctrl excursion (mV) | 25.9 | 23.0 | 18.2 |
+| vctrl lowest and highest after the loop closed (V) | 0.3013, 0.3497 | 0.3060, 0.3346 | 0.3416, 0.3666 |
+| largest edge error after the first lock (ps) | 46.0 | 85.5 | 6.5 |
+| mean edge error over the last microsecond (ps) | 0.8 | −0.3 | −1.3 |
+| CPU time, block runs and build included (s) | 25.1 | 35.0 | 37.5 |
+
+BIAS takes 1.15 µs of it, in which the preset charges C1 from 0 V. The search then takes four counts at the mid tap at tt and three at ss and ff, and the loop closes 2.46 µs (tt) and 2.34 µs (ss, ff) after reset release. No run lasts until the hold has settled, which would take about 60 µs at ss, so the settled lock voltage in the table is where vctrl goes after ready.
+
+![Cold start at tt](../plots/cold_start_tt.png)
+
+The plot is written by `doc/plots/make_plots.py` from the model bench's `coldstart.csv` at tt. The shading marks `bias_fast` and `locked`.
+
+### Cases of the logic bench
+
+`logicloop.run_cases(folder)` fits the loop at the corner as the model bench does (the lock search, `loopmodel.measure`, the load-bias sensitivity and the additions above), builds the logic and runs every case. A case fails on any of its conditions and reports them with its figures. Every lock claim in every case is checked against the edge errors of the 64 cycles before it, which must all lie inside the window, and against the feedback count of those cycles, which must be exactly 64. The target is moved against the bands by scaling the band table, never the logic.
+
+| Case | Expected | tt | CPU s |
+|---|---|---|---|
+| cold_start_mode2 | ready, locked, count exact, vctrl inside 0.20 to 0.50 V, duty within ±1.5 % | pass: ready 3.750 µs after reset release in band 6, vctrl 0.322 V, codes 33 and 33, duty +0.13 % | 6.4 |
+| cold_start_mode0 | the same in mode 0, from a CTRL write at 52 ns | pass: ready 3.614 µs after the write in band 1, vctrl 0.348 V | 5.8 |
+| cold_start_mode1 | the same in mode 1 | pass: ready 3.614 µs after the write in band 3, vctrl 0.363 V | 6.5 |
+| target_band0 | band 0 counts 3 % fast at the mid tap: band 0 after its edge count, lock | pass: closed from the 0.20 V tap, ready at 5.450 µs | 8.3 |
+| target_band7 | band 7 counts 3 % slow at the mid tap: band 7 after its edge count, lock | pass: closed from the 0.50 V tap, ready at 4.842 µs | 6.4 |
+| target_between_bands | target 35 % of the way from band 3 to band 4 in log frequency: band 3, no edge count | pass: band 3, ready at 3.622 µs | 6.7 |
+| target_above_range | band 7 5 % slow at the 0.50 V tap: cal_fail, FAIL with the loop held open, no lock claimed | pass: cal_fail 3.550 µs after reset release | 5.6 |
+| target_below_range | band 0 5 % fast at the 0.20 V tap: the same | pass: cal_fail at 3.938 µs | 9.1 |
+| target_band0_reach | band 0 2 % slow at the 0.20 V tap, inside its reach: band 0 after its edge count, lock | pass: ready at 5.230 µs, vctrl 0.210 V | 7.6 |
+| target_band7_reach | band 7 2 % fast at the 0.50 V tap: band 7, lock | pass: ready at 4.842 µs, vctrl 0.481 V | 6.2 |
+| slip_0p5pct | relock_en low, ring clamped 0.5 % below the target from the first lock: lost set, no lock claimed again | pass: lost 80 ns after the clamp, 91 % of the later cycles outside the window | 5.6 |
+| slip_1p0pct | the same at 1 % | pass: lost 56 ns after the clamp, 93 % outside | 5.6 |
+| duty_large_offset | comparator offsets +3.0 % and −2.6 %, about 13 trim steps: both loops converge without duty_fail, duty within ±1.5 % | pass: codes 32 and 32, duty −0.09 %, 18 decisions to ready | 5.3 |
+| trim_limit | untrimmed duty of I +8.86 %, beyond the trim range: duty_fail, trim_i at 0, ready | pass: trim_i 0 | 5.4 |
+| mode_write_locked | CTRL write of mode 0, 200 ns after ready: restart at BIAS, lock and ready in mode 0 | pass: ready 3.616 µs after the write in band 1 | 9.4 |
+| relock | relock_en set, ring clamped 3 % low for 400 ns from 200 ns after ready: lost, restart, lock and ready again | pass: lost 44 ns after the clamp, ready again 3.612 µs after the loss in band 5 | 10.6 |
+| bad_writes_locked | write to address 0x7 and CTRL write with mode 3, 200 ns after ready: bus_err after each, state stays READY, lock kept, CTRL reads 0x0106, STATUS shows wr_err | pass: STATUS 0x0e16 | 5.5 |
+| band_change_bias_fast | the model alone: the RV14 error with vbl held, none with bias_fast | pass: held +40.6 % and −25.4 %, with bias_fast −0.02 % and 0.00 % | 6.7 |
+
+The results come from one development run of `logicloop.run_cases` at tt on the present circuits and logic. The fit took 136 CPU s, the library build 6.5 s and the 18 cases 126 s, 269 CPU s in all. Ready times count from reset release, from the CTRL write or from the loss of lock, as the case says.
+
+### Limits
+
+The closed loop leaves out the following.
+
+- Every band has the shape of the mode 2 lock band over vctrl, and every mode runs with mode 2's bias lags, unit pump current and divider delay. The pump DAC's departure from equal units (up to 11 % at low codes, design note "Pump current DAC") is left out.
+- The load-bias sensitivity is linear, taken at the mode 2 lock point and applied in proportion to each band's frequency.
+- The swing loop's own settling with Cbl attached is represented by the bypass lag alone.
+- The lock window is the estimate from the delay chains, not a measurement.
+- The duty is a static function of the code. The trim cell's own settling, the detector's ripple and the duty of the divider's outputs are left out, and the comparator's offset is a parameter.
+- Noise, supply steps and mismatch are left out.
+- No run lasts until the hold has settled (design review RV15 asks for one), because Rbl·Cbl of 10 to 23 µs needs about 60 µs of run. The cold start gives the settled lock voltage from the static curve instead.
+
 ## Running the model from another bench
 
 `loopmodel.measure(runner, folder, header, netlist)` takes a `tuning.Runner` that has already found the 6 GHz lock point and returns the `LoopFit`, without repeating the ring runs. `loopmodel.measure_mode(runner, folder, header, netlist, fit, mode)` then returns the fit of mode 0 or 1 for the linear transfer. `loopmodel.run` then simulates the fitted loop from a given state.
@@ -112,10 +231,12 @@ Kvco is the static slope of the fitted curve. Over the loop bandwidth the ring m
 | `fit` | the `LoopFit` |
 | `folder`, `name` | run folder and the stem of the deck, log and output files |
 | `vctrl_start` | `vctrl` at time zero, also the settled input of the bias lags (V) |
-| `vc1_start` | voltage of C1's node (`xlpf.mid`) at time zero (V) |
+| `vc1_start` | voltage of C1's node (`vc1` of the lpf cell) at time zero (V) |
 | `reference_edges` | rising reference edges at the PFD input, increasing, between time zero and `stop` (s) |
 | `first_feedback_edge` | the first rising feedback edge after time zero, within one feedback period of it (s) |
 | `stop` | end of the run (s) |
 | `max_step` | largest time step, 10 ps by default, which bounds only the pump's charge |
 
 Time zero is the moment the state describes. The PFD starts with both flip-flops reset. The result holds the reference and feedback edges as the model's PFD saw them and `vctrl`, C1 and `vtune` against time, all on the caller's time axis. `model/run.py` runs the same deck from parameters given by hand (`model/run.py --help`).
+
+`logicloop.run_cases(folder)` runs the cases of the logic bench at the corner and returns (name, passed, detail) for each, fitting everything it needs in `folder/closed_loop`. A bench that holds a fit already builds the closed loop with `logicloop.measure_closed(runner, folder, header, netlist, fit, kvbn, ring_hz)`, where kvbn is the ring's sensitivity to its load bias and ring_hz the frequency it was measured at, and the library with `logicloop.build_logic(folder)`. `logicloop.cold_start` then runs the mode 2 cold start, and `logicloop.simulate` any `logicloop.Case`.
