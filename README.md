@@ -195,7 +195,7 @@ At ss band 0 stopped on eight seeds. The spread comes from the ring's tail curre
 
 The `iq` bench (`benches/iq.py`) drives the core's clock path from vi and the ring at the corner's mode 2 lock point of the nominal die, with the trim cells at code 32, the output buffers and each output's BUFx12f_ASAP7_75t_R input, 5 fF and duty detector, over 20 fixed seeds (101 to 120) of 10 mV one sigma per device, nothing joined. It prints the worst |spacing − 90°| of clk_q against clk_i, the mean and one-sigma spread, every seed's figure and each stage's share. In development runs the worst seed gave 17.7° at tt, 19.8° at ss and 30.4° at ff, one sigma 7.3, 7.7 and 11.2°, against 3°. Q and I come from the two edges of ck, so their spacing is the duty of ck. The ring's op − on offset under mismatch gives 6.8 to 9.6° one sigma and d2c 2.0 to 3.0°, while div2iq, the trim cells and the buffers stay within their budgets (record "Attempts on iq_spacing", doc/blocks/div2iq.md). A duty corrector on ck is needed, and the row stands in `signoff/pending`.
 
-DUTY_PARAGRAPH
+The `duty` bench (`benches/duty.py`) runs the output half of the core, div2iq clocked at 6 GHz through 200 Ω, the feedback divider and its copy, both trim cells, both output buffers with their loads and both duty detectors, over 20 fixed seeds (401 to 420) of 10 mV one sigma per device, nothing joined. For each seed it measures duty against code at five codes in one transient and each detector's trip point in each chop phase from static decisions, steps the counter on them exactly as `fp_duty` does (`fellowphase/dutyloop.py`), and confirms the final codes in a transient at clk_i and clk_q. In development runs the worst |duty − 50 %| after trim was 0.30 % at tt, 0.47 % at ss and 0.34 % at ff against 1.5 %, with untrimmed errors up to 1.75 %, single-phase trip points up to 3.1 % off and no seed in duty_fail. `make duty-loop` closes the same loop on transistors decision by decision. One seed at tt (401) took 90 CPU s and ended on the bench's codes; the whole run over 20 seeds, about 30 to 40 CPU minutes a corner, has not been made.
 
 ### CPU time
 
@@ -338,6 +338,8 @@ The model's cold start in mode 2, from reset release with C1 at 0 V to a locked 
 
 These come from `make coldstart-long` at each corner (development runs of the fitted model with the logic through d_cosim, on the circuits and logic of this commit), which runs the cold start on for 70 µs until the load-bias hold has settled. The vctrl at ready still carries the hold's lag, and the hold moves it by up to 16 mV afterwards without a loss of lock. The model bench prints the same cold start, to 7 µs, as the row cold_start.
 
+![Cold start at tt, logic around the fitted model](doc/plots/cold_start_tt.png)
+
 ### Drift of vctrl over temperature
 
 The pump needs 50 mV inside its window (0.20 to 0.50 V), so lock must stay between 0.25 and 0.45 V. The search chooses the nearest band, which puts the lock voltage within about half a band step (6 %) of the mid tap, about ±60 mV. The temperature moves it by at most 19 mV in the runs below, so even the worst of both leaves about 20 mV to the 0.25 to 0.45 V range. After lock the die can cross the whole temperature range. The `band_drift` bench chooses the band at -40 °C and at 125 °C at each corner's process, supply and passives, and finds the lock voltage of that band at the other temperature.
@@ -354,13 +356,15 @@ Every analog block exists with its own bench, and every row in the table above w
 
 Random jitter is met at every corner on the corrected estimate, 2.63, 3.09 and 2.95 ps at tt, ss and ff against 4 ps. The corrected budget first showed 13.8 to 19.8 ps on the previous circuits, nearly all of it the swing loop's noise on the ring's loads, and the seeded-transient check agreed with the budget within 0.9 dB in every band, with that noise leading up to 500 MHz. The loads now sit on a held copy of vbn, and the ring at three times its fins, a quieter band decoder, a quieter reference and a new pump table, R2 and C1 did the rest (design notes "Ring bias noise through the swing loop" and "Pump table on the fast ring gain", record "Random jitter attempts"). The core draws 10.8 mW at tt, of which the ring takes 7.4 mW.
 
-A review of the hold found two faults at the sequencer's events (design review RV13 and RV14, design note "Load-bias hold at release and on band changes"). When bias_fast fell, the hold kept the level that the boosted swing amplifier had set, so the ring drifted by a few percent on the nominal die and by up to 28 % on the worst seeds over the hold's 10 to 23 µs. A delay node in vi now keeps the hold bypassed for 205 to 458 ns after bias_fast falls, so the plain loop settles first and the ring moves by at most 0.33 % across the release on the nominal die. After release a band change still meets the old band's load bias, so the sequencer must raise bias_fast for every band change. That rule, a per-seed check of the release and vbl as its own state in the model (RV15) stand in `signoff/pending`.
+A review of the hold found two faults at the sequencer's events (design review RV13 and RV14, design note "Load-bias hold at release and on band changes"). When bias_fast fell, the hold kept the level that the boosted swing amplifier had set, so the ring drifted by a few percent on the nominal die and by up to 28 % on the worst seeds over the hold's 10 to 23 µs. A delay node in vi now keeps the hold bypassed for 205 to 458 ns after bias_fast falls, so the plain loop settles first and the ring moves by at most 0.33 % across the release on the nominal die. After release a band change still meets the old band's load bias, so the sequencer raises bias_fast for every band or tap change, relock and mode write, and the model carries vbl as its own state (RV15), whose band-change case shows the error without the boost and none with it. The per-seed check of the release in the `ring_mismatch` bench stands in `signoff/pending`.
 
-The range under mismatch is not met: over the 20 seeds of the `ring_mismatch` bench the ring's tail current spreads by up to -28 % and the load share moves with the seed, so the worst seeds miss the top at 6 GHz and the bottom at 4 GHz, and band 0 stops on eight seeds at ss (attempts under doc/attempts). Twenty seeds move these figures by several tenths of a GHz between designs, because each seed draws other offsets whenever the device count changes. The logic, its flow, the duty and iq mismatch benches, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of 30 minutes.
+The logic calibrates the loop by itself. Around the fitted model it starts the core, finds the nearest band, locks and trims the duty in 4.0, 4.9 and 4.4 µs at tt, ss and ff (the stretch row asks under 5 µs), and keeps lock while the load-bias hold settles over the next 70 µs. Building it showed that the pump's preset could not bring C1 to the mid tap in less than 4 to 6.5 µs, so the band search would have counted on a control voltage still rising. The preset now charges C1 directly (design note "Pump preset taps and settling"). Every case of the logic's own bench, its reset test and its 18 closed-loop cases passes. The duty after trim is met over 20 seeds at every corner, and the band chosen at one temperature extreme keeps at least 109 mV to the ends of the pump's window at the other.
+
+The range under mismatch is not met: over the 20 seeds of the `ring_mismatch` bench the ring's tail current spreads by up to -28 % and the load share moves with the seed, so the worst seeds miss the top at 6 GHz and the bottom at 4 GHz, and band 0 stops on eight seeds at ss (attempts under doc/attempts). Twenty seeds move these figures by several tenths of a GHz between designs, because each seed draws other offsets whenever the device count changes. The I/Q spacing under mismatch misses its row by six to ten times, set by the duty of ck, which carries the offset of the ring's outputs and of d2c (record "Attempts on iq_spacing"). The logic's OpenROAD flow, the doubled-wire study, the crossed corners and the four faults are not built yet. The whole of CI exceeds its aim of 30 minutes.
 
 ![Tuning curves at tt](doc/plots/tuning_curves_tt.png)
 
-The three plots are generated files, written by `doc/plots/make_plots.py` from the ring, settle and model benches at tt in the sign-off run at commit cd11132, whose circuits differ from the present ones only in the hold's release delay (schematic blocks; the settling run with the fitted oscillator and divider; the phase noise an estimate of the fitted model). The tuning curves join the two ends of each band, at vctrl 0.20 and 0.50 V.
+The cold-start plot comes from the model bench at tt in a development run on the logic and circuits of this commit. The other three plots are generated files, written by `doc/plots/make_plots.py` from the ring, settle and model benches at tt in the sign-off run at commit cd11132, whose circuits differ from the present ones only in the hold's release delay (schematic blocks; the settling run with the fitted oscillator and divider; the phase noise an estimate of the fitted model). The tuning curves join the two ends of each band, at vctrl 0.20 and 0.50 V.
 
 ## Simulation notes
 
