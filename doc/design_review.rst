@@ -78,7 +78,8 @@ test is planned and stands in ``signoff/pending``.
      - high
      - A 1.2° one-sigma total, repeated input devices in d2c, four instances for every
        delay-setting device.
-     - Not built yet: iq bench over 20 seeds.
+     - ``iq`` bench over 20 seeds at every corner (rows iq_spacing and iq_failed_seeds), not met:
+       the ring's output offset and d2c carry the spread (record "Attempts on iq_spacing").
    * - R9
      - The trim loop on transistors and a 20 ns ring point break the CI time budget.
      - high
@@ -118,7 +119,8 @@ test is planned and stands in ``signoff/pending``.
      - high
      - The iq bench is driven from the ring with its mismatch on, includes the trim cells at mid code,
        and measures at clk_i and clk_q.
-     - Not built yet: iq bench.
+     - ``iq`` bench over 20 seeds at every corner, driven from the ring with its mismatch (row
+       iq_spacing, not met).
    * - S4
      - The feedback divider has no reset, and a Johnson counter powered up in an unused state runs at
        the wrong ratio.
@@ -142,7 +144,8 @@ test is planned and stands in ``signoff/pending``.
        switched gate capacitors sits only on the falling path, joined by an AOI gate. It has no rate
        reference, so it also starts from a supply ramp at ss.
      - ``trim`` bench over 10 seeds (row trim_iq_delay, at most 0.46 ps) with the range, step and
-       monotonic rows. The iq bench over 20 seeds is not built yet.
+       monotonic rows. The ``iq`` bench over 20 seeds puts the trim cells' share at 0.27 to 0.39°
+       one sigma.
    * - RV2
      - The feedback divider's clock input loaded i alone, about 2° of systematic I/Q error.
      - high

@@ -23,7 +23,7 @@ The design is pre-layout. Every figure below comes from the schematic (first-cut
 
 Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, R and C +20 %) and ff (0.735 V, -40 °C, R and C -20 %).
 
-Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit 61fcc9a (schematic blocks, and the fitted model for the model rows), which ended SIGNOFF OPEN with every failed row on the pending list. Rows not met are listed in `signoff/pending`. The rows ending in _ff_rc_high run the ring bench at ff with R and C at +20 %.
+Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit dc3e59a (schematic blocks, and the fitted model for the model rows), which ended SIGNOFF OPEN with every failed row on the pending list. Rows not met are listed in `signoff/pending`. The rows ending in _ff_rc_high run the ring bench at ff with R and C at +20 %.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -31,25 +31,25 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | iq_range_high | ≥ 3 GHz | 3.915 | 3.556 | 4.82 | ring | met |
 | band_overlap | ≥ 10 % | 31.25 | 24.16 | 39.26 | ring | met |
 | supply_pushing | ≤ 0.3 % | 0.162 | 0.1227 | 0.1589 | supply | met |
-| loop_bandwidth | 3 to 10 MHz | 8.849 | 5.712 | 8.065 | model | met |
+| loop_bandwidth | 3 to 10 MHz | 8.85 | 5.716 | 8.065 | model | met |
 | loop_peaking | ≤ 2 dB | 0.726 | 0.759 | 1.083 | model | met |
-| random_jitter | ≤ 4 ps | 2.634 | 3.088 | 2.947 | model | met |
-| static_phase_error | ≤ 40 ps | 0.93 | 2.59 | 1.15 | settle | met |
-| duty_after_trim | ≤ 1.5 % |  |  |  | duty | pending |
-| iq_spacing | ≤ 3 deg |  |  |  | iq | pending |
+| random_jitter | ≤ 4 ps | 2.634 | 3.087 | 2.947 | model | met |
+| static_phase_error | ≤ 40 ps | 0.92 | 2.82 | 1.14 | settle | met |
+| duty_after_trim | ≤ 1.5 % | 0.2958 | 0.472 | 0.3356 | duty | met |
+| iq_spacing | ≤ 3 deg | 17.68 | 19.83 | 30.39 | iq | pending |
 | lock_typical | ≤ 700 ns | 32 |  |  | settle | met |
 | lock_corners | ≤ 700 ns | 32 | 44 | 32 | settle | met |
 | lock_cycles_count | ≤ 0 | 0 | 0 | 0 | cycles | met |
 | lock_cycles_sign | ≤ 0 | 0 | 0 | 0 | cycles | met |
 | power | ≤ 20 mW | 10.76 |  |  | cycles | met |
-| model_agreement | ≤ 20 % | 0.29 | 0.63 | 0.61 | cycles | met |
-| logic_bench | ≤ 0 |  |  |  | logic | pending |
-| logic_reset | ≤ 0 |  |  |  | logic | pending |
+| model_agreement | ≤ 20 % | 0.32 | 0.7 | 0.66 | cycles | met |
+| logic_bench | ≤ 0 | 0 |  |  | logic | met |
+| logic_reset | ≤ 0 | 0 |  |  | logic | met |
 | flow_setup_slack | ≥ 0 ns |  |  |  | flow | pending |
 | flow_hold_slack | ≥ 0 ns |  |  |  | flow | pending |
 | flow_violations | ≤ 0 |  |  |  | flow | pending |
-| reference_spur | ≤ -35 dBc | -80 | -89.7 | -76.9 | model | stretch, met |
-| cold_start | ≤ 5 us |  |  |  | model | stretch, met |
+| reference_spur | ≤ -35 dBc | -80 | -90.7 | -76.9 | model | stretch, met |
+| cold_start | ≤ 5 us | 4.006 | 4.902 | 4.39 | model | stretch, met |
 | ring_divide | ≤ 0 | 0 | 0 | 0 | ring | met |
 | ring_divide_ff_rc_high | ≤ 0 |  |  | 0 | ring | met |
 | iq_range_low_ff_rc_high | ≤ 2 GHz |  |  | 1.161 | ring | met |
@@ -59,21 +59,24 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | iq_range_low_mismatch | ≤ 2 GHz | 2.041 | 1.463 | 2.8 | ring_mismatch | pending |
 | ring_mismatch_failed_seeds | ≤ 0 | 2 | 8 | 3 | ring_mismatch | pending |
 | bias_release_shift | ≤ 2 % | 0.407 | 0.539 | 0.595 | ring_mismatch | met |
+| duty_failed_seeds | ≤ 0 | 0 | 0 | 0 | duty | met |
+| iq_failed_seeds | ≤ 0 | 0 | 1 | 0 | iq | pending |
+| band_drift | ≥ 50 mV | 140.4 | 109.5 | 121.4 | band_drift | met |
 | cycles_start_in_lock | -5 to 5 ps | -0.13 | -0.12 | -0.16 | cycles | met |
 | cycles_ring_frequency | 5.97 to 6.03 GHz | 6 | 6 | 6.001 | cycles | met |
 | model_step_agreement | ≤ 20 % | 10.7 | 7.5 | 10.1 | model | met |
 | model_starts_in_lock | -1 to 1 ps | 0.05 | -0.06 | 0.05 | model | met |
-| loop_bandwidth_mode0 | 3 to 10 MHz | 6.852 | 5.073 | 7.623 | model | met |
-| loop_bandwidth_mode1 | 3 to 10 MHz | 6.733 | 6.473 | 7.692 | model | met |
-| loop_peaking_mode0 | ≤ 2 dB | 0.863 | 0.836 | 1.129 | model | met |
+| loop_bandwidth_mode0 | 3 to 10 MHz | 6.852 | 5.078 | 7.623 | model | met |
+| loop_bandwidth_mode1 | 3 to 10 MHz | 6.734 | 6.477 | 7.692 | model | met |
+| loop_peaking_mode0 | ≤ 2 dB | 0.862 | 0.836 | 1.129 | model | met |
 | loop_peaking_mode1 | ≤ 2 dB | 0.868 | 0.708 | 1.12 | model | met |
-| pfd_reset_min | ≥ 40 ps | 56.02 | 74.72 | 43.96 | pfd | met |
-| pfd_reset_max | ≤ 80 ps | 57.43 | 77.35 | 45.02 | pfd | met |
+| pfd_reset_min | ≥ 40 ps | 56.02 | 74.88 | 43.96 | pfd | met |
+| pfd_reset_max | ≤ 80 ps | 57.43 | 77.34 | 45.02 | pfd | met |
 | pwin_both_sides | ≤ 0 | 0 | 0 | 0 | pfd | met |
-| pump_match | ≤ 5 % | 0.26 | 2.61 | 0.14 | cp | met |
-| pump_enable_charge | ≤ 50 fC | 0.0001 | 0.0048 | 0.0004 | cp | met |
-| pump_disable_charge | ≤ 50 fC | 0.0005 | 0.0006 | 0.0007 | cp | met |
-| pump_enable_pulsed_charge | ≤ 5 fC | 0.0226 | 0.0398 | 0.0002 | cp | met |
+| pump_match | ≤ 5 % | 0.24 | 2.8 | 0.14 | cp | met |
+| pump_enable_charge | ≤ 50 fC | 0 | 0.0091 | 0.0002 | cp | met |
+| pump_disable_charge | ≤ 50 fC | 0.0004 | 0.0042 | 0.0006 | cp | met |
+| pump_enable_pulsed_charge | ≤ 5 fC | 0.0233 | 0.0647 | 0.0003 | cp | met |
 | divider_recovery | ≤ 0 | 0 | 0 | 0 | divn | met |
 | divider_fmax | ≥ 4.6 GHz | 12 | 12 | 12 | divn | met |
 | trim_range | ≥ 5 % | 6.552 | 7.205 | 6.229 | trim | met |
@@ -95,12 +98,12 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | current_loop_damping | ≥ 0.7 | 0.865 | 0.772 | 1 | vi_step | met |
 | swing_loop_bandwidth | ≥ 100 MHz | 253.9 | 229 | 295.5 | vi_step | met |
 | swing_loop_damping | ≥ 0.7 | 0.815 | 0.797 | 0.841 | vi_step | met |
-| standby_current | ≤ 1200 uA | 510.6 | 405.3 | 630.1 | standby | met |
+| standby_current | ≤ 1200 uA | 510.8 | 408.5 | 630.1 | standby | met |
 | startup_bias | ≤ 256 ns | 59.44 | 91.05 | 35.4 | startup | met |
 | startup_filter | ≤ 256 ns | 33.48 | 46.54 | 15.7 | startup | met |
-| startup_ring | ≤ 256 ns | 62.28 | 90.53 | 38.24 | startup | met |
-| startup_clk_i | ≤ 256 ns | 32.3 | 63.58 | 22.67 | startup | met |
-| startup_clk_q | ≤ 256 ns | 32.23 | 63.8 | 22.61 | startup | met |
+| startup_ring | ≤ 256 ns | 62.35 | 90.42 | 38.18 | startup | met |
+| startup_clk_i | ≤ 256 ns | 31.97 | 63.93 | 22.76 | startup | met |
+| startup_clk_q | ≤ 256 ns | 31.91 | 63.85 | 22.69 | startup | met |
 | startup_clocks | ≥ 1 | 1 | 1 | 1 | startup | met |
 
 The band, lock voltage and pump code at 6 GHz are found by every bench that needs them. In the same sign-off run the settle bench found:
@@ -193,34 +196,38 @@ At ss band 0 stopped on eight seeds. The spread comes from the ring's tail curre
 
 ### I/Q spacing and duty under mismatch
 
-The `iq` bench (`benches/iq.py`) drives the core's clock path from vi and the ring at the corner's mode 2 lock point of the nominal die, with the trim cells at code 32, the output buffers and each output's BUFx12f_ASAP7_75t_R input, 5 fF and duty detector, over 20 fixed seeds (101 to 120) of 10 mV one sigma per device, nothing joined. It prints the worst |spacing − 90°| of clk_q against clk_i, the mean and one-sigma spread, every seed's figure and each stage's share. In development runs the worst seed gave 17.7° at tt, 19.8° at ss and 30.4° at ff, one sigma 7.3, 7.7 and 11.2°, against 3°. Q and I come from the two edges of ck, so their spacing is the duty of ck. The ring's op − on offset under mismatch gives 6.8 to 9.6° one sigma and d2c 2.0 to 3.0°, while div2iq, the trim cells and the buffers stay within their budgets (record "Attempts on iq_spacing", doc/blocks/div2iq.md). A duty corrector on ck is needed, and the row stands in `signoff/pending`.
+The `iq` bench (`benches/iq.py`) drives the core's clock path from vi and the ring at the corner's mode 2 lock point of the nominal die, with the trim cells at code 32, the output buffers and each output's BUFx12f_ASAP7_75t_R input, 5 fF and duty detector, over 20 fixed seeds (101 to 120) of 10 mV one sigma per device, nothing joined. It prints the worst |spacing − 90°| of clk_q against clk_i, the mean and one-sigma spread, every seed's figure and each stage's share. In the sign-off run above the worst seed gave 17.7° at tt, 19.8° at ss and 30.4° at ff, one sigma 7.3, 7.7 and 11.2°, against 3°, and at ss seed 118 had no steady spacing. Q and I come from the two edges of ck, so their spacing is the duty of ck. The ring's op − on offset under mismatch gives 6.8 to 9.6° one sigma and d2c 2.0 to 3.0°, while div2iq, the trim cells and the buffers stay within their budgets (doc/blocks/div2iq.md). Three attempts at tt, recorded in "Attempts on iq_spacing", brought the worst seed to 7.3 to 13.5°: more instances in the ring, AC coupling into d2c, and both. The rest is d2c's own offset, so a duty corrector on ck is needed, and the row stands in `signoff/pending`.
 
-The `duty` bench (`benches/duty.py`) runs the output half of the core, div2iq clocked at 6 GHz through 200 Ω, the feedback divider and its copy, both trim cells, both output buffers with their loads and both duty detectors, over 20 fixed seeds (401 to 420) of 10 mV one sigma per device, nothing joined. For each seed it measures duty against code at five codes in one transient and each detector's trip point in each chop phase from static decisions, steps the counter on them exactly as `fp_duty` does (`fellowphase/dutyloop.py`), and confirms the final codes in a transient at clk_i and clk_q. In development runs the worst |duty − 50 %| after trim was 0.30 % at tt, 0.47 % at ss and 0.34 % at ff against 1.5 %, with untrimmed errors up to 1.75 %, single-phase trip points up to 3.1 % off and no seed in duty_fail. `make duty-loop` closes the same loop on transistors decision by decision. One seed at tt (401) took 90 CPU s and ended on the bench's codes; the whole run over 20 seeds, about 30 to 40 CPU minutes a corner, has not been made.
+The `duty` bench (`benches/duty.py`) runs the output half of the core, div2iq clocked at 6 GHz through 200 Ω, the feedback divider and its copy, both trim cells, both output buffers with their loads and both duty detectors, over 20 fixed seeds (401 to 420) of 10 mV one sigma per device, nothing joined. For each seed it measures duty against code at five codes in one transient and each detector's trip point in each chop phase from static decisions, steps the counter on them exactly as `fp_duty` does (`fellowphase/dutyloop.py`), and confirms the final codes in a transient at clk_i and clk_q. In the sign-off run above the worst |duty − 50 %| after trim was 0.30 % at tt, 0.47 % at ss and 0.34 % at ff against 1.5 %, with untrimmed errors up to 1.75 %, single-phase trip points up to 3.1 % off and no seed in duty_fail. `make duty-loop` closes the same loop on transistors decision by decision. One seed at tt (401) took 90 CPU s and ended on the bench's codes; the whole run over 20 seeds, about 30 to 40 CPU minutes a corner, has not been made.
 
 ### CPU time
 
-Each bench run uses one thread. CPU seconds per corner in the sign-off run at commit cd11132 (tt, ss, ff), which shared the machine with development runs for part of its time:
+Each bench run uses one thread. CPU seconds per corner in the sign-off run at commit dc3e59a (tt, ss, ff), which shared the machine with one development run of the iq bench for most of its time:
 
 | Bench | tt | ss | ff | ff, R and C +20 % |
 |---|---|---|---|---|
-| ring_mismatch | 1,166 s | 1,054 s | 1,788 s |  |
-| startup | 513 s | 596 s | 521 s |  |
-| settle | 489 s | 490 s | 628 s |  |
-| cycles | 481 s | 469 s | 622 s |  |
-| model | 337 s | 329 s | 323 s |  |
-| ring | 176 s | 169 s | 197 s | 165 s |
-| supply | 188 s | 141 s | 279 s |  |
-| divn | 111 s | 106 s | 106 s |  |
-| pfd | 61 s | 62 s | 68 s |  |
-| div2iq | 46 s | 44 s | 42 s |  |
-| trim | 43 s | 42 s | 41 s |  |
-| d2c | 41 s | 37 s | 47 s |  |
-| cp | 27 s | 25 s | 26 s |  |
-| dutydet | 22 s | 20 s | 22 s |  |
-| vi_step | 11 s | 10 s | 14 s |  |
-| standby | 9 s | 9 s | 9 s |  |
+| ring_mismatch | 1,068 s | 987 s | 1,562 s |  |
+| iq | 780 s | 777 s | 1,245 s |  |
+| duty | 744 s | 716 s | 804 s |  |
+| startup | 479 s | 543 s | 476 s |  |
+| settle | 452 s | 459 s | 552 s |  |
+| cycles | 436 s | 416 s | 540 s |  |
+| model | 300 s | 302 s | 332 s |  |
+| ring | 127 s | 121 s | 147 s | 161 s |
+| supply | 135 s | 107 s | 225 s |  |
+| divn | 96 s | 96 s | 96 s |  |
+| band_drift | 75 s | 121 s | 80 s |  |
+| pfd | 49 s | 47 s | 47 s |  |
+| div2iq | 44 s | 41 s | 39 s |  |
+| d2c | 41 s | 36 s | 44 s |  |
+| trim | 39 s | 42 s | 40 s |  |
+| dutydet | 20 s | 19 s | 21 s |  |
+| cp | 20 s | 19 s | 21 s |  |
+| vi_step | 10 s | 10 s | 13 s |  |
+| standby | 7 s | 7 s | 7 s |  |
+| logic (once) | about 330 s |  |  |  |
 
-The whole of `.ci/run` took 2,736 s of wall time and the benches about 204 CPU minutes on 8 cores there. The run at 61fcc9a shared the machine with another sign-off run for 40 minutes and took 3,298 s and about 256 CPU minutes. Both are over the aim of 30 minutes and about 200 CPU minutes (listed in `signoff/pending`). The ring_mismatch bench at ff, about 30 CPU minutes on one thread, is the longest single job. The startup bench runs 80, 105 and 60 ns at tt, ss and ff since the swing loop charges the load-bias hold while the bias settles, 75 to 120 CPU s a corner more than before.
+The whole of `.ci/run` took 2,858 s of wall time and about 276 CPU minutes on 8 cores, over the aim of 30 minutes and about 200 CPU minutes (listed in `signoff/pending`). The three 20-seed mismatch benches take 41 % of it: ring_mismatch at ff, about 26 CPU minutes on one thread, is the longest single job, and iq and duty add about 38 and 38 CPU minutes. The logic bench prints no CPU figure, and its time comes from its run folder's file times. The startup bench runs 80, 105 and 60 ns at tt, ss and ff since the swing loop charges the load-bias hold while the bias settles.
 
 ## Use
 
@@ -336,7 +343,7 @@ The model's cold start in mode 2, from reset release with C1 at 0 V to a locked 
 | largest edge error after the first lock claim | 50 ps | 85 ps | 9 ps |
 | loss of lock over 70 µs | none | none | none |
 
-These come from `make coldstart-long` at each corner (development runs of the fitted model with the logic through d_cosim, on the circuits and logic of this commit), which runs the cold start on for 70 µs until the load-bias hold has settled. The vctrl at ready still carries the hold's lag, and the hold moves it by up to 16 mV afterwards without a loss of lock. The model bench prints the same cold start, to 7 µs, as the row cold_start.
+These come from `make coldstart-long` at each corner (development runs of the fitted model with the logic through d_cosim, on the circuits and logic of this commit), which runs the cold start on for 70 µs until the load-bias hold has settled. The vctrl at ready still carries the hold's lag, and the hold moves it by up to 16 mV afterwards without a loss of lock. The model bench runs the same cold start to 7 µs as the row cold_start, and printed the same times in the sign-off run at dc3e59a.
 
 ![Cold start at tt, logic around the fitted model](doc/plots/cold_start_tt.png)
 
@@ -344,7 +351,7 @@ These come from `make coldstart-long` at each corner (development runs of the fi
 
 The pump needs 50 mV inside its window (0.20 to 0.50 V), so lock must stay between 0.25 and 0.45 V. The search chooses the nearest band, which puts the lock voltage within about half a band step (6 %) of the mid tap, about ±60 mV. The temperature moves it by at most 19 mV in the runs below, so even the worst of both leaves about 20 mV to the 0.25 to 0.45 V range. After lock the die can cross the whole temperature range. The `band_drift` bench chooses the band at -40 °C and at 125 °C at each corner's process, supply and passives, and finds the lock voltage of that band at the other temperature.
 
-| Figure (`band_drift` bench, development runs, schematic) | tt | ss | ff |
+| Figure (`band_drift` bench, sign-off run at dc3e59a, schematic) | tt | ss | ff |
 |---|---|---|---|
 | band chosen at -40 °C, lock voltage at -40 °C and at 125 °C | 5: 0.348, 0.340 V | 7: 0.327, 0.310 V | 3: 0.360, 0.379 V |
 | band chosen at 125 °C, lock voltage at 125 °C and at -40 °C | 5: 0.340, 0.348 V | 6: 0.383, 0.384 V | 3: 0.379, 0.360 V |
