@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 CONFIG := signoff/fellowphase.toml
 
-.PHONY: all venv model test loop loop-full settle cycles ring bench noise-check coldstart-long logic signoff pending plots clean
+.PHONY: all venv model test loop loop-full settle cycles ring bench noise-check coldstart-long logic flow signoff pending plots clean
 
 all: venv model
 
@@ -63,6 +63,10 @@ coldstart-long: all
 logic: all
 	$(PY) benches/logic.py
 
+# the logic through synthesis, placement and routing on ASAP7, about 7 minutes on two cores
+flow: venv
+	$(PY) benches/flow.py
+
 # the closed trim loop on transistors over the duty bench's 20 seeds, or over SEEDS=401,402 and so on
 duty-loop: all
 	SIGNOFF_CORNER=$(CORNER) DUTY_SEEDS=$(SEEDS) $(PY) benches/duty_loop.py
@@ -75,6 +79,52 @@ pending:
 
 plots: all
 	$(PY) doc/plots/make_plots.py
+
+.PHONY: wires crossings
+
+JOBS ?= 4
+
+# every corner bench with each local net at 0.3 fF, tabulated against a sign-off run of the same
+# commit at 0.15 fF, about six CPU hours
+WIRE_BENCHES := ring ring_mismatch duty iq band_drift settle cycles model pfd cp divn trim d2c div2iq \
+                dutydet vi_step supply standby startup
+WIRE_BASE ?= build/signoff/fellowphase
+WIRE_BASE_COMMAND ?= signoff run $(CONFIG)
+wire_command = signoff sim $(CONFIG) $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=0.3e-15 -j $(JOBS) --out build/wires
+
+wires: all
+	@test -f $(WIRE_BASE)/spec/values.csv || { echo "wires: no base figures in $(WIRE_BASE)/spec/values.csv;" \
+	  "run make signoff on this commit first, or set WIRE_BASE to the folder of such a run" >&2; exit 1; }
+	@commit=$$(git describe --always --dirty); status=0; \
+	echo '$(wire_command)'; $(wire_command) || status=1; \
+	printf 'commit %s\ncommand %s\n' "$$commit" '$(wire_command)' > build/wires/run.txt; \
+	$(PY) doc/tables.py wires $(WIRE_BASE) build/wires --base-commit "$$commit" \
+	  --base-command '$(WIRE_BASE_COMMAND)' || status=1; \
+	exit $$status
+
+# each block's shortest bench once at the crossed corners of the specification's ranges, about
+# an hour of CPU time
+CROSSINGS := ss_cold ff_hot_low ss_rc_low ff_rc_high
+CROSSING_BENCHES := pfd cp vi_step ring d2c div2iq divn trim dutydet
+CROSSING_ss_cold := --corner ss --at temp=-40
+CROSSING_ff_hot_low := --corner ff --at temp=125 --at vdd=0.665
+CROSSING_ss_rc_low := --corner ss --at rscale=0.8 --at cscale=0.8
+CROSSING_ff_rc_high := --corner ff --at rscale=1.2 --at cscale=1.2
+# ten cycles of the transistor core cost about 8 CPU minutes, so they run where supply and temperature cross
+CROSSING_CYCLES := ss_cold ff_hot_low
+crossing_command = signoff sim $(CONFIG) $(CROSSING_BENCHES) $(if $(filter $(1),$(CROSSING_CYCLES)),cycles) \
+                   $(CROSSING_$(1)) -j $(JOBS) --out build/crossings/$(1)
+
+# a crossing that misses a row still leaves its figures, so every crossing runs and the table is
+# written before the target fails
+crossings: all
+	@commit=$$(git describe --always --dirty); status=0; \
+	$(foreach name,$(CROSSINGS),echo '$(strip $(call crossing_command,$(name)))'; \
+	  $(call crossing_command,$(name)) || status=1; \
+	  printf 'commit %s\ncommand %s\n' "$$commit" '$(strip $(call crossing_command,$(name)))' \
+	    > build/crossings/$(name)/run.txt;) \
+	$(PY) doc/tables.py crossings $(addprefix build/crossings/,$(CROSSINGS)) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -200,8 +200,9 @@ def main():
     figures.update(edge_figures(time_axis, columns, MODE2_FREQUENCY, "6p0g"))
 
     # the ring's own levels at the top point, since a small swing makes ck and ckb overlap
-    # only edges are counted here, so the step follows the frequency up to 2 ps
-    top_step = min(2e-12, 1 / (TOP_POINTS_PER_CYCLE * top))
+    # only edges are counted here, so the step follows the frequency up to 1 ps (2 ps gave
+    # timestep too small at ff with R and C at +20 %)
+    top_step = min(1e-12, 1 / (TOP_POINTS_PER_CYCLE * top))
     time_axis, columns = transient(folder, header, merged, top, (low, high), TOP_CYCLES, "tran_top", top_step)
     figures["errors_at_top"] = top_errors(time_axis, columns)
     figures["cycles_at_top"] = TOP_CYCLES - SETTLE_CYCLES

@@ -102,8 +102,9 @@ def main():
                                   SETTLE_SECONDS, MEASURED_RING_CYCLES, 1e-12, "clock_mode2")
     figures.update(mode2_figures(time_axis, columns))
 
-    # only edges are counted here, so the step follows the frequency up to 2 ps
-    top_step = min(2e-12, 1 / (TOP_POINTS_PER_CYCLE * top))
+    # only edges are counted here, so the step follows the frequency up to 1 ps (2 ps gave
+    # timestep too small at ff with R and C at +20 %)
+    top_step = min(1e-12, 1 / (TOP_POINTS_PER_CYCLE * top))
     # the ring's own levels at the top point, since a small swing makes ck and ckb overlap
     time_axis, columns = simulate(folder, header, merged, top, (low, high), TOP_SETTLE_SECONDS,
                                   TOP_RING_CYCLES, top_step, "clock_top")

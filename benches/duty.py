@@ -1,51 +1,25 @@
-import os
-import re
 import sys
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import clocks, dutyloop, measure, spice  # noqa: E402
+from fellowphase import clocks, dutybench, dutyloop, measure, spice  # noqa: E402
+from fellowphase.dutybench import (CK_PERIOD, CLOSING_MARGIN, DETECTOR_DRAWS, EDGE, FIRST_EDGE, OUTPUTS,  # noqa: E402
+                                   divider_edge)
 
-HERE = Path(__file__).resolve().parent
-CELLS = ["dutydet", "div2iq", "divn", "trim", "outbuf", "BUFx12f_ASAP7_75t_R"]
-SEEDS = range(401, 421)
-VTMM = 0.01
-OUTPUTS = ("i", "q")
-
-# clock path at the mode 2 point
-CK_PERIOD = 1 / 6.0e9
-EDGE = 20e-12
-MAX_STEP = "2p"
 # the codes rise, so a bank bit switches off only once (bit 4 at code 32), because a unit switched
 # off floats and its first cycle read up to 0.08 % high at ss when the code fell from 32 to 0
 SWEEP_CODES = (0, 16, 32, 48, 63)
-# after the supply ramp i rises on ck rise 1, 3, 5 and q on ckb rise 0, 2, 4, and the cycles that
-# start on ck rise 3 and ckb rise 2 are the first whose duty has settled to 0.01 %
-FIRST_EDGE = {"i": 3, "q": 2}
-# a cycle closes up to 125 ps after its divider edge (ss)
-CLOSING_MARGIN = 0.16e-9
+PATH_DRAWS = ["n.xdiv2.nn1_s1", "n.xtrimi.nds", "n.xtrimq.nds", "n.xbufi.nbn1"]
 
-# static decisions
-DECISION_DELAY = 0.05e-9
-DECISION_PROBE = 0.25e-9
-DECISION_STEP = "1p"
+# trip point search
 SEARCH_SPAN_V = 0.048
 SEARCH_STEPS = 7
-
-DRAWN = {"detector": ["n.xdeti.nip", "n.xdeti.nim", "n.xdetq.nip", "n.xdetq.nim"],
-         "path": ["n.xdiv2.nn1_s1", "n.xtrimi.nds", "n.xtrimq.nds", "n.xbufi.nbn1"]}
 
 
 class PhaseError(spice.SimulationError):
     pass
-
-
-def divider_edge(output, count):
-    """Mid-edge time of ck rise (i) or ckb rise (q) number count."""
-    return CK_PERIOD / 4 + EDGE / 2 + count * CK_PERIOD + (CK_PERIOD / 2 if output == "q" else 0.0)
 
 
 def code_sources(output, codes, starts):
@@ -67,19 +41,6 @@ def first_after(edges, instant, what):
     return later[0]
 
 
-def show_lines(devices):
-    return "\n".join(f"show {device} : delvtrand" for device in devices)
-
-
-def drawn_offsets(log):
-    return [float(value) for value in re.findall(r"^\s*delvtrand\s+(\S+)", log, re.M)]
-
-
-def seed_fields(seed):
-    # the seed line sits above the header, since ngspice keeps the first seed it reads
-    return {"seed": f".option seed={seed}", "vtmm": VTMM}
-
-
 def path_run(folder, header, netlist, seed, codes, name, phase=0):
     """Duty and detector input of I and Q at each code of a rising sequence, one cycle a code.
 
@@ -90,20 +51,11 @@ def path_run(folder, header, netlist, seed, codes, name, phase=0):
     starts = {output: [divider_edge(output, FIRST_EDGE[output] + phase + 2 * index) for index in range(count)]
               for output in OUTPUTS}
     stop = max(divider_edge(output, FIRST_EDGE[output] + phase + 2 * count) for output in OUTPUTS) + CLOSING_MARGIN
-    vdd = spice.corner_vdd()
-    fields = dict(seed_fields(seed), header=header, netlist=netlist,
-                  ck_delay=f"{CK_PERIOD / 4:.5e}", edge=f"{EDGE:.3e}", ck_high=f"{CK_PERIOD / 2 - EDGE:.5e}",
-                  ck_period=f"{CK_PERIOD:.6e}",
-                  codes="\n".join(code_sources(output, codes[output], starts[output]) for output in OUTPUTS),
-                  average=f"{vdd / 2:.5f}", stop=f"{stop:.5e}", max_step=MAX_STEP,
-                  draws=show_lines(DRAWN["detector"] + DRAWN["path"]), data=f"{name}.txt", done=spice.DONE)
-    log = spice.run(folder, name, Template((HERE / "duty.cir").read_text()).substitute(fields))
-    time, columns = spice.read_table(folder / f"{name}.txt")
-    if time[-1] < 0.999 * stop:
-        raise spice.SimulationError(f"{name} ended at {time[-1]:.4e} s, before {stop:.4e} s")
+    sources = "\n".join(code_sources(output, codes[output], starts[output]) for output in OUTPUTS)
+    draws = DETECTOR_DRAWS + PATH_DRAWS
+    time, waves, log = dutybench.path_run(folder, header, netlist, seed, sources, stop, draws, name)
 
-    waves = dict(zip(["i", "q", "clk_i", "clk_ib", "clk_q", "clk_qb"], columns.T))
-    level = vdd / 2
+    level = spice.corner_vdd() / 2
     figures = {}
     for output in OUTPUTS:
         divider = measure.crossings(time, waves[output], level, "rise")
@@ -127,7 +79,7 @@ def path_run(folder, header, netlist, seed, codes, name, phase=0):
             difference.append(dutyloop.window_mean(time, clock - complement, rise, closing))
             common.append(dutyloop.window_mean(time, (clock + complement) / 2, rise, closing))
         figures[output] = {"duty": np.array(duty), "difference": np.array(difference), "common": np.array(common)}
-    return figures, drawn_offsets(log)
+    return figures, dutybench.drawn_offsets(log)
 
 
 def path_figures(folder, header, netlist, seed, codes, name, phase=0):
@@ -141,27 +93,9 @@ def path_figures(folder, header, netlist, seed, codes, name, phase=0):
 
 def decisions(folder, header, netlist, seed, levels, name):
     """Decisions of both detectors in chop 0 and 1, levels[output][chop] = (p, n)."""
-    vdd = spice.corner_vdd()
-    stop = DECISION_DELAY + DECISION_PROBE + 0.02e-9
-    runs = []
-    for chop in (0, 1):
-        for output in OUTPUTS:
-            p, n = levels[output][chop]
-            runs += [f"alter vp{output} dc = {p:.7f}", f"alter vn{output} dc = {n:.7f}"]
-        runs += [f"alter vchop dc = {chop * vdd:g}", f"tran 1p {stop:.4e} 0 {DECISION_STEP}"]
-        runs += [f"meas tran decision_{output}{chop} find v(dcmp_{output}) at={DECISION_DELAY + DECISION_PROBE:.4e}"
-                 for output in OUTPUTS]
-    fields = dict(seed_fields(seed), header=header, netlist=netlist, clock_delay=f"{DECISION_DELAY:.4e}",
-                  edge=f"{EDGE:.3e}", clock_low="1.98e-09", clock_period="4e-09", runs="\n".join(runs),
-                  draws=show_lines(DRAWN["detector"]), done=spice.DONE)
-    log = spice.run(folder, name, Template((HERE / "duty_decision.cir").read_text()).substitute(fields))
-    values = spice.measures(log, [f"decision_{output}{chop}" for output in OUTPUTS for chop in (0, 1)])
-    result = {}
-    for key, value in values.items():
-        if abs(value - vdd / 2) < 0.25 * vdd:
-            raise spice.SimulationError(f"{name}: {key} undecided at {value:.3f} V")
-        result[key.split("_")[1]] = value > vdd / 2
-    return result, drawn_offsets(log)
+    settings = [(chop, {output: levels[output][chop] for output in OUTPUTS}) for chop in (0, 1)]
+    results, drawn = dutybench.decisions(folder, header, netlist, seed, settings, name)
+    return {f"{output}{chop}": results[chop][output] for output in OUTPUTS for chop in (0, 1)}, drawn
 
 
 def trip_points(folder, header, netlist, seed, common):
@@ -208,7 +142,7 @@ def run_seed(folder, header, netlist, seed):
 
     common = {output: float(np.mean(sweep[output]["common"])) for output in OUTPUTS}
     trips, detector_draws = trip_points(folder, header, netlist, seed, common)
-    if detector_draws != path_draws[:len(DRAWN["detector"])]:
+    if detector_draws != path_draws[:len(DETECTOR_DRAWS)]:
         raise spice.SimulationError(f"seed {seed}: the decision runs drew other detector offsets than the path run")
 
     results, row = {}, {}
@@ -266,11 +200,10 @@ def report(seed, row):
 
 def main():
     start = clocks.cpu_seconds()
-    folder, header, netlist = spice.prepare("duty", CELLS)
-    seeds = [int(value) for value in os.environ.get("DUTY_SEEDS", "").split(",") if value] or list(SEEDS)
+    folder, header, netlist = spice.prepare("duty", dutybench.CELLS)
 
     rows = {}
-    for seed in seeds:
+    for seed in dutybench.seeds():
         rows[seed] = run_seed(folder, header, netlist, seed)
         report(seed, rows[seed])
 

@@ -1,40 +1,15 @@
-import os
 import sys
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import clocks, dutyloop, measure, spice  # noqa: E402
-
-HERE = Path(__file__).resolve().parent
-CELLS = ["dutydet", "div2iq", "divn", "trim", "outbuf", "BUFx12f_ASAP7_75t_R"]
-# the duty bench's seeds and decks, so each seed here is the same die as there
-SEEDS = range(401, 421)
-VTMM = 0.01
-OUTPUTS = ("i", "q")
-
-CK_PERIOD = 1 / 6.0e9
-EDGE = 20e-12
-MAX_STEP = "2p"
-# i first rises cleanly after ck rise 3 and q after ckb rise 2, and the cycle is closed
-# within 0.16 ns of the next divider edge
-FIRST_EDGE = {"i": 3, "q": 2}
-CLOSING_MARGIN = 0.16e-9
-
-DECISION_DELAY = 0.05e-9
-DECISION_PROBE = 0.25e-9
-DECISION_STEP = "1p"
-DETECTOR_DRAWS = ["n.xdeti.nip", "n.xdeti.nim", "n.xdetq.nip", "n.xdetq.nim"]
+from fellowphase import clocks, dutybench, dutyloop, measure, spice  # noqa: E402
+from fellowphase.dutybench import CLOSING_MARGIN, DETECTOR_DRAWS, FIRST_EDGE, OUTPUTS, divider_edge  # noqa: E402
 
 
 class LateStart(spice.SimulationError):
     pass
-
-
-def divider_edge(output, count):
-    return CK_PERIOD / 4 + EDGE / 2 + count * CK_PERIOD + (CK_PERIOD / 2 if output == "q" else 0.0)
 
 
 def held_codes(codes):
@@ -47,35 +22,12 @@ def held_codes(codes):
     return "\n".join(lines)
 
 
-def seed_fields(seed):
-    # the seed line sits above the header, since ngspice keeps the first seed it reads
-    return {"seed": f".option seed={seed}", "vtmm": VTMM}
-
-
-def shows(devices):
-    return "\n".join(f"show {device} : delvtrand" for device in devices)
-
-
-def drawn(log):
-    return [float(line.split()[1]) for line in log.splitlines() if line.split()[:1] == ["delvtrand"]]
-
-
 def path_run(folder, header, netlist, seed, codes, name, late=0):
     """Duty and mean level of each clock and its complement for one cycle at held codes."""
-    vdd = spice.corner_vdd()
     stop = max(divider_edge(output, FIRST_EDGE[output] + 2 + late) for output in OUTPUTS) + CLOSING_MARGIN
-    fields = dict(seed_fields(seed), header=header, netlist=netlist,
-                  ck_delay=f"{CK_PERIOD / 4:.5e}", edge=f"{EDGE:.3e}", ck_high=f"{CK_PERIOD / 2 - EDGE:.5e}",
-                  ck_period=f"{CK_PERIOD:.6e}", codes=held_codes(codes), average=f"{vdd / 2:.5f}",
-                  stop=f"{stop:.5e}", max_step=MAX_STEP, draws=shows(DETECTOR_DRAWS), data=f"{name}.txt",
-                  done=spice.DONE)
-    log = spice.run(folder, name, Template((HERE / "duty.cir").read_text()).substitute(fields))
-    time, columns = spice.read_table(folder / f"{name}.txt")
-    if time[-1] < 0.999 * stop:
-        raise spice.SimulationError(f"{name} ended at {time[-1]:.4e} s, before {stop:.4e} s")
+    time, waves, log = dutybench.path_run(folder, header, netlist, seed, held_codes(codes), stop, DETECTOR_DRAWS, name)
 
-    waves = dict(zip(["i", "q", "clk_i", "clk_ib", "clk_q", "clk_qb"], columns.T))
-    level = vdd / 2
+    level = spice.corner_vdd() / 2
     figures = {}
     for output in OUTPUTS:
         clock, complement = waves[f"clk_{output}"], waves[f"clk_{output}b"]
@@ -89,32 +41,7 @@ def path_run(folder, header, netlist, seed, codes, name, late=0):
             "p": dutyloop.window_mean(time, clock, start, stop_cycle),
             "n": dutyloop.window_mean(time, complement, start, stop_cycle),
         }
-    return figures, drawn(log)
-
-
-def decide(folder, header, netlist, seed, inputs, chop, name):
-    """One clocked decision of each detector with its averages at the given (p, n) levels."""
-    vdd = spice.corner_vdd()
-    stop = DECISION_DELAY + DECISION_PROBE + 0.02e-9
-    runs = []
-    for output in OUTPUTS:
-        p, n = inputs[output]
-        runs += [f"alter vp{output} dc = {p:.7f}", f"alter vn{output} dc = {n:.7f}"]
-    runs += [f"alter vchop dc = {chop * vdd:g}", f"tran 1p {stop:.4e} 0 {DECISION_STEP}"]
-    runs += [f"meas tran decision_{output} find v(dcmp_{output}) at={DECISION_DELAY + DECISION_PROBE:.4e}"
-             for output in OUTPUTS]
-    fields = dict(seed_fields(seed), header=header, netlist=netlist, clock_delay=f"{DECISION_DELAY:.4e}",
-                  edge=f"{EDGE:.3e}", clock_low="1.98e-09", clock_period="4e-09", runs="\n".join(runs),
-                  draws=shows(DETECTOR_DRAWS), done=spice.DONE)
-    log = spice.run(folder, name, Template((HERE / "duty_decision.cir").read_text()).substitute(fields))
-    values = spice.measures(log, [f"decision_{output}" for output in OUTPUTS])
-    result = {}
-    for output in OUTPUTS:
-        value = values[f"decision_{output}"]
-        if abs(value - vdd / 2) < 0.25 * vdd:
-            raise spice.SimulationError(f"{name}: detector {output} undecided at {value:.3f} V")
-        result[output] = value > vdd / 2
-    return result, drawn(log)
+    return figures, dutybench.drawn_offsets(log)
 
 
 class Die:
@@ -152,8 +79,9 @@ class Die:
         return {output: self.levels[output, codes[output]] for output in OUTPUTS}
 
     def decide(self, inputs, chop):
-        result, draws = decide(self.folder, self.header, self.netlist, self.seed, inputs, chop,
-                               f"s{self.seed}_decision{self.decisions}")
+        """One clocked decision of each detector with its averages at the given (p, n) levels."""
+        [result], draws = dutybench.decisions(self.folder, self.header, self.netlist, self.seed, [(chop, inputs)],
+                                              f"s{self.seed}_decision{self.decisions}")
         self.check(draws)
         self.decisions += 1
         return result
@@ -201,8 +129,8 @@ def closed_loop(die):
 
 def main():
     start = clocks.cpu_seconds()
-    folder, header, netlist = spice.prepare("duty_loop", CELLS)
-    seeds = [int(value) for value in os.environ.get("DUTY_SEEDS", "").split(",") if value] or list(SEEDS)
+    folder, header, netlist = spice.prepare("duty_loop", dutybench.CELLS)
+    seeds = dutybench.seeds()
 
     errors, failed, decisions, runs = [], 0, 0, 0
     for seed in seeds:

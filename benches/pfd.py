@@ -71,9 +71,10 @@ def main():
 .param vtmm=0
 .option method=trap
 
-* at ff, -40 C the off currents leave latch and stack nodes floating, and the
-* operating point is lost without a shunt on every node (1 Tohm, under 1 pA)
-.option rshunt=1e12
+* at -40 C the off currents leave latch and stack nodes floating, and the operating
+* point is lost without a shunt on every node (10 Gohm, under 0.1 nA; 1 Tohm served
+* at ff but not at ss)
+.option rshunt=1e10
 vdd vdd 0 {{vdd}}
 
 * clock sources through two inverters

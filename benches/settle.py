@@ -43,6 +43,9 @@ LAG_CAPACITANCE = 1e-12
 
 DIVIDER_CK_PERIOD = 1 / (RING_GHZ * 1e9)
 DIVIDER_RUN = 10e-9
+DIVIDER_RAMP = 0.3e-9
+# the outputs can glitch while the supply ramps, so no edge before this time is counted
+DIVIDER_QUIET = 0.5e-9
 # a 3 ps step moves the fitted delay by about 0.4 ps, which shifts the reference and the fitted
 # divider alike and so leaves every edge error as it was
 DIVIDER_STEP = 3e-12
@@ -63,7 +66,8 @@ def divider_fit(folder, header, netlist, vdd):
     """Delay from the I edge to the feedback edge of the transistor dividers, and their ratio errors."""
     fields = dict(header=header, netlist=netlist, ck_delay=f"{DIVIDER_CK_PERIOD / 4:.4e}", edge=f"{EDGE:.3e}",
                   ck_high=f"{DIVIDER_CK_PERIOD / 2 - EDGE:.4e}", ck_period=f"{DIVIDER_CK_PERIOD:.5e}",
-                  stop=f"{DIVIDER_RUN:.3e}", max_step=f"{DIVIDER_STEP:.1e}", ramp="0.3n", done=spice.DONE)
+                  stop=f"{DIVIDER_RUN:.3e}", max_step=f"{DIVIDER_STEP:.1e}", ramp=f"{DIVIDER_RAMP:.1e}",
+                  done=spice.DONE)
     deck = Template((HERE / "settle_dividers.cir").read_text()).substitute(fields)
     spice.run(folder, "dividers", deck)
     time, columns = spice.read_table(folder / "dividers_wave.txt")
@@ -77,7 +81,8 @@ def divider_fit(folder, header, netlist, vdd):
     errors = 0
     for first, second in zip(fb[:-1], fb[1:]):
         errors += int(np.sum((i_clock > first) & (i_clock <= second)) != DIVIDE)
-    i_in_window = i_clock[(i_clock > fb[0] - DIVIDE * 2 * DIVIDER_CK_PERIOD) & (i_clock < fb[-1])]
+    window_start = max(fb[0] - DIVIDE * 2 * DIVIDER_CK_PERIOD, DIVIDER_QUIET)
+    i_in_window = i_clock[(i_clock > window_start) & (i_clock < fb[-1])]
     for first, second in zip(i_in_window[:-1], i_in_window[1:]):
         errors += int(np.sum((ck > first) & (ck <= second)) != 2)
 

@@ -87,7 +87,7 @@ test is planned and stands in ``signoff/pending``.
        The whole transistor core runs at about 12.6 CPU s per ns, so the lock rows take the
        two-run form: a 1 µs settling run with the oscillator and dividers fitted and behavioural,
        and ten reference cycles on transistors.
-     - CI wall time, the slice rate and the settling run's CPU time are recorded in the README.
+     - CI wall time, the slice rate and the settling run's CPU time are recorded in the datasheet.
        The whole transistor settling run is ``make loop-full``, outside CI.
    * - R10
      - Bias loops at 50 MHz and half a reference period of sampling delay push peaking over 2 dB.
@@ -193,7 +193,7 @@ test is planned and stands in ``signoff/pending``.
        Rfx rose to 480 ohm (design note "Ring range and start under mismatch").
      - ``ring_mismatch`` bench over 20 seeds at every corner (rows iq_range_high_mismatch,
        iq_range_low_mismatch, ring_mismatch_failed_seeds). Band 0 at ff is not met yet, with its
-       attempts under doc/attempts.
+       attempts in the design note "Ring range under mismatch attempts".
    * - RV8
      - The I_fix filter's precharge copy sat up to 95 mV off nfix under mismatch, so releasing
        bias_fast moved I_fix by up to 41 %.
@@ -268,6 +268,6 @@ test is planned and stands in ``signoff/pending``.
        through Rbl·Cbl after that, and the ring hears it through the measured load-bias
        sensitivity.
      - The model's cold start at every corner (row cold_start), and ``make coldstart-long``, the
-       same cold start run on for 70 µs until the hold has settled, recorded in the README: lock held
+       same cold start run on for 70 µs until the hold has settled, recorded in the datasheet: lock held
        at every corner with no loss, vctrl moved by 16.4, 3.0 and 2.6 mV after ready at tt, ss and
        ff, and the largest edge error after the first lock claim was 50, 85 and 9 ps.

@@ -14,20 +14,78 @@ REFERENCE_PERIOD = 4e-9
 TOP_CODE = 63
 
 
-def package_constant(name, path=PACKAGE):
-    """A decimal localparam of the logic's package, so the loop here keeps the logic's numbers."""
+def _package_text(path):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error}") from error
-    text = re.sub(r"//[^\n]*", "", re.sub(r"/\*.*?\*/", " ", text, flags=re.S))
-    found = re.findall(rf"\blocalparam\b[^;=]*\b{name}\s*=\s*([^;]*);", text)
+    return re.sub(r"//[^\n]*", "", re.sub(r"/\*.*?\*/", " ", text, flags=re.S))
+
+
+def _width(declaration):
+    found = re.search(r"\[\s*(\d+)\s*:\s*(\d+)\s*\]", declaration)
+    return abs(int(found.group(1)) - int(found.group(2))) + 1 if found else None
+
+
+def _number(text, width, name, path):
+    """Value of a plain decimal or a sized d, h or b literal.
+
+    A sized literal that overflows its size or the declared width is refused, because the tools
+    would truncate it with no more than a warning.
+    """
+    found = re.fullmatch(r"\s*(?:(\d+)\s*'\s*([dDhHbB])\s*([0-9a-fA-F_]+)|(\d+))\s*", text)
+    unreadable = ValueError(f"{name} = {text.strip()} in {path} is not a number")
+    if not found:
+        raise unreadable
+    size, base, digits, plain = found.groups()
+    try:
+        value = int(plain) if plain else int(digits.replace("_", ""), {"d": 10, "h": 16, "b": 2}[base.lower()])
+    except ValueError:
+        raise unreadable from None
+    if size:
+        _fit(value, int(size), name, path)
+    return _fit(value, width, name, path)
+
+
+def _fit(value, width, name, path):
+    if width is not None and value >> width:
+        raise ValueError(f"{name} = {value} in {path} does not fit in {width} bits")
+    return value
+
+
+def package_constant(name, path=PACKAGE):
+    """A numeric localparam of the logic's package, so the models here keep the logic's numbers."""
+    text = _package_text(path)
+    found = re.findall(rf"\blocalparam\b([^;=]*)\b{re.escape(name)}\s*=\s*([^;]*);", text)
     if len(found) != 1:
         raise ValueError(f"{name} is declared {len(found)} times in {path}")
-    value = re.fullmatch(r"\s*(?:\d+\s*'\s*[dD]\s*)?(\d+)\s*", found[0])
-    if not value:
-        raise ValueError(f"{name} = {found[0].strip()} in {path} is not a decimal number")
-    return int(value.group(1))
+    declaration, value = found[0]
+    return _number(value, _width(declaration), name, path)
+
+
+def package_enum(name, path=PACKAGE):
+    """Members of an enum type of the logic's package in their order of declaration, with their values."""
+    text = _package_text(path)
+    found = re.findall(rf"\btypedef\s+enum\b([^{{}};]*)\{{([^{{}}]*)\}}\s*{re.escape(name)}\s*;", text)
+    if len(found) != 1:
+        raise ValueError(f"{name} is declared {len(found)} times in {path}")
+    declaration, body = found[0]
+    width = _width(declaration)
+
+    members, value = {}, -1
+    for item in body.split(","):
+        member = re.fullmatch(r"\s*(\w+)\s*(?:=(.*))?", item, re.S)
+        if not member or member.group(1) in members:
+            raise ValueError(f"{name} in {path} has an unreadable or repeated member {item.strip()!r}")
+        label = f"{name}::{member.group(1)}"
+        if member.group(2) is None:
+            value = _fit(value + 1, width, label, path)
+        else:
+            value = _number(member.group(2), width, label, path)
+        if value in members.values():
+            raise ValueError(f"{label} in {path} repeats the value {value}")
+        members[member.group(1)] = value
+    return members
 
 
 START_CODE = package_constant("TRIM_START")

@@ -13,6 +13,7 @@ from string import Template
 import numpy as np
 
 from fellowphase import loopmodel, noise, spice, tuning
+from fellowphase.dutyloop import package_constant, package_enum
 
 DECK = spice.ROOT / "model" / "logic_loop.cir"
 RTL = spice.ROOT / "rtl"
@@ -30,18 +31,23 @@ OUT_PORTS = (["bus_err"] + [f"rdata{k}" for k in range(15, -1, -1)] + [f"state{k
 BUS_PORTS = ["rst_n", "bus_en", "bus_we"] + [f"addr{k}" for k in range(3, -1, -1)] + [f"wdata{k}" for k in range(15, -1, -1)]
 
 # logic behaviour the checks rely on
-STATES = ("IDLE", "BIAS", "SEARCH", "EDGE", "WAIT_LOCK", "TRIM", "READY", "FAIL")
-READY, FAIL = 6, 7
-TARGET_COUNT = 64
-COUNT_CYCLES = 64
-LOCK_CYCLES = 64
-CTRL, STATUS, ICP_LO, ICP_HI, TRIM, COUNT = range(6)
-CTRL_RESET = 0x0106
+STATE = package_enum("state_t")
+STATES = tuple(sorted(STATE, key=STATE.get))
+if [STATE[name] for name in STATES] != list(range(len(STATES))):
+    raise ValueError(f"the codes of state_t are not 0 to {len(STATES) - 1}: {STATE}")
+READY, FAIL, BIAS_STATE, EDGE_STATE = STATE["READY"], STATE["FAIL"], STATE["BIAS"], STATE["EDGE"]
+TARGET_COUNT = package_constant("TARGET")
+COUNT_CYCLES = package_constant("COUNT_CYCLES")
+LOCK_CYCLES = package_constant("LOCK_CYCLES")
+CTRL, STATUS, ICP_LO, ICP_HI, TRIM, COUNT = (package_constant(f"ADDR_{name}")
+                                             for name in ("CTRL", "STATUS", "ICP_LO", "ICP_HI", "TRIM", "COUNT"))
+CTRL_RESET = package_constant("CTRL_RESET")
 UNKNOWN_ADDRESS = 0x7
-BIAS_STATE = 1
 START, RELOCK = 0x0004, 0x0100
 LOCKED_BIT, WR_ERR = 0x0010, 0x0800
-FIRST_BAND = 4
+FIRST_BAND = package_constant("FIRST_BAND")
+TAP_MID = package_constant("TAP_MID")
+TRIM_START = package_constant("TRIM_START")
 TRIM_RANGE = (0, 63)
 
 PERIOD = 1 / loopmodel.REFERENCE_HZ
@@ -89,7 +95,7 @@ RELOCK_CLAMP_TIME = 400e-9
 
 # band changes of the load-bias case: release over by the first, and counted as fp_band counts
 BIAS_TIME = 64 * PERIOD
-STEP_TIME = 16 * PERIOD
+STEP_TIME = package_constant("STEP_FAST") * PERIOD
 BAND_CHANGES = (1.0e-6, 1.6e-6, 2.2e-6)
 BOOSTED_LIMIT = 0.005
 HELD_LIMIT = 0.10
@@ -621,7 +627,7 @@ def case_band_target(closed, folder, library, name, scale, expected, edge, stop=
     if ready is not None:
         band = run.word("band", 3, ready)
         check.require(band in expected, f"band {band} chosen, expected {' or '.join(map(str, expected))}")
-    visited = 3 in states_visited(run)
+    visited = EDGE_STATE in states_visited(run)
     check.require(visited == edge, "the edge count was " + ("skipped" if edge else "taken"))
     check.note(f"table scaled by {scale:.4f}")
     return check.result(run)
@@ -635,7 +641,7 @@ def case_out_of_range(closed, folder, library, name, scale):
     failed = run.rises("cal_fail")
     check.require(failed.size > 0, "cal_fail never set")
     check.require(run.state(stop) == FAIL, f"state {STATES[run.state(stop)]} at the end, not FAIL")
-    check.require(3 in states_visited(run), "no edge count")
+    check.require(EDGE_STATE in states_visited(run), "no edge count")
     check.require(run.rises("locked").size == 0, f"lock claimed at {_fmt(first_after(run.rises('locked'), 0))}")
     check.require(run.level("pre", stop) == 1 and run.level("pump_en", stop) == 0, "the loop is not held open in FAIL")
     check.note(f"band {run.word('band', 3, stop)} at the end")
@@ -753,18 +759,19 @@ def run_bad_writes(closed, folder, library, ready):
 def band_change_controls(boosted):
     """The logic's outputs for an open loop at the mid tap: band 3 to 7, back to 3 with the boost, then
     to 0, with bias_fast raised for STEP_FAST cycles at the two measured changes only if boosted."""
-    fixed = dict(pre=1, pre_sel0=1, div_sel1=1, trim_i5=1, trim_q5=1, icp3=1)
-    controls = [(0.0, dict(fixed, **_band_bits(3))), (RESET_RELEASE, dict(en=1, bias_fast=1)),
+    fixed = dict(pre=1, div_sel1=1, icp3=1, **_bits_of("pre_sel", TAP_MID, 2), **_bits_of("trim_i", TRIM_START, 6),
+                 **_bits_of("trim_q", TRIM_START, 6))
+    controls = [(0.0, dict(fixed, **_bits_of("band", 3, 3))), (RESET_RELEASE, dict(en=1, bias_fast=1)),
                 (RESET_RELEASE + BIAS_TIME, dict(bias_fast=0))]
     for moment, band, boost in ((BAND_CHANGES[0], 7, boosted), (BAND_CHANGES[1], 3, True),
                                 (BAND_CHANGES[2], 0, boosted)):
-        controls.append((moment, dict(_band_bits(band), bias_fast=int(boost))))
+        controls.append((moment, dict(_bits_of("band", band, 3), bias_fast=int(boost))))
         controls.append((moment + STEP_TIME, dict(bias_fast=0)))
     return controls
 
 
-def _band_bits(band):
-    return {f"band{k}": (band >> k) & 1 for k in range(3)}
+def _bits_of(port, value, width):
+    return {f"{port}{k}": (value >> k) & 1 for k in range(width)}
 
 
 def band_change_errors(closed, run):

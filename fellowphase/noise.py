@@ -7,6 +7,7 @@ one-sided.
 import dataclasses
 import math
 import re
+import sys
 from pathlib import Path
 from string import Template
 
@@ -526,7 +527,17 @@ def bias_noise(fit, folder, header, netlist, vbp_hz_per_v, vbn_hz_per_v):
               "cw_vbp vbp 0 {cwire}", "cw_vbn vbn 0 {cwire}", "cw_vbl vbl 0 {cwire}", "cw_vref vref 0 {cwire}",
               SOLVER, ".control", f"noise v(fm) vctl {_frequencies_line()} 1", "setplot noise1",
               "set filetype=ascii", "write bias_noise.raw", f"echo {spice.DONE}", ".endc", ".end"]
-    spice.run(folder, "bias_noise", "\n".join(lines) + "\n")
+    deck = "\n".join(lines) + "\n"
+    try:
+        spice.run(folder, "bias_noise", deck)
+    except spice.SimulationError:
+        # At ss and -40 C the balance point of the ring and both bias loops defeats gmin and source
+        # stepping. A 100 GOhm shunt on every node finds it and moves the density by under 0.1 %
+        # where both converge, so it is tried only after a failed operating point.
+        if "operating point could not" not in (Path(folder) / "bias_noise.log").read_text(errors="replace"):
+            raise
+        print("bias_noise: operating point retried with rshunt = 1e11", file=sys.stderr)
+        spice.run(folder, "bias_noise", deck.replace(f"{SOLVER}\n", f"{SOLVER}\n.option rshunt=1e11\n", 1))
     frequency, density, devices = read_contributions(Path(folder) / "bias_noise.raw")
     if frequency.size < 2 or np.any(density <= 0):
         raise spice.SimulationError("bias_noise.raw holds no usable noise spectrum")

@@ -123,18 +123,32 @@ def test_constants_come_from_the_package():
     assert dutyloop.DUTY_WAIT == dutyloop.package_constant("DUTY_WAIT")
 
 
-def test_package_constant_reads_sized_and_plain_decimals(tmp_path):
+def test_package_constants_of_the_logic():
+    assert dutyloop.package_constant("CTRL_RESET") == 0x0106
+    assert dutyloop.package_constant("ADDR_STATUS") == 1
+    assert dutyloop.package_constant("TARGET") == 64
+    with pytest.raises(ValueError, match="0 times"):
+        dutyloop.package_constant("NO_SUCH_CONSTANT")
+
+
+def test_package_constant_reads_sized_and_plain_literals(tmp_path):
     path = tmp_path / "fp_pkg.sv"
     path.write_text("package fp_pkg;\n  // localparam int DUTY_WAIT = 7;\n  localparam int DUTY_WAIT = 16;\n"
-                    "  localparam logic [5:0] TRIM_START = 6'd32;\nendpackage\n")
+                    "  localparam logic [5:0] TRIM_START = 6'd32;\n  localparam logic [15:0] CTRL_RESET = 16'h01_06;\n"
+                    "  localparam logic [1:0] TAP_HIGH = 2'b10;\nendpackage\n")
     assert dutyloop.package_constant("DUTY_WAIT", path) == 16
     assert dutyloop.package_constant("TRIM_START", path) == 32
+    assert dutyloop.package_constant("CTRL_RESET", path) == 0x0106
+    assert dutyloop.package_constant("TAP_HIGH", path) == 2
 
 
 @pytest.mark.parametrize("body, message", [
     ("localparam int DUTY_WAIT = 16;\n  localparam int DUTY_WAIT = 32;", "2 times"),
     ("localparam int DUTY_TIMEOUT = 64;", "0 times"),
-    ("localparam int DUTY_WAIT = 4'h10;", "not a decimal"),
+    ("localparam int DUTY_WAIT = DUTY_TIMEOUT / 2;", "not a number"),
+    ("localparam logic [5:0] DUTY_WAIT = 6'd3f;", "not a number"),
+    ("localparam int DUTY_WAIT = 4'h10;", "does not fit in 4 bits"),
+    ("localparam logic [3:0] DUTY_WAIT = 8'd32;", "does not fit in 4 bits"),
 ])
 def test_package_constant_fails_on_a_garbled_package(tmp_path, body, message):
     path = tmp_path / "fp_pkg.sv"
@@ -146,6 +160,36 @@ def test_package_constant_fails_on_a_garbled_package(tmp_path, body, message):
 def test_missing_package_fails(tmp_path):
     with pytest.raises(ValueError, match="cannot read"):
         dutyloop.package_constant("DUTY_WAIT", tmp_path / "fp_pkg.sv")
+    with pytest.raises(ValueError, match="cannot read"):
+        dutyloop.package_enum("state_t", tmp_path / "fp_pkg.sv")
+
+
+def test_package_enum_of_the_logic():
+    states = dutyloop.package_enum("state_t")
+    assert list(states) == ["IDLE", "BIAS", "SEARCH", "EDGE", "WAIT_LOCK", "TRIM", "READY", "FAIL"]
+    assert states["READY"] == 6
+    with pytest.raises(ValueError, match="0 times"):
+        dutyloop.package_enum("mode_t")
+
+
+def test_package_enum_counts_on_from_the_last_value(tmp_path):
+    path = tmp_path / "fp_pkg.sv"
+    path.write_text("package fp_pkg;\n  typedef enum logic [2:0] {\n    A,\n    B = 3'd4,\n    C\n  } step_t;\n"
+                    "endpackage\n")
+    assert dutyloop.package_enum("step_t", path) == {"A": 0, "B": 4, "C": 5}
+
+
+@pytest.mark.parametrize("members, message", [
+    ("A = 2'd1, B = 2'd1", "repeats the value 1"),
+    ("A = 2'd3, B", "does not fit in 2 bits"),
+    ("A, A", "repeated member"),
+    ("A = 2'd1 + 1", "not a number"),
+])
+def test_package_enum_fails_on_a_garbled_type(tmp_path, members, message):
+    path = tmp_path / "fp_pkg.sv"
+    path.write_text(f"package fp_pkg;\n  typedef enum logic [1:0] {{{members}}} step_t;\nendpackage\n")
+    with pytest.raises(ValueError, match=message):
+        dutyloop.package_enum("step_t", path)
 
 
 def test_start_outside_the_range_fails():

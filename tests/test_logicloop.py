@@ -51,6 +51,21 @@ ready
 """
 
 
+# constants of the logic
+
+def test_logic_constants_come_from_the_package():
+    assert logicloop.STATES == ("IDLE", "BIAS", "SEARCH", "EDGE", "WAIT_LOCK", "TRIM", "READY", "FAIL")
+    assert (logicloop.BIAS_STATE, logicloop.EDGE_STATE, logicloop.READY, logicloop.FAIL) == (1, 3, 6, 7)
+    assert (logicloop.TARGET_COUNT, logicloop.COUNT_CYCLES, logicloop.LOCK_CYCLES) == (64, 64, 64)
+    assert (logicloop.CTRL, logicloop.STATUS, logicloop.ICP_LO, logicloop.ICP_HI, logicloop.TRIM,
+            logicloop.COUNT) == (0, 1, 2, 3, 4, 5)
+    assert logicloop.CTRL_RESET == 0x0106
+    assert logicloop.FIRST_BAND == 4
+    assert logicloop.STEP_TIME == pytest.approx(16 * PERIOD)
+    addresses = {logicloop.CTRL, logicloop.STATUS, logicloop.ICP_LO, logicloop.ICP_HI, logicloop.TRIM, logicloop.COUNT}
+    assert logicloop.UNKNOWN_ADDRESS not in addresses
+
+
 # event listings
 
 def test_read_events_gives_each_node_with_unknown_as_minus_one(tmp_path):
@@ -271,6 +286,7 @@ def test_band_change_controls_boost_only_when_asked():
         assert named["bias_fast"] == int(boosted)
         assert sum(named[f"band{k}"] << k for k in range(3)) == 7
         assert named["pre"] == 1 and named["pre_sel0"] == 1 and named["div_sel1"] == 1
+        assert sum(named[f"trim_i{k}"] << k for k in range(6)) == sum(named[f"trim_q{k}"] << k for k in range(6)) == 32
         back = dict(zip(logicloop.OUT_PORTS, rows[logicloop.BAND_CHANGES[1]]))
         assert back["bias_fast"] == 1
 

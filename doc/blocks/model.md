@@ -72,7 +72,7 @@ The plot comes from the model bench at tt and is written by `doc/plots/make_plot
 
 ## Results
 
-The figures come from the model bench in the clean-clone sign-off run at commit cd11132 (schematic blocks, fitted model, linear transfer). The README gives the noise budget by source.
+The figures come from the model bench in the clean-clone sign-off run at commit cd11132 (schematic blocks, fitted model, linear transfer). The datasheet gives the noise budget by source.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -163,21 +163,20 @@ The model's linear sensitivity gives a larger error than the transistors for the
 
 ### Cold start
 
-`coldstart_us` is the time from reset release to ready (locked and both duty loops done) in mode 2, with the comparator offsets of the dutydet bench. The run lasts 7 µs. The excursion is the largest distance of vctrl from the band's settled lock voltage once the loop has closed, and the edge error the largest from the first lock to the end of the run. The figures come from development runs of the model bench (`make bench NAME=model`) on the present circuits and logic.
+`coldstart_us` is the time from reset release to ready (locked and both duty loops done) in mode 2, with the comparator offsets of the dutydet bench. The run lasts 7 µs. The excursion is the largest distance of vctrl from the band's settled lock voltage once the loop has closed, and the edge error the largest from the first lock to the end of the run. The figures come from the model bench in the clean-clone sign-off run at acb7573 (`signoff run signoff/fellowphase.toml --release`).
 
 | Figure (model bench) | tt | ss | ff |
 |---|---|---|---|
-| coldstart_us | 3.750 | 3.942 | 3.366 |
-| lock after reset release (µs) | 3.230 | 3.338 | 2.678 |
-| band, tap the loop closed from | 6, mid | 7, mid | 3, mid |
-| vctrl at ready, settled lock voltage (V) | 0.3214, 0.3238 | 0.3116, 0.3116 | 0.3628, 0.3598 |
-| vctrl excursion (mV) | 25.9 | 23.0 | 18.2 |
-| vctrl lowest and highest after the loop closed (V) | 0.3013, 0.3497 | 0.3060, 0.3346 | 0.3416, 0.3666 |
-| largest edge error after the first lock (ps) | 46.0 | 85.5 | 6.5 |
-| mean edge error over the last microsecond (ps) | 0.8 | −0.3 | −1.3 |
-| CPU time, block runs and build included (s) | 25.1 | 35.0 | 37.5 |
+| coldstart_us | 4.006 | 4.902 | 4.390 |
+| lock after reset release (µs) | 3.038 | 3.298 | 2.846 |
+| band, tap the loop closed from | 5, mid | 7, mid | 3, mid |
+| vctrl at the end, settled lock voltage (V) | 0.3656, 0.3853 | 0.3078, 0.3116 | 0.3626, 0.3598 |
+| vctrl excursion (mV) | 35.4 | 22.9 | 28.2 |
+| vctrl lowest and highest after the loop closed (V) | 0.3499, 0.3824 | 0.2905, 0.3346 | 0.3316, 0.3665 |
+| largest edge error after the first lock (ps) | 50.0 | 85.0 | 8.8 |
+| CPU time of the cold start (s) | 32.6 | 46.0 | 50.4 |
 
-BIAS takes 1.15 µs of it, in which the preset charges C1 from 0 V. The search then takes four counts at the mid tap at tt and three at ss and ff, and the loop closes 2.46 µs (tt) and 2.34 µs (ss, ff) after reset release. No run lasts until the hold has settled, which would take about 60 µs at ss, so the settled lock voltage in the table is where vctrl goes after ready.
+BIAS takes 1.152 µs of it (288 reference cycles), in which the preset charges C1 from 0 V. No run of the model bench lasts until the hold has settled, which takes tens of microseconds, so the settled lock voltage in the table is where vctrl goes after ready. `make coldstart-long` runs the same cold start for 70 µs.
 
 ![Cold start at tt](../plots/cold_start_tt.png)
 
@@ -208,7 +207,7 @@ The plot is written by `doc/plots/make_plots.py` from the model bench's `coldsta
 | bad_writes_locked | write to address 0x7 and CTRL write with mode 3, 200 ns after ready: bus_err after each, state stays READY, lock kept, CTRL reads 0x0106, STATUS shows wr_err | pass: STATUS 0x0e16 | 5.5 |
 | band_change_bias_fast | the model alone: the RV14 error with vbl held, none with bias_fast | pass: held +40.6 % and −25.4 %, with bias_fast −0.02 % and 0.00 % | 6.7 |
 
-The results come from one development run of `logicloop.run_cases` at tt on the present circuits and logic. The fit took 136 CPU s, the library build 6.5 s and the 18 cases 126 s, 269 CPU s in all. Ready times count from reset release, from the CTRL write or from the loss of lock, as the case says.
+The results come from one development run of `logicloop.run_cases` at tt made while the logic was written, before the pump preset gained its own gate on C1 and the sequencer its final timing, so the times are older than the cold start above. The logic bench of the clean-clone sign-off run at acb7573 passed all 18 cases, and it prints the count of failures only. The fit took 136 CPU s, the library build 6.5 s and the 18 cases 126 s, 269 CPU s in all. Ready times count from reset release, from the CTRL write or from the loss of lock, as the case says.
 
 ### Limits
 

@@ -31,6 +31,6 @@ Ring testbench on the rebuilt circuits (schematic, nominal die):
 | ss | 2.82 GHz | 7.11 GHz | 24.2 % |
 | ff | 3.39 GHz | 9.65 GHz | 38.7 % |
 
-Band 7 at ss now holds 6.45 to 7.80 GHz over six seeds. Band 0 at ff still spreads from about 2.1 to 4.9 GHz over the seeds tried, with one stopped ring and some collapsed swings, so the ring mismatch row at ff is not met (its attempts are recorded under doc/attempts). The remaining spread at ff comes from the tail current (about 16 % over the seeds at band 0) and from the share of the replica diode against the ring's loads, which at -40 °C moves by about 40 % for 10 mV. A replica whose vbn device is self-biased from its own output, with no amplifier offset in the share, is the next step.
+Band 7 at ss now holds 6.45 to 7.80 GHz over six seeds. Band 0 at ff still spreads from about 2.1 to 4.9 GHz over the seeds tried, with one stopped ring and some collapsed swings, so the ring mismatch row at ff is not met (its attempts are recorded in "Ring range under mismatch attempts"). The remaining spread at ff comes from the tail current (about 16 % over the seeds at band 0) and from the share of the replica diode against the ring's loads, which at -40 °C moves by about 40 % for 10 mV. A replica whose vbn device is self-biased from its own output, with no amplifier offset in the share, is the next step.
 
 The time step of ring points at ff fell from 2 ps to 1.5 ps, because the faster edges of the rebuilt ring stopped ff runs on "timestep too small" at band0 with 2 ps.
