@@ -31,7 +31,7 @@ KICK = 0.2
 # steps of 3.3 ps, with 2 ps held near the reference and feedback edges, stopped on "timestep too
 # small" at the reference node while the dividers woke up, so the whole run keeps 2 ps
 # and the rebuilt ring stops ff runs on the reference node at 2 ps, so ff keeps 1.5 ps
-MAX_STEP = {"ff": 1.5e-12}.get(spice.corner_name(), 2e-12)
+MAX_STEP = spice.longest_step()
 # fb is high for half a reference period, so the copy is cut 3 ns after its edge while both are low
 SWITCH_DELAY = 3e-9
 # each cycle runs from 3 ns before its reference edge to 1 ns after it, which holds its pump pulse

@@ -22,7 +22,7 @@ HOLD = 0.3e-9
 WARMUP = 8e-9
 RUN = 1e-6
 # and the rebuilt ring stops ff runs on the reference node at 2 ps, so ff keeps 1.5 ps
-MAX_STEP = {"ff": 1.5e-12}.get(spice.corner_name(), 2e-12)
+MAX_STEP = spice.longest_step()
 SWITCH_DELAY = 3e-9
 # the waveform is written at each of these times after the step, so a stopped run keeps its record
 CHECKPOINTS = (100e-9, 200e-9, 300e-9, 400e-9, 500e-9, 600e-9, 700e-9, 800e-9, 900e-9, RUN)

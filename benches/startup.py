@@ -19,7 +19,7 @@ ICP = 5
 STOP_NS = {"tt": 80.0, "ss": 105.0, "ff": 60.0}
 # every larger step limit tried ended in a time step too small at node en
 # the rebuilt ring's edges stop ff runs with 2 ps
-MAX_STEP = {"ff": 1.5e-12}.get(spice.corner_name(), 2e-12)
+MAX_STEP = spice.longest_step()
 BIAS_SETTLE_NS = 256.0
 HOLD_NS = 5.0
 FREQUENCY_TOLERANCE = 0.01

@@ -16,7 +16,7 @@ SWING_STEP_NS = 6.0
 STOP_NS = 10.0
 INJECT_OHMS = 70e3
 # the rebuilt ring's edges stop ff runs at band0 with 2 ps
-MAX_STEP_PS = {"ff": 1.5}.get(spice.corner_name(), 2)
+MAX_STEP_PS = spice.longest_step() * 1e12
 
 D2C = (spice.ROOT / "circuits" / "d2c.sp").exists()
 CELLS = ["vi", "ring", "d2c"] if D2C else ["vi", "ring"]

@@ -46,6 +46,13 @@ def corner_param(name):
     return CORNERS[corner_name()][name]
 
 
+def longest_step():
+    """Longest transient step in seconds for a run with the ring's edges in it.
+
+    At ff the ring's faster edges stop runs on "timestep too small" at 2 ps, even with gear."""
+    return 1.5e-12 if corner_name() == "ff" else 2e-12
+
+
 def workdir(bench):
     if "SIGNOFF_DIR" in os.environ:
         folder = Path(os.environ["SIGNOFF_DIR"])

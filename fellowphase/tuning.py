@@ -31,7 +31,7 @@ BAND_STEP = 1.15
 # longer steps stop on "timestep too small" at a band input (5 ps at tt, 3 ps at ff, with gear too),
 # and trap stops at ff even at 2 ps once the dividers carry their latch-copy dummies, so the deck uses gear
 # and the rebuilt ring's faster edges stop ff runs at 2 ps too
-LONGEST_STEP_PS = {"ff": 1.5}.get(spice.corner_name(), 2.0)
+LONGEST_STEP_PS = spice.longest_step() * 1e12
 # a 50 ps ramp stopped ff runs on "timestep too small" as the divider latches resolved
 DIVIDER_RAMP_PS = 300
 IQ_TOLERANCE = 0.01
