@@ -86,7 +86,7 @@ JOBS ?= 4
 
 # every corner bench with each local net at 0.3 fF, tabulated against a sign-off run of the same
 # commit at 0.15 fF, about six CPU hours
-WIRE_BENCHES := ring ring_mismatch duty iq band_drift settle cycles model pfd cp divn trim d2c div2iq \
+WIRE_BENCHES := ring ring_mismatch ring_mismatch_low ring_mismatch_release duty iq band_drift settle cycles model loop_gain pfd cp divn trim d2c div2iq \
                 dutydet vi_step supply standby startup
 WIRE_BASE ?= build/signoff/fellowphase
 WIRE_BASE_COMMAND ?= signoff run $(CONFIG)

@@ -61,11 +61,11 @@ cw_clk_qb clk_qb 0 {cwire}
 * averages start settled, as after many cycles
 .ic v(xdeti.a1p)=$average v(xdeti.a2p)=$average v(xdeti.a1n)=$average v(xdeti.a2n)=$average
 + v(xdetq.a1p)=$average v(xdetq.a2p)=$average v(xdetq.a1n)=$average v(xdetq.a2n)=$average
-.option method=trap
+.option method=trap klu
 .tran 0.5p $stop 0 $max_step uic
 .save v(i) v(q) v(clk_i) v(clk_ib) v(clk_q) v(clk_qb)
 .control
-run
+$run
 $draws
 wrdata $data v(i) v(q) v(clk_i) v(clk_ib) v(clk_q) v(clk_qb)
 echo $done

@@ -6,7 +6,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fellowphase import clocks, dutybench, dutyloop, measure, spice  # noqa: E402
 from fellowphase.dutybench import (CK_PERIOD, CLOSING_MARGIN, DETECTOR_DRAWS, EDGE, FIRST_EDGE, OUTPUTS,  # noqa: E402
-                                   divider_edge)
+                                   PhaseError, divider_edge)
 
 # the codes rise, so a bank bit switches off only once (bit 4 at code 32), because a unit switched
 # off floats and its first cycle read up to 0.08 % high at ss when the code fell from 32 to 0
@@ -16,10 +16,6 @@ PATH_DRAWS = ["n.xdiv2.nn1_s1", "n.xtrimi.nds", "n.xtrimq.nds", "n.xbufi.nbn1"]
 # trip point search
 SEARCH_SPAN_V = 0.048
 SEARCH_STEPS = 7
-
-
-class PhaseError(spice.SimulationError):
-    pass
 
 
 def code_sources(output, codes, starts):
@@ -51,9 +47,11 @@ def path_run(folder, header, netlist, seed, codes, name, phase=0):
     starts = {output: [divider_edge(output, FIRST_EDGE[output] + phase + 2 * index) for index in range(count)]
               for output in OUTPUTS}
     stop = max(divider_edge(output, FIRST_EDGE[output] + phase + 2 * count) for output in OUTPUTS) + CLOSING_MARGIN
+    closing = max(dutybench.edge_end(output, FIRST_EDGE[output] + phase + 2 * count) for output in OUTPUTS)
+    rising = dutybench.edge_end("q", FIRST_EDGE["i"] + phase)
     sources = "\n".join(code_sources(output, codes[output], starts[output]) for output in OUTPUTS)
     draws = DETECTOR_DRAWS + PATH_DRAWS
-    time, waves, log = dutybench.path_run(folder, header, netlist, seed, sources, stop, draws, name)
+    time, waves, log = dutybench.path_run(folder, header, netlist, seed, sources, stop, draws, name, closing, rising)
 
     level = spice.corner_vdd() / 2
     figures = {}

@@ -48,9 +48,25 @@ cclk_q clk_q 0 {5f*cscale}
 ctree_i tree_i 0 {5f*cscale}
 ctree_q tree_q 0 {5f*cscale}
 
-* duty detectors, comparator idle
-xdeti clk_i clk_ib low low dcmp_i vdd_div 0 dutydet
-xdetq clk_q clk_qb low low dcmp_q vdd_div 0 dutydet
+* duty detector averages
+* the idle comparators sit behind the averages and set no clock edge, so they are left out. They held
+* the last offsets drawn in the deck, which keeps every draw above unchanged.
+rdet1_i clk_i pole1_i {18k*rscale}
+cdet1_i pole1_i 0 {1p*cscale}
+rdet2_i pole1_i pole2_i {180k*rscale}
+cdet2_i pole2_i 0 {100f*cscale}
+rdet1_ib clk_ib pole1_ib {18k*rscale}
+cdet1_ib pole1_ib 0 {1p*cscale}
+rdet2_ib pole1_ib pole2_ib {180k*rscale}
+cdet2_ib pole2_ib 0 {100f*cscale}
+rdet1_q clk_q pole1_q {18k*rscale}
+cdet1_q pole1_q 0 {1p*cscale}
+rdet2_q pole1_q pole2_q {180k*rscale}
+cdet2_q pole2_q 0 {100f*cscale}
+rdet1_qb clk_qb pole1_qb {18k*rscale}
+cdet1_qb pole1_qb 0 {1p*cscale}
+rdet2_qb pole1_qb pole2_qb {180k*rscale}
+cdet2_qb pole2_qb 0 {100f*cscale}
 
 * wire loads
 cw_op op 0 {cwire}
@@ -74,8 +90,14 @@ cw_clk_i clk_i 0 {cwire}
 cw_clk_q clk_q 0 {cwire}
 cw_clk_ib clk_ib 0 {cwire}
 cw_clk_qb clk_qb 0 {cwire}
-cw_dcmp_i dcmp_i 0 {cwire}
-cw_dcmp_q dcmp_q 0 {cwire}
+cw_pole1_i pole1_i 0 {cwire}
+cw_pole2_i pole2_i 0 {cwire}
+cw_pole1_ib pole1_ib 0 {cwire}
+cw_pole2_ib pole2_ib 0 {cwire}
+cw_pole1_q pole1_q 0 {cwire}
+cw_pole2_q pole2_q 0 {cwire}
+cw_pole1_qb pole1_qb 0 {cwire}
+cw_pole2_qb pole2_qb 0 {cwire}
 cw_band0 band0 0 {cwire}
 cw_band1 band1 0 {cwire}
 cw_band2 band2 0 {cwire}

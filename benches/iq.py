@@ -8,8 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fellowphase import clockpath, clocks, measure, spice, tuning  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-CELLS = ["vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "dutydet",
-         "BUFx12f_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
+CELLS = ["vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "BUFx12f_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
 SEEDS = list(range(101, 121))
 VTMM = 0.01
 TARGET_GHZ = 6.0
@@ -65,6 +64,11 @@ def deck(header, netlist, band, vctrl, name, stop_ns, step_ps, dc_options, seed=
     return Template((HERE / "iq.cir").read_text()).substitute(fields)
 
 
+def one_line(error):
+    """An error as a single line, since a log line that starts with Error reads as a failed bench."""
+    return " ".join(str(error).split())
+
+
 def run_once(folder, text_of, name, stop_ns, step):
     for options in DC_OPTIONS:
         try:
@@ -73,7 +77,7 @@ def run_once(folder, text_of, name, stop_ns, step):
         except spice.SimulationError as error:
             if "timestep too small" in str(error).lower() or options == DC_OPTIONS[-1]:
                 raise
-            print(f"{name}: {error}; run again with ngspice's own operating point search", file=sys.stderr)
+            print(f"{name}: {one_line(error)}; run again with ngspice's own operating point search", file=sys.stderr)
 
 
 def simulate(folder, text_of, name, stop_ns):
@@ -85,7 +89,7 @@ def simulate(folder, text_of, name, stop_ns):
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or number == len(steps) - 1:
                 raise
-            print(f"{name}: {error}; run again with {steps[number + 1]} ps steps", file=sys.stderr)
+            print(f"{name}: {one_line(error)}; run again with {steps[number + 1]} ps steps", file=sys.stderr)
             continue
         time, columns = spice.read_table(folder / f"{name}.txt")
         if time[-1] < 0.999 * stop_ns * 1e-9:

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import logicloop, spice  # noqa: E402
+from fellowphase import logicloop, registers, spice  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 RTL = HERE.parent / "rtl"
@@ -13,7 +13,6 @@ SOURCES = ["fp_pkg.sv", "fp_fbcount.sv", "fp_regs.sv", "fp_band.sv", "fp_lock.sv
            "fp_seq.sv", "fp_ctrl.sv"]
 BUILD_JOBS = 2
 
-TABLE = re.compile(r"localparam\s+logic\s*\[\s*3\s*:\s*0\s*\]\s*ICP_CODE\s*\[\s*8\s*\]\s*=\s*'\{(?P<values>[^{}]*)\}\s*;")
 ENTRY = re.compile(r"\bICP_CODE\s*\[\s*(\d)\s*\]")
 FIGURE = re.compile(r"^(\w+) = (-?\d+)\s*$", re.M)
 
@@ -55,14 +54,12 @@ def icarus_package(text):
     Icarus has neither unpacked nor packed array parameters, so its copy of the package carries
     ICP_CODE as a 32-bit vector and each ICP_CODE[n] becomes a part-select of it.
     """
-    match = TABLE.search(text)
-    if match is None:
-        raise BenchError("fp_pkg.sv: ICP_CODE is not declared as localparam logic [3:0] ICP_CODE [8] = '{...};")
-    values = [value.strip() for value in match.group("values").split(",")]
-    if len(values) != 8:
-        raise BenchError(f"fp_pkg.sv: ICP_CODE holds {len(values)} codes, expected 8")
-    flat = "localparam logic [31:0] ICP_CODE_FLAT = {" + ", ".join(f"4'({value})" for value in reversed(values)) + "};"
-    text = text[:match.start()] + flat + text[match.end():]
+    try:
+        table = registers.pump_declaration(text)
+    except registers.TableError as error:
+        raise BenchError(str(error)) from error
+    flat = "localparam logic [31:0] ICP_CODE_FLAT = {" + ", ".join(f"4'd{code}" for code in reversed(table.codes)) + "};"
+    text = text[:table.start] + flat + text[table.end:]
     text = ENTRY.sub(lambda entry: f"ICP_CODE_FLAT[{4 * int(entry.group(1)) + 3}:{4 * int(entry.group(1))}]", text)
     if "ICP_CODE[" in text.replace(" ", ""):
         raise BenchError("fp_pkg.sv indexes ICP_CODE other than by a digit")

@@ -1,5 +1,5 @@
-"""Fitted behavioural loop at the corner: bandwidth and peaking in every mode, jitter budget, reference spur
-and the cold start with the logic."""
+"""Fitted behavioural loop at the corner: mode 2 bandwidth and peaking against the behavioural step, jitter
+budget, reference spur and the cold start with the logic."""
 import csv
 import resource
 import sys
@@ -21,9 +21,6 @@ COMPARE_CYCLES = 75
 LIMIT = 50e-12
 HOLD_CYCLES = 40
 TRANSFER_GRID = np.geomspace(1e4, 1e9, 2001)
-OTHER_MODES = (0, 1)
-MODE_FIGURES = ("band", "vlock_v", "kvco_ghz_per_v", "icp_code", "icp_up_ua", "icp_dn_ua", "bias_slow_ns",
-                "bias_fast_ps", "bias_slow_share", "bias_gain")
 BUDGET_GRID = np.geomspace(noise.BAND_LOW, noise.BAND_HIGH, 201)
 # device groups of the bias noise, by the instance names of circuits/ring.sp and circuits/vi.sp;
 # the first group whose test holds takes the device
@@ -166,15 +163,6 @@ def main():
     step = step_response(fit, folder)
     print(f"cpu after the step run {cpu_since(started):.1f} s", file=sys.stderr)
 
-    # modes 0 and 1
-    modes = {}
-    for mode in OTHER_MODES:
-        other = loopmodel.measure_mode(runner, folder, header, merged, fit, mode)
-        transfer = loopmodel.closed_loop(other, TRANSFER_GRID)
-        modes[mode] = (other, loopmodel.bandwidth_and_peaking(TRANSFER_GRID, transfer), loopmodel.phase_margin(other))
-    tuning.report(runner)
-    print(f"cpu after modes 0 and 1 {cpu_since(started):.1f} s", file=sys.stderr)
-
     # noise budget
     ring = noise.ring_noise(fit, folder, header, merged)
     write_ring(folder, ring)
@@ -205,6 +193,7 @@ def main():
     cold, cold_run = logicloop.cold_start(closed, folder, library)
     logicloop.write_cold_start(cold_run, folder / "coldstart.csv")
     cold_cpu = cpu_since(started) - before
+    tuning.report(runner)
     cpu = cpu_since(started)
 
     print(f"bw_mhz = {bandwidth / 1e6:.3f}")
@@ -244,14 +233,6 @@ def main():
     print(f"ripple_uv = {ripple * 1e6:.3f}")
     for name, value, _ in fit.table():
         print(f"{name} = {value:.4g}")
-    for mode, (other, (mode_bandwidth, mode_peaking), (mode_crossover, mode_margin)) in modes.items():
-        print(f"bw_mhz_mode{mode} = {mode_bandwidth / 1e6:.3f}")
-        print(f"peaking_db_mode{mode} = {mode_peaking:.3f}")
-        print(f"crossover_mhz_mode{mode} = {mode_crossover / 1e6:.3f}")
-        print(f"phase_margin_deg_mode{mode} = {mode_margin:.1f}")
-        for name, value, _ in other.table():
-            if name in MODE_FIGURES:
-                print(f"{name}_mode{mode} = {value:.4g}")
     cold_start_figures(closed, cold, cold_cpu)
     print(f"cpu_s = {cpu:.1f}")
     print("rj_ps is an estimate: the output nodes' device noise (.noise at held bias points) through the "

@@ -12,7 +12,10 @@ SEEDS = list(range(101, 121))
 VTMM = 0.01
 TARGET_GHZ = 6.0
 LOW_V, HIGH_V = tuning.WINDOW_V
-RANGE_POINTS = (("high", 7, HIGH_V), ("low", 0, LOW_V))
+# each end of the range and the release operating points are benches of their own, run by argument,
+# so that none of them runs past the CPU budget of one bench
+POINTS = {"high": ("ring_mismatch", 7, HIGH_V, "iq_max_ghz"), "low": ("ring_mismatch_low", 0, LOW_V, "iq_min_ghz")}
+BENCHES = {"high": "ring_mismatch", "low": "ring_mismatch_low", "release": "ring_mismatch_release"}
 # band 0 at 0.20 V has the least excess gain, and its period still grows 15 % between 0.6 and 1.7 ns at ss
 SETTLE_NS = {7: tuning.SEARCH_SETTLE_NS, 0: tuning.LOCK_SETTLE_NS}
 # seven periods give the six ring crossings that a frequency needs, and the window is planned for a
@@ -156,102 +159,107 @@ def shift_pct(fast, released):
     return 100 * (released - fast) / fast
 
 
-def main():
-    start = clocks.cpu_seconds()
-    folder, header, netlist = spice.prepare("ring_mismatch", tuning.CELLS)
-    merged = spice.merged_netlist(folder, netlist)
+def nominal_point(nominal, band, vctrl):
+    """Ring frequency of the nominal die in GHz (or that of the nominal window) and its I/Q frequency or None."""
+    try:
+        ghz = nominal.frequency(band, vctrl, settle_ns=SETTLE_NS[band], measure_ns=NOMINAL_MEASURE_NS,
+                                max_step_ps=NOMINAL_STEP_PS)[0]
+    except tuning.RingFailure as error:
+        # the seeds then get the nominal window, and their own failures are counted
+        print(f"nominal band {band} at {vctrl:.2f} V: {error}", file=sys.stderr)
+        return PERIODS / NOMINAL_MEASURE_NS, None
+    i_ghz, q_ghz = nominal.iq[(band, vctrl)]
+    print(f"nominal band {band} at {vctrl:.2f} V: ring {ghz:.4f} GHz, i {i_ghz:.4f}, q {q_ghz:.4f}", file=sys.stderr)
+    return ghz, (i_ghz + q_ghz) / 2 if np.isfinite(i_ghz + q_ghz) else None
 
-    # lock point and range points on the nominal die
-    nominal = tuning.Runner("ring_mismatch", folder, header, merged)
-    band, vlock, _ = tuning.lock_point(nominal, TARGET_GHZ)
-    lock_cpu = clocks.cpu_seconds() - start
-    expected, nominal_iq = {}, {}
-    for label, point_band, vctrl in RANGE_POINTS:
-        try:
-            ghz = nominal.frequency(point_band, vctrl, settle_ns=SETTLE_NS[point_band],
-                                    measure_ns=NOMINAL_MEASURE_NS, max_step_ps=NOMINAL_STEP_PS)[0]
-        except tuning.RingFailure as error:
-            # the seeds then get the nominal window, and their own failures are counted
-            print(f"nominal band {point_band} at {vctrl:.2f} V: {error}", file=sys.stderr)
-            expected[label] = PERIODS / NOMINAL_MEASURE_NS
-            continue
-        expected[label] = ghz
-        i_ghz, q_ghz = nominal.iq[(point_band, vctrl)]
-        if np.isfinite(i_ghz + q_ghz):
-            nominal_iq[label] = (i_ghz + q_ghz) / 2
-        print(f"nominal band {point_band} at {vctrl:.2f} V: ring {ghz:.4f} GHz, i {i_ghz:.4f}, q {q_ghz:.4f}",
-              file=sys.stderr)
-    fast, released, nominal_nodes = tail_currents(nominal, band, vlock)
-    nominal_shift = shift_pct(fast, released)
+
+def range_bench(end):
+    bench, band, vctrl, name = POINTS[end]
+    start = clocks.cpu_seconds()
+    folder, header, netlist = spice.prepare(bench, tuning.CELLS)
+    merged = spice.merged_netlist(folder, netlist)
+    expected, nominal_iq = nominal_point(tuning.Runner(bench, folder, header, merged), band, vctrl)
     nominal_cpu = clocks.cpu_seconds() - start
-    print(f"lock point band {band}, vctrl {vlock:.4f} V; nominal tail {fast:.1f} uA fast, {released:.1f} uA "
-          f"released ({nominal_shift:+.3f} %); "
-          f"lock search {lock_cpu:.0f} CPU s, nominal {nominal_cpu:.0f} CPU s", file=sys.stderr)
 
     # every seed on the unjoined netlist
-    results, failures, point_cpu = {}, {}, {label: [] for label, _, _ in RANGE_POINTS}
-    tail_cpu = []
+    figures, rings, failures, point_cpu = {}, {}, {}, []
     for seed in SEEDS:
-        seed_start = clocks.cpu_seconds()
-        runner = tuning.Runner("ring_mismatch", folder, header, netlist, seed=seed, vtmm=VTMM)
-        row = {}
-        for label, point_band, vctrl in RANGE_POINTS:
-            point_start = clocks.cpu_seconds()
-            ghz, i_ghz, q_ghz, reason = range_point(runner, point_band, vctrl, expected[label])
-            point_cpu[label].append(clocks.cpu_seconds() - point_start)
-            row[label] = None if reason else (i_ghz + q_ghz) / 2
-            if reason:
-                failures.setdefault(seed, []).append(f"band {point_band} at {vctrl:.2f} V: {reason}")
-            else:
-                row[label + "_detail"] = f"ring {ghz:.4f}, i {i_ghz:.4f}, q {q_ghz:.4f}"
+        runner = tuning.Runner(bench, folder, header, netlist, seed=seed, vtmm=VTMM)
         point_start = clocks.cpu_seconds()
-        row["tails"] = tail_currents(runner, band, vlock, nominal_nodes)[:2]
-        tail_cpu.append(clocks.cpu_seconds() - point_start)
-        row["shift"] = shift_pct(*row["tails"])
-        results[seed] = row
-
-        high = f"{row['high']:.4f} GHz ({row['high_detail']})" if row["high"] is not None else "failed"
-        low = f"{row['low']:.4f} GHz ({row['low_detail']})" if row["low"] is not None else "failed"
-        fast, released = row["tails"]
-        print(f"seed {seed}: band 7 at {HIGH_V:.2f} V {high}; band 0 at {LOW_V:.2f} V {low}; tail {fast:.1f} uA "
-              f"fast, {released:.1f} uA released, shift {row['shift']:+.3f} %; "
-              f"{clocks.cpu_seconds() - seed_start:.1f} CPU s "
-              f"({point_cpu['high'][-1]:.1f} + {point_cpu['low'][-1]:.1f} + {tail_cpu[-1]:.1f})", file=sys.stderr)
-        for message in failures.get(seed, []):
-            print(f"seed {seed} failed: {message}", file=sys.stderr)
+        ghz, i_ghz, q_ghz, reason = range_point(runner, band, vctrl, expected)
+        point_cpu.append(clocks.cpu_seconds() - point_start)
+        if reason:
+            failures[seed] = reason
+            print(f"seed {seed} failed: band {band} at {vctrl:.2f} V: {reason}, {point_cpu[-1]:.1f} CPU s",
+                  file=sys.stderr)
+            continue
+        figures[seed], rings[seed] = (i_ghz + q_ghz) / 2, ghz
+        print(f"seed {seed}: band {band} at {vctrl:.2f} V {figures[seed]:.4f} GHz (ring {ghz:.4f}, i {i_ghz:.4f}, "
+              f"q {q_ghz:.4f}), {point_cpu[-1]:.1f} CPU s", file=sys.stderr)
 
     # a seed line that never reached ngspice would repeat one die
-    tails = np.array([row["tails"] for row in results.values()])
-    if np.ptp(tails[:, 0]) == 0:
-        raise spice.SimulationError("every seed drew the same ring tail current")
+    if len(rings) > 1 and np.ptp(list(rings.values())) == 0:
+        raise spice.SimulationError("every seed ran its ring at the same frequency")
 
-    highs = [row["high"] for row in results.values() if row["high"] is not None]
-    lows = [row["low"] for row in results.values() if row["low"] is not None]
-    shifts = np.array([row["shift"] for row in results.values()])
     # a point that no seed ran leaves its figure out, so its row cannot pass
-    if highs:
-        print(f"iq_max_ghz_worst = {min(highs):.4f}")
-    if lows:
-        print(f"iq_min_ghz_worst = {max(lows):.4f}")
-    print(f"release_shift_pct_worst = {np.abs(shifts).max():.3f}")
+    if figures:
+        worst = min if end == "high" else max
+        print(f"{name}_worst = {worst(figures.values()):.4f}")
     print(f"failed_seeds = {len(failures)}")
     print(f"seeds = {len(SEEDS)}")
-    for label, name in (("high", "iq_max_ghz_nominal"), ("low", "iq_min_ghz_nominal")):
-        if label in nominal_iq:
-            print(f"{name} = {nominal_iq[label]:.4f}")
+    if nominal_iq is not None:
+        print(f"{name}_nominal = {nominal_iq:.4f}")
+    print(f"cpu_s = {clocks.cpu_seconds() - start:.1f}")
+    print(f"CPU s: nominal die {nominal_cpu:.0f}, band {band} points {sum(point_cpu):.0f}", file=sys.stderr)
+
+
+def release_bench():
+    start = clocks.cpu_seconds()
+    folder, header, netlist = spice.prepare(BENCHES["release"], tuning.CELLS)
+    merged = spice.merged_netlist(folder, netlist)
+    nominal = tuning.Runner(BENCHES["release"], folder, header, merged)
+    band, vlock, _ = tuning.lock_point(nominal, TARGET_GHZ)
+    lock_cpu = clocks.cpu_seconds() - start
+    fast, released, nominal_nodes = tail_currents(nominal, band, vlock)
+    nominal_shift = shift_pct(fast, released)
+    print(f"lock point band {band}, vctrl {vlock:.4f} V; nominal tail {fast:.1f} uA fast, {released:.1f} uA "
+          f"released ({nominal_shift:+.3f} %)", file=sys.stderr)
+
+    # every seed on the unjoined netlist
+    tails, shifts, point_cpu = [], [], []
+    for seed in SEEDS:
+        runner = tuning.Runner(BENCHES["release"], folder, header, netlist, seed=seed, vtmm=VTMM)
+        point_start = clocks.cpu_seconds()
+        fast, released, _ = tail_currents(runner, band, vlock, nominal_nodes)
+        point_cpu.append(clocks.cpu_seconds() - point_start)
+        tails.append(fast)
+        shifts.append(shift_pct(fast, released))
+        print(f"seed {seed}: tail {fast:.1f} uA fast, {released:.1f} uA released, shift {shifts[-1]:+.3f} %, "
+              f"{point_cpu[-1]:.1f} CPU s", file=sys.stderr)
+
+    # a seed line that never reached ngspice would repeat one die
+    if np.ptp(tails) == 0:
+        raise spice.SimulationError("every seed drew the same ring tail current")
+
+    shifts = np.array(shifts)
+    print(f"release_shift_pct_worst = {np.abs(shifts).max():.3f}")
+    print(f"seeds = {len(SEEDS)}")
     print(f"release_shift_pct_nominal = {nominal_shift:.3f}")
     print(f"release_shift_pct_sigma = {shifts.std(ddof=1):.3f}")
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vlock:.4f}")
     print(f"cpu_s = {clocks.cpu_seconds() - start:.1f}")
-    print(f"CPU s: lock search {lock_cpu:.0f}, nominal points {nominal_cpu - lock_cpu:.0f}, band 7 points "
-          f"{sum(point_cpu['high']):.0f}, band 0 points {sum(point_cpu['low']):.0f}, operating points "
-          f"{sum(tail_cpu):.0f}", file=sys.stderr)
+    print(f"CPU s: lock search {lock_cpu:.0f}, operating points {sum(point_cpu):.0f}", file=sys.stderr)
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: ring_mismatch.py {' | '.join(BENCHES)}")
     try:
-        main()
+        if sys.argv[1] == "release":
+            release_bench()
+        else:
+            range_bench(sys.argv[1])
     except spice.SimulationError as error:
-        print(f"ring_mismatch bench failed: {error}", file=sys.stderr)
+        print(f"{BENCHES[sys.argv[1]]} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

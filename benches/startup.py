@@ -20,6 +20,14 @@ STOP_NS = {"tt": 80.0, "ss": 105.0, "ff": 60.0}
 # every larger step limit tried ended in a time step too small at node en
 # the rebuilt ring's edges stop ff runs with 2 ps
 MAX_STEP = spice.longest_step()
+# the ring grows from the simulator's floor of about 1e-11 V a few ns after these times, and 10 ps steps
+# damp that growth (the start came 2 ns late at tt), so the step is held short from then on
+QUIET_NS = {"tt": 21.0, "ss": 43.0, "ff": 13.0}
+COARSE_STEP = 10e-12
+# the bias common mode rings for several ns after the ramp at ff, and coarse steps there stopped on node en
+GUARD_HOLD_NS = 8.0
+GUARD_GAIN = 1e3
+GUARD_THRESHOLD_V = 1e-4
 BIAS_SETTLE_NS = 256.0
 HOLD_NS = 5.0
 FREQUENCY_TOLERANCE = 0.01
@@ -47,7 +55,10 @@ def build(header, netlist, band, vctrl, stop):
     circuit = core.circuit(band, ICP, vdd, core.SUPPLY_RAMP, pump_on_at=None, bias_fast=BIAS_SETTLE_NS * 1e-9)
     return Template((BENCHES / "startup.cir").read_text()).substitute(
         header=header, netlist=netlist, core=spice.ROOT / "circuits" / "fellowphase_core.sp",
-        circuit=circuit, vctrl=vctrl, stop=f"{stop:.6e}", step=f"{MAX_STEP:.1e}", vectors=vectors, done=spice.DONE)
+        circuit=circuit, vctrl=vctrl, stop=f"{stop:.6e}", step=f"{MAX_STEP:.1e}", coarse=f"{COARSE_STEP:.1e}",
+        hold=f"{GUARD_HOLD_NS:g}n", quiet=f"{QUIET_NS.get(spice.corner_name(), 0.0):g}n", guard_gain=f"{GUARD_GAIN:g}",
+        threshold=f"{GUARD_THRESHOLD_V:g}", guard=spice.compiled(spice.ROOT / "fellowphase" / "step_guard.va"),
+        vectors=vectors, done=spice.DONE)
 
 
 class ClockStopped(spice.SimulationError):

@@ -54,10 +54,10 @@ Cw_vctrl vctrl 0 {cwire}
 * trap stops on "timestep too small" at ff with the dividers of the core, gear runs
 .option method=gear rshunt=1e10
 .tran 1p ${stop}n 0 ${max_step}p
-.save v(op) v(on) v(i)
+.save v(op) v(on)
 .control
 run
-wrdata $data v(op) v(on) v(i)
+wrdata $data v(op) v(on)
 echo $done
 .endc
 .end

@@ -90,13 +90,16 @@ def main():
     # shorter step than tt and ss, and both step runs and the settled runs share one step
     start, step = SETTLE_NS * 1e-9, STEP_AT_NS * 1e-9
     stop = STEP_AT_NS + WINDOW_NS + EDGE_NS
-    for attempt, max_step in enumerate(MAX_STEPS_PS):
+    # the step up runs first, because a step that is too long stops it just after the edge (on node band0
+    # at ff, where every step above the corner's longest does so)
+    max_steps = (round(spice.longest_step() * 1e12, 2),) if spice.corner_name() == "ff" else MAX_STEPS_PS
+    for attempt, max_step in enumerate(max_steps):
         try:
             runs = {label: bench.ring_edges(f"step_{label}", band, vlock, factor, True, stop, max_step)
-                    for label, factor in (("down", 1 - SUPPLY_STEP), ("up", 1 + SUPPLY_STEP))}
+                    for label, factor in (("up", 1 + SUPPLY_STEP), ("down", 1 - SUPPLY_STEP))}
             break
         except spice.SimulationError:
-            if attempt == len(MAX_STEPS_PS) - 1:
+            if attempt == len(max_steps) - 1:
                 raise
     shifts, nominal = {}, []
     for label in ("up", "down"):

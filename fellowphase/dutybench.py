@@ -38,6 +38,18 @@ def divider_edge(output, count):
     return CK_PERIOD / 4 + EDGE / 2 + count * CK_PERIOD + (CK_PERIOD / 2 if output == "q" else 0.0)
 
 
+def clock_fields():
+    return {"ck_delay": f"{CK_PERIOD / 4:.5e}", "edge": f"{EDGE:.3e}", "ck_high": f"{CK_PERIOD / 2 - EDGE:.5e}",
+            "ck_period": f"{CK_PERIOD:.6e}"}
+
+
+def edge_end(output, count):
+    """End of ck rise (i) or ckb rise (q) number count, exactly as the deck's pulse sources place it."""
+    fields = {name: float(value) for name, value in clock_fields().items()}
+    end = fields["ck_delay"] + fields["edge"] + count * fields["ck_period"]
+    return end + fields["ck_high"] + fields["edge"] if output == "q" else end
+
+
 def seed_fields(seed):
     # the seed line sits above the header, since ngspice keeps the first seed it reads
     return {"seed": f".option seed={seed}", "vtmm": VTMM}
@@ -51,18 +63,41 @@ def drawn_offsets(log):
     return [float(value) for value in re.findall(r"^\s*delvtrand\s+(\S+)", log, re.M)]
 
 
-def path_run(folder, header, netlist, seed, codes, stop, draws, name):
+class PhaseError(spice.SimulationError):
+    pass
+
+
+def path_run(folder, header, netlist, seed, codes, stop, draws, name, closing=None, rising=None):
     """Clock path deck with the given code sources, run to stop. Returns the time, the waves by name
-    and the log."""
+    and the log.
+
+    With closing, the end of the divider clock edge that starts the last cycle, the run ends at the
+    first time point after it with clk_i and clk_q both high, just past the closing rise. stop still
+    sets the first time step, so the waveform up to there is that of a run to stop. With rising, the
+    end of the ck fall after the first measured i rise, a divider that is low there has powered up in
+    the other phase, and the run ends with PhaseError.
+    """
     vdd = spice.corner_vdd()
-    fields = dict(seed_fields(seed), header=header, netlist=netlist,
-                  ck_delay=f"{CK_PERIOD / 4:.5e}", edge=f"{EDGE:.3e}", ck_high=f"{CK_PERIOD / 2 - EDGE:.5e}",
-                  ck_period=f"{CK_PERIOD:.6e}", codes=codes, average=f"{vdd / 2:.5f}", stop=f"{stop:.5e}",
-                  max_step=MAX_STEP, draws=show_lines(draws), data=f"{name}.txt", done=spice.DONE)
+    level = f"{vdd / 2:g}"
+    commands = ["run"]
+    if closing is not None:
+        # each gate sits on a breakpoint of the clock sources, since a gate of its own would add a
+        # time point and move every step after it
+        commands = [f"stop when time > {closing!r} when v(clk_i) > {level} when v(clk_q) > {level}", "run"]
+    if rising is not None:
+        commands = [f"stop when time > {rising!r}", "run", "let divider = v(i)",
+                    "let divider_level = divider[length(divider) - 1]", f"if divider_level < {level}",
+                    "echo divider_in_other_phase", "else", "delete all", *commands[:-1], "resume", "end"]
+    fields = dict(seed_fields(seed), **clock_fields(), header=header, netlist=netlist, codes=codes,
+                  average=f"{vdd / 2:.5f}", stop=f"{stop:.5e}", max_step=MAX_STEP, run="\n".join(commands),
+                  draws=show_lines(draws), data=f"{name}.txt", done=spice.DONE)
     log = spice.run(folder, name, Template((DECKS / "duty.cir").read_text()).substitute(fields))
+    if re.search(r"^divider_in_other_phase", log, re.M):
+        raise PhaseError(f"{name}: i is low at {rising:.4e} s, so the divider powered up in the other phase")
     time, columns = spice.read_table(folder / f"{name}.txt")
-    if time[-1] < 0.999 * stop:
-        raise spice.SimulationError(f"{name} ended at {time[-1]:.4e} s, before {stop:.4e} s")
+    end = stop if closing is None else closing
+    if time[-1] < 0.999 * end:
+        raise spice.SimulationError(f"{name} ended at {time[-1]:.4e} s, before {end:.4e} s")
     return time, dict(zip(WAVES, columns.T)), log
 
 

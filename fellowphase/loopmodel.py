@@ -537,14 +537,13 @@ def measure(runner, folder, header, netlist, band=None, vlock=None, divider_dela
                    divider_delay=divider_delay, bias_gain=gain / kvco, bias_hold=load_hold())
 
 
-def measure_mode(runner, folder, header, netlist, fit, mode):
-    """The loop of another mode at the same corner, for its linear transfer.
+def measure_transfer(runner, folder, header, netlist, mode, lpf):
+    """The loop of one mode at the corner for its linear transfer alone, with its runs in folder/mode<N>.
 
-    The band and lock voltage come from a band search at the mode's ring frequency with the
-    runner of the mode 2 fit, and the oscillator, the pump currents at the band's code and the
-    bias lags are measured there. The filter and the PFD reset are the corner's and are taken
-    from fit. The divider delay and the pump ripple are not measured at this mode and are NaN,
-    so the fit cannot drive a behavioural run.
+    The band and lock voltage come from a lock search at the mode's ring frequency, which reuses
+    the runner's earlier search points, and the oscillator, the pump currents at the band's code
+    and the bias lags are measured there. lpf is (r2, c1, c3) from filter_values. The PFD reset,
+    the pump ripple and the divider delay are NaN, so the fit cannot drive a behavioural run.
     """
     ring_hz, divide = MODES[mode]
     folder = Path(folder) / f"mode{mode}"
@@ -553,18 +552,21 @@ def measure_mode(runner, folder, header, netlist, fit, mode):
     if startup.exists():
         (folder / ".spiceinit").write_text(startup.read_text())
     header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    vdd = spice.corner_vdd()
 
     band, vlock, _ = tuning.lock_point(runner, ring_hz / 1e9)
     f0, kvco, kvco2, model_vlock = fit_oscillator(runner, band, vlock, ring_hz)
     code = registers.pump_code(band)
     vref = runner.vref
-    icp_up, icp_dn = pump_currents(folder, header, netlist, fit.vdd, code, vlock, vref)
-    slow, fast, share, gain = bias_loop(folder, header, netlist, fit.vdd, band, vlock)
-    return dataclasses.replace(fit, band=band, vlock=vlock, model_vlock=model_vlock, f0=f0, v0=vlock, kvco=kvco,
-                               kvco2=kvco2, vref=vref, icp_code=code, icp_up=icp_up, icp_dn=icp_dn,
-                               pump_ripple=float("nan"), bias_slow=slow, bias_fast=fast, bias_share=share,
-                               bias_gain=gain / kvco,
-                               divider_delay=float("nan"), divide=divide, ring_hz=ring_hz)
+    icp_up, icp_dn = pump_currents(folder, header, netlist, vdd, code, vlock, vref)
+    slow, fast, share, gain = bias_loop(folder, header, netlist, vdd, band, vlock)
+    r2, c1, c3 = lpf
+    return LoopFit(corner=spice.corner_name(), vdd=vdd, band=band, vlock=vlock, model_vlock=model_vlock,
+                   f0=f0, v0=vlock, kvco=kvco, kvco2=kvco2, vref=vref, icp_code=code,
+                   icp_up=icp_up, icp_dn=icp_dn, reset_width=float("nan"), pump_ripple=float("nan"),
+                   r2=r2, c1=c1, c3=c3, bias_slow=slow, bias_fast=fast, bias_share=share,
+                   divider_delay=float("nan"), bias_gain=gain / kvco, bias_hold=load_hold(),
+                   divide=divide, ring_hz=ring_hz)
 
 
 # behavioural run

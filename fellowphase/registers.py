@@ -2,6 +2,7 @@
 import operator
 import re
 from pathlib import Path
+from typing import NamedTuple
 
 PACKAGE = Path(__file__).resolve().parent.parent / "rtl" / "fp_pkg.sv"
 BANDS = 8
@@ -12,14 +13,21 @@ EXACT = re.compile(r"localparam\s+logic\s*\[\s*3\s*:\s*0\s*\]\s*ICP_CODE\s*\[\s*
                    r"\s*=\s*'\{(?P<values>[^{}]*)\}\s*;")
 LITERAL = re.compile(r"(?:4\s*'\s*(?:(?P<base>[dDhHbB])\s*(?P<digits>[0-9a-fA-F_]+)))|(?P<plain>[0-9]+)")
 RADIX = {"d": 10, "h": 16, "b": 2}
+COMMENT = re.compile(r"/\*.*?\*/|//[^\n]*", re.S)
 
 
 class TableError(ValueError):
     pass
 
 
-def _strip_comments(text):
-    return re.sub(r"//[^\n]*", "", re.sub(r"/\*.*?\*/", " ", text, flags=re.S))
+class Declaration(NamedTuple):
+    codes: tuple
+    start: int
+    end: int
+
+
+def _blank_comments(text):
+    return COMMENT.sub(lambda comment: re.sub(r"[^\n]", " ", comment.group()), text)
 
 
 def _code(item):
@@ -39,25 +47,31 @@ def _code(item):
     return value
 
 
+def pump_declaration(text, source="fp_pkg.sv"):
+    """The eight pump codes of ICP_CODE, band 0 first, and where its declaration lies in text."""
+    # comments are blanked rather than removed so that the span indexes the original text
+    declarations = list(DECLARATION.finditer(_blank_comments(text)))
+    if len(declarations) != 1:
+        raise TableError(f"{source} declares ICP_CODE {len(declarations)} times, expected once")
+    declaration = declarations[0]
+    match = EXACT.fullmatch(declaration.group())
+    if not match:
+        raise TableError(f"{source}: ICP_CODE is not declared as localparam logic [3:0] ICP_CODE [8] = '{{...}};")
+
+    items = match.group("values").split(",")
+    if len(items) != BANDS:
+        raise TableError(f"{source}: ICP_CODE holds {len(items)} codes, expected {BANDS}")
+    return Declaration(tuple(_code(item) for item in items), declaration.start(), declaration.end())
+
+
 def pump_table(path=PACKAGE):
     """The eight pump codes of ICP_CODE, band 0 first."""
     path = Path(path)
     try:
-        text = _strip_comments(path.read_text())
+        text = path.read_text()
     except OSError as error:
         raise TableError(f"cannot read the pump table from {path}: {error}") from error
-
-    declarations = DECLARATION.findall(text)
-    if len(declarations) != 1:
-        raise TableError(f"{path} declares ICP_CODE {len(declarations)} times, expected once")
-    match = EXACT.fullmatch(declarations[0].strip())
-    if not match:
-        raise TableError(f"{path}: ICP_CODE is not declared as localparam logic [3:0] ICP_CODE [8] = '{{...}};")
-
-    items = match.group("values").split(",")
-    if len(items) != BANDS:
-        raise TableError(f"{path}: ICP_CODE holds {len(items)} codes, expected {BANDS}")
-    return tuple(_code(item) for item in items)
+    return pump_declaration(text, path).codes
 
 
 def pump_code(band, path=PACKAGE):

@@ -24,5 +24,14 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.5
 
+# The kit's rule deck asks 25 nm beside a long M1 edge, a rule that the technology LEF does not carry.
+# V1 vias are kept inside their M1 pins, and a free site on each side of a cell keeps the vias of one
+# cell away from the pins of the next. The router fault's patch is anchored at the end of this
+# file, so new settings go above the repair group.
+export VIA_IN_PIN_MIN_LAYER = M1
+export VIA_IN_PIN_MAX_LAYER = M1
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # repair
 export HOLD_SLACK_MARGIN = 20

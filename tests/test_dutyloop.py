@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from fellowphase import dutyloop
+from fellowphase import dutybench, dutyloop
 
 
 def linear(crossing, offsets=(0.0, 0.0), slope=0.2):
@@ -308,3 +308,18 @@ def test_lagged_decisions_overshoot_at_half_the_logic_rate(monkeypatch):
     assert settled.phases[0].codes[:5] == paced.phases[0].codes[:5] == [32, 40, 48, 56, 52]
     assert rushed.phases[0].codes[:6] == [32, 40, 48, 56, 63, 59]
     assert settled.code == paced.code == rushed.code == 54
+
+
+# end gate of the clock path runs
+
+@pytest.mark.parametrize("output", dutybench.OUTPUTS)
+@pytest.mark.parametrize("count", [0, 5, 13])
+def test_edge_end_closes_the_divider_clock_edge(output, count):
+    # the deck rounds the clock timing to a few digits, which moves the edge by well under 1 fs
+    end = dutybench.edge_end(output, count)
+    assert end == pytest.approx(dutybench.divider_edge(output, count) + dutybench.EDGE / 2, abs=1e-15)
+
+
+def test_edge_end_puts_q_half_a_ck_period_after_i():
+    assert dutybench.edge_end("q", 4) - dutybench.edge_end("i", 4) == pytest.approx(dutybench.CK_PERIOD / 2, abs=1e-15)
+    assert dutybench.edge_end("i", 5) - dutybench.edge_end("i", 4) == pytest.approx(dutybench.CK_PERIOD, abs=1e-15)

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 from fellowphase import registers  # noqa: E402
 
 RTL = ROOT / "rtl"
+CASES = ROOT / "tests" / "cases"
 
 _spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
 logic_bench = importlib.util.module_from_spec(_spec)
@@ -99,6 +100,23 @@ def test_icarus_copy_keeps_the_band_order(tmp_path):
             "endpackage\n")
     shown = icarus(tmp_path, text, [], CONSTANTS)
     assert nibbles(shown["icp"], 8) == [1, 2, 3, 4, 10, 11, 12, 15]
+
+
+def test_icarus_copy_takes_the_declared_table_past_comments(tmp_path):
+    text = (CASES / "fp_pkg_known.sv").read_text().replace(
+        "endpackage",
+        "  // localparam logic [3:0] ICP_CODE [8] = '{4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7, 4'd7};\n"
+        "  localparam logic [31:0] ICP_RESET = {ICP_CODE[7], ICP_CODE[6], ICP_CODE[5], ICP_CODE[4],"
+        " ICP_CODE[3], ICP_CODE[2], ICP_CODE[1], ICP_CODE[0]};\n"
+        "  localparam logic [15:0] CTRL_RESET = 16'h0106;\n  localparam logic [15:0] TRIM_RESET = 16'h0820;\n"
+        "endpackage")
+    shown = icarus(tmp_path, text, [], CONSTANTS)
+    assert nibbles(shown["icp"], 8) == [0, 1, 2, 3, 9, 10, 14, 15]
+
+
+def test_icarus_copy_refuses_a_garbled_table():
+    with pytest.raises(logic_bench.BenchError, match="4-bit literal"):
+        logic_bench.icarus_package((CASES / "fp_pkg_garbled.sv").read_text())
 
 
 @pytest.mark.parametrize("declaration", [

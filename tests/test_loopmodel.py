@@ -1,4 +1,6 @@
 import math
+from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -182,6 +184,40 @@ def test_loop_gain_follows_the_total_ratio_of_the_mode(mode):
     other = fit(divide=divide, ring_hz=ring_hz, kvco=base.kvco * divide / base.divide)
     frequency = np.geomspace(1e5, 1e8, 31)
     assert np.allclose(loopmodel.open_loop(other, frequency), loopmodel.open_loop(base, frequency), rtol=1e-12)
+
+
+def test_measure_transfer_builds_the_mode_from_its_own_runs(tmp_path, monkeypatch):
+    calls = []
+
+    def lock_point(runner, target_ghz):
+        calls.append(target_ghz)
+        return 1, 0.347, [(0.347, 4.0), (0.348, 4.006)]
+
+    def pump_currents(folder, header, netlist, vdd, code, vctrl, vref):
+        assert (Path(folder).name, code, vctrl, vref) == ("mode0", loopmodel.registers.pump_code(1), 0.347, 0.258)
+        return 34.3e-6, 34.1e-6
+
+    def bias_loop(folder, header, netlist, vdd, band, vctrl):
+        assert (Path(folder).name, band, vctrl) == ("mode0", 1, 0.347)
+        return 1.4e-9, 98e-12, 0.29, 14.5e9
+
+    monkeypatch.setattr(loopmodel.tuning, "lock_point", lock_point)
+    monkeypatch.setattr(loopmodel, "fit_oscillator", lambda runner, band, vlock, ring_hz: (4.0e9, 6.3e9, -1.5e9, 0.3471))
+    monkeypatch.setattr(loopmodel, "pump_currents", pump_currents)
+    monkeypatch.setattr(loopmodel, "bias_loop", bias_loop)
+    runner = SimpleNamespace(vref=0.258)
+    loop = loopmodel.measure_transfer(runner, tmp_path, tmp_path / "header", tmp_path / "netlist", 0,
+                                      (1e3, 240e-12, 4e-12))
+
+    assert calls == [pytest.approx(4.0)]
+    assert (loop.divide, loop.ring_hz, loop.band, loop.icp_code) == (8, 4.0e9, 1, loopmodel.registers.pump_code(1))
+    assert (loop.icp_up, loop.icp_dn) == (34.3e-6, 34.1e-6)
+    assert (loop.r2, loop.c1, loop.c3) == (1e3, 240e-12, 4e-12)
+    assert (loop.bias_slow, loop.bias_fast, loop.bias_share) == (1.4e-9, 98e-12, 0.29)
+    assert loop.bias_gain == pytest.approx(14.5 / 6.3)
+    assert (loop.model_vlock, loop.v0, loop.kvco2) == (0.3471, 0.347, -1.5e9)
+    assert math.isnan(loop.divider_delay) and math.isnan(loop.reset_width) and math.isnan(loop.pump_ripple)
+    assert (tmp_path / "mode0").is_dir()
 
 
 # waveform figures

@@ -373,7 +373,7 @@ The transistor run (`cycles` bench) starts the whole core from the operating poi
 
 ### The fitted model
 
-The model bench fits the behavioural loop at the corner (`fellowphase/loopmodel.py`, described in the block description "Behavioural loop model"). It fits the oscillator from the band search, the pump's UP and DN currents at the chosen code, the PFD's reset width, the filter, and the bias path from vctrl to the ring frequency. Bandwidth and peaking come from the linear transfer of that loop, which is checked against a behavioural run with a 250 ps step at mode 2 (row model_step_agreement). Modes 0 and 1 are fitted at the corner the same way, each with its own lock point, band, table code, pump current and bias lags, and give their own bandwidth and peaking rows.
+The model bench fits the behavioural loop at the corner (`fellowphase/loopmodel.py`, described in the block description "Behavioural loop model"). It fits the oscillator from the band search, the pump's UP and DN currents at the chosen code, the PFD's reset width, the filter, and the bias path from vctrl to the ring frequency. Bandwidth and peaking come from the linear transfer of that loop, which is checked against a behavioural run with a 250 ps step at mode 2 (row model_step_agreement). The loop_gain bench fits every mode at the corner the same way, each with its own lock point, band, table code, pump current and bias lags, and gives the bandwidth and peaking rows of modes 0 and 1.
 
 The ring's loads take their bias from vbl, a copy of the swing loop's vbn that vi holds through 320 kΩ and 50 pF. The noise of the replica, the swing target and the swing amplifier therefore stays off the ring above about 10 kHz (design note "Ring bias noise through the swing loop"). Over the loop's bandwidth the ring follows vctrl through vbp alone, with 1.9 to 2.4 times its static Kvco. The model fits two lags to the ring frequency over 30 ns after a 10 mV vctrl step through vi, ring and d2c, takes their settled change against the static Kvco as the bias gain, and passes the rest of the static gain through the hold's 16 µs lag.
 
@@ -771,7 +771,7 @@ SIGNOFF_CORNER=ss SIGNOFF_TEMP=-40 .venv/bin/python benches/model.py
 
 Without variables the bench runs at tt, and `make bench NAME=model CORNER=ss` does the same as the second line. SIGNOFF_CORNER (tt, ss or ff) picks the process and the corner's supply, temperature and passives from the corner table in `fellowphase/spice.py`. SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_RSCALE and SIGNOFF_CSCALE each override one of them, so the third line runs slow devices at 0.665 V with R and C at +20 %, but at -40 °C. The wire load stays at 0.15 fF. The run folder is `build/dev/model/<corner>`, named after SIGNOFF_CORNER alone, so a crossed run overwrites the plain corner's files. Under `signoff` the header, netlist and folder come from SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR instead.
 
-The bench finds the 6 GHz lock point on the transistors, fits the loop, runs the behavioural step, fits modes 0 and 1, builds the noise budget and the spur, and runs the cold start with the logic. It prints one `name = value` line per figure on stdout, the figures that the rows read among them (bw_mhz, peaking_db, rj_ps, spur_dbc, coldstart_us, step_agreement_pct, model_error_before_step_ps and the mode 0 and 1 figures). Progress, the bias noise by device and the closed loop's parameters go to stderr. The folder keeps `phase_noise.csv`, `isf.csv`, `ring_node_noise.csv`, `model_step.csv` and `coldstart.csv`. A failed simulation ends the bench with exit status 1 and a line that starts with "model bench failed".
+The bench finds the 6 GHz lock point on the transistors, fits the loop, runs the behavioural step, builds the noise budget and the spur, and runs the cold start with the logic. It prints one `name = value` line per figure on stdout, the figures that the rows read among them (bw_mhz, peaking_db, rj_ps, spur_dbc, coldstart_us, step_agreement_pct and model_error_before_step_ps). The loop_gain bench (`make bench NAME=loop_gain`) prints the bandwidth and peaking of all three modes from the same kind of fit. Progress, the bias noise by device and the closed loop's parameters go to stderr. The folder keeps `phase_noise.csv`, `isf.csv`, `ring_node_noise.csv`, `model_step.csv` and `coldstart.csv`. A failed simulation ends the bench with exit status 1 and a line that starts with "model bench failed".
 
 The third command was run as a development run of the model on the circuits of commit acb7573, at the ss process with 0.665 V and R and C at +20 %, but at -40 °C. The first attempt stopped because the operating point of the bias noise run did not converge at that temperature. The bias noise run now retries with a 100 GΩ shunt on every node when its operating point fails, and says so on stderr (design note "Operating point of the bias noise run at ss and -40 °C"). The second attempt ran to the end in 484 CPU s on one thread. It printed the following figures among others.
 

@@ -1,6 +1,6 @@
 # Behavioural loop model
 
-The model is the loop in mode 2 (6 GHz ring, 3.0 GHz I and Q, feedback divider 12 from I) as a behavioural ngspice deck (`model/loop.cir`). Its parameters are fitted at the corner from short transistor runs of the blocks, made through the corner header and the cell netlist, and kept in a `LoopFit` (`fellowphase/loopmodel.py`). The model bench (`benches/model.py`) fits it, reads the loop bandwidth and peaking from its linear transfer, checks that transfer against a behavioural step, and builds the random jitter budget and the reference spur on it. The cycles bench runs the same deck beside ten cycles of the whole transistor core. The bench also fits the loops of modes 0 and 1 at the corner, for their linear transfer alone, and runs the cold start of the whole loop with the logic (`model/logic_loop.cir`, described under "Closed loop with the logic").
+The model is the loop in mode 2 (6 GHz ring, 3.0 GHz I and Q, feedback divider 12 from I) as a behavioural ngspice deck (`model/loop.cir`). Its parameters are fitted at the corner from short transistor runs of the blocks, made through the corner header and the cell netlist, and kept in a `LoopFit` (`fellowphase/loopmodel.py`). The model bench (`benches/model.py`) fits it, reads the loop bandwidth and peaking from its linear transfer, checks that transfer against a behavioural step, and builds the random jitter budget and the reference spur on it. The cycles bench runs the same deck beside ten cycles of the whole transistor core. The bench also runs the cold start of the whole loop with the logic (`model/logic_loop.cir`, described under "Closed loop with the logic"). The loop_gain bench (`benches/loop_gain.py`) fits the loop of every mode at the corner for its linear transfer alone, without the noise budget, the behavioural step or the cold start.
 
 | Block | Model | Fitted from |
 |---|---|---|
@@ -28,9 +28,9 @@ A behavioural run from lock with a 250 ps reference advance is compared with the
 
 ## Modes 0 and 1
 
-With the runner of the mode 2 fit, `tuning.lock_point` finds the band and lock voltage for the 4.0 GHz ring of mode 0 and the 5.0 GHz ring of mode 1. Its band search reuses the window-middle points that the runner has already run. At each lock point `loopmodel.measure_mode` fits the tuning curve as for mode 2, reads the UP and DN currents at the band's code from an operating point of cp, and fits the two bias lags from a 10 mV step. The currents are measured rather than scaled from one code, because the DAC runs up to 11 % above its ideal units at low codes (design note "Pump current DAC"). The lags and the bias gain are measured again because they follow the ring's tail current, which changes with band and lock voltage. The filter and the PFD reset are those of the corner. The divider delay and the pump ripple are not measured at these modes, so their fits cannot drive a behavioural run, and the noise budget and the spur stay at mode 2.
+The loop_gain bench finds the lock point of mode 2 first and then, with the same runner, the band and lock voltage for the 4.0 GHz ring of mode 0 and the 5.0 GHz ring of mode 1. Its band search reuses the window-middle points that the runner has already run. At each lock point `loopmodel.measure_transfer` fits the tuning curve as for mode 2, reads the UP and DN currents at the band's code from an operating point of cp, and fits the two bias lags from a 10 mV step. The currents are measured rather than scaled from one code, because the DAC runs up to 11 % above its ideal units at low codes (design note "Pump current DAC"). The lags and the bias gain are measured again because they follow the ring's tail current, which changes with band and lock voltage. The filter values are those of the corner. The PFD reset, the divider delay and the pump ripple are not measured there, so these fits cannot drive a behavioural run, and the noise budget and the spur stay in the model bench at mode 2.
 
-The linear transfer of each mode gives `bw_mhz_mode0`, `peaking_db_mode0`, `bw_mhz_mode1` and `peaking_db_mode1`. The crossover, phase margin, band, lock voltage, Kvco, code, UP and DN currents and bias lags of each mode are printed under the mode 2 names with `_mode0` or `_mode1` appended.
+The linear transfer of each mode gives `bw_mhz_mode0`, `peaking_db_mode0`, `bw_mhz_mode1` and `peaking_db_mode1`, and the same figures of mode 2, which equal the model bench's `bw_mhz` and `peaking_db`. The crossover, phase margin, band, lock voltage, Kvco, code, UP and DN currents and bias lags of each mode are printed with `_mode0`, `_mode1` or `_mode2` appended.
 
 ## Pump code table
 
@@ -223,7 +223,7 @@ The closed loop leaves out the following.
 
 ## Running the model from another bench
 
-`loopmodel.measure(runner, folder, header, netlist)` takes a `tuning.Runner` that has already found the 6 GHz lock point and returns the `LoopFit`, without repeating the ring runs. `loopmodel.measure_mode(runner, folder, header, netlist, fit, mode)` then returns the fit of mode 0 or 1 for the linear transfer. `loopmodel.run` then simulates the fitted loop from a given state.
+`loopmodel.measure(runner, folder, header, netlist)` takes a `tuning.Runner` that has already found the 6 GHz lock point and returns the `LoopFit`, without repeating the ring runs. `loopmodel.measure_transfer(runner, folder, header, netlist, mode, lpf)` returns the fit of any mode for the linear transfer alone, with `lpf` from `loopmodel.filter_values`. `loopmodel.run` then simulates the fitted loop from a given state.
 
 | Argument of `run` | Meaning |
 |---|---|
