@@ -25,7 +25,7 @@ The datasheet ([doc/datasheet.md](doc/datasheet.md)) is the integrator's referen
 
 Corners are tt (0.70 V, 25 °C, passives nominal), ss (0.665 V, 125 °C, R and C +20 %) and ff (0.735 V, -40 °C, R and C -20 %).
 
-Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit dc3e59a (schematic blocks, and the fitted model for the model rows), which ended SIGNOFF OPEN with every failed row on the pending list. The flow rows came later. Their figures are the worse of the slow and fast corners in a development run of the flow bench on the same logic (routed layout). Rows not met are listed in `signoff/pending`. The rows ending in _ff_rc_high run the ring bench at ff with R and C at +20 %.
+Every figure in this table comes from one `signoff run signoff/fellowphase.toml` made by `.ci/run` on a fresh clone at commit a7d7606 (schematic blocks, the fitted model for the model and loop_gain rows, and the routed layout for the flow rows, the worse of its slow and fast corners), which ended SIGNOFF OPEN with every failed row on the pending list. Rows not met are listed in `signoff/pending`. The rows ending in _ff_rc_high run the ring bench at ff with R and C at +20 %.
 
 | Row | Limit | tt | ss | ff | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | random_jitter | ≤ 4 ps | 2.634 | 3.087 | 2.947 | model | met |
 | static_phase_error | ≤ 40 ps | 0.92 | 2.82 | 1.14 | settle | met |
 | duty_after_trim | ≤ 1.5 % | 0.2958 | 0.472 | 0.3356 | duty | met |
-| iq_spacing | ≤ 3 deg | 17.68 | 19.83 | 30.39 | iq | pending |
+| iq_spacing | ≤ 3 deg | 17.68 | 19.83 | 30.38 | iq | pending |
 | lock_typical | ≤ 700 ns | 32 |  |  | settle | met |
 | lock_corners | ≤ 700 ns | 32 | 44 | 32 | settle | met |
 | lock_cycles_count | ≤ 0 | 0 | 0 | 0 | cycles | met |
@@ -47,8 +47,8 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | model_agreement | ≤ 20 % | 0.32 | 0.7 | 0.66 | cycles | met |
 | logic_bench | ≤ 0 | 0 |  |  | logic | met |
 | logic_reset | ≤ 0 | 0 |  |  | logic | met |
-| flow_setup_slack | ≥ 0 ns | 1.359 |  |  | flow | met |
-| flow_hold_slack | ≥ 0 ns | 0.019 |  |  | flow | met |
+| flow_setup_slack | ≥ 0 ns | 1.352 |  |  | flow | met |
+| flow_hold_slack | ≥ 0 ns | 0.0193 |  |  | flow | met |
 | flow_violations | ≤ 0 | 0 |  |  | flow | met |
 | reference_spur | ≤ -35 dBc | -80 | -90.7 | -76.9 | model | stretch, met |
 | cold_start | ≤ 5 us | 4.006 | 4.902 | 4.39 | model | stretch, met |
@@ -58,9 +58,10 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | iq_range_high_ff_rc_high | ≥ 3 GHz |  |  | 3.886 | ring | met |
 | band_overlap_ff_rc_high | ≥ 10 % |  |  | 53.33 | ring | met |
 | iq_range_high_mismatch | ≥ 3 GHz | 2.964 | 2.988 | 3.319 | ring_mismatch | pending |
-| iq_range_low_mismatch | ≤ 2 GHz | 2.041 | 1.463 | 2.8 | ring_mismatch | pending |
-| ring_mismatch_failed_seeds | ≤ 0 | 2 | 8 | 3 | ring_mismatch | pending |
-| bias_release_shift | ≤ 2 % | 0.407 | 0.539 | 0.595 | ring_mismatch | met |
+| iq_range_low_mismatch | ≤ 2 GHz | 2.041 | 1.463 | 2.8 | ring_mismatch_low | pending |
+| ring_mismatch_failed_seeds | ≤ 0 | 2 | 8 | 3 | ring_mismatch_low | pending |
+| ring_mismatch_high_failed_seeds | ≤ 0 | 0 | 0 | 0 | ring_mismatch | met |
+| bias_release_shift | ≤ 2 % | 0.407 | 0.539 | 0.595 | ring_mismatch_release | met |
 | duty_failed_seeds | ≤ 0 | 0 | 0 | 0 | duty | met |
 | iq_failed_seeds | ≤ 0 | 0 | 1 | 0 | iq | pending |
 | band_drift | ≥ 50 mV | 140.4 | 109.5 | 121.4 | band_drift | met |
@@ -68,12 +69,12 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | cycles_ring_frequency | 5.97 to 6.03 GHz | 6 | 6 | 6.001 | cycles | met |
 | model_step_agreement | ≤ 20 % | 10.7 | 7.5 | 10.1 | model | met |
 | model_starts_in_lock | -1 to 1 ps | 0.05 | -0.06 | 0.05 | model | met |
-| loop_bandwidth_mode0 | 3 to 10 MHz | 6.852 | 5.078 | 7.623 | model | met |
-| loop_bandwidth_mode1 | 3 to 10 MHz | 6.734 | 6.477 | 7.692 | model | met |
-| loop_peaking_mode0 | ≤ 2 dB | 0.862 | 0.836 | 1.129 | model | met |
-| loop_peaking_mode1 | ≤ 2 dB | 0.868 | 0.708 | 1.12 | model | met |
-| pfd_reset_min | ≥ 40 ps | 56.02 | 74.88 | 43.96 | pfd | met |
-| pfd_reset_max | ≤ 80 ps | 57.43 | 77.34 | 45.02 | pfd | met |
+| loop_bandwidth_mode0 | 3 to 10 MHz | 6.852 | 5.078 | 7.623 | loop_gain | met |
+| loop_bandwidth_mode1 | 3 to 10 MHz | 6.734 | 6.477 | 7.692 | loop_gain | met |
+| loop_peaking_mode0 | ≤ 2 dB | 0.862 | 0.836 | 1.129 | loop_gain | met |
+| loop_peaking_mode1 | ≤ 2 dB | 0.868 | 0.708 | 1.12 | loop_gain | met |
+| pfd_reset_min | ≥ 40 ps | 56.02 | 74.67 | 43.97 | pfd | met |
+| pfd_reset_max | ≤ 80 ps | 57.43 | 77.36 | 45.01 | pfd | met |
 | pwin_both_sides | ≤ 0 | 0 | 0 | 0 | pfd | met |
 | pump_match | ≤ 5 % | 0.24 | 2.8 | 0.14 | cp | met |
 | pump_enable_charge | ≤ 50 fC | 0 | 0.0091 | 0.0002 | cp | met |
@@ -103,16 +104,43 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | standby_current | ≤ 1200 uA | 510.8 | 408.5 | 630.1 | standby | met |
 | startup_bias | ≤ 256 ns | 59.44 | 91.05 | 35.4 | startup | met |
 | startup_filter | ≤ 256 ns | 33.48 | 46.54 | 15.7 | startup | met |
-| startup_ring | ≤ 256 ns | 62.35 | 90.42 | 38.18 | startup | met |
-| startup_clk_i | ≤ 256 ns | 31.97 | 63.93 | 22.76 | startup | met |
-| startup_clk_q | ≤ 256 ns | 31.91 | 63.85 | 22.69 | startup | met |
+| startup_ring | ≤ 256 ns | 62.3 | 90.51 | 38.19 | startup | met |
+| startup_clk_i | ≤ 256 ns | 31.81 | 63.71 | 22.51 | startup | met |
+| startup_clk_q | ≤ 256 ns | 31.75 | 63.64 | 22.7 | startup | met |
 | startup_clocks | ≥ 1 | 1 | 1 | 1 | startup | met |
 
 The datasheet gives each row's margin, the lock point, the power by block and the noise budget of the same run, with the details of the lock in two runs, the fitted model and the benches under mismatch.
 
 ## Status
 
-Every analog block exists with its own bench, and the logic starts, calibrates, locks and trims the loop around the fitted model and goes through the kit's OpenROAD flow with positive slack at both corners and no routing violation. Every row of the table above is met except five rows under mismatch (the ring's range and failed seeds, the I/Q spacing and its failed seed), which are listed with their reasons in `signoff/pending` and in the datasheet's open rows. Four planted faults, two in circuits, one in the logic and one in the routed logic, each fail their row. The whole of CI exceeds its aim of 30 minutes.
+Every analog block exists with its own bench, and the logic starts, calibrates, locks and trims the loop around the fitted model and goes through the kit's OpenROAD flow with positive slack at both corners and no routing violation. Every row of the table above is met except five rows under mismatch (the ring's range and failed seeds, the I/Q spacing and its failed seed), which are listed with their reasons in `signoff/pending` and in the datasheet's open rows. Four planted faults, two in circuits, one in the logic and one in the routed logic, each fail their row. The whole of CI exceeds its aim of 30 minutes. The clean-clone run at a7d7606 took 3,620 s of wall time and about 395 CPU minutes on 8 cores (faults 527 s of it), against 4,770 s and 435 CPU minutes at 5a71867, so the budget of 220 CPU minutes and 35 minutes stays open in the pending list (record "Attempts on the CI budget"). CPU seconds per bench and corner in that run:
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| iq | 940 | 960 | 1,644 |
+| ring_mismatch_low | 924 | 806 | 1,281 |
+| duty | 860 | 834 | 912 |
+| cycles | 568 | 575 | 815 |
+| startup | 577 | 564 | 598 |
+| settle | 522 | 520 | 646 |
+| ring_mismatch | 523 | 499 | 610 |
+| loop_gain | 255 | 244 | 289 |
+| model | 206 | 210 | 227 |
+| supply | 164 | 125 | 186 |
+| ring | 147 | 140 | 172 (225 at ff with R and C +20 %) |
+| ring_mismatch_release | 82 | 97 | 249 |
+| divn | 111 | 109 | 112 |
+| band_drift | 99 | 138 | 90 |
+| div2iq | 60 | 61 | 55 |
+| pfd | 52 | 52 | 55 |
+| d2c | 47 | 43 | 52 |
+| trim | 47 | 48 | 46 |
+| dutydet | 25 | 25 | 28 |
+| cp | 23 | 21 | 25 |
+| vi_step | 14 | 14 | 18 |
+| standby | 10 | 10 | 11 |
+
+The logic and flow benches print no CPU figure and run once. The figures are single-thread CPU seconds printed by each bench (`cpu_s`) with all 8 cores busy.
 
 Three studies ran outside CI, and the datasheet holds their tables.
 

@@ -788,32 +788,34 @@ In mode 2 it also gave rj_ps 2.652, spur_dbc -79.8, step_agreement_pct 11.4 and 
 
 ## CPU time
 
-Each bench run uses one thread. CPU seconds per corner in the clean-clone sign-off run at commit dc3e59a (tt, ss, ff) are given below. That run shared the machine with one development run of the iq bench for most of its time.
+Each bench run uses one thread. CPU seconds per corner in the clean-clone sign-off run at commit a7d7606 are given below, with all 8 cores busy.
 
-| Bench | tt | ss | ff | ff, R and C +20 % |
-|---|---|---|---|---|
-| ring_mismatch | 1,068 s | 987 s | 1,562 s |  |
-| iq | 780 s | 777 s | 1,245 s |  |
-| duty | 744 s | 716 s | 804 s |  |
-| startup | 479 s | 543 s | 476 s |  |
-| settle | 452 s | 459 s | 552 s |  |
-| cycles | 436 s | 416 s | 540 s |  |
-| model | 300 s | 302 s | 332 s |  |
-| ring | 127 s | 121 s | 147 s | 161 s |
-| supply | 135 s | 107 s | 225 s |  |
-| divn | 96 s | 96 s | 96 s |  |
-| band_drift | 75 s | 121 s | 80 s |  |
-| pfd | 49 s | 47 s | 47 s |  |
-| div2iq | 44 s | 41 s | 39 s |  |
-| d2c | 41 s | 36 s | 44 s |  |
-| trim | 39 s | 42 s | 40 s |  |
-| dutydet | 20 s | 19 s | 21 s |  |
-| cp | 20 s | 19 s | 21 s |  |
-| vi_step | 10 s | 10 s | 13 s |  |
-| standby | 7 s | 7 s | 7 s |  |
-| logic (once) | about 330 s |  |  |  |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| iq | 940 | 960 | 1,644 |
+| ring_mismatch_low | 924 | 806 | 1,281 |
+| duty | 860 | 834 | 912 |
+| cycles | 568 | 575 | 815 |
+| startup | 577 | 564 | 598 |
+| settle | 522 | 520 | 646 |
+| ring_mismatch | 523 | 499 | 610 |
+| loop_gain | 255 | 244 | 289 |
+| model | 206 | 210 | 227 |
+| supply | 164 | 125 | 186 |
+| ring | 147 | 140 | 172 (225 at ff with R and C +20 %) |
+| ring_mismatch_release | 82 | 97 | 249 |
+| divn | 111 | 109 | 112 |
+| band_drift | 99 | 138 | 90 |
+| div2iq | 60 | 61 | 55 |
+| pfd | 52 | 52 | 55 |
+| d2c | 47 | 43 | 52 |
+| trim | 47 | 48 | 46 |
+| dutydet | 25 | 25 | 28 |
+| cp | 23 | 21 | 25 |
+| vi_step | 14 | 14 | 18 |
+| standby | 10 | 10 | 11 |
 
-The whole of `.ci/run` took 2,858 s of wall time and about 276 CPU minutes on 8 cores, over the aim of 30 minutes and about 200 CPU minutes (listed in `signoff/pending`). The three 20-seed mismatch benches take 41 % of it. ring_mismatch at ff, about 26 CPU minutes on one thread, is the longest single job, and iq and duty add about 38 and 38 CPU minutes. The logic bench prints no CPU figure, and its time comes from its run folder's file times. The startup bench runs 80, 105 and 60 ns at tt, ss and ff since the swing loop charges the load-bias hold while the bias settles.
+The whole of `.ci/run` took 3,620 s of wall time and about 395 CPU minutes on 8 cores, over the budget of 35 minutes and 220 CPU minutes (listed in `signoff/pending`). The logic and flow benches print no CPU figure. The faults took 527 s of wall time. The startup bench runs 80, 105 and 60 ns at tt, ss and ff since the swing loop charges the load-bias hold while the bias settles, with steps up to 10 ps while the ring is still quiet (design note "Coarse steps in the quiet part of the power-up run").
 
 ## Simulation notes
 
