@@ -14,8 +14,8 @@ TARGET_GHZ = 6.0
 LOW_V, HIGH_V = tuning.WINDOW_V
 # each end of the range and the release operating points are benches of their own, run by argument,
 # so that none of them runs past the CPU budget of one bench
-POINTS = {"high": ("ring_mismatch", 7, HIGH_V, "iq_max_ghz"), "low": ("ring_mismatch_low", 0, LOW_V, "iq_min_ghz")}
 BENCHES = {"high": "ring_mismatch", "low": "ring_mismatch_low", "release": "ring_mismatch_release"}
+POINTS = {"high": (7, HIGH_V, "iq_max_ghz"), "low": (0, LOW_V, "iq_min_ghz")}
 # band 0 at 0.20 V has the least excess gain, and its period still grows 15 % between 0.6 and 1.7 ns at ss
 SETTLE_NS = {7: tuning.SEARCH_SETTLE_NS, 0: tuning.LOCK_SETTLE_NS}
 # seven periods give the six ring crossings that a frequency needs, and the window is planned for a
@@ -174,7 +174,7 @@ def nominal_point(nominal, band, vctrl):
 
 
 def range_bench(end):
-    bench, band, vctrl, name = POINTS[end]
+    bench, (band, vctrl, name) = BENCHES[end], POINTS[end]
     start = clocks.cpu_seconds()
     folder, header, netlist = spice.prepare(bench, tuning.CELLS)
     merged = spice.merged_netlist(folder, netlist)
