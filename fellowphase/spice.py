@@ -49,7 +49,9 @@ def corner_param(name):
 def longest_step():
     """Longest transient step in seconds for a run with the ring's edges in it.
 
-    At ff the ring's faster edges stop runs on "timestep too small" at 2 ps, even with gear."""
+    A longer step stops runs on "timestep too small" where a converter or divider edge makes a
+    Newton iterate NaN, which every retry then starts from; at ff that happens at 2 ps, even with gear
+    (design note "Why steps above 2 ps stop the clock-path runs")."""
     return 1.5e-12 if corner_name() == "ff" else 2e-12
 
 

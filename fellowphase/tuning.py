@@ -28,9 +28,10 @@ FIRST_GUESS_GHZ = 12.5
 # band 3 at the window middle runs at 3.6 GHz at ss, so a first search point sees 9 periods
 FIRST_SEARCH_NS = 2.5
 BAND_STEP = 1.15
-# longer steps stop on "timestep too small" at a band input (5 ps at tt, 3 ps at ff, with gear too),
-# and trap stops at ff even at 2 ps once the dividers carry their latch-copy dummies, so the deck uses gear
-# and the rebuilt ring's faster edges stop ff runs at 2 ps too
+# longer steps stop on "timestep too small" (3 ps at tt, 2 ps at ff, with gear too): a Newton iterate at a
+# converter or divider edge turns NaN and every retry starts from it (design note "Why steps above 2 ps stop
+# the clock-path runs"); trap stops at ff even at 2 ps once the dividers carry their latch-copy dummies,
+# so the deck uses gear
 LONGEST_STEP_PS = spice.longest_step() * 1e12
 # a 50 ps ramp stopped ff runs on "timestep too small" as the divider latches resolved
 DIVIDER_RAMP_PS = 300

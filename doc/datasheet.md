@@ -754,7 +754,7 @@ The first four rows have at least three recorded attempts each (records "Ring ra
 | doubled_wire | at 0.3 fF pfd_reset_max reaches 105.38 ps at ss (at most 80) and pwin_both_sides 1 at ss, see "Wire loads" |
 | crossings | at ff, 125 °C and 0.665 V with R and C at +20 % the ring's band 0 does not start, see "Crossed corners" |
 | crossing_bandwidth_ss_cold | at ss and -40 °C the model gives 10.475 MHz in mode 2 and 10.067 MHz in mode 1, see "Running the model" |
-| ci_time | the clean-clone run of `.ci/run` at dc3e59a took 2,858 s of wall time and about 276 CPU minutes on 8 cores, against an aim of 30 minutes and about 200 CPU minutes (see "CPU time"), and the flow bench and the four faults add about 45 CPU minutes |
+| ci_time | the clean-clone run of `.ci/run` at a7d7606 took 3,620 s of wall time and about 395 CPU minutes on 8 cores, against 35 minutes and 220 CPU minutes (see "CPU time"). Three attempts are recorded (design note "Attempts on the CI budget"); the 2 ps step that nearly every run holds is set by a NaN in ngspice's Newton iterations at converter and divider edges (design note "Why steps above 2 ps stop the clock-path runs") |
 | standby_clock_path | with en low the clock path rests at mid level (i at 0.43 V at tt), which draws part of the 400 to 600 µA of the standby bench, and the ring or d2c needs a defined level while disabled |
 | loop_full | `make loop-full` was run only on the circuits of commit 3a4791b, stopped after 400 ns, and never on the present circuits |
 | load_hold_release | the per-seed release check of the load-bias hold in the `ring_mismatch` bench (design review RV13) is not built |
@@ -821,7 +821,7 @@ The whole of `.ci/run` took 3,620 s of wall time and about 395 CPU minutes on 8 
 
 The benches run ngspice with one thread and fixed seeds. Mismatch is `delvtrand` on every device, drawn from a Gaussian of `vtmm` (10 mV in the mismatch runs, 0 elsewhere). In runs without mismatch the benches join devices that share every terminal, model and length into one device with the summed fin count before they simulate. This is exact when `vtmm` is 0. A joined netlist carries a mark on its first line, and `spice.run` refuses any deck that holds one, itself or through an include, while it sets `vtmm` to anything but a plain zero.
 
-The PFD does not converge on some latch flips at larger time steps (design note "Settling run stops on a PFD latch flip"), so the decks that hold it place a Verilog-A guard on the reference and feedback edges (`fellowphase/step_guard.va`). The settling run steps 3 ps (2 ps at ff) for about 400 ps after every edge and up to 40 ps in between. The standby run holds 3 ps for its first 2 ns and then allows 50 ps. Steps of 5 ps (3 ps at ff) with 100 ps between edges saved about a quarter of the settling run's iterations in development, but stopped the 1 µs run at tt on a time step too small at 57 ns in sign-off, so they were taken back (design note "Larger steps in the settling run"). The behavioural oscillator bounds the step at each upward crossing of its I output, so the feedback edges do not depend on the step. The band search, the power-up, cycles and supply runs use Gear integration, because the trapezoidal rule stops on a time step too small at ff once the core's dividers start. Ring points, the power-up run and the bias-loop steps hold 1.5 ps at ff, because the rebuilt ring's faster edges stopped them at 2 ps.
+The PFD does not converge on some latch flips at larger time steps (design note "Settling run stops on a PFD latch flip"), so the decks that hold it place a Verilog-A guard on the reference and feedback edges (`fellowphase/step_guard.va`). The settling run steps 3 ps (2 ps at ff) for about 400 ps after every edge and up to 40 ps in between. The standby run holds 3 ps for its first 2 ns and then allows 50 ps. Steps of 5 ps (3 ps at ff) with 100 ps between edges saved about a quarter of the settling run's iterations in development, but stopped the 1 µs run at tt on a time step too small at 57 ns in sign-off, so they were taken back (design note "Larger steps in the settling run"). The behavioural oscillator bounds the step at each upward crossing of its I output, so the feedback edges do not depend on the step. The band search, the power-up, cycles and supply runs use Gear integration, because the trapezoidal rule stops on a time step too small at ff once the core's dividers start. Ring points, the power-up run and the bias-loop steps hold 1.5 ps at ff, because the rebuilt ring's faster edges stopped them at 2 ps. Those stops, and those of every clock-path deck above 2 ps, are a NaN in the first Newton iterations at a converter or divider edge: ngspice evaluates OSDI devices at the last iterate, also when it retries a step, so every retry starts from the NaN (design note "Why steps above 2 ps stop the clock-path runs").
 
 ngspice's wrdata is set to twelve digits, and a time point written twice is dropped when a table is read.
 
