@@ -40,9 +40,10 @@ settle: all
 cycles: all
 	SIGNOFF_CORNER=$(CORNER) $(PY) benches/cycles.py
 
-# any other bench, for example make bench NAME=supply CORNER=ss
+# any other bench, for example make bench NAME=supply CORNER=ss; a script that serves several
+# benches takes the part in ARGS, for example make bench NAME=ring_mismatch ARGS=low
 bench: all
-	SIGNOFF_CORNER=$(CORNER) $(PY) benches/$(NAME).py
+	SIGNOFF_CORNER=$(CORNER) $(PY) benches/$(NAME).py $(ARGS)
 
 # whole transistor core for 1 us, about three CPU hours at tt
 loop-full: all

@@ -1,8 +1,6 @@
 """Band chosen at one temperature extreme, lock voltage at the other, at the corner's process, supply and passives."""
-import resource
 import shutil
 import sys
-import time as clock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -48,7 +46,7 @@ def lock_in_band(runner, band):
 
 
 def main():
-    started = clock.process_time()
+    started = spice.cpu_seconds()
     folder, header, netlist = spice.prepare("band_drift", tuning.CELLS)
     merged = spice.merged_netlist(folder, netlist)
     runners = {label: runner_at(folder, header, merged, label) for label in TEMPERATURES}
@@ -72,7 +70,7 @@ def main():
         print(f"{label} points:", file=sys.stderr)
         tuning.report(runner)
     print(f"margin_mv = {min(margins) * 1e3:.1f}")
-    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    cpu = spice.cpu_seconds() - started
     print(f"cpu_s = {cpu:.1f}")
 
 

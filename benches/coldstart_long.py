@@ -1,7 +1,5 @@
 """Cold start with the logic in mode 2, run on until the load-bias hold has settled."""
-import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +12,7 @@ STOP = 70e-6
 
 
 def main():
-    started = clock.process_time()
+    started = spice.cpu_seconds()
     folder = spice.workdir("coldstart_long")
     closed = logicloop.fit_closed(folder)
     library = logicloop.build_logic(folder)
@@ -35,7 +33,7 @@ def main():
     print(f"lost_events = {lost.size}")
     print(f"locked_at_end = {run.level('locked', run.time[-1])}")
     print(f"bad_lock_claims = {cold['bad_claims']}")
-    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    cpu = spice.cpu_seconds() - started
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -1,6 +1,4 @@
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -126,7 +124,7 @@ def main():
     vdd = spice.corner_vdd()
     folder, header, netlist = spice.prepare("cp", ["cp", "lpf"])
     merged = spice.merged_netlist(folder, netlist)
-    started = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = spice.cpu_seconds()
 
     icp_ua = {}
     worst_mismatch = 0.0
@@ -183,7 +181,7 @@ def main():
 
     enable_fc, disable_fc, pulsed_fc = enable_charges(folder, header, merged, vdd)
 
-    cpu_seconds = time.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    cpu_seconds = spice.cpu_seconds() - started
     steps = np.diff([icp_ua[code] for code in CODES])
     print(f"icp_step_ua_min = {steps.min():.2f}")
     print(f"updn_mismatch_pct = {nominal_mismatch:.2f}")

@@ -1,9 +1,7 @@
 """Ten reference cycles of the whole transistor core in lock after a 250 ps reference step."""
 import csv
 import re
-import resource
 import sys
-import time as clock
 from pathlib import Path
 from string import Template
 
@@ -266,7 +264,7 @@ def write_edges(path, figures, model_errors=None):
 
 
 def main():
-    started = clock.process_time()
+    started = spice.cpu_seconds()
     vdd = spice.corner_vdd()
     folder, header, netlist = spice.prepare("cycles", core.CELLS)
     merged = spice.merged_netlist(folder, netlist)
@@ -296,7 +294,7 @@ def main():
 
     count_errors = int(np.sum(figures["counts"] != DIVIDE))
     sign_errors = int(np.sum(~figures["right"]))
-    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    cpu = spice.cpu_seconds() - started
 
     print(f"count_errors = {count_errors}")
     print(f"sign_errors = {sign_errors}")

@@ -182,7 +182,7 @@ def input_capacitance(folder, header, netlist):
 
 
 def main():
-    start = clocks.cpu_seconds()
+    start = spice.cpu_seconds()
     folder, header, netlist = spice.prepare("d2c", CELLS)
     merged = spice.merged_netlist(folder, netlist)
     figures = {}
@@ -216,7 +216,7 @@ def main():
         print(f"divide error: {message}", file=sys.stderr)
     figures["divide_errors"] = len(messages)
     figures["ring_points"] = len(runner.points)
-    figures["cpu_s"] = clocks.cpu_seconds() - start
+    figures["cpu_s"] = spice.cpu_seconds() - start
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

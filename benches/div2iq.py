@@ -85,7 +85,7 @@ def top_errors(time_axis, columns):
 
 
 def main():
-    start = clocks.cpu_seconds()
+    start = spice.cpu_seconds()
     folder, header, netlist = spice.prepare("div2iq", CELLS)
     merged = spice.merged_netlist(folder, netlist)
     figures = {}
@@ -120,7 +120,7 @@ def main():
     figures["divide_errors"] = len(messages)
     figures["ring_points"] = len(runner.points)
 
-    figures["cpu_s"] = clocks.cpu_seconds() - start
+    figures["cpu_s"] = spice.cpu_seconds() - start
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

@@ -1,6 +1,5 @@
 import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -234,7 +233,7 @@ def fmax_search(vdd):
 
 
 def main():
-    started = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = spice.cpu_seconds()
     vdd = spice.corner_vdd()
     results = []
     recovery_runs(vdd, results)
@@ -259,7 +258,7 @@ def main():
     low_ok = tried[0][1]
     delays = np.concatenate([result["delays"] for result in results])
     recovered = [result["cycles"] for result in results if result["cycles"] is not None]
-    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    cpu = spice.cpu_seconds() - started
 
     print(f"ratio_errors = {errors}")
     print(f"recover_cycles_max = {max(recovered) if recovered else -1:.2f}")

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import clocks, dutybench, dutyloop, measure, spice  # noqa: E402
+from fellowphase import dutybench, dutyloop, measure, spice  # noqa: E402
 from fellowphase.dutybench import (CK_PERIOD, CLOSING_MARGIN, DETECTOR_DRAWS, EDGE, FIRST_EDGE, OUTPUTS,  # noqa: E402
                                    PhaseError, divider_edge)
 
@@ -131,7 +131,7 @@ def curve_figures(duty):
 
 
 def run_seed(folder, header, netlist, seed):
-    start = clocks.cpu_seconds()
+    start = spice.cpu_seconds()
     codes = {output: list(SWEEP_CODES) for output in OUTPUTS}
     sweep, path_draws, divider_phase = path_figures(folder, header, netlist, seed, codes, f"s{seed}_sweep")
     for output in OUTPUTS:
@@ -179,7 +179,7 @@ def run_seed(folder, header, netlist, seed):
         row[f"phases_{output}"] = [phase.code for phase in results[output].phases]
         row[f"sweep_{output}"] = sweep[output]["duty"]
     row["draws"] = path_draws
-    row["cpu"] = clocks.cpu_seconds() - start
+    row["cpu"] = spice.cpu_seconds() - start
     return row
 
 
@@ -197,7 +197,7 @@ def report(seed, row):
 
 
 def main():
-    start = clocks.cpu_seconds()
+    start = spice.cpu_seconds()
     folder, header, netlist = spice.prepare("duty", dutybench.CELLS)
 
     rows = {}
@@ -235,7 +235,7 @@ def main():
                                  for output in OUTPUTS),
         "codes_run": len(SWEEP_CODES),
         "seeds": len(rows),
-        "cpu_s": clocks.cpu_seconds() - start,
+        "cpu_s": spice.cpu_seconds() - start,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")

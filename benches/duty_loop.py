@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import clocks, dutybench, dutyloop, measure, spice  # noqa: E402
+from fellowphase import dutybench, dutyloop, measure, spice  # noqa: E402
 from fellowphase.dutybench import CLOSING_MARGIN, DETECTOR_DRAWS, FIRST_EDGE, OUTPUTS, divider_edge  # noqa: E402
 
 
@@ -128,13 +128,13 @@ def closed_loop(die):
 
 
 def main():
-    start = clocks.cpu_seconds()
+    start = spice.cpu_seconds()
     folder, header, netlist = spice.prepare("duty_loop", dutybench.CELLS)
     seeds = dutybench.seeds()
 
     errors, failed, decisions, runs = [], 0, 0, 0
     for seed in seeds:
-        seed_start = clocks.cpu_seconds()
+        seed_start = spice.cpu_seconds()
         die = Die(folder, header, netlist, seed)
         results = closed_loop(die)
         final = die.at({output: results[output].code for output in OUTPUTS})
@@ -149,10 +149,10 @@ def main():
         decisions += die.decisions
         runs += die.path_runs
         parts.append(f"{die.decisions} decisions, {die.path_runs} path runs, "
-                     f"{clocks.cpu_seconds() - seed_start:.1f} CPU s")
+                     f"{spice.cpu_seconds() - seed_start:.1f} CPU s")
         print(" ".join(parts), file=sys.stderr, flush=True)
 
-    cpu = clocks.cpu_seconds() - start
+    cpu = spice.cpu_seconds() - start
     figures = {
         "error_pct": float(np.max(np.abs(errors))),
         "duty_worst_pct": 50 + measure.worst_abs(errors),

@@ -5,7 +5,7 @@ from string import Template
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import clocks, measure, spice
+from fellowphase import measure, spice
 
 HERE = Path(__file__).resolve().parent
 CELLS = ["dutydet"]
@@ -117,7 +117,7 @@ def trip_point(folder, header, netlist, chop, seed):
 
 
 def main():
-    start = clocks.cpu_seconds()
+    start = spice.cpu_seconds()
     folder, header, netlist = spice.prepare("dutydet", CELLS)
     figures = {}
 
@@ -152,7 +152,7 @@ def main():
     figures["offset_chop_pct_rms"] = float(np.sqrt(np.mean(np.concatenate([trips[0], trips[1]]) ** 2)))
     figures["offset_mean_pct_worst"] = measure.worst_abs(means)
     figures["offset_resolution_pct"] = 2 * SEARCH_SPAN_PCT / 2 ** SEARCH_STEPS
-    figures["cpu_s"] = clocks.cpu_seconds() - start
+    figures["cpu_s"] = spice.cpu_seconds() - start
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
 

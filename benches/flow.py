@@ -5,6 +5,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from fellowphase import spice  # noqa: E402
+
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = Path("asap7") / "fellowphase" / "base"
 
@@ -99,6 +102,7 @@ def main():
     for corner in ("slow", "fast"):
         print(f"setup_slack_{corner}_ns = {setup[corner]:.4f}")
         print(f"hold_slack_{corner}_ns = {hold[corner]:.4f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

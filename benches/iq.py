@@ -5,7 +5,7 @@ from string import Template
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import clockpath, clocks, measure, spice, tuning  # noqa: E402
+from fellowphase import clockpath, measure, spice, tuning  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CELLS = ["vi", "ring", "d2c", "div2iq", "divn", "trim", "outbuf", "BUFx12f_ASAP7_75t_R", "INVx1_ASAP7_75t_R"]
@@ -197,14 +197,14 @@ def describe(result):
 
 
 def main():
-    start = clocks.cpu_seconds()
+    start = spice.cpu_seconds()
     folder, header, netlist = spice.prepare("iq", CELLS)
     merged = spice.merged_netlist(folder, netlist)
 
     # lock point and the whole path on the nominal die, joined
     runner = tuning.Runner("iq", folder, header, merged)
     band, vlock, _ = tuning.lock_point(runner, TARGET_GHZ)
-    lock_cpu = clocks.cpu_seconds() - start
+    lock_cpu = spice.cpu_seconds() - start
     i_period_ns = 2 / (SLOW_SEED * TARGET_GHZ)
     planned_ns = round((FIRST_EDGE_PERIODS + SKIPPED_I_EDGES + MEASURED_I_EDGES - 1 + 0.25) * i_period_ns, 2)
 
@@ -215,14 +215,14 @@ def main():
         nominal = measured(folder, nominal_text, "nominal", planned_ns)
     except SeedFailure as failure:
         raise spice.SimulationError(f"nominal die at band {band}, {vlock:.4f} V: {failure}") from failure
-    nominal_cpu = clocks.cpu_seconds() - start - lock_cpu
+    nominal_cpu = spice.cpu_seconds() - start - lock_cpu
     print(f"lock point band {band}, vctrl {vlock:.4f} V; nominal die {describe(nominal)}; "
           f"lock search {lock_cpu:.0f} CPU s, nominal path {nominal_cpu:.0f} CPU s", file=sys.stderr)
 
     # every seed on the unjoined netlist
     results, failures = {}, {}
     for seed in SEEDS:
-        seed_start = clocks.cpu_seconds()
+        seed_start = spice.cpu_seconds()
 
         def seed_text(stop_ns, step, options, seed=seed):
             return deck(header, netlist, band, vlock, f"s{seed}", stop_ns, step, options, seed=seed)
@@ -233,7 +233,7 @@ def main():
         except SeedFailure as failure:
             failures[seed] = str(failure)
             outcome = f"failed: {failure}"
-        print(f"seed {seed}: {outcome}; {clocks.cpu_seconds() - seed_start:.1f} CPU s", file=sys.stderr)
+        print(f"seed {seed}: {outcome}; {spice.cpu_seconds() - seed_start:.1f} CPU s", file=sys.stderr)
 
     if len({round(result["ring_ghz"], 6) for result in results.values()}) < min(2, len(results)):
         raise spice.SimulationError("every seed ran the ring at the same frequency, so no seed drew its own offsets")
@@ -262,7 +262,7 @@ def main():
         print(f"ring_ghz_max = {max(ring):.4f}")
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vlock:.4f}")
-    print(f"cpu_s = {clocks.cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
 
 
 if __name__ == "__main__":

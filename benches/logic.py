@@ -137,6 +137,7 @@ def main():
     print(f"unknown_outputs = {unknown}")
     print(f"cases = {cases}")
     print(f"closed_loop_cases = {len(loop)}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

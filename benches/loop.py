@@ -1,9 +1,7 @@
 """Whole transistor core settling from lock after a 250 ps reference step, 1 us (make loop-full)."""
 import csv
 import re
-import resource
 import sys
-import time as clock
 from pathlib import Path
 from string import Template
 
@@ -87,7 +85,7 @@ def main(record=False):
     """record: read the waveform that a stopped or finished run left in its run folder instead of
     simulating, and fit the model in a folder of its own; the figures cover the record up to its
     last checkpoint."""
-    started = clock.process_time()
+    started = spice.cpu_seconds()
     vdd = spice.corner_vdd()
     source = spice.workdir("loop")
     folder, header, netlist = spice.prepare("loop_record" if record else "loop", core.CELLS)
@@ -127,7 +125,7 @@ def main(record=False):
 
     settled = measure.settled_time(ref_times, errors, limit=50e-12, hold_cycles=40, origin=ref_times[0])
     power = measure.average_power_mw(time, wave["idd"], vdd, time[-1] - 200e-9, time[-1])
-    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    cpu = spice.cpu_seconds() - started
 
     print(f"record_ns_after_step = {(time[-1] - marks['grid_at']) * 1e9:.1f}")
     print(f"settled_ns = {settled * 1e9:.2f}")

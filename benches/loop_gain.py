@@ -1,7 +1,5 @@
 """Closed-loop bandwidth and peaking of every mode from the blocks that set the loop gain at the corner."""
-import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -17,12 +15,8 @@ MODE_FIGURES = ("band", "vlock_v", "kvco_ghz_per_v", "icp_code", "icp_up_ua", "i
                 "bias_fast_ps", "bias_slow_share", "bias_gain")
 
 
-def cpu_since(started):
-    return clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-
-
 def main():
-    started = clock.process_time()
+    started = spice.cpu_seconds()
     folder, header, netlist = spice.prepare("loop_gain", CELLS)
     merged = spice.merged_netlist(folder, netlist)
     runner = tuning.Runner("loop_gain", folder, header, merged)
@@ -31,7 +25,7 @@ def main():
     fits = {}
     for mode in MODES:
         fits[mode] = loopmodel.measure_transfer(runner, folder, header, merged, mode, lpf)
-        print(f"cpu after mode {mode} {cpu_since(started):.1f} s", file=sys.stderr)
+        print(f"cpu after mode {mode} {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
     tuning.report(runner)
 
     for mode in sorted(fits):
@@ -50,7 +44,7 @@ def main():
     print(f"r2_kohm = {r2 / 1e3:.4g}")
     print(f"c1_pf = {c1 * 1e12:.4g}")
     print(f"c3_pf = {c3 * 1e12:.4g}")
-    print(f"cpu_s = {cpu_since(started):.1f}")
+    print(f"cpu_s = {(spice.cpu_seconds() - started):.1f}")
 
 
 if __name__ == "__main__":

@@ -1,8 +1,6 @@
 """Seeded transient of vi, ring and converter against the ring's phase noise estimate."""
 import math
-import resource
 import sys
-import time as clock
 import types
 from pathlib import Path
 from string import Template
@@ -46,10 +44,6 @@ AGREEMENT_DB = 3.0
 FLOOR_MARGIN_DB = 10.0
 RESPONSE_LINE = "dec 20 1e6 3e10"
 NODE_GRID = np.geomspace(1e5, 2e11, 1201)
-
-
-def cpu_since(started):
-    return clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
 
 def lock(folder, header, netlist):
@@ -139,18 +133,18 @@ def aliased(spectrum, frequency, rate):
 
 
 def main():
-    started = clock.process_time()
+    started = spice.cpu_seconds()
     folder, header, netlist = spice.prepare("noise_check", CELLS)
     merged = spice.merged_netlist(folder, netlist)
 
     # lock point and the estimate's own inputs
     fit = lock(folder, header, merged)
-    print(f"cpu after tuning {cpu_since(started):.1f} s", file=sys.stderr)
+    print(f"cpu after tuning {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
     ring = noise.ring_noise(fit, folder, header, merged)
     sense_hz, vbp_hz_per_v, vbn_hz_per_v = noise.frequency_sensitivity(fit, folder, header, merged, ring.vbp,
                                                                        ring.vbn)
     bias_frequency, bias_hz, _ = noise.bias_noise(fit, folder, header, merged, vbp_hz_per_v, vbn_hz_per_v)
-    print(f"cpu after the estimate {cpu_since(started):.1f} s", file=sys.stderr)
+    print(f"cpu after the estimate {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
 
     # ring with its stage outputs and segment gates as ports
     probe_text, ports = noise.probe_subcircuit(merged.read_text(), noise.RING_NODES + noise.GATE_NODES)
@@ -187,7 +181,7 @@ def main():
 
     # seeded run and the numerical floor
     edges = transient(fit, folder, header, merged, probe, deviation, "noise_check", amplitudes, PERIODS)
-    print(f"cpu after the seeded run {cpu_since(started):.1f} s", file=sys.stderr)
+    print(f"cpu after the seeded run {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
     silent = {node: 0.0 for node in amplitudes}
     floor_edges = transient(fit, folder, header, merged, probe, deviation, "noise_floor", silent, FLOOR_PERIODS)
     frequency, measured, rate = measure.phase_spectrum(edges, SEGMENT)
@@ -195,7 +189,7 @@ def main():
     stage = aliased(stage_part, frequency, rate)
     bias = aliased(bias_part, frequency, rate)
     predicted = stage + bias
-    cpu = cpu_since(started)
+    cpu = (spice.cpu_seconds() - started)
 
     print(f"band = {fit.band}")
     print(f"vlock_v = {fit.vlock:.5f}")

@@ -1,6 +1,4 @@
-import resource
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -54,7 +52,7 @@ def pulse_width(time_axis, values, level, start, stop):
 
 
 def main():
-    started = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = spice.cpu_seconds()
     vdd = spice.corner_vdd()
     folder, header, netlist = spice.prepare("pfd", ["pfd", "cp", "INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R"])
     merged = spice.merged_netlist(folder, netlist)
@@ -202,7 +200,7 @@ echo {spice.DONE}
     print(f"charge_offset_ps = {charge_offset / charge_slope:.2f}")
     print(f"upb_skew_ps = {upb_skew:.2f}")
     print(f"dnb_skew_ps = {dnb_skew:.2f}")
-    cpu_seconds = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    cpu_seconds = spice.cpu_seconds() - started
     print(f"cpu_s_per_ns = {cpu_seconds / (stop * 1e9):.3f}")
     print(f"cpu_s = {cpu_seconds:.1f}")
 

@@ -50,9 +50,8 @@ def main():
         else:
             print(f"{name} = {(i_ghz + q_ghz) / 2:.4f}")
 
-    own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    cpu = spice.cpu_seconds()
     print(f"cpu_s = {cpu:.1f}")
     print(f"{runner.count} runs, {runner.simulated_ns:.1f} ns simulated, "
           f"{children.ru_utime / runner.simulated_ns:.2f} s per ns", file=sys.stderr)

@@ -6,7 +6,7 @@ from string import Template
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fellowphase import clocks, spice, tuning  # noqa: E402
+from fellowphase import spice, tuning  # noqa: E402
 
 SEEDS = list(range(101, 121))
 VTMM = 0.01
@@ -175,19 +175,19 @@ def nominal_point(nominal, band, vctrl):
 
 def range_bench(end):
     bench, (band, vctrl, name) = BENCHES[end], POINTS[end]
-    start = clocks.cpu_seconds()
+    start = spice.cpu_seconds()
     folder, header, netlist = spice.prepare(bench, tuning.CELLS)
     merged = spice.merged_netlist(folder, netlist)
     expected, nominal_iq = nominal_point(tuning.Runner(bench, folder, header, merged), band, vctrl)
-    nominal_cpu = clocks.cpu_seconds() - start
+    nominal_cpu = spice.cpu_seconds() - start
 
     # every seed on the unjoined netlist
     figures, rings, failures, point_cpu = {}, {}, {}, []
     for seed in SEEDS:
         runner = tuning.Runner(bench, folder, header, netlist, seed=seed, vtmm=VTMM)
-        point_start = clocks.cpu_seconds()
+        point_start = spice.cpu_seconds()
         ghz, i_ghz, q_ghz, reason = range_point(runner, band, vctrl, expected)
-        point_cpu.append(clocks.cpu_seconds() - point_start)
+        point_cpu.append(spice.cpu_seconds() - point_start)
         if reason:
             failures[seed] = reason
             print(f"seed {seed} failed: band {band} at {vctrl:.2f} V: {reason}, {point_cpu[-1]:.1f} CPU s",
@@ -209,17 +209,17 @@ def range_bench(end):
     print(f"seeds = {len(SEEDS)}")
     if nominal_iq is not None:
         print(f"{name}_nominal = {nominal_iq:.4f}")
-    print(f"cpu_s = {clocks.cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
     print(f"CPU s: nominal die {nominal_cpu:.0f}, band {band} points {sum(point_cpu):.0f}", file=sys.stderr)
 
 
 def release_bench():
-    start = clocks.cpu_seconds()
+    start = spice.cpu_seconds()
     folder, header, netlist = spice.prepare(BENCHES["release"], tuning.CELLS)
     merged = spice.merged_netlist(folder, netlist)
     nominal = tuning.Runner(BENCHES["release"], folder, header, merged)
     band, vlock, _ = tuning.lock_point(nominal, TARGET_GHZ)
-    lock_cpu = clocks.cpu_seconds() - start
+    lock_cpu = spice.cpu_seconds() - start
     fast, released, nominal_nodes = tail_currents(nominal, band, vlock)
     nominal_shift = shift_pct(fast, released)
     print(f"lock point band {band}, vctrl {vlock:.4f} V; nominal tail {fast:.1f} uA fast, {released:.1f} uA "
@@ -229,9 +229,9 @@ def release_bench():
     tails, shifts, point_cpu = [], [], []
     for seed in SEEDS:
         runner = tuning.Runner(BENCHES["release"], folder, header, netlist, seed=seed, vtmm=VTMM)
-        point_start = clocks.cpu_seconds()
+        point_start = spice.cpu_seconds()
         fast, released, _ = tail_currents(runner, band, vlock, nominal_nodes)
-        point_cpu.append(clocks.cpu_seconds() - point_start)
+        point_cpu.append(spice.cpu_seconds() - point_start)
         tails.append(fast)
         shifts.append(shift_pct(fast, released))
         print(f"seed {seed}: tail {fast:.1f} uA fast, {released:.1f} uA released, shift {shifts[-1]:+.3f} %, "
@@ -248,7 +248,7 @@ def release_bench():
     print(f"release_shift_pct_sigma = {shifts.std(ddof=1):.3f}")
     print(f"lock_band = {band}")
     print(f"lock_vctrl_v = {vlock:.4f}")
-    print(f"cpu_s = {clocks.cpu_seconds() - start:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - start:.1f}")
     print(f"CPU s: lock search {lock_cpu:.0f}, operating points {sum(point_cpu):.0f}", file=sys.stderr)
 
 

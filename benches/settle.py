@@ -1,8 +1,6 @@
 """Settling run: transistor PFD, pump and filter with the oscillator and dividers fitted at the corner."""
 import csv
-import resource
 import sys
-import time as clock
 from pathlib import Path
 from string import Template
 
@@ -51,10 +49,6 @@ DIVIDER_QUIET = 0.5e-9
 DIVIDER_STEP = 3e-12
 
 
-def cpu_seconds():
-    return clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-
-
 def last_before(edges, times):
     index = np.searchsorted(edges, times) - 1
     if np.any(index < 0):
@@ -96,26 +90,26 @@ def divider_fit(folder, header, netlist, vdd):
 def fitted_loop(folder, header, netlist, vdd):
     """Band, lock voltage, tuning fit, bias-loop lags and divider delay of the transistor blocks at the corner."""
     runner = progress.Runner("settle", folder, header, netlist)
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     progress.say("settle", "lock search")
     band, vlock, _ = tuning.lock_point(runner, RING_GHZ)
     f0, kvco, kvco2, vstart = loopmodel.fit_oscillator(runner, band, vlock)
     ring_mw, bias_mw = min((p for p in runner.points if p[0] == band), key=lambda p: abs(p[1] - vlock))[3:]
     tuning.report(runner)
-    search_cpu = cpu_seconds() - started
+    search_cpu = spice.cpu_seconds() - started
 
     # the same two lags as the model, fitted from a vctrl step through vi, ring and d2c
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     progress.say("settle", f"bias lag fit in band {band} at {vlock:.4f} V")
     slow, fast, share, gain = loopmodel.bias_loop(folder, header, netlist, vdd, band, vlock)
-    lag_cpu = cpu_seconds() - started
+    lag_cpu = spice.cpu_seconds() - started
 
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     progress.say("settle", "divider fit")
     div2_delay, divider_delay, ratio_errors = divider_fit(folder, header, netlist, vdd)
     if ratio_errors:
         raise spice.SimulationError(f"transistor dividers miscounted {ratio_errors} times at {RING_GHZ} GHz")
-    divider_cpu = cpu_seconds() - started
+    divider_cpu = spice.cpu_seconds() - started
     return dict(band=band, vlock=vlock, vstart=vstart, f0=f0, kvco=kvco, kvco2=kvco2, vref=runner.vref,
                 ring_mw=ring_mw, bias_mw=bias_mw, div2_delay=div2_delay, divider_delay=divider_delay,
                 bias_slow=slow, bias_fast=fast, bias_share=share, bias_gain=gain / kvco, bias_hold=loopmodel.load_hold(),
@@ -186,10 +180,10 @@ def print_fit(fit):
 
 def settle(folder, header, netlist, vdd, fit):
     stop = STEP_TIME + RUN
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     progress.say("settle", "closed run")
     time, columns, ref_times, errors = closed_run(folder, header, netlist, vdd, fit, STEP, stop)
-    closed_cpu = cpu_seconds() - started
+    closed_cpu = spice.cpu_seconds() - started
     after = ref_times >= STEP_TIME
     if np.sum(after) < 2 * STATIC_CYCLES:
         raise spice.SimulationError(f"{np.sum(after)} edge errors after the step, the static offset needs "
@@ -221,13 +215,13 @@ def settle(folder, header, netlist, vdd, fit):
 
 
 def main():
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     vdd = spice.corner_vdd()
     folder, header, netlist = spice.prepare("settle", CELLS)
     merged = spice.merged_netlist(folder, netlist)
     fit = fitted_loop(folder, header, merged, vdd)
     settle(folder, header, merged, vdd, fit)
-    print(f"cpu_s = {cpu_seconds() - started:.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
     progress.say("settle", "done")
 
 

@@ -1,5 +1,4 @@
 import re
-import resource
 import sys
 from pathlib import Path
 from string import Template
@@ -143,7 +142,7 @@ def main():
     for node, name in names.items():
         print(f"{node} {values[name]:.4f} V", file=sys.stderr)
 
-    cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu = spice.cpu_seconds()
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -1,8 +1,6 @@
 """Power-up of the whole core with vctrl held, from the supply ramp to a steady ring and clocks."""
 import argparse
-import resource
 import sys
-import time as clock
 from pathlib import Path
 from string import Template
 
@@ -117,7 +115,7 @@ def clock_start(time, wave, stop, ring_edges, name):
 
 
 def main():
-    started = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = spice.cpu_seconds()
     parser = argparse.ArgumentParser()
     band, vctrl = MODE2_POINT.get(spice.corner_name(), MODE2_POINT["tt"])
     parser.add_argument("--band", type=int, default=band)
@@ -184,7 +182,7 @@ def main():
     if slope < 0:
         print(f"filter_tau_ns = {-1e9 / slope:.3f}")
     print(f"filter_error_mv = {error[-1] * 1e3:.3f}")
-    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    cpu = spice.cpu_seconds() - started
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -1,4 +1,3 @@
-import resource
 import sys
 from pathlib import Path
 from string import Template
@@ -122,7 +121,7 @@ def main():
     print(f"vctrl_v = {vlock:.4f}")
     print(f"max_step_ps = {max_step}")
 
-    cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu = spice.cpu_seconds()
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -1,8 +1,6 @@
 """Duty trim cell: duty against the 6-bit code, and the spread of its rising delay under mismatch."""
 import os
-import resource
 import sys
-import time as clock
 from pathlib import Path
 from string import Template
 
@@ -153,7 +151,7 @@ def steady_delay(time, wave_in, wave_out, start, stop):
 
 
 def main():
-    started = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    started = spice.cpu_seconds()
     folder, header, netlist = spice.prepare("trim", CELLS)
     merged = spice.merged_netlist(folder, netlist)
 
@@ -189,7 +187,7 @@ def main():
     print(f"delay_worst_ps = {np.max(np.abs(draws - nominal[0])) * 1e12:.4f}")
     print("instances_differ = 1")
     print("seed_repeats = 1")
-    cpu = clock.process_time() + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    cpu = spice.cpu_seconds() - started
     print(f"cpu_s = {cpu:.1f}")
     print(f"duty sweep {stop * 1e9:.1f} ns", file=sys.stderr)
 

@@ -1,5 +1,4 @@
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -131,7 +130,7 @@ def main():
     print(f"swing_loop_damping = {swing[1]:.3f}")
     print(f"current loop: vbp moved {current[3] * 1e3:.2f} mV, overshoot {current[2]:.1f} %; "
           f"swing loop: vbn moved {swing[3] * 1e3:.2f} mV, overshoot {swing[2]:.1f} %", file=sys.stderr)
-    cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cpu = spice.cpu_seconds()
     print(f"cpu_s = {cpu:.1f}")
 
 

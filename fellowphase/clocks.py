@@ -1,5 +1,4 @@
 """Clock sources, the ring's top frequency and edge checks for the clock-path benches."""
-import resource
 
 import numpy as np
 
@@ -17,13 +16,6 @@ RING_POINTS = {
     "d2c": {"tt": [(7, 0.35)], "ss": [(7, 0.20)], "ff": [(7, 0.20)]},
     "div2iq": {"tt": [(7, 0.20)], "ss": [(7, 0.408)], "ff": []},
 }
-
-
-def cpu_seconds():
-    """CPU time of this process and its finished children."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def ring_top(bench, folder, header, netlist, runner=None):

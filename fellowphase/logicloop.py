@@ -846,14 +846,14 @@ def fit_closed(folder):
 def run_cases(folder):
     """Every closed-loop case at the corner, as (name, passed, detail)."""
     work = Path(folder) / "closed_loop"
-    started = _cpu()
+    started = spice.cpu_seconds()
     try:
         closed = fit_closed(work)
-        fitted = _cpu()
+        fitted = spice.cpu_seconds()
         library = build_logic(work)
     except (spice.SimulationError, ValueError, OSError) as error:
         return [(name, False, f"the closed loop could not be built: {error}") for name in CASES]
-    print(f"closed loop fitted in {fitted - started:.1f} CPU s, logic built in {_cpu() - fitted:.1f} CPU s",
+    print(f"closed loop fitted in {fitted - started:.1f} CPU s, logic built in {spice.cpu_seconds() - fitted:.1f} CPU s",
           file=sys.stderr)
     return run_all(closed, work, library)
 
@@ -959,9 +959,3 @@ def write_cold_start(run, path):
                       run.word("trim_q", 6, moment)]
             handle.write(f"{values[0]:.6e}," + ",".join(f"{value:.6f}" if isinstance(value, float) else str(value)
                                                        for value in values[1:]) + "\n")
-
-
-def _cpu():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

@@ -6,6 +6,7 @@ written here from the corner table and circuits/, so one bench serves both.
 """
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -53,6 +54,14 @@ def longest_step():
     Newton iterate NaN, which every retry then starts from; at ff that happens at 2 ps, even with gear
     (design note "Why steps above 2 ps stop the clock-path runs")."""
     return 1.5e-12 if corner_name() == "ff" else 2e-12
+
+
+def cpu_seconds():
+    """CPU time of this process and its finished children (user and system), the figure that every
+    bench prints as cpu_s."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def workdir(bench):

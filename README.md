@@ -161,7 +161,7 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 | `make loop` | builds the Python environment and the model, then runs the two runs of the lock rows side by side at the typical corner, the settling run (`benches/settle.py`) and the ten transistor cycles (`benches/cycles.py`), and prints a line at each phase (lock search, fits, every 100 ns of the settling transient) |
 | `make test` | builds the Python environment and runs the measurement, tuning and model tests (pytest) |
 
-`make signoff` runs the whole sign-off. `make noise-check` runs the seeded-transient check of the noise estimate at tt, which is recorded and not part of sign-off. `make settle`, `make cycles` and `make ring` run one bench, and `make bench NAME=supply` runs any bench under `benches/`, at the corner given by `CORNER=tt|ss|ff`. `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes several CPU hours and is not part of sign-off. `make logic` runs the logic's Verilator bench, its Icarus reset test and its closed-loop cases on the model. `make coldstart-long CORNER=ss` runs the model's cold start with the logic for 70 µs (about five CPU minutes), and `make duty-loop` runs the closed trim loop on transistors. Neither is part of sign-off. `make flow` runs the logic through the OpenROAD flow, as the `flow` bench of sign-off does. `make wires` reruns every bench at every corner with the wire load doubled (about six CPU hours) and compares it with the figures of a whole sign-off run (`make signoff`), and `make crossings` runs each block's shortest bench at the four crossed corners (about an hour of CPU time). Both write their tables into the datasheet.
+`make signoff` runs the whole sign-off. `make noise-check` runs the seeded-transient check of the noise estimate at tt, which is recorded and not part of sign-off. `make settle`, `make cycles` and `make ring` run one bench, and `make bench NAME=supply` runs any bench under `benches/`, at the corner given by `CORNER=tt|ss|ff` (`ARGS=high`, `low` or `release` picks the part of `ring_mismatch.py`). `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes several CPU hours and is not part of sign-off. `make logic` runs the logic's Verilator bench, its Icarus reset test and its closed-loop cases on the model. `make coldstart-long CORNER=ss` runs the model's cold start with the logic for 70 µs (about five CPU minutes), and `make duty-loop` runs the closed trim loop on transistors. Neither is part of sign-off. `make flow` runs the logic through the OpenROAD flow, as the `flow` bench of sign-off does. `make wires` reruns every bench at every corner with the wire load doubled (about six CPU hours) and compares it with the figures of a whole sign-off run (`make signoff`), and `make crossings` runs each block's shortest bench at the four crossed corners (about an hour of CPU time). Both write their tables into the datasheet.
 
 The project needs these tools on the machine, which `.ci/run` checks for: ngspice 45 with OSDI, XSPICE and its Verilator bridge (vlnggen), OpenVAF, Verilator, Icarus Verilog, a C++ compiler, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the ASAP7 PDK under `$PDK_ROOT/asap7`, and `signoff`. The plot of the routed logic also needs KLayout's Python module (`$PYTHON_EXE`). `signoff` is the project's sign-off tool. It runs the benches at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
