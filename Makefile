@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CORNER ?= tt
 CONFIG := signoff/fellowphase.toml
 
-.PHONY: all venv model test loop loop-full settle cycles ring bench noise-check coldstart-long logic flow signoff pending plots clean
+.PHONY: all venv model test loop loop-full settle cycles ring bench noise-check coldstart-long logic flow signoff pending cpu plots clean
 
 all: venv model
 
@@ -77,6 +77,13 @@ signoff: all
 
 pending:
 	@cat signoff/pending
+
+# the CPU table of README and datasheet from the bench logs of a whole sign-off run, by default the
+# last make signoff; COMMIT names the commit of that run
+CPU_RUN ?= build/signoff/fellowphase
+COMMIT ?= $(shell git describe --always --dirty)
+cpu: venv
+	$(PY) doc/tables.py cpu $(CPU_RUN) --commit $(COMMIT)
 
 plots: all
 	$(PY) doc/plots/make_plots.py

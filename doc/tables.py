@@ -1,4 +1,5 @@
-"""Datasheet tables of the doubled wire-load study and the crossed corners, from signoff's values.csv."""
+"""Datasheet tables of the doubled wire-load study and the crossed corners, from signoff's values.csv,
+and the CPU table of a sign-off run, from the cpu_s line of each bench's log."""
 import argparse
 import csv
 import re
@@ -381,6 +382,72 @@ def crossing_section(rows, runs):
     return text, misses
 
 
+# CPU time of a sign-off run
+
+CORNER_COLUMNS = ("tt", "ss", "ff")
+
+
+def bench_cpu(spec):
+    """{bench: {point: CPU seconds or None}} from the command logs under a run's spec folder.
+
+    A point is the folder signoff gives the run (a corner, or a corner with --at values). A log
+    without a cpu_s line gives None, which the table prints as such and never as a zero."""
+    spec = Path(spec)
+    logs = sorted(spec.glob("*/*/command.log"))
+    if not logs:
+        raise ValueError(f"{spec}: no bench logs")
+    found = {}
+    for log in logs:
+        point, bench = log.parent.name, log.parent.parent.name
+        figures = CPU_LINE.findall(log.read_text(errors="replace"))
+        found.setdefault(bench, {})[point] = float(number(figures[-1], f"{log} cpu_s")) if figures else None
+    return found
+
+
+def cpu_figure(value):
+    return "no cpu_s" if value is None else f"{value:,.0f}"
+
+
+def cpu_cells(points):
+    cells = [cpu_figure(points[corner]) if corner in points else "" for corner in CORNER_COLUMNS]
+    others = [f"{cpu_figure(value)} at {point}" for point, value in sorted(points.items())
+              if point not in CORNER_COLUMNS]
+    return cells + ["; ".join(others)]
+
+
+def cpu_total(points):
+    return sum(value for value in points.values() if value is not None)
+
+
+def cpu_section(run, commit):
+    """Tables of CPU seconds by bench and point for the spec check and the faults of a sign-off run."""
+    run = Path(run)
+    benches = bench_cpu(run / "spec")
+    lines = [[bench] + cpu_cells(points)
+             for bench, points in sorted(benches.items(), key=lambda item: (-cpu_total(item[1]), item[0]))]
+    total = sum(cpu_total(points) for points in benches.values())
+    missing = sorted(f"{bench} at {point}" for bench, points in benches.items()
+                     for point, value in points.items() if value is None)
+    text = (f"CPU seconds printed by each bench (`cpu_s`, this process and its simulator runs, user and system) "
+            f"in the sign-off run at commit {commit}, from `doc/tables.py cpu`. The benches of the spec check "
+            f"took {total / 60:,.0f} CPU minutes in all.")
+    if missing:
+        text += f" No CPU figure was printed by {', '.join(missing)}, so the sum leaves them out."
+    text += "\n\n" + markdown_table(["Bench", *CORNER_COLUMNS, "Other points"], lines)
+    faults = sorted((run / "faults").glob("*/run/spec")) if (run / "faults").exists() else []
+    if faults:
+        fault_lines, fault_total = [], 0.0
+        for spec in faults:
+            name = spec.parent.parent.name
+            for bench, points in sorted(bench_cpu(spec).items()):
+                fault_lines.append([name, bench] + cpu_cells(points))
+                fault_total += cpu_total(points)
+        text += (f"\nEach planted fault reruns its row's bench at that bench's corners; they took "
+                 f"{fault_total / 60:,.0f} CPU minutes.\n\n")
+        text += markdown_table(["Fault", "Bench", *CORNER_COLUMNS, "Other points"], fault_lines)
+    return text, total, missing
+
+
 # output
 
 def place(body, kind, title, datasheet, fallback):
@@ -415,7 +482,21 @@ def main(argv=None):
     wires.add_argument("--wire-command")
     crossings = kinds.add_parser("crossings")
     crossings.add_argument("folders", type=Path, nargs="+")
+    cpu = kinds.add_parser("cpu")
+    cpu.add_argument("run", type=Path, help="the folder of a whole sign-off run (build/signoff/NAME)")
+    cpu.add_argument("--commit", required=True)
+    cpu.add_argument("--readme", type=Path, default=ROOT / "README.md")
     arguments = parser.parse_args(argv)
+
+    if arguments.kind == "cpu":
+        body, total, missing = cpu_section(arguments.run, arguments.commit)
+        for document in (arguments.readme, arguments.datasheet):
+            written = place(body, "cpu", "CPU time", document, document.with_name("cpu.md"))
+            print(f"cpu: table in {written}")
+        print(f"benches of the spec check: {total:,.0f} CPU s")
+        for where in missing:
+            print(f"no CPU figure: {where}")
+        return 0
 
     rows = load_rows(arguments.config)
     fallback = arguments.fallback or arguments.datasheet.with_name(f"{arguments.kind}.md")

@@ -265,3 +265,54 @@ def test_broken_markers_raise(tmp_path):
     datasheet.write_text("<!-- wires: end -->\n<!-- wires: begin -->\n")
     with pytest.raises(ValueError, match="markers"):
         tables.place("table\n", "wires", "Doubled wire load", datasheet, tmp_path / "wires.md")
+
+
+# CPU table of a sign-off run
+
+CPU_RUN = CASES / "tables_cpu"
+
+
+def test_cpu_figures_by_bench_and_point():
+    found = tables.bench_cpu(CPU_RUN / "spec")
+    assert found["iq"] == {"tt": 940.0, "ss": 960.0, "ff": 1644.4}
+    assert found["ring"]["ff_rscale_1.2"] == 225.4
+    assert found["cp"] == {"tt": None}
+
+
+def test_cpu_table_orders_benches_by_their_total():
+    text, total, missing = tables.cpu_section(CPU_RUN, "abc1234")
+    lines = [line for line in text.splitlines() if line.startswith("| ") and not line.startswith("| Bench")]
+    names = [line.split("|")[1].strip() for line in lines]
+    # iq (3,545 s) before ring (545 s) and logic (512 s), and the bench without a figure last
+    assert names[:4] == ["iq", "ring", "logic", "cp"]
+    assert "| iq | 940 | 960 | 1,644 |  |" in text
+    assert "| ring | 147 |  | 172 | 225 at ff_rscale_1.2 |" in text
+    assert total == pytest.approx(940.0 + 960.0 + 1644.4 + 147.2 + 172.0 + 225.4 + 511.5)
+    assert "commit abc1234" in text
+
+
+def test_cpu_missing_figure_is_named_and_never_a_zero():
+    text, total, missing = tables.cpu_section(CPU_RUN, "abc1234")
+    assert missing == ["cp at tt"]
+    assert "| cp | no cpu_s |  |  |  |" in text
+    assert "No CPU figure was printed by cp at tt" in text
+
+
+def test_cpu_faults_table():
+    text, _, _ = tables.cpu_section(CPU_RUN, "abc1234")
+    assert "| pump_bits_crossed | loop_gain | 254 | 248 |  |  |" in text
+    assert "they took 8 CPU minutes" in text
+
+
+def test_cpu_garbled_figure_raises(tmp_path):
+    log = tmp_path / "spec" / "ring" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("cpu_s = fast\n")
+    with pytest.raises(ValueError, match="cpu_s"):
+        tables.bench_cpu(tmp_path / "spec")
+
+
+def test_cpu_run_without_logs_raises(tmp_path):
+    (tmp_path / "spec").mkdir()
+    with pytest.raises(ValueError, match="no bench logs"):
+        tables.cpu_section(tmp_path, "abc1234")

@@ -113,34 +113,10 @@ The datasheet gives each row's margin, the lock point, the power by block and th
 
 ## Status
 
-Every analog block exists with its own bench, and the logic starts, calibrates, locks and trims the loop around the fitted model and goes through the kit's OpenROAD flow with positive slack at both corners and no routing violation. Every row of the table above is met except five rows under mismatch (the ring's range and failed seeds, the I/Q spacing and its failed seed), which are listed with their reasons in `signoff/pending` and in the datasheet's open rows. Four planted faults, two in circuits, one in the logic and one in the routed logic, each fail their row. The whole of CI exceeds its aim of 30 minutes. The clean-clone run at a7d7606 took 3,620 s of wall time and about 395 CPU minutes on 8 cores (faults 527 s of it), against 4,770 s and 435 CPU minutes at 5a71867, so the budget of 220 CPU minutes and 35 minutes stays open in the pending list (record "Attempts on the CI budget"). CPU seconds per bench and corner in that run:
+Every analog block exists with its own bench, and the logic starts, calibrates, locks and trims the loop around the fitted model and goes through the kit's OpenROAD flow with positive slack at both corners and no routing violation. Every row of the table above is met except five rows under mismatch (the ring's range and failed seeds, the I/Q spacing and its failed seed), which are listed with their reasons in `signoff/pending` and in the datasheet's open rows. Four planted faults, two in circuits, one in the logic and one in the routed logic, each fail their row. The whole of CI exceeds its aim of 30 minutes. The clean-clone run at a7d7606 took 3,620 s of wall time and about 395 CPU minutes on 8 cores (faults 527 s of it), against 4,770 s and 435 CPU minutes at 5a71867, so the budget of 220 CPU minutes and 35 minutes stays open in the pending list (record "Attempts on the CI budget"). The CPU table of that run, by bench and corner:
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| iq | 940 | 960 | 1,644 |
-| ring_mismatch_low | 924 | 806 | 1,281 |
-| duty | 860 | 834 | 912 |
-| cycles | 568 | 575 | 815 |
-| startup | 577 | 564 | 598 |
-| settle | 522 | 520 | 646 |
-| ring_mismatch | 523 | 499 | 610 |
-| loop_gain | 255 | 244 | 289 |
-| model | 206 | 210 | 227 |
-| supply | 164 | 125 | 186 |
-| ring | 147 | 140 | 172 (225 at ff with R and C +20 %) |
-| ring_mismatch_release | 82 | 97 | 249 |
-| divn | 111 | 109 | 112 |
-| band_drift | 99 | 138 | 90 |
-| div2iq | 60 | 61 | 55 |
-| pfd | 52 | 52 | 55 |
-| d2c | 47 | 43 | 52 |
-| trim | 47 | 48 | 46 |
-| dutydet | 25 | 25 | 28 |
-| cp | 23 | 21 | 25 |
-| vi_step | 14 | 14 | 18 |
-| standby | 10 | 10 | 11 |
-
-The logic and flow benches print no CPU figure and run once. The figures are single-thread CPU seconds printed by each bench (`cpu_s`) with all 8 cores busy.
+<!-- cpu: begin -->
+<!-- cpu: end -->
 
 Three studies ran outside CI, and the datasheet holds their tables.
 
@@ -161,7 +137,7 @@ Two commands set up and run everything on a fresh machine, from the project's ro
 | `make loop` | builds the Python environment and the model, then runs the two runs of the lock rows side by side at the typical corner, the settling run (`benches/settle.py`) and the ten transistor cycles (`benches/cycles.py`), and prints a line at each phase (lock search, fits, every 100 ns of the settling transient) |
 | `make test` | builds the Python environment and runs the measurement, tuning and model tests (pytest) |
 
-`make signoff` runs the whole sign-off. `make noise-check` runs the seeded-transient check of the noise estimate at tt, which is recorded and not part of sign-off. `make settle`, `make cycles` and `make ring` run one bench, and `make bench NAME=supply` runs any bench under `benches/`, at the corner given by `CORNER=tt|ss|ff` (`ARGS=high`, `low` or `release` picks the part of `ring_mismatch.py`). `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes several CPU hours and is not part of sign-off. `make logic` runs the logic's Verilator bench, its Icarus reset test and its closed-loop cases on the model. `make coldstart-long CORNER=ss` runs the model's cold start with the logic for 70 µs (about five CPU minutes), and `make duty-loop` runs the closed trim loop on transistors. Neither is part of sign-off. `make flow` runs the logic through the OpenROAD flow, as the `flow` bench of sign-off does. `make wires` reruns every bench at every corner with the wire load doubled (about six CPU hours) and compares it with the figures of a whole sign-off run (`make signoff`), and `make crossings` runs each block's shortest bench at the four crossed corners (about an hour of CPU time). Both write their tables into the datasheet.
+`make signoff` runs the whole sign-off. `make noise-check` runs the seeded-transient check of the noise estimate at tt, which is recorded and not part of sign-off. `make settle`, `make cycles` and `make ring` run one bench, and `make bench NAME=supply` runs any bench under `benches/`, at the corner given by `CORNER=tt|ss|ff` (`ARGS=high`, `low` or `release` picks the part of `ring_mismatch.py`). `make loop-full` runs the whole transistor core closed for 1 µs at the typical corner (`benches/loop.py`), which takes several CPU hours and is not part of sign-off. `make logic` runs the logic's Verilator bench, its Icarus reset test and its closed-loop cases on the model. `make coldstart-long CORNER=ss` runs the model's cold start with the logic for 70 µs (about five CPU minutes), and `make duty-loop` runs the closed trim loop on transistors. Neither is part of sign-off. `make flow` runs the logic through the OpenROAD flow, as the `flow` bench of sign-off does. `make wires` reruns every bench at every corner with the wire load doubled (about six CPU hours) and compares it with the figures of a whole sign-off run (`make signoff`), and `make crossings` runs each block's shortest bench at the four crossed corners (about an hour of CPU time). Both write their tables into the datasheet. `make cpu` writes the CPU table of a whole sign-off run (by default the last `make signoff`, with `COMMIT=` naming its commit) into this page and the datasheet.
 
 The project needs these tools on the machine, which `.ci/run` checks for: ngspice 45 with OSDI, XSPICE and its Verilator bridge (vlnggen), OpenVAF, Verilator, Icarus Verilog, a C++ compiler, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the ASAP7 PDK under `$PDK_ROOT/asap7`, and `signoff`. The plot of the routed logic also needs KLayout's Python module (`$PYTHON_EXE`). `signoff` is the project's sign-off tool. It runs the benches at every corner and holds each figure to the specification's limits. Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -175,5 +151,5 @@ The project needs these tools on the machine, which `.ci/run` checks for: ngspic
 | `fellowphase/` | deck assembly and ngspice runs (`spice.py`, which refuses a joined netlist in a mismatch run), waveform measurements (`measure.py`), the register reset values (`registers.py`), progress lines of long runs (`progress.py`), the band search, lock voltage and oscillator fit (`tuning.py`, `ring_point.cir`), the whole-core deck and its operating point (`core.py`, `core_bias.cir`), clock sources and edge counts for the clock-path benches (`clocks.py`), the fitted loop model (`loopmodel.py`), the noise budget (`noise.py`), and the step guard (`step_guard.va`) |
 | `model/` | behavioural loop deck and its measurement decks: Verilog-A quadrature oscillator, XSPICE divider and PFD |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | the datasheet, block descriptions, the design review, design-failure notes, records of attempts, plots |
+| `doc/` | the datasheet, block descriptions, the design review, design-failure notes, records of attempts, plots, and the generator of the datasheet's wire-load, crossing and CPU tables (`tables.py`) |
 | `tests/` | pytest cases for the measurement code, the tuning and clock helpers, the model and the noise budget |

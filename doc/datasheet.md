@@ -788,32 +788,10 @@ In mode 2 it also gave rj_ps 2.652, spur_dbc -79.8, step_agreement_pct 11.4 and 
 
 ## CPU time
 
-Each bench run uses one thread. CPU seconds per corner in the clean-clone sign-off run at commit a7d7606 are given below, with all 8 cores busy.
+Each bench run uses one thread, with all 8 cores busy.
 
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| iq | 940 | 960 | 1,644 |
-| ring_mismatch_low | 924 | 806 | 1,281 |
-| duty | 860 | 834 | 912 |
-| cycles | 568 | 575 | 815 |
-| startup | 577 | 564 | 598 |
-| settle | 522 | 520 | 646 |
-| ring_mismatch | 523 | 499 | 610 |
-| loop_gain | 255 | 244 | 289 |
-| model | 206 | 210 | 227 |
-| supply | 164 | 125 | 186 |
-| ring | 147 | 140 | 172 (225 at ff with R and C +20 %) |
-| ring_mismatch_release | 82 | 97 | 249 |
-| divn | 111 | 109 | 112 |
-| band_drift | 99 | 138 | 90 |
-| div2iq | 60 | 61 | 55 |
-| pfd | 52 | 52 | 55 |
-| d2c | 47 | 43 | 52 |
-| trim | 47 | 48 | 46 |
-| dutydet | 25 | 25 | 28 |
-| cp | 23 | 21 | 25 |
-| vi_step | 14 | 14 | 18 |
-| standby | 10 | 10 | 11 |
+<!-- cpu: begin -->
+<!-- cpu: end -->
 
 The whole of `.ci/run` took 3,620 s of wall time and about 395 CPU minutes on 8 cores, over the budget of 35 minutes and 220 CPU minutes (listed in `signoff/pending`). The logic and flow benches print no CPU figure. The faults took 527 s of wall time. The startup bench runs 80, 105 and 60 ns at tt, ss and ff since the swing loop charges the load-bias hold while the bias settles, with steps up to 10 ps while the ring is still quiet (design note "Coarse steps in the quiet part of the power-up run").
 
