@@ -54,3 +54,7 @@ None was kept. The clean-clone run of `.ci/run` at the head of this attempt (the
 ## Where this leaves the budget
 
 ci_time stays pending with three recorded attempts. With the present circuits and benches the cost is set by three things that the rows fix: the 20 seeds of the iq, duty and ring benches on decks where every device draws its own offset and so none can be joined; the whole transistor core of the cycles and startup runs; and a uniform 2 ps step (1.5 ps at ff) that the NaN stops impose and that also holds the frequency within 0.03 % of a 1 ps run. A shorter step-limited path needs a predictor for OSDI devices in the simulator, or device models with voltage limiting; the benches can only trade figures for time.
+
+## Clean-clone record after the third attempt
+
+`.ci/run` ran on a fresh clone of c90958d with a read-only copy of the shared folder beside it, an empty HOME and CI=true: SIGNOFF OPEN, exit 0, spec 72 of 77 items (the five pending mismatch rows), faults 4 of 4, lock passed, 600 tests passed. It took 4,010 s of wall time and 25,931 CPU s (429 user and 3 system minutes), the spec check 3,286 s and the faults 699 s of wall time. Every figure of the README's results table came out as at a7d7606 within its printed digits. Its benches and decks are those of a7d7606 (3,620 s and about 395 CPU minutes), so the 9 % more CPU time is the machine's run-to-run spread, with no other work running. From this run on every bench prints its CPU time the same way, the logic and flow benches too (465 and 537 CPU s, and 534 and 625 in their faults), and `make cpu` writes the table into the README and the datasheet from the run's logs.

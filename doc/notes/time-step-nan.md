@@ -12,7 +12,7 @@ The stop is a NaN in the Newton solution, not a step that is too long for the wa
 - A two-inverter chain alone reproduces it: 4 p / 8 n fins driving 8 / 8 fins, input edges of 16 ps, gear, largest step 4 ps, stopped at 276 ps. The same chain runs with 2 or 8 ps steps, with 5 or 10 ps input edges, or with 1 fF on either inverter output (0.15 fF is not enough). The converter alone, driven by a 2.8 GHz differential sine, stops with 2, 4 and 8 ps steps, and runs once its second inverter is taken out.
 - The kit's devices give no NaN at any bias that a converged circuit reaches. Twenty thousand random biases of nmos_lvt and pmos_lvt (8 fins) within ±1.5 V on drain and gate and ±0.5 V on the source, and DC sweeps of drain and gate over ±200 V with the source on the bulk, give finite currents. A run of random biases over ±30 V on all four terminals stopped at a point with the bulk more than 15 V from the source. So the NaN comes from an iterate far outside the supply.
 
-ngspice's published source (the OSDI load and the transient and Newton loops of the imr/ngspice repository, read in the stored copy; the build on this machine, ngspice 45, was not read) shows why one bad iterate ends the run. Built-in device models predict their terminal voltages from past time points after a rejected step. OSDI devices are always evaluated at the last Newton iterate, and after a non-converged attempt that iterate is still in place. So a NaN at the first attempt is also the starting point of every retry with a shorter step, and each retry fails the same way.
+ngspice's published source (the OSDI load and the transient and Newton loops of the imr/ngspice repository, read in the stored copy; the build on this machine, ngspice 45, was not read) shows why one bad iterate ends the run. Built-in device models begin each new time point, and each retry of it, from terminal voltages extrapolated from the accepted time points. OSDI devices are always evaluated at the last Newton iterate, and after a non-converged attempt that iterate is still in place. So a NaN at the first attempt is also the starting point of every retry with a shorter step, and each retry fails the same way.
 
 ## What was measured against it
 
