@@ -32,7 +32,7 @@ Four ways round it were measured on the band 0 ring point (development runs at 3
 
 | Way | Result |
 |---|---|
-| a larger uniform step, with the bench's rerun at the present step after a stop | tt runs up to 2.8 ps (about 28 % fewer points) and stops at 3 ps, ss runs at 2.8 and 3 ps; ff stops at every step from 2.0 ps up, so every ff point would run twice |
+| a larger uniform step, with the bench's rerun at the present step after a stop | tt runs up to 2.8 ps (about 28 % fewer points) and stops at 3 ps, ss runs at 2.8 and 3 ps; ff stops at every uniform step from 2.2 ps up, and at 2.0 ps after 1.5 ps through the divider power-up, so every ff point would run twice |
 | the truncation test setting the step (chgtol 1e-17 or 1e-18, 10 ps limit) | no stops, but 35 to 110 % more CPU than the 2 ps limit and the frequency 0.2 to 0.4 % off |
 | a guard holding 1.5 ps while any converter or divider node switches, 3 or 4 ps otherwise | no stops at ff, but only 11 % fewer points, and the ring 0.05 % off, beyond the range rows' printed digits |
 | the same guard on the converter alone | stops at ff |
