@@ -25,7 +25,7 @@ def main():
     fits = {}
     for mode in MODES:
         fits[mode] = loopmodel.measure_transfer(runner, folder, header, merged, mode, lpf)
-        print(f"cpu after mode {mode} {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
+        print(f"cpu after mode {mode} {spice.cpu_seconds() - started:.1f} s", file=sys.stderr)
     tuning.report(runner)
 
     for mode in sorted(fits):
@@ -44,7 +44,7 @@ def main():
     print(f"r2_kohm = {r2 / 1e3:.4g}")
     print(f"c1_pf = {c1 * 1e12:.4g}")
     print(f"c3_pf = {c3 * 1e12:.4g}")
-    print(f"cpu_s = {(spice.cpu_seconds() - started):.1f}")
+    print(f"cpu_s = {spice.cpu_seconds() - started:.1f}")
 
 
 if __name__ == "__main__":

@@ -146,21 +146,21 @@ def main():
     # blocks at the corner
     runner = tuning.Runner("model", folder, header, merged)
     band, vlock, _ = tuning.lock_point(runner, loopmodel.RING_HZ / 1e9)
-    print(f"cpu after tuning {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
+    print(f"cpu after tuning {spice.cpu_seconds() - started:.1f} s", file=sys.stderr)
     fit = loopmodel.measure(runner, folder, header, merged, band, vlock)
-    print(f"cpu after the fit {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
+    print(f"cpu after the fit {spice.cpu_seconds() - started:.1f} s", file=sys.stderr)
     _, _, _, ring_mw, bias_mw = min((p for p in runner.points if p[0] == band), key=lambda p: abs(p[1] - vlock))
 
     # small-signal loop and the behavioural step
     bandwidth, peaking = loopmodel.bandwidth_and_peaking(TRANSFER_GRID, loopmodel.closed_loop(fit, TRANSFER_GRID))
     crossover, margin = loopmodel.phase_margin(fit)
     step = step_response(fit, folder)
-    print(f"cpu after the step run {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
+    print(f"cpu after the step run {spice.cpu_seconds() - started:.1f} s", file=sys.stderr)
 
     # noise budget
     ring = noise.ring_noise(fit, folder, header, merged)
     write_ring(folder, ring)
-    print(f"cpu after the ring noise {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
+    print(f"cpu after the ring noise {spice.cpu_seconds() - started:.1f} s", file=sys.stderr)
     sense_hz, vbp_hz_per_v, vbn_hz_per_v = noise.frequency_sensitivity(fit, folder, header, merged, ring.vbp,
                                                                        ring.vbn)
     bias_frequency, bias_hz, bias_devices = noise.bias_noise(fit, folder, header, merged, vbp_hz_per_v,
@@ -178,17 +178,17 @@ def main():
     baseband, harmonics = noise.node_terms(BUDGET_GRID[:1], ring.positions, ring.sensitivity, ring.bias_positions,
                                            ring.node_frequency, ring.node_density, ring.ring_hz)
     spur, ripple = noise.spur_dbc(fit)
-    print(f"cpu after the noise budget {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
+    print(f"cpu after the noise budget {spice.cpu_seconds() - started:.1f} s", file=sys.stderr)
 
     # cold start with the logic
-    before = (spice.cpu_seconds() - started)
+    before = spice.cpu_seconds()
     closed = logicloop.measure_closed(runner, folder, header, merged, fit, vbn_hz_per_v, sense_hz)
     library = logicloop.build_logic(folder)
     cold, cold_run = logicloop.cold_start(closed, folder, library)
     logicloop.write_cold_start(cold_run, folder / "coldstart.csv")
-    cold_cpu = (spice.cpu_seconds() - started) - before
+    cold_cpu = spice.cpu_seconds() - before
     tuning.report(runner)
-    cpu = (spice.cpu_seconds() - started)
+    cpu = spice.cpu_seconds() - started
 
     print(f"bw_mhz = {bandwidth / 1e6:.3f}")
     print(f"peaking_db = {peaking:.3f}")

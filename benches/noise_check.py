@@ -139,12 +139,12 @@ def main():
 
     # lock point and the estimate's own inputs
     fit = lock(folder, header, merged)
-    print(f"cpu after tuning {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
+    print(f"cpu after tuning {spice.cpu_seconds() - started:.1f} s", file=sys.stderr)
     ring = noise.ring_noise(fit, folder, header, merged)
     sense_hz, vbp_hz_per_v, vbn_hz_per_v = noise.frequency_sensitivity(fit, folder, header, merged, ring.vbp,
                                                                        ring.vbn)
     bias_frequency, bias_hz, _ = noise.bias_noise(fit, folder, header, merged, vbp_hz_per_v, vbn_hz_per_v)
-    print(f"cpu after the estimate {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
+    print(f"cpu after the estimate {spice.cpu_seconds() - started:.1f} s", file=sys.stderr)
 
     # ring with its stage outputs and segment gates as ports
     probe_text, ports = noise.probe_subcircuit(merged.read_text(), noise.RING_NODES + noise.GATE_NODES)
@@ -181,7 +181,7 @@ def main():
 
     # seeded run and the numerical floor
     edges = transient(fit, folder, header, merged, probe, deviation, "noise_check", amplitudes, PERIODS)
-    print(f"cpu after the seeded run {(spice.cpu_seconds() - started):.1f} s", file=sys.stderr)
+    print(f"cpu after the seeded run {spice.cpu_seconds() - started:.1f} s", file=sys.stderr)
     silent = {node: 0.0 for node in amplitudes}
     floor_edges = transient(fit, folder, header, merged, probe, deviation, "noise_floor", silent, FLOOR_PERIODS)
     frequency, measured, rate = measure.phase_spectrum(edges, SEGMENT)
@@ -189,7 +189,7 @@ def main():
     stage = aliased(stage_part, frequency, rate)
     bias = aliased(bias_part, frequency, rate)
     predicted = stage + bias
-    cpu = (spice.cpu_seconds() - started)
+    cpu = spice.cpu_seconds() - started
 
     print(f"band = {fit.band}")
     print(f"vlock_v = {fit.vlock:.5f}")

@@ -434,7 +434,7 @@ def cpu_section(run, commit):
     if missing:
         text += f" No CPU figure was printed by {', '.join(missing)}, so the sum leaves them out."
     text += "\n\n" + markdown_table(["Bench", *CORNER_COLUMNS, "Other points"], lines)
-    faults = sorted((run / "faults").glob("*/run/spec")) if (run / "faults").exists() else []
+    faults = sorted((run / "faults").glob("*/run/spec"))
     if faults:
         fault_lines, fault_total = [], 0.0
         for spec in faults:
