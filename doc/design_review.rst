@@ -30,6 +30,8 @@ test is planned and stands in ``signoff/pending``.
        cycles rows), and the model's cold start with the logic at every corner (row cold_start).
        The preset charges C1 directly, and the bias phase lasts until C1 has reached the mid tap
        (design note "Pump preset taps and settling").
+       Those lock rows time a 250 ps step from the lock voltage; the closure from a tap, decaying
+       with R2·C1, is timed only in the cold start.
    * - R2
      - A chopped one-bit comparator with 14 mV of offset stalls the duty counter about 2 % from 50 %.
      - high

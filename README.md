@@ -109,6 +109,8 @@ Every figure in this table comes from one `signoff run signoff/fellowphase.toml`
 | startup_clk_q | ≤ 256 ns | 31.75 | 63.64 | 22.7 | startup | met |
 | startup_clocks | ≥ 1 | 1 | 1 | 1 | startup | met |
 
+lock_typical and lock_corners time a 250 ps phase step from the lock voltage (settle bench). Closed from a preset tap, as in the start-up state WAIT_LOCK, the edge error first decays with R2·C1, 240 ns at tt, so lock is claimed later; the cold_start row, from the model with the logic, includes it.
+
 The datasheet gives each row's margin, the lock point, the power by block and the noise budget of the same run, with the details of the lock in two runs, the fitted model and the benches under mismatch.
 
 ## Status

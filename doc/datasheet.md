@@ -152,7 +152,7 @@ After reset release CTRL holds mode 2 with start and relock_en set, so the seque
 | BIAS | 1 | en, bias_fast, preset at the mid tap | 288 cycles (1.15 µs) |
 | SEARCH | 2 | preset at the mid tap, one step per count with bias_fast for 16 cycles, 16 cycles without it, fb counted over 64 | 97 cycles a count, at most four counts |
 | EDGE | 3 | band 0 at the 0.20 V tap or band 7 at the 0.50 V tap, counted once more after 224 cycles on the new tap | 305 cycles, only for band 0 or 7 |
-| WAIT_LOCK | 4 | loop closed from the chosen tap, duty loops running | until locked, 1024 cycles at most |
+| WAIT_LOCK | 4 | loop closed from the chosen tap, duty loops running; the edge error first decays with R2·C1 while C1 moves from the tap to the lock voltage | until locked, 1024 cycles at most |
 | TRIM | 5 | locked, duty loops still running | until both loops are done |
 | READY | 6 | locked and trimmed | |
 | FAIL | 7 | cal_fail, preset at the mid tap, pump off | until a write to CTRL |
@@ -297,6 +297,8 @@ The rows ending in _ff_rc_high run the ring bench at ff with R and C at +20 %. R
 | startup_clk_i | ≤ 256 ns | 31.97 | 224.03 | 63.93 | 192.07 | 22.76 | 233.24 | startup | schematic | met |
 | startup_clk_q | ≤ 256 ns | 31.91 | 224.09 | 63.85 | 192.15 | 22.69 | 233.31 | startup | schematic | met |
 | startup_clocks | ≥ 1 | 1 | 0 | 1 | 0 | 1 | 0 | startup | schematic | met |
+
+lock_typical and lock_corners time a 250 ps phase step from the lock voltage, with C1 and C3 started there (settle bench, "The lock in two runs"). Closed from a preset tap, as in WAIT_LOCK, C1 starts at the tap and must move to the lock voltage through R2, so the edge error decays with R2·C1 (240 ns at tt, 346 ns at ss and 154 ns at ff, the filter's values scaled by the corner) and lock is claimed later. The cold start (row cold_start, model with the logic) includes that closure, and LOCK_TIMEOUT allows 4.096 µs for it. No run of the whole transistor core times it.
 
 ### Lock point and settling
 
